@@ -1,0 +1,37 @@
+# tiered-bias-primitives: SKY130 bias kit.
+#   make        the main job: every layout, every bench over the full corner set and Monte Carlo,
+#               sign-off, datasheet.
+#   make test   the short form that CI runs; last line "N passed, M failed".
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+NPROC    ?= $(shell nproc)
+export NPROC
+SUITES   ?=
+
+.PHONY: all test check-tools setup spec demo clean help
+
+all: check-tools demo spec
+	@echo "make: not built yet: kit sweep sign-off (issue 3), iref (issue 4), ladder (issue 5), bias_top (issue 6), fault runner (issue 7)"
+
+help:
+	@sed -n '2,4p' Makefile
+
+check-tools:
+	@./flow/check_tools.sh
+
+setup: check-tools
+
+test: check-tools
+	@tclsh tests/run.tcl $(SUITES)
+
+# One-transistor demo bench through the corner and Monte Carlo runners and the checker.
+demo: check-tools
+	tclsh flow/corners.tcl -set full -bench flow/demo/bench_nsub.spice -out build/demo
+	tclsh flow/mc.tcl -n 200 -seed 1 -bench flow/demo/bench_nsub.spice -out build/demo
+
+spec: check-tools
+	tclsh spec/check.tcl -meas build -out build/spec
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+# Project conventions (read before adding anything)
+
+## Layout of the repository
+- `kit/`      Magic Tcl generators (namespace `bk`), one file per generator `kit/gen_<name>.tcl`,
+              `kit/kit.tcl` sources them all, `kit/magicrc` is the rc file every magic run uses.
+              `kit/sweep/<gen>.tsv` lists the parameter sets signed off in `make test`.
+              `kit/structure.tcl` is the guard-ring / dummy structure check.
+- `flow/`     drivers: `flow/corners.tcl` (corner runner), `flow/mc.tcl` (Monte Carlo runner),
+              sign-off drivers (Magic DRC, KLayout DRC, netgen LVS, PEX) under `flow/signoff/`.
+- `spec/`     `spec/spec.tsv` (project limits, one row per brief id) and `spec/check.tcl`.
+- `blocks/NAME/` schematic (hand SPICE), benches (`bench_*.spice`), layout script, README.
+- `tests/suites/*.tcl` test groups run by `make test`, each through `tests/lib.tcl`.
+  `tests/cases/` inputs the project writes; `tests/fixtures/` files from elsewhere;
+  `tests/faults/` planted-fault descriptions.
+- `build/`    every generated file (GDS, .mag from scripts, .ext, .raw, netlists, logs). Never in git.
+
+## Running tools
+- Magic: `magic -dnull -noconsole -rcfile kit/magicrc SCRIPT.tcl` (batch). Output under build/.
+- ngspice: `ngspice -b DECK`; model library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
+  with the section from the corner; `.spiceinit` (copy of the kit's spinit) beside the deck, which the
+  corner runner writes into each run directory.
+- Every script that writes a cell writes to a temporary name first and renames on success, so
+  a failure leaves no half-written output.
+
+## Tests
+A suite is a Tcl script run with `tclsh`; it sources `tests/lib.tcl` and calls
+`::t::case NAME BODY` (BODY returns 1 for pass, or errors / returns 0 for fail with a message).
+Results go to `build/test/results.tsv`; `tests/summary.tcl` prints the closing line
+`N passed, M failed` and exits non-zero when M > 0. A test must be able to fail.
+
+## Measurement files (benches -> spec checker)
+One line per figure, tab-separated: `id<TAB>condition<TAB>value<TAB>view`, view `sch` or `pex`.
+Condition is a corner name such as `tt_27_1v80` (FET corner, resistor corner optional as
+`tt-hh_27_1v80`), or a named condition such as `mc`, `layout`.
