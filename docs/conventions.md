@@ -32,3 +32,23 @@ Results go to `build/test/results.tsv`; `tests/summary.tcl` prints the closing l
 One line per figure, tab-separated: `id<TAB>condition<TAB>value<TAB>view`, view `sch` or `pex`.
 Condition is a corner name such as `tt_27_1v80` (FET corner, resistor corner optional as
 `tt-hh_27_1v80`), or a named condition such as `mc`, `layout`.
+
+## Kit generator contract (all of kit/gen_*.tcl)
+- A generator is a Tcl proc `bk::<gen> CELL ?key value ...?` that runs inside magic (batch, kit/magicrc,
+  after `source kit/kit.tcl`). Defaults live in `bk::<gen>_defaults` (a dict). Unknown keys are errors.
+- Parameter check first, before anything is drawn: an illegal value raises
+  `error "bk::<gen>: parameter <key>=<value> out of range: legal <range>"` (name, value, legal range).
+- It draws the cell CELL (devices only from `magic::gencell sky130::...`, plus plain painted
+  routing, rings and labels), labels every port (`label NAME c LAYER; port make N`), and writes into
+  `$bk::outdir` (default build/kit/CELL):
+  - `CELL.mag` (and the gencell subcells) ,
+  - `CELL.ref.spice`: a `.subckt CELL ports...` of what it intended to draw (sky130_fd_pr device
+    names, W/L/nf/mult as the extractor writes them, dummies included) for LVS,
+  - `CELL.rec.tcl`: a Tcl dict of what it was asked to draw, read by the structure check:
+    `generator <gen> params {...} rings {{name N net NET kind psub|nwell bbox {x1 y1 x2 y2}} ...}
+     dummies {{name N device D bbox {...} tied NET} ...} ports {...}` (bbox in um).
+- The generate driver (`kit/generate.tcl GEN CELL OUTDIR key value ...`, tclsh) runs magic on a
+  temporary directory and moves it to OUTDIR only on success; on failure it deletes the temp
+  directory and prints the generator's error message, exit 1.
+- Guard rings: `bk::guardring CELL|-box {x1 y1 x2 y2} kind psub|nwell net NET ?double 0|1? ?gap ...?`
+  (kit/gen_guardring.tcl) paints into the current cell; primitives call it to ring themselves.
