@@ -45,6 +45,7 @@ proc ::t::run {args} {
         set code 1
         set ec [dict get $opts -errorcode]
         if {[lindex $ec 0] eq "CHILDSTATUS"} {set code [lindex $ec 2]}
+        regsub {\n?child process exited abnormally$} $out "" out
         return [list $code $out]
     }
     return [list 0 $out]

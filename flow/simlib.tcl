@@ -1,0 +1,222 @@
+# Shared simulation helpers for the corner runner (flow/corners.tcl) and the Monte Carlo
+# runner (flow/mc.tcl).  tclsh only.
+#
+# Corner names:  <fet>[-<res>]_<temp>_<vdd>
+#   fet  : tt ss ff sf fs            (FET process corner)
+#   res  : tt ll hh                  (resistor/capacitor corner; omitted = tt)
+#   temp : m40 27 85  (any integer; m = minus)
+#   vdd  : 1v62 1v80 1v98 (any <V>v<mV/10>)
+# Examples: tt_27_1v80  ss-hh_m40_1v62  ff-ll_85_1v98
+
+namespace eval ::sim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable fets {tt ss ff sf fs}
+    variable ress {tt ll hh}
+    variable temps {m40 27 85}
+    variable vdds {1v62 1v80 1v98}
+    variable typical tt_27_1v80
+}
+
+proc ::sim::die {msg} {
+    puts stderr $msg
+    exit 2
+}
+
+# Parse a corner name into a dict {fet res temp vdd name}; error naming the legal values.
+proc ::sim::parse_corner {name} {
+    variable fets; variable ress
+    set parts [split $name _]
+    if {[llength $parts] != 3} {
+        error "unknown corner '$name': expected <fet>\[-<res>\]_<temp>_<vdd>, e.g. tt_27_1v80 or ss-hh_m40_1v62"
+    }
+    lassign $parts proc t v
+    set pr [split $proc -]
+    set fet [lindex $pr 0]
+    set res [expr {[llength $pr] > 1 ? [lindex $pr 1] : "tt"}]
+    if {[llength $pr] > 2 || $fet ni $fets} {
+        error "unknown corner '$name': FET corner '$fet' not one of: $fets"
+    }
+    if {$res ni $ress} {
+        error "unknown corner '$name': resistor corner '$res' not one of: $ress"
+    }
+    if {![regexp {^(m?)([0-9]+)$} $t -> neg deg] || $deg > 150} {
+        error "unknown corner '$name': temperature '$t' not of the form m40, 27, 85 (-150..150 C)"
+    }
+    set temp [expr {$neg eq "m" ? -$deg : $deg}]
+    if {![regexp {^([0-9])v([0-9]{2})$} $v -> vi vf]} {
+        error "unknown corner '$name': supply '$v' not of the form 1v62, 1v80, 1v98"
+    }
+    set vdd [expr {$vi + [scan $vf %d] / 100.0}]
+    if {$vdd < 1.0 || $vdd > 2.2} {
+        error "unknown corner '$name': supply $vdd V outside 1.00..2.20 V"
+    }
+    return [dict create name $name fet $fet res $res temp $temp vdd $vdd]
+}
+
+# Is this condition the typical one (tt FET, tt resistor, 27 C, 1.80 V)?
+proc ::sim::is_typical {name} {
+    if {[catch {parse_corner $name} c]} {return 0}
+    expr {[dict get $c fet] eq "tt" && [dict get $c res] eq "tt"
+          && [dict get $c temp] == 27 && abs([dict get $c vdd] - 1.8) < 1e-9}
+}
+
+proc ::sim::full_set {} {
+    variable fets; variable ress; variable temps; variable vdds
+    set out {}
+    foreach f $fets { foreach r $ress { foreach t $temps { foreach v $vdds {
+        lappend out [expr {$r eq "tt" ? "${f}_${t}_${v}" : "${f}-${r}_${t}_${v}"}]
+    }}}}
+    return $out
+}
+
+# Write the model include for a corner (FET and resistor corners combined, as the kit's own
+# .lib sections do, but crossed).  mm=1 switches mismatch on (the tt_mm style).
+proc ::sim::write_models {file fet res {mm 0}} {
+    set C [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set rp [dict get {tt nom ll low hh high} $res]
+    set rc [dict get {tt res_typical__cap_typical ll res_low__cap_low hh res_high__cap_high} $res]
+    set fh [open $file w]
+    puts $fh "* models: FET $fet, resistor/capacitor $res, mismatch $mm (written by flow/simlib.tcl)"
+    puts $fh ".param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n.param corner_factor=1"
+    puts $fh ".param process_mc_factor=1\n.param mismatch_factor=1"
+    foreach f [list continuous/parameters_fet_$fet.spice continuous/parameters_res_$rp.spice \
+                   continuous/parameters_cap_$rp.spice continuous/models_global.spice \
+                   continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
+                   continuous/models_resistors.spice continuous/models_capacitors.spice \
+                   corners/$fet.spice corners/$fet/specialized_cells.spice \
+                   rescap/$rc.spice rescap/${rc}__lin.spice] {
+        if {![file exists [file join $C $f]]} {close $fh; error "model file missing: [file join $C $f]"}
+        puts $fh ".include [file join $C $f]"
+    }
+    close $fh
+}
+
+# Read a bench deck and its header directives ("* key: value" lines before the first
+# non-comment line).  Returns dict {text ... short {...} mcstat {...} dut ...}.
+proc ::sim::read_bench {file} {
+    if {![file readable $file]} {error "bench not found: $file"}
+    set fh [open $file]; set text [read $fh]; close $fh
+    set d [dict create text $text short {} mcstat {} dut {} file [file normalize $file]]
+    foreach line [split $text \n] {
+        if {[regexp {^\*\s*(short|mcstat|dut|dut_pex):\s*(.*)$} $line -> k v]} {
+            if {$k eq "mcstat"} {dict lappend d mcstat [string trim $v]} else {dict set d $k [string trim $v]}
+        }
+    }
+    return $d
+}
+
+# Make a run directory for one simulation and write its deck.  Substitutions in the bench:
+#   {{MODELS}} -> .include of the corner's model file    {{DUT}} -> .include of the DUT netlist
+#   {{TEMP}} {{VDD}} {{COND}} {{SEED}} -> values
+proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0}} {
+    variable root
+    set c [parse_corner $corner]
+    file mkdir $rundir
+    write_models [file join $rundir models.spice] [dict get $c fet] [dict get $c res] $mm
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $rundir .spiceinit]
+    set dutinc ""
+    if {$dut ne ""} {
+        set dutp [file normalize [file join $root $dut]]
+        if {![file exists $dutp]} {error "netlist for view '$view' not found: $dutp (corner $corner)"}
+        set dutinc ".include $dutp"
+    }
+    set models ".include models.spice"
+    if {$mm} {append models "\n.option seed=$seed"}
+    set text [string map [list {{{MODELS}}} $models {{{DUT}}} $dutinc \
+        {{{TEMP}}} [dict get $c temp] {{{VDD}}} [dict get $c vdd] {{{COND}}} $corner \
+        {{{SEED}}} $seed {{{VIEW}}} $view] [dict get $bench text]]
+    if {![string match *models.spice* $text]} {
+        error "bench [dict get $bench file] has no {{MODELS}} placeholder"
+    }
+    set fh [open [file join $rundir deck.spice] w]; puts -nonewline $fh $text; close $fh
+}
+
+# Parse "<KEY> <name> <value>" lines (KEY = MEAS for spec figures, DATA for raw values) from an
+# ngspice log; error when none is found (unless optional) or a value is not numeric.
+proc ::sim::parse_meas {log what {key MEAS} {optional 0}} {
+    set fh [open $log]; set text [read $fh]; close $fh
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp "^${key}\\s+(\\S+)\\s+(\\S+)\\s*\$" $line -> name val]} {
+            if {![string is double -strict $val] || [string match -nocase *nan* $val] || [string match -nocase *inf* $val]} {
+                error "$what: measurement '$name' is not a number ('$val'); see $log"
+            }
+            lappend out $name [expr {double($val)}]
+        }
+    }
+    if {![llength $out] && !$optional} {
+        set tail [lrange [split [string trim $text] \n] end-3 end]
+        error "$what: no $key line in the log (simulation failed?): $log: [join $tail { | }]"
+    }
+    return $out
+}
+
+# Run jobs in parallel.  jobs: list of {label rundir}.  Each runs "ngspice -b deck.spice" in rundir,
+# log in rundir/ngspice.log.  Calls done_cmd label rundir rc for each finished job; prints progress.
+proc ::sim::run_pool {jobs njobs done_cmd {tag sim}} {
+    variable pool
+    set pool(queue) $jobs; set pool(running) 0; set pool(done) 0
+    set pool(total) [llength $jobs]; set pool(cb) $done_cmd; set pool(tag) $tag
+    set pool(t0) [clock milliseconds]
+    while {[llength $pool(queue)] || $pool(running)} {
+        while {$pool(running) < $njobs && [llength $pool(queue)]} {
+            set pool(queue) [lassign $pool(queue) job]
+            lassign $job label rundir
+            set cmd [list sh -c "cd '$rundir' && ngspice -b deck.spice > ngspice.log 2>&1; echo \$?"]
+            set ch [open |$cmd r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list ::sim::pool_done $ch $label $rundir]
+            incr pool(running)
+        }
+        vwait ::sim::pool(running)
+    }
+}
+
+proc ::sim::pool_done {ch label rundir} {
+    variable pool
+    set out [read $ch]
+    if {![eof $ch]} {append pool(buf,$ch) $out; return}
+    if {[info exists pool(buf,$ch)]} {set out "$pool(buf,$ch)$out"; unset pool(buf,$ch)}
+    catch {close $ch}
+    set rc [lindex [split [string trim $out] \n] end]
+    if {![string is integer -strict $rc]} {set rc 99}
+    incr pool(done)
+    set el [expr {([clock milliseconds] - $pool(t0)) / 1000.0}]
+    {*}$pool(cb) $label $rundir $rc
+    if {$pool(done) == $pool(total) || $pool(done) % 10 == 0 || $rc != 0} {
+        puts [format "  \[%s %d/%d, %.0f s\] %s %s" $pool(tag) $pool(done) $pool(total) $el $label \
+            [expr {$rc == 0 ? "ok" : "FAILED (exit $rc)"}]]
+        flush stdout
+    }
+    incr pool(running) -1
+}
+
+proc ::sim::njobs {} {
+    if {[info exists ::env(NPROC)] && [string is integer -strict $::env(NPROC)] && $::env(NPROC) > 0} {
+        return $::env(NPROC)
+    }
+    if {[catch {exec nproc} n]} {return 2}
+    return $n
+}
+
+# Write measurement lines id<TAB>cond<TAB>value<TAB>view to file (atomically).
+proc ::sim::write_meas {file lines} {
+    file mkdir [file dirname $file]
+    set tmp $file.tmp
+    set fh [open $tmp w]
+    foreach l $lines {puts $fh [join $l \t]}
+    close $fh
+    file rename -force $tmp $file
+}
+
+# Parse command-line options  -key value ... against a defaults dict; error naming the legal keys.
+proc ::sim::options {argv defaults usage} {
+    set o $defaults
+    if {[llength $argv] % 2} {::sim::die "usage: $usage"}
+    foreach {k v} $argv {
+        set k [string trimleft $k -]
+        if {![dict exists $defaults $k]} {::sim::die "unknown option -$k; usage: $usage"}
+        dict set o $k $v
+    }
+    return $o
+}

@@ -1,0 +1,72 @@
+# The simulation harness end to end on the one-transistor demo bench: corner runner, Monte Carlo
+# runner (fixed seed, reproducible), spec checker; and its refusals (unknown corner, missing
+# netlist, failed simulation, non-numeric measurement, mis-sized device caught by the checker).
+source [file join [file dirname [info script]] .. lib.tcl]
+cd $::t::root
+set out build/test/flow
+file delete -force $out
+set demo flow/demo/bench_nsub.spice
+set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/brief.tsv -doc flow/demo/brief.tsv]
+
+::t::case demo_short_corners {
+    lassign [::t::run tclsh flow/corners.tcl -bench $demo -set short -out $out/ok] rc text
+    set n [expr {[file exists $out/ok/bench_nsub.sch.meas] ? [llength [split [string trim [read [set fh [open $out/ok/bench_nsub.sch.meas]]]] \n]] : 0}]
+    catch {close $fh}
+    list [expr {$rc == 0 && $n == 3}] "exit $rc, $n measurement lines (expected 3)"
+}
+::t::case demo_mc_fixed_seed {
+    lassign [::t::run tclsh flow/mc.tcl -bench $demo -n 8 -seed 11 -out $out/ok] rc text
+    list [expr {$rc == 0 && [file exists $out/ok/bench_nsub.sch.mc.meas]}] [lindex [split $text \n] end]
+}
+::t::case demo_checker_passes {
+    lassign [::t::run {*}$chk -meas $out/ok -out $out/ok/spec] rc text
+    list [expr {$rc == 0}] [lindex [split $text \n] end]
+}
+::t::case mc_reproducible {
+    lassign [::t::run tclsh flow/mc.tcl -bench $demo -n 8 -seed 11 -out $out/again] rc text
+    set a [read [set fh [open $out/ok/bench_nsub.sch.mc.tsv]]]; close $fh
+    set b [read [set fh [open $out/again/bench_nsub.sch.mc.tsv]]]; close $fh
+    list [expr {$rc == 0 && $a eq $b && [string length $a] > 0}] "same seed, identical per-die values: [expr {$a eq $b}]"
+}
+::t::case mc_seed_changes_dies {
+    lassign [::t::run tclsh flow/mc.tcl -bench $demo -n 8 -seed 500 -out $out/other] rc text
+    set a [read [set fh [open $out/ok/bench_nsub.sch.mc.tsv]]]; close $fh
+    set b [read [set fh [open $out/other/bench_nsub.sch.mc.tsv]]]; close $fh
+    set va [lmap l [split [string trim $a] \n] {lindex [split $l \t] 3}]
+    set vb [lmap l [split [string trim $b] \n] {lindex [split $l \t] 3}]
+    set ndiff 0
+    foreach x $va y $vb {if {$x != $y} {incr ndiff}}
+    list [expr {$rc == 0 && $ndiff >= 6}] "$ndiff of 8 dies differ between seeds 11 and 500"
+}
+::t::case mc_spread_is_mismatch {
+    # the dies must actually differ (mismatch is on): sigma/mean of the demo current above 0.5 %
+    set fh [open $out/ok/bench_nsub.sch.mc.meas]; set v [lindex [split [string trim [read $fh]] \t] 2]; close $fh
+    list [expr {$v > 0.5}] "sigma/mean = $v %"
+}
+::t::case unknown_corner_refused {
+    lassign [::t::run tclsh flow/corners.tcl -bench $demo -set tt_27_1v80,zz_27_1v80 -out $out/bad] rc text
+    list [expr {$rc == 2 && [regexp {unknown corner 'zz_27_1v80': FET corner 'zz' not one of: tt ss ff sf fs} $text]}] $text
+}
+::t::case unknown_temperature_refused {
+    lassign [::t::run tclsh flow/corners.tcl -bench $demo -set tt_hot_1v80 -out $out/bad] rc text
+    list [expr {$rc == 2 && [regexp {temperature 'hot'} $text]}] $text
+}
+::t::case missing_netlist_refused {
+    lassign [::t::run tclsh flow/corners.tcl -bench $demo -dut build/none/x.spice -out $out/bad] rc text
+    list [expr {$rc == 2 && [regexp {netlist for view 'sch' not found: .*build/none/x.spice \(corner tt_27_1v80\)} $text]}] $text
+}
+::t::case failed_simulation_reported {
+    lassign [::t::run tclsh flow/corners.tcl -bench tests/cases/flow/bench_broken.spice -out $out/bad] rc text
+    set ok [expr {$rc == 1 && [regexp {FAILED corner (tt_27_1v80|ss_m40_1v62|ff_85_1v98): .*log .*ngspice.log} $text]
+                  && ![file exists $out/bad/bench_broken.sch.meas]}]
+    list $ok [lindex [split $text \n] end]
+}
+::t::case nan_measurement_refused {
+    lassign [::t::run tclsh flow/corners.tcl -bench tests/cases/flow/bench_nan.spice -out $out/bad] rc text
+    list [expr {$rc == 1 && [regexp {measurement 'demo_isub' is not a number \('failed'\)} $text]}] [lindex [split $text \n] 0]
+}
+::t::case missized_device_caught {
+    lassign [::t::run tclsh flow/corners.tcl -bench $demo -dut tests/cases/flow/dut_nsub_missized.spice -out $out/fault] rc text
+    lassign [::t::run {*}$chk -meas $out/fault -require demo_isub -out $out/fault/spec] rc2 text2
+    list [expr {$rc == 0 && $rc2 == 1 && [regexp {FAIL demo_isub at} $text2]}] [lindex [split $text2 \n] end-1]
+}
