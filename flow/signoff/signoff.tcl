@@ -1,0 +1,219 @@
+#!/usr/bin/env tclsh
+# Sign-off driver:  tclsh flow/signoff/signoff.tcl CELLDIR CELL ?-steps drc,kdrc,lvs,pex?
+#   drc  : Magic drc(full) on a flattened copy (count from `drc list count total`)
+#   kdrc : GDS write (magic) + KLayout sky130A_mr.drc feol beol offgrid (count <item>s)
+#   lvs  : extraction + netgen against CELL.ref.spice, strict pass rule (see notes)
+#   pex  : C-only and R+C extracted netlists (CELL_pex.spice, CELL_rcx.spice)
+# Prints one line per step "STEP PASS|FAIL details", logs in CELLDIR, exit 1 on any failure.
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+if {[catch {set PDK_ROOT $env(PDK_ROOT)}]} {set PDK_ROOT /opt/pdk}
+set pdk [file join $PDK_ROOT sky130A]
+proc usage {} {puts stderr "usage: tclsh flow/signoff/signoff.tcl CELLDIR CELL ?-steps drc,kdrc,lvs,pex?"; exit 2}
+if {[llength $argv] != 2 && [llength $argv] != 4} usage
+lassign $argv celldir cell opt steps
+if {[llength $argv] == 2} {set steps drc,kdrc,lvs}
+if {[llength $argv] == 4 && $opt ne "-steps"} usage
+set steps [split $steps ,]
+foreach s $steps {
+    if {$s ni {drc kdrc lvs pex}} {puts stderr "signoff: parameter -steps=$s out of range: legal drc,kdrc,lvs,pex"; exit 2}
+}
+set celldir [file normalize $celldir]
+if {![file exists [file join $celldir $cell.mag]]} {puts stderr "signoff: no $cell.mag in $celldir"; exit 2}
+
+# Run a magic script (text) in CELLDIR; returns the log path. Script writes its own result files.
+proc magic_run {tag body} {
+    global celldir root cell
+    set scr [file join $celldir _so_$tag.tcl]
+    set fh [open $scr w]
+    puts $fh "cd [list $celldir]"
+    puts $fh "if {\[catch {\n$body\n} err\]} {set f \[open [list [file join $celldir $cell.$tag.err]] w\]; puts \$f \$err; close \$f}"
+    puts $fh "quit -noprompt"
+    close $fh
+    set log [file join $celldir $cell.$tag.log]
+    file delete -force [file join $celldir $cell.$tag.err]
+    catch {exec magic -dnull -noconsole -rcfile [file join $root kit magicrc] $scr < /dev/null > $log 2>@1}
+    file delete $scr
+    if {[file exists [file join $celldir $cell.$tag.err]]} {
+        error "magic ($tag): [string trim [readf [file join $celldir $cell.$tag.err]]]"
+    }
+    return $log
+}
+proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
+proc writef {f d} {set fh [open $f w]; puts -nonewline $fh $d; close $fh}
+proc first {lst n} {return [join [lrange $lst 0 [expr {$n-1}]] "; "]}
+
+proc step_drc {} {
+    global celldir cell
+    set res [file join $celldir $cell.drc.txt]
+    file delete -force $res
+    magic_run drc [string map [list @C@ $cell @R@ [list $res]] {
+load @C@ -silent
+select top cell
+flatten @C@_drcflat
+load @C@_drcflat -silent
+drc style drc(full)
+select top cell
+drc check
+drc catchup
+set n [drc list count total]
+if {$n eq ""} {set n 0}
+set f [open @R@ w]
+puts $f "count $n"
+if {$n > 0} {
+    foreach {why boxes} [drc listall why] {puts $f [list $why [llength $boxes] [lindex $boxes 0]]}
+}
+close $f
+}]
+    if {![file exists $res]} {error "magic DRC wrote no result"}
+    set lines [split [string trim [readf $res]] \n]
+    set n [lindex [lindex $lines 0] 1]
+    if {$n == 0} {return [list 1 "magic drc(full) 0 errors"]}
+    set rules [lmap l [lrange $lines 1 end] {format "%s (%d)" [lindex $l 0] [lindex $l 1]}]
+    return [list 0 "magic drc(full) $n errors: [first $rules 5]"]
+}
+
+proc step_kdrc {} {
+    global celldir cell pdk
+    set gds [file join $celldir $cell.gds]
+    file delete -force $gds
+    magic_run gds "load $cell -silent\ngds write [list $gds]"
+    if {![file exists $gds]} {error "GDS write failed"}
+    set rep [file join $celldir $cell.kdrc.lyrdb]
+    file delete -force $rep
+    set log [file join $celldir $cell.kdrc.log]
+    catch {exec klayout -b -r [file join $pdk libs.tech klayout drc sky130A_mr.drc] -rd input=$gds \
+        -rd top_cell=$cell -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > $log 2>@1}
+    if {![file exists $rep]} {error "klayout wrote no report (see $log)"}
+    set d [readf $rep]
+    set n [regexp -all {<item>} $d]
+    if {$n == 0} {return [list 1 "klayout sky130A_mr feol/beol/offgrid 0 items"]}
+    # Categories of the items.
+    set cats {}
+    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $d] {dict incr cats [string trim $c "'"]}
+    set l {}; dict for {k v} $cats {lappend l "$k ($v)"}
+    return [list 0 "klayout $n items: [first $l 5]"]
+}
+
+proc extract_lvs {} {
+    global celldir cell
+    set sp [file join $celldir $cell.lvs.spice]
+    file delete -force $sp
+    file mkdir [file join $celldir ext]
+    magic_run ext [string map [list @C@ $cell @S@ [list $sp] @D@ [list [file join $celldir ext]]] {
+load @C@ -silent
+select top cell
+extract path @D@
+extract all
+ext2spice lvs
+ext2spice -p @D@ -o @S@
+}]
+    if {![file exists $sp]} {error "extraction wrote no netlist"}
+    return $sp
+}
+
+# Strict netgen verdict from an output file: returns {ok message}.
+proc lvs_verdict {out} {
+    set d [readf $out]
+    set finals [regexp -all -inline -line {^Final result:.*$} $d]
+    set last [lindex $finals end]
+    set bad {}
+    if {![string match "*Circuits match uniquely*" $last]} {lappend bad "final: [string trim [string range $last 13 end]]"}
+    if {[regexp -line {Property errors.*$} $d m]} {lappend bad $m}
+    if {[string first "**Mismatch**" $d] >= 0} {lappend bad "**Mismatch** present"}
+    if {[regexp -nocase {failed pin matching} $d]} {lappend bad "failed pin matching"}
+    if {$last eq ""} {lappend bad "no Final result line"}
+    if {[llength $bad]} {return [list 0 [join $bad "; "]]}
+    return [list 1 "netgen: circuits match uniquely"]
+}
+
+# Ports and element count of subckt CELL in a SPICE file: {ports count}.
+proc subckt_info {file cell} {
+    set in 0; set ports {}; set n 0; set found 0
+    foreach line [split [readf $file] \n] {
+        set l [string trim $line]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        set w [string tolower [lindex $l 0]]
+        if {$w eq ".subckt" && [lindex $l 1] eq $cell} {set in 1; set found 1; set ports [lrange $l 2 end]; continue}
+        if {!$in} continue
+        if {$w eq ".ends"} {set in 0; continue}
+        if {[string index $l 0] eq "+"} {if {$n == 0} {lappend ports {*}[lrange $l 1 end]}; continue}
+        incr n
+    }
+    if {!$found} {error "no .subckt $cell in $file"}
+    return [list $ports $n]
+}
+
+proc step_lvs {} {
+    global celldir cell pdk
+    set ref [file join $celldir $cell.ref.spice]
+    if {![file exists $ref]} {error "no reference netlist $ref"}
+    set sp [extract_lvs]
+    set out [file join $celldir $cell.lvs.txt]
+    file delete -force $out
+    set log [file join $celldir $cell.netgen.log]
+    catch {exec netgen -batch lvs "$sp $cell" "$ref $cell" [file join $pdk libs.tech netgen sky130A_setup.tcl] $out > $log 2>@1}
+    if {![file exists $out]} {error "netgen wrote no report (see $log)"}
+    # netgen does not compare cells without devices ("Not checked"). For such a cell (a bare
+    # ring) both netlists must be device-free and carry the same port set.
+    set a [subckt_info $sp $cell]; set b [subckt_info $ref $cell]
+    if {[lindex $a 1] == 0 && [lindex $b 1] == 0} {
+        if {[lsort [lindex $a 0]] ne [lsort [lindex $b 0]]} {
+            return [list 0 "device-free cell: ports differ: layout {[lindex $a 0]} reference {[lindex $b 0]}"]
+        }
+        return [list 1 "device-free cell: no devices in layout or reference, ports match {[lindex $a 0]}"]
+    }
+    return [lvs_verdict $out]
+}
+
+proc step_pex {} {
+    global celldir cell
+    set c [file join $celldir ${cell}_pex.spice]
+    set rc [file join $celldir ${cell}_rcx.spice]
+    file delete -force $c $rc
+    file mkdir [file join $celldir pex]
+    magic_run pex [string map [list @C@ $cell @S@ [list $c] @D@ [list [file join $celldir pex]]] {
+load @C@ -silent
+select top cell
+extract path @D@
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -p @D@ -o @S@
+}]
+    file mkdir [file join $celldir rcx]
+    magic_run rcx [string map [list @C@ $cell @S@ [list $rc] @D@ [list [file join $celldir rcx]]] {
+load @C@ -silent
+select top cell
+flatten @C@_rcflat
+load @C@_rcflat -silent
+select top cell
+cd @D@
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o @S@
+}]
+    foreach f [list $c $rc] {if {![file exists $f]} {error "PEX wrote no [file tail $f]"}}
+    set nc [regexp -all -line {^C} [readf $c]]
+    set nrc [regexp -all -line {^C} [readf $rc]]
+    set nr [regexp -all -line {^R} [readf $rc]]
+    return [list 1 "C-only $nc caps; R+C $nr resistors $nrc caps"]
+}
+
+set fail 0
+foreach s $steps {
+    set t0 [clock milliseconds]
+    if {[catch {step_$s} r]} {set r [list 0 "error: $r"]}
+    lassign $r ok msg
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    puts [format "%-4s %s %s  %s (%.1f s)" $s [expr {$ok ? "PASS" : "FAIL"}] $cell $msg $dt]
+    flush stdout
+    if {!$ok} {set fail 1}
+}
+exit $fail
