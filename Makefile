@@ -12,7 +12,7 @@ SUITES   ?=
 .PHONY: all test check-tools setup spec demo clean help
 
 all: check-tools demo spec
-	@echo "make: not built yet: kit sweep sign-off (issue 3), iref (issue 4), ladder (issue 5), bias_top (issue 6), fault runner (issue 7)"
+	@echo "make: NOT BUILT YET: current reference (issue 4), ladder distributor (issue 5), top block and datasheet (issue 6), fault runner (issue 7)"
 
 help:
 	@sed -n '2,4p' Makefile
@@ -29,9 +29,11 @@ test: check-tools
 demo: check-tools
 	tclsh flow/corners.tcl -set full -bench flow/demo/bench_nsub.spice -out build/demo
 	tclsh flow/mc.tcl -n 200 -seed 1 -bench flow/demo/bench_nsub.spice -out build/demo
+	tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/brief.tsv -meas build/demo -out build/demo/spec
 
+# Every figure measured so far against the spec; rows whose blocks do not exist yet are listed.
 spec: check-tools
-	tclsh spec/check.tcl -meas build -out build/spec
+	tclsh spec/check.tcl -meas build/sim -require measured -out build/spec
 
 clean:
 	rm -rf build

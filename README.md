@@ -1,0 +1,54 @@
+# tiered-bias-primitives
+
+A SKY130 bias kit in Tcl: Magic generators for matched, dummied, guard-ringed bias primitives
+(common-centroid mirrors, matched pairs, res_xhigh_po ladders, cap_mim_m3_1 arrays, pnp_05v5 arrays,
+guard rings), hand-written SPICE benches with ngspice control scripts, a corner and fixed-seed Monte
+Carlo harness, and a Tcl spec checker that holds every measured figure against the brief.
+
+## The two commands
+
+    make          # the main job: generate every layout, simulate every bench over the full corner
+                  # set and Monte Carlo, sign off, write the datasheet
+    make test     # the short form CI runs (.ci/run); last line "N passed, M failed"
+
+Both first check that magic, netgen, ngspice, klayout and tclsh are on PATH and that
+`$PDK_ROOT/sky130A` exists (default `PDK_ROOT=/opt/pdk`), and stop with one line naming what is
+missing. The brief must sit beside the checkout at `../shared/spec/brief.tsv`. Everything generated
+goes to `build/` (never committed).
+
+Other targets: `make demo` (the one-transistor demo bench over the full corner set and a 200-die
+Monte Carlo), `make spec` (the checker over everything measured under build/), `make clean`.
+`make test SUITES="spec_check flow_harness"` runs selected test suites (tests/suites/NAME.tcl).
+
+## What exists and what does not yet
+
+| part | state |
+|---|---|
+| spec table `spec/spec.tsv`, checker `spec/check.tcl`, hand analysis `docs/hand-analysis.md` | milestone 1 |
+| corner runner `flow/corners.tcl`, Monte Carlo runner `flow/mc.tcl`, demo bench `flow/demo/` | milestone 1 |
+| kit generators `kit/` with DRC/LVS/structure sign-off | issue 3 |
+| current reference `blocks/iref`, ladder distributor `blocks/ladder`, top block, fault runner | not built yet |
+
+`make` says which of these it could not run.
+
+## The harness in one page
+- **Corners** are named `<fet>[-<res>]_<temp>_<vdd>`: FET corner tt ss ff sf fs, resistor corner
+  tt ll hh (omitted = tt), temperature m40 27 85, supply 1v62 1v80 1v98; e.g. `tt_27_1v80`,
+  `ss-hh_m40_1v62`. The full set is all 135 combinations. A bench names its CI set in a header line
+  `* short: ...` (typical plus the extremes the hand analysis found worst).
+- **A bench** is an ngspice deck with placeholders `{{MODELS}} {{DUT}} {{TEMP}} {{VDD}} {{COND}}`
+  and a `.control` block that prints `MEAS <spec-id> <value>` per spec figure and `DATA <name> <value>`
+  for anything else. `tclsh flow/corners.tcl -bench B -set short|full|c1,c2 -view sch|pex` runs it
+  in parallel over `nproc` and writes `build/sim/<bench>.<view>.meas`.
+- **Monte Carlo**: `tclsh flow/mc.tcl -bench B -n 200 -seed 1 -corner tt_27_1v80` runs die i with
+  `.option seed=1+i` under the mismatch models (the kit's `tt_mm` switch), crossed with the chosen
+  resistor corner; `* mcstat: <spec-id> <stat> <data-name>` lines in the bench turn the per-die values
+  into spec figures. Same seed, same dies.
+- **Measurement files**: `id<TAB>condition<TAB>value<TAB>view` (view `sch` or `pex`).
+- **The checker**: `tclsh spec/check.tcl -meas build/sim` prints id / condition / brief / limit /
+  measured / margin / view / PASS-FAIL per figure, writes `build/spec/report.tsv` and `report.md`, and
+  exits non-zero on a figure out of limit, a missing brief row, a corner row without typical plus two
+  extreme corners, a limit changed without a reason pointing into the hand analysis, or a malformed
+  file (named with its line).
+
+See `docs/conventions.md` for the repository layout and the kit generator contract.
