@@ -33,6 +33,7 @@ demo: check-tools
 
 # Every figure measured so far against the spec; rows whose blocks do not exist yet are listed.
 spec: check-tools
+	@mkdir -p build/sim
 	tclsh spec/check.tcl -meas build/sim -require measured -out build/spec
 
 clean:
