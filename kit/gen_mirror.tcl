@@ -91,10 +91,8 @@ proc bk::_cc_array {cell dev w l rows sdnets gnets rail body} {
         lappend gy [expr {$padtop + $clr + $trackw/2 + $k*$trackp}]
     }
     set gtop [expr {[lindex $gy end] + $trackw/2}]
-    # Row 1 mirror axis: y' = 2*ax - y, placed so its gate tracks coincide with row 0's.
-    # Gate tracks are symmetric around ax when ax = mid of the gate track span.
-    set ax [expr {([lindex $gy 0] + [lindex $gy end]) / 2.0}]
-    set ax2 [expr {int(round(2*$ax))}]
+    # Each row has its own gate tracks; row 1 is the mirror image about gtop+45.
+    set ax2 [expr {2*$gtop + 90}]
     set x0 0
     set devs {}
     set dummies {}
@@ -173,19 +171,16 @@ proc bk::_cc_array {cell dev w l rows sdnets gnets rail body} {
             incr i
         }
         # tracks of this row
-        foreach net $sdnets yc $sdy {
+        foreach yc [concat $sdy $gy] {
             bk::_cc_rect m2 $tx1 [{*}$Y [expr {$yc - $trackw/2}]] $tx2 [{*}$Y [expr {$yc + $trackw/2}]]
         }
         incr ri
     }
-    foreach net $gnets yc $gy {
-        bk::_cc_rect m2 $tx1 [expr {$yc - $trackw/2}] $tx2 [expr {$yc + $trackw/2}]
-    }
-    # Two rows: join each S/D net's two tracks with a metal3 column right of the row.
+    # Two rows: join each net's two tracks with a metal3 column right of the row.
     set xr $tx2
     if {[llength $rows] > 1} {
         set k 0
-        foreach net $sdnets yc $sdy {
+        foreach net [concat $sdnets $gnets] yc [concat $sdy $gy] {
             set mx1 [expr {$tx2 + 60 + $k*$m3p}]
             set mx2 [expr {$mx1 + $m3w}]
             set ya [expr {$yc}]; set yb [expr {$ax2 - $yc}]
