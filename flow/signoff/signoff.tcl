@@ -89,7 +89,7 @@ proc step_kdrc {} {
     if {$n == 0} {return [list 1 "klayout sky130A_mr feol/beol/offgrid 0 items"]}
     # Categories of the items.
     set cats {}
-    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $d] {dict incr cats [string trim $c "'"]}
+    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags/>\s*|<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $d] {dict incr cats [string trim $c "'"]}
     set l {}; dict for {k v} $cats {lappend l "$k ($v)"}
     return [list 0 "klayout $n items: [first $l 5]"]
 }
