@@ -3,7 +3,7 @@
 #     dev    nfet|pfet           nfet_01v8 or pfet_01v8
 #     w l    um                  unit device width / length (w >= 0.42, l >= 0.15)
 #     nf     1..8                fingers of a unit device (each finger is drawn as its own nf=1 device)
-#     mult   {m0 m1 ...}         integer multiples of the unit for D0 (reference) D1 .. Dk, 1..16 each
+#     mult   {m0 m1 ...}|m0,m1,.. integer multiples of the unit for D0 (reference) D1 .. Dk, 1..16 each
 #     diode  0|1                 D0 tied to G (diode-connected reference)
 # One row of fingers in a palindromic (mirror-symmetric) order, so every branch has its centroid
 # at the row centre; a branch with an odd finger count sits in the middle, so at most one branch
@@ -273,6 +273,12 @@ proc bk::mirror {cell args} {
     bk::check_grid $gen l $l
     bk::check_int $gen nf $nf 1 8
     bk::check_enum $gen diode $diode {0 1}
+    # mult: a Tcl list or comma-separated ("1,1,2,4")
+    if {[catch {set mult [string map {, " "} $mult]; llength $mult}]} {
+        error "bk::$gen: parameter mult=$mult out of range: legal a list of 2..8 integers (D0 D1 ..)"
+    }
+    set mult [lmap m $mult {string trim $m}]
+    dict set p mult $mult
     if {[llength $mult] < 2 || [llength $mult] > 8} {
         error "bk::$gen: parameter mult=$mult out of range: legal a list of 2..8 integers (D0 D1 ..)"
     }
