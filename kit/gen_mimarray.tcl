@@ -14,10 +14,10 @@
 #     side through via3 (port `bot`). Only metal3 and metal4 are used.
 namespace eval bk {
     variable mimarray_defaults [dict create rows 2 cols 2 w 4.0 l 4.0 dummy 0 top TOP bot BOT]
-    # smallest unit side (um) that extracts with a connected top plate and passes DRC/LVS:
-    # measured with build/h4 unit sweeps (see kit/README.md), the capm contact needs
-    # w - 2*0.2 >= 0.32 and the gencell's own minimum is 2.0 um; we keep the gencell limit.
-    variable mim_wmin 2.0
+    # Smallest unit side (um). Measured (2x1 arrays, w = l, magic drc(full) + KLayout
+    # sky130A_mr.drc + netgen LVS): 1.0 .. 1.8 all clean with the top plate connected;
+    # 0.8 and 0.9 fail capm.1 (MiM width < 1 um), 0.6 also m4.1. So the limit is capm.1 = 1.0.
+    variable mim_wmin 1.0
     variable mim_wmax 30.0
     variable mim_nmax 16
 }
@@ -46,7 +46,7 @@ proc bk::mimarray {cell args} {
     bk::begin $cell $gen $p
     # ---- one unit gencell ----
     bk::setbox 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit0 w $w l $l nx 1 ny 1
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit0 w $w l $l nx 1 ny 1 wmin $bk::mim_wmin lmin $bk::mim_wmin
     set ucell [bk::_inst_def unit0]
     select cell unit0
     delete
