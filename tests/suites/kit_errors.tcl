@@ -3,6 +3,7 @@
 # Table: kit/sweep/errors.tsv  (gen <TAB> key=value ... <TAB> expected parameter name).
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
+proc shq {s} {return '[string map {' '\\''} $s]'}
 set base [file join build test kit_errors]
 file delete -force $base
 file mkdir $base
@@ -21,7 +22,7 @@ foreach row $rows {
     set cell err_${gen}_$n
     set out [file join $base $cell]
     ::t::case "$gen/[join [lrange $f 1 end-1] ,]" {
-        lassign [::t::run tclsh kit/generate.tcl $gen $cell $out {*}[lmap x $kv {list $x}]] rc msg
+        lassign [::t::run tclsh kit/generate.tcl $gen $cell $out {*}[lmap x $kv {shq $x}]] rc msg
         set left [glob -nocomplain $out $out.tmp*]
         set msg [string trim $msg]
         set named [regexp "parameter $expect=|unknown parameter $expect=" $msg]

@@ -26,7 +26,7 @@ file mkdir $base
 
 proc job_cmd {gen cell kv} {
     set dir [file join build sweep $cell]
-    set q [join [lmap x $kv {format '%s' $x}] " "]
+    set q [join [lmap x $kv {format '%s' [string map {' '\\''} $x]}] " "]
     return "tclsh kit/generate.tcl $gen $cell $dir $q; echo \"@GEN rc=\$?\"; \
         if test -f $dir/$cell.mag; then tclsh flow/signoff/signoff.tcl $dir $cell -steps drc,kdrc,lvs; \
         echo \"@SO rc=\$?\"; tclsh kit/structure.tcl $dir $cell; echo \"@ST rc=\$?\"; fi"
