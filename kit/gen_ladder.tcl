@@ -30,9 +30,11 @@ proc bk::_ladder_check {p} {
     dict with p {}
     bk::check_int $g N $N 1 16
     bk::check_enum $g w $w {0.35 0.69 1.41}
-    bk::check_range $g l $l 0.5 100
+    # The gencell accepts l >= 0.5, but draws the body 0.16 um shorter: at l=0.5 the 0.34 um
+    # body breaks poly.1a (Magic drc(full)), so the kit minimum is 0.51 um.
+    bk::check_range $g l $l 0.51 100
     if {abs($l*100 - round($l*100)) > 1e-6} {
-        error "bk::ladder: parameter l=$l out of range: legal 0.5..100 um in steps of 0.01 um"
+        error "bk::ladder: parameter l=$l out of range: legal 0.51..100 um in steps of 0.01 um"
     }
     bk::check_int $g k $k 1 8
     bk::check_enum $g interleave $interleave {0 1}
@@ -40,8 +42,8 @@ proc bk::_ladder_check {p} {
     bk::check_enum $g dummy_between $dummy_between {0 1}
     foreach key {dummynet subnet} {
         set v [dict get $p $key]
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $v] || [regexp {^T[AB]?[0-9]+$} $v]} {
-            error "bk::ladder: parameter $key=$v out of range: legal a net name \[A-Za-z_\]\[A-Za-z0-9_\]* other than a tap name T<n>/TA<n>/TB<n>"
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $v] || [regexp {^(T[AB]?[0-9]+|[AB]_n[0-9]+)$} $v]} {
+            error "bk::ladder: parameter $key=$v out of range: legal a net name \[A-Za-z_\]\[A-Za-z0-9_\]* other than a tap or internal node name (T<n>, TA<n>, TB<n>, A_n<n>, B_n<n>)"
         }
     }
     if {$dummy_between && !$interleave} {
