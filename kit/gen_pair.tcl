@@ -14,6 +14,11 @@ namespace eval bk {
     variable pair_defaults [dict create dev nfet w 1.0 l 1.0 nf 2 pattern inter]
 }
 
+# One finger of device A or B (engine finger dict).
+proc bk::_pair_f {dev flip} {
+    return [dict create dummy 0 g G$dev s S d D$dev flip $flip diode 0]
+}
+
 proc bk::pair {cell args} {
     variable pair_defaults
     set gen pair
@@ -32,9 +37,6 @@ proc bk::pair {cell args} {
     set rail S
     set body B
     set dum [dict create dummy 1 g $rail s $rail d $rail flip 0 diode 0]
-    proc ::bk::_pair_f {dev flip} {
-        return [dict create dummy 0 g G$dev s S d D$dev flip $flip diode 0]
-    }
     set rows {}
     if {$pattern eq "inter"} {
         set seq {}
