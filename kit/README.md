@@ -90,3 +90,57 @@ The gencell's own estimate `(2*188.2 + 2000*l)/w` (stored as `r_unit_nominal`) i
 0.35x2: the model adds a width bias, so use the table (resistor corners ll/hh: +-15 %).
 
 ![ladder](../docs/kit_ladder.png)  (N=3, interleave 1, dummy_between 1, w=0.69, l=2)
+
+## bk::mimarray — MIM decoupling array (kit/gen_mimarray.tcl)
+`rows x cols` units of `sky130_fd_pr__cap_mim_m3_1` (W x L um each), all in parallel between
+`top` (capm top plate, brought out on metal4) and `bot` (metal3 bottom plate).
+
+| key | default | legal |
+|---|---|---|
+| rows, cols | 2, 2 | 1..16 (integer) |
+| w, l | 4.0, 4.0 | 1.0..30.0 um, multiples of 0.01 |
+| dummy | 0 | 0/1: ring of dummy units around the array, both plates tied to `bot` |
+| top, bot | TOP, BOT | net names, different |
+
+Drawing: one gencell unit placed as instances; one metal3 sheet under the whole array is the
+bottom net (so every metal3 in the cell is related to every capm and capm.11, 1.34 um to
+unrelated metal3, cannot arise); each active top plate has a metal4 stub into the row gap where a
+metal4 line runs west to the `top` bus; `bot` is a metal4 bus on the east side over via3. Only
+metal3/metal4 are used. Dummy units have their top-plate metal4 joined to their own
+metal3->metal4 end contact.
+Smallest unit (measured, 2x1 arrays w=l, magic drc(full) + KLayout sky130A_mr + netgen LVS):
+1.0..1.8 um clean, top plate connected in every case; 0.8/0.9 um fail capm.1 (MiM width < 1 um).
+So the limit is 1.0 um (no floating top plate was seen down to 1.0). netgen merges the parallel
+units (30 -> 2 classes for `mim_dummy`: actives and shorted dummies); the unit count is still
+checked through the merged device properties (a ref with one active unit turned dummy fails).
+
+Example: `tclsh kit/generate.tcl mimarray decap build/kit/decap rows 6 cols 8 w 10 l 10 top VDD bot VSS`
+(~0.5 nF at 2 fF/um2 ignoring fringe). Picture: docs/kit_mim.png (`mim_dummy`).
+
+## bk::pnparray — common-centroid 1:N pnp array (kit/gen_pnparray.tcl)
+Foundry fixed cells `sky130_fd_pr__rf_pnp_05v5_W0p68L0p68` / `_W3p40L3p40` (placed as cells,
+origin lower-left), unit U at the centre of the grid, every other site in the N group.
+
+| key | default | legal |
+|---|---|---|
+| size | 0.68 | 0.68 or 3.40 (emitter side, um) |
+| N | 8 | 2 (1x3: N U N), 8 (3x3), 24 (5x5); other N cannot be centroided with one unit at the centre |
+| dummy | 0 | 0/1: ring of dummy devices around the grid |
+| dtie | (base) | dummy emitters: the base net (default, tied locally on metal1) or a separate named net (port) |
+| eu, en, base, coll | EU, EN, B, C | four different net names |
+
+Drawing: cells stepped at S-0.26 um (the PDK's own pnp array step; S = 3.98 / 6.70 um), so
+neighbouring collector p+ rings abut and merge into one substrate-tap grid around every device;
+the outer collector ring is the array's guard ring, no extra ring is drawn (rings list empty).
+Base: mcon on each lower base ring, a metal1 strip per row, metal1 bus west (port `base`).
+Collector (= p-substrate): mcon + metal1 pad on device (0,0)'s collector ring (port `coll`).
+Emitters: via1 on the emitter metal1, metal2 jog to a per-net metal3 column track (en -0.85,
+eu +0.85, dtie -1.70 um from the emitter centre), tracks north to one metal2 bus per net
+(ports `eu`, `en`, `dtie`).
+Reference netlist: the fixed cell extracts as a subcircuit `sky130_fd_pr__rf_pnp_05v5_*`
+(pins Base Collector Emitter) around `sky130_fd_pr__pnp_05v5_*`; CELL.ref.spice defines the same
+wrapper and instantiates it once per device (no m=), dummies included.
+Model range (notes): 3.4x3.4 wants >= ~116 nA, 0.68x0.68 >= ~4.6 nA per device.
+
+Example: `tclsh kit/generate.tcl pnparray q1to8 build/kit/q1to8 size 0.68 N 8 dummy 1`
+Picture: docs/kit_pnp.png (`pnp_dummy`).
