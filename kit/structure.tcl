@@ -297,9 +297,11 @@ foreach dm [dict get $rec dummies] {
     if {![llength $hit]} {report 0 "dummy $name" "no [expr {$dev ne "" ? $dev : "device"}] found in bbox {$x1 $y1 $x2 $y2}"; continue}
     set bad {}
     foreach d $hit {
-        set q [lindex $d 3]
-        # first quoted node is the bulk / substrate terminal
-        foreach t [lrange $q 1 end] {if {[string trimright $t !] ne $tied} {lappend bad $t}}
+        lassign $d type - - q
+        # first quoted node is the bulk / substrate terminal; for a resistor the second is
+        # the resistor body (the extractor's "gate" node), not a terminal.
+        set skip [expr {[string match -nocase *res* $type] ? 2 : 1}]
+        foreach t [lrange $q $skip end] {if {[string trimright $t !] ne $tied} {lappend bad $t}}
     }
     if {[llength $bad]} {report 0 "dummy $name" "device terminal(s) on [lsort -unique $bad], not tied to $tied"; continue}
     report 1 "dummy $name" "[llength $hit] device(s) in bbox, terminals tied to $tied"
