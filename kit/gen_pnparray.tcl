@@ -70,6 +70,7 @@ proc bk::pnparray {cell args} {
     set dummy [dict get $p dummy]
     dict set p dtie $dtie
     set dsep [expr {$dummy && $dtie ne $base}]
+    set dfree [expr {$dtie eq $base ? [list $coll] : [list $base $coll]}]
 
     lassign [dict get $bk::pnp_geo $sz] dev S eh
     lassign [dict get $bk::pnp_grid $N] gr gc
@@ -105,9 +106,10 @@ proc bk::pnparray {cell args} {
             # base contact on the lower base ring
             bk::rect mcon [expr {$x0 + 1.3}] [expr {$y0 + 1.04}] [expr {$x0 + $S - 1.3}] [expr {$y0 + 1.21}]
             if {$isd} {
-                # free: the collector is the p-substrate and cannot be tied to the dummy net
+                # free: terminals not tied to the dummy net by design -- the collector is the
+                # p-substrate; with a separate dtie net the base stays on the common base net
                 bk::rec_add dummies [list name $name device [string map {rf_pnp pnp} $dev] \
-                    bbox [list $x0 $y0 [expr {$x0+$S}] [expr {$y0+$S}]] tied $dtie free [list $coll]]
+                    bbox [list $x0 $y0 [expr {$x0+$S}] [expr {$y0+$S}]] tied $dtie free $dfree]
             }
             if {$isd && !$dsep} {
                 # emitter tied to the base strip on metal1
