@@ -301,7 +301,15 @@ foreach dm [dict get $rec dummies] {
         # first quoted node is the bulk / substrate terminal; for a resistor the second is
         # the resistor body (the extractor's "gate" node), not a terminal.
         set skip [expr {[string match -nocase *res* $type] ? 2 : 1}]
-        foreach t [lrange $q $skip end] {if {[string trimright $t !] ne $tied} {lappend bad $t}}
+        # nets the record declares free for this dummy (a pnp's collector is the substrate, and its
+        # base may stay on the shared base net) are skipped; at least one terminal must be on the tie.
+        set free [expr {[dict exists $dm free] ? [dict get $dm free] : {}}]
+        set ontie 0
+        foreach t [lrange $q $skip end] {
+            set t [string trimright $t !]
+            if {$t eq $tied} {incr ontie} elseif {$t ni $free} {lappend bad $t}
+        }
+        if {!$ontie} {lappend bad "(no terminal on $tied)"}
     }
     if {[llength $bad]} {report 0 "dummy $name" "device terminal(s) on [lsort -unique $bad], not tied to $tied"; continue}
     report 1 "dummy $name" "[llength $hit] device(s) in bbox, terminals tied to $tied"
