@@ -37,3 +37,31 @@ foreach {cell ring} {st_psub gr st_double gr_o st_double gr st_nwell gr} {
     set last [lindex [split $msg \n] end]
     list [expr {$rc != 0 && [string match "*not connected to a label VSUB*" $last]}] $last
 }
+# Every generator with rings or dummies: a fresh cell passes, and a copy with one ring (where it
+# has one) or one dummy deleted from the layout fails naming that item.
+foreach {gen cell args ring dummy} {
+    mirror  sk_mir    {dev nfet w 2 l 4 nf 1 mult 1,8 diode 1}                       ring DUM0
+    pair    sk_pair   {dev nfet w 2 l 4 nf 4 pattern cc}                              ring DUM5
+    ladder  sk_lad    {N 4 w 0.35 l 1 interleave 1 ndummy 2 dummy_between 1 dummynet DUM subnet VSS} gr R1
+    mimarray sk_mim   {rows 2 cols 2 w 3 l 3 dummy 1}                                 {} D0_1
+    pnparray sk_pnp   {size 0.68 N 8 dummy 1}                                         {} D2
+} {
+    set dir [file join $base $cell]
+    ::t::case $cell/generate-pass {
+        lassign [::t::run tclsh kit/generate.tcl $gen $cell $dir {*}$args] rc msg
+        if {$rc} {error "generate: $msg"}
+        lassign [::t::run tclsh kit/structure.tcl $dir $cell] rc msg
+        list [expr {$rc == 0 && [string match "*structure PASS*" $msg]}] [lindex [split $msg \n] end]
+    }
+    foreach {what name} [list ring $ring dummy $dummy] {
+        if {$name eq ""} continue
+        set f [file join $base ${cell}_no_$name]
+        ::t::case $cell/$what-$name-deleted-fails {
+            lassign [::t::run tclsh kit/structure.tcl -fault $what $name $dir $cell $f] rc msg
+            if {$rc} {error "fault helper: $msg"}
+            lassign [::t::run tclsh kit/structure.tcl $f $cell] rc msg
+            set last [lindex [split $msg \n] end]
+            list [expr {$rc != 0 && [string match "*$what $name*" $msg]}] $last
+        }
+    }
+}
