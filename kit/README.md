@@ -1,3 +1,48 @@
+# The bias kit: Magic Tcl generators
+
+Generators for matched, dummied, guard-ringed SKY130 bias primitives. Each is a Tcl proc in
+namespace `bk` (kit/gen_*.tcl, loaded by kit/kit.tcl) that runs in batch Magic with kit/magicrc and
+draws only Magic's own sky130 device cells (`magic::gencell sky130::...`, and the foundry's fixed
+rf_pnp_05v5 cells) plus painted routing, rings and labels. Each writes three files into its output
+directory (default build/kit/CELL): the layout `CELL.mag` (with the gencell subcells), the
+reference subcircuit `CELL.ref.spice` of what it intended to draw (dummies included; used by LVS
+and the structure check) and the record `CELL.rec.tcl` (parameters, rings, dummies, pattern).
+
+From the shell (the driver runs Magic in a temporary directory and moves it into place only on
+success; an illegal parameter stops with `bk::GEN: parameter KEY=VALUE out of range: legal ...`
+and leaves nothing behind):
+
+    tclsh kit/generate.tcl GEN CELL OUTDIR key value ...
+    tclsh flow/signoff/signoff.tcl OUTDIR CELL -steps drc,kdrc,lvs,pex   # Magic drc(full) on a flat
+        # copy, KLayout sky130A_mr.drc (feol, beol, offgrid), netgen LVS (strict), C and R+C PEX
+    tclsh kit/structure.tcl OUTDIR CELL     # every recorded ring and dummy present, closed, tied
+    tclsh flow/signoff/picture.tcl OUTDIR CELL OUT.png
+
+Sign-off in `make test`: every row of kit/sweep/*.tsv (at least three parameter sets per
+generator, the smallest legal among them) is generated and must give Magic DRC 0, KLayout 0 items,
+a strict LVS match (unique match, no property errors, no pin mismatch) and a passing structure
+check (tests/suites/kit_signoff.tcl); kit/sweep/errors.tsv lists illegal inputs that must be refused
+by name (tests/suites/kit_errors.tcl); tests/suites/kit_structure.tcl deletes one ring and one
+dummy from each generator's cell and requires the structure check to name it.
+
+## bk::guardring / bk::ring — guard rings (kit/gen_guardring.tcl)
+
+`bk::guardring CELL|-box {x1 y1 x2 y2} kind psub|nwell net NET ?double 0|1? ?gap none|left|right|top|bottom? ?gapw UM? ?space UM? ?name N? ?port 0|1?`
+paints a ring into the current cell around the box (or the cell's bbox) enlarged by `space`, and
+adds it to the record. `bk::ring CELL w W h H ...` makes a standalone ring cell (for the sweep).
+
+| key | default | legal | meaning |
+|---|---|---|---|
+| kind | psub | psub, nwell | p+ tap (psd/psc/li/mcon/m1) or n-well band with n+ tap (nsd/nsc/li/mcon/m1) |
+| net | VSUB | name | net label on the ring's metal1 |
+| double | 0 | 0, 1 | a second concentric ring of the same kind and net outside, joined on m1 |
+| gap | none | none left right top bottom | open the middle of one side on every ring layer, for a route on metal2 or above |
+| gapw | 2.0 | >= 0.6 (psub), >= 1.7 (nwell) um | gap width |
+| space | 0.3 | um | clearance from the box to the ring |
+
+    tclsh kit/generate.tcl ring gr1 build/kit/gr1 kind nwell net VDD double 1 gap left gapw 1.7 w 6 h 8
+
+![ring](../docs/kit_ring.png)
 
 ## bk::mirror — common-centroid current mirror (kit/gen_mirror.tcl)
 
