@@ -1,0 +1,440 @@
+# Milestone-1 hand analysis
+
+Scope: every row of `/work/shared/spec/brief.tsv`, checked by hand with sky130A numbers, and the
+project limits that `spec/spec.tsv` carries. Each limit is either kept (`brief`), tightened or
+revised; the rows that change cite a heading of this file. The per-row table is at the end
+([Per-row summary](#per-row-summary)).
+
+Anchor paper: `/work/shared/reference/000_f055eaad0be71ad6.txt` §3.4.2 (two resistive lines bias
+subthreshold devices; linear tap voltages give exponentially spaced currents; 1/N-octave spacing
+with N = 1, 2, 3; the end voltages are set digitally) and §3.4.5 (the total of a geometric tap
+series is set by its largest term, `P_tot = P_high / (1 - 2^(-1/N))`).
+
+## Sources and measurement runs
+
+Numbers come from three places, always said which:
+
+- the model files: `$PDK_ROOT/sky130A/libs.tech/combined/continuous/*.spice` (what
+  `flow/simlib.tcl` loads), `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` and the
+  `libs.ref/sky130_fd_pr/spice/*.model.spice` files it includes;
+- `/work/shared/notes/signoff-recipes.md` (device facts measured earlier on this machine);
+- my own ngspice 45 runs, decks under `build/h5/` (not committed). Each result below names its
+  deck. All runs are schematic level (no layout parasitics), nominal die unless said otherwise.
+
+| deck (build/h5/) | what | result |
+|---|---|---|
+| `res2.sp`, `res3.sp` | res_xhigh_po w=0.35 l=35 and w=0.69 l=69, 0.1 V, -40/27/85 C, tt/ll/hh | see [Model library pitfalls](#model-library-pitfalls) |
+| `fet.sp` | nfet_01v8 W/L 2/4, Vds 0.9 V, Vgs at 1/10/100 nA, tt/ss/ff, -40/27/85 C | slope n(1-10 nA) 1.583/1.554/1.546 at -40/27/85 C (tt); ss/ff within 0.003; Vgs(10 nA) 0.445 V tt 27 C, 0.462 ss, 0.427 ff; dVgs/dT(1 nA) = -1.3 mV/C |
+| `nloc.sp` | local slope n of nfet W=L=8 (one square) vs drain current, Vds 0.9 V | n = 1.562, 1.444, 1.464, 1.545, 1.603, 1.682 at 0.01, 0.1, 1, 10, 30, 100 nA/square (tt 27 C); identical at ss and ff; at -40 C 1.448/1.476/1.582 at 0.1/1/10 nA |
+| `mm.sp`, `mm3.sp`, `mm2.sp` | 40 independent diode-connected devices at 10 nA, tt_mm, one op | sigma Vgs: nfet 2/4 1.18 and 1.58 mV (combined, seeds 7 and 11), 3.29 mV (ngspice lib); pfet 2/8 1.84 and 1.58 mV (combined), 1.48 mV (ngspice lib) |
+| `comp.sp`, `comp2.sp` | nfet tap output current vs Vds 0.3..1.5 V | single device: +13..+25 % (L 1..16 um); with an nfet cascode: +0.14..+0.52 % |
+| `pfet.sp` | pfet_01v8 W/L 4/16, Vsd 0.9 V | Vsg(1 nA) 0.835 V, Vsg(10 nA) 0.968 V (tt 27 C), 1.104 V (ss -40 C); slope n_p(1-10 nA) 2.24 (tt), 2.35 (ss -40 C): at 4-40 nA/square the pfet is already near moderate inversion |
+| `leak.sp`, `leak2.sp` | off-state current of one device, Vgs = 0, 1.8 V across | nfet 0.42/0.15: 1.8 pA (tt 27), 13 pA (ff 85); pfet 0.42/0.15: 16 pA (tt 27), 0.48 nA (tt 85), 3.1 nA (ff 85), 5.2 nA (fs 85); pfet 0.42/0.5 and 0.42/1: 2.2-2.7 pA at every one of these corners |
+| `ref2.sp` via `runref2.sh` | prototype reference (below), DC sweep of temperature -40..85 C step 5 | see [Temperature law of I_REF](#temperature-law-of-iref) |
+| `su*.sp` | prototype reference, VDD ramp 1 us and 10 ms, start-up variants | see [Start-up](#start-up) |
+| `tap.sp` | eight nfet taps, gates at v(master)+k*step, master diode at I_bot | see [Tap-ratio systematic error](#tap-ratio-systematic-error) |
+| `g.tcl` (Magic) | bounding box of `sky130::sky130_fd_pr__res_xhigh_po_0p35` w 0.35 l 100, nx 1 and 10 | 2.01 um wide for one leg, 9.48 um for ten: leg pitch 0.83 um; length overhead 5.8 um |
+
+## Model library pitfalls
+
+Two findings change how the rows must be measured. Both are for the owner of `flow/simlib.tcl`
+(see the report).
+
+1. **The combined library drops the temperature coefficient of res_xhigh_po.**
+   In `libs.tech/combined/continuous/models_resistors.spice` the body is a behavioural resistor
+   (`rbody t1 t2 resbody r = {expression of v(t1,t2)}`) and the tc sits on `.model resbody r
+   tc1=... tc2=...`. ngspice 45 ignores a model tc on a resistor whose value is an expression of
+   node voltages. Measured (`res2.sp`, 100 squares, w=0.35): 257.94 / 257.94 / 257.93 kohm at
+   -40 / 27 / 85 C, i.e. no temperature dependence at all; a check deck (`rt.sp`) shows the same
+   `.model` tc applied to a constant-valued R (1.172x at -40 C) and dropped when the value is an
+   expression. The `libs.tech/ngspice` library (libs.ref model: instance `tc1 = -1.47e-3, tc2 =
+   2.7e-6`) does apply it: 286.45 / 257.95 / 238.30 kohm at -40 / 27 / 85 C (tt), i.e. +11.05 % and
+   -7.62 %, which is tc1 -1.47e-3/C with tc2 2.7e-6/C2 about tnom 25 C, as the notes say. The
+   combined model's own expression would even be tc1 = -1.47e-3 - 5e-7*rs = -2.47e-3/C if it were
+   applied; the libs.ref value (-1.47e-3) is the one the brief quotes and the one used here.
+   Consequence: a reference designed for the real resistor shows +12.2 % / -7.2 % I_REF/T error
+   under the combined library (prototype `ref2c.sp`), against +1.07 % under the ngspice library.
+   **Every I_REF temperature row (iref_drift) must be simulated with a library that applies the
+   resistor tc**; ratio rows are not affected (ladder and reference resistors are the same
+   material, so their ratio has no tc in either library).
+2. **The two libraries disagree on mismatch.** res_xhigh_po body Pelgrom: combined 4.64 %um
+   (`sw_mm_sky130_fd_pr__res_xhigh_po = 4.640e-02`), libs.ref 3.47 %um (`body_pelgrom = 0.0347`).
+   nfet_01v8 Vgs at 10 nA, W/L 2/4 (8 um2): sigma 1.18 / 1.58 mV with the combined tt_mm
+   (A_VT about 3.3-4.5 mV um), 3.29 mV with the ngspice tt_mm (A_VT about 9.3 mV um); the notes
+   give 7.6 mV um. 40 samples each, so +-11 % on each sigma. pfet W/L 2/8 (16 um2): 1.84 / 1.58 mV
+   combined, 1.48 mV ngspice (A_VT about 6-7.4 mV um).
+   The budgets below use the brief's figures (7.6 mV um nfet, 3.47 %um resistor) and 7.4 mV um
+   for the pfet; the MC rows must be run with one stated library, and with the combined library
+   they will look about two times better than this budget.
+
+## Reference topology
+
+Self-biased subthreshold reference, three parts, all from nfet_01v8, pfet_01v8, one
+pnp_05v5 (W0p68L0p68) and res_xhigh_po (w = 0.35 um):
+
+1. **PTAT core (beta multiplier).** M1 nfet W/L 4/8 diode-connected; M2 = 8 x M1 (K = 8, m=8),
+   gate on M1, source on R1 to ground, bulk at ground; pfet 1:1 mirror W/L 4/16 on top (cascoded in
+   the block, see [Supply sensitivity](#supply-sensitivity)). In weak inversion (EKV, bulk-referenced)
+   the source of M2 sits at `V_R1 = U_T ln K` (the slope factor n drops out because M2's bulk is at
+   ground), so `I_P = U_T ln(K) / R1`. Hand: U_T ln 8 = 25.86 mV x 2.079 = 53.8 mV at 27 C;
+   measured V_R1 = 66.2 mV (moderate-inversion and mirror residue; fine, it is still PTAT: 50.5 mV
+   at -40 C at ss, 1.62 V). Design R1 = 8.1 Mohm = 1100 um / 0.35 um of res_xhigh_po (3143 squares
+   at 2580 ohm/square, the w=0.35 sheet value including the current-crowding term of the model; 2000
+   ohm/square nominal only above w=0.69). I_P = 8.1 nA at 27 C.
+2. **pnp branch (temperature shaping).** A copy of I_P (8 nA) biases the pnp emitter through a
+   diode-connected nfet MD (W/L 4/8). pnp current density 8 nA / 0.46 um2 = 0.017 uA/um2 (model
+   validity >= 0.01 uA/um2 from the notes: >= 4.6 nA). Lowest case: I_P at -40 C and ll/hh is
+   6.4-7.0 nA, still above 4.6 nA. A follower MF (= MD) copies `V_e + U_T ln(I_Q/I_C)`, about Vbe
+   = 0.61 V, onto R2 = 66 Mohm (9000 um / 0.35 um): `I_C = V_R2 / R2` = 9.2 nA, CTAT. The bulk terms
+   of MD and MF cancel in EKV, so V_R2 is Vbe plus a small logarithmic term.
+3. **Sum.** `I_REF = I_P + I_C / 4` (pfet mirrors, the I_C mirror 4:1 down) = 8.1 + 2.3 = 10.4 nA.
+   The CTAT part is 22 % of I_REF; why that fraction is in the next section.
+
+Prototype deck `ref2.sp` (simple mirrors, no cascodes yet): 10.46 nA at tt 25 C, 1.80 V; total
+supply current 44.1 nA. The designer of the reference block owns the final sizes; this prototype
+only fixes the numbers of this analysis.
+
+## Temperature law of IREF
+
+The brief wants `I_REF / T` constant within +-2 % over -40..85 C (a PTAT current keeps the
+subthreshold gm = I / (n U_T) of the biased circuits constant).
+
+Hand: with a pure PTAT core, `I_P / T = k ln K / (q R1(T))`, and R1 falls with temperature
+(tc1 -1.47e-3/C): from 27 C, R rises 11.0 % at -40 C and falls 7.6 % at 85 C (ngspice library,
+above). A plain beta multiplier therefore misses the law by about -10 % / +8 %, four to five
+times the limit. Compensation: add a current whose `V/R` has a more negative tc than PTAT. Let
+`V_total = P + x Vbe` across the same resistor material. The law `V_total proportional to T R(T)`
+wants, at 300 K, `d ln V / dT = 1/T - |tc1| = 3.33e-3 - 1.47e-3 = 1.86e-3 /K`. With P PTAT
+(3.33e-3 /K) and Vbe = 0.61 V, dVbe/dT about -1.8 mV/K (-2.95e-3 /K): `P (3.33 - 1.86) = x Vbe
+(1.86 + 2.95)`, so the CTAT share of I_REF is `x Vbe / (P + x Vbe) = 1.47 / (1.47 + 4.81) = 23 %`.
+The prototype uses 22 % and was tuned by R2 (7500, 9000, 10500 um tried: I/T error at -40 / 85 C
+of +2.58/-0.11, +1.07/+1.03, -0.09/+1.90 %): the 9000 um value centres the curvature.
+
+Measured (`ref2.sp`, ngspice library, -40..85 C step 5, error of I/T against its 25 C value,
+1.80 V): tt +1.07 %, ss +0.95 %, ff +1.12 %, sf +1.19 %, fs +1.44 %, ll +1.05 %, hh +1.11 %
+(worst of -40 and 85 C; the curve is a parabola with both ends high, minimum error -0.08 %).
+1.98 V: +1.33 %. 1.62 V: -4.28 % at -40 C, a head-room failure: the pnp branch stacks
+Vbe(-40 C) 0.75 V + Vgs(MD) 0.55 V + pfet Vsd and leaves MF with Vds = 0 (measured at ss -40 C:
+v(g) = 1.43 V, v(c) = v(r2) = 0.575 V). The row is specified at 1.80 V only, so it passes, but
+the block must lower that stack (e.g. take MF's gate from the emitter and cancel its Vgs
+elsewhere) for start-up and line at 1.62 V cold.
+
+Verdict: **iref_drift kept at +-2 %** (brief). It is met with about 0.5 % margin, and only with
+a library that applies the resistor tc (pitfall 1). Expected worst corner: fs and sf (+1.44,
++1.19 %), at -40 C.
+
+## Start-up
+
+The beta multiplier has a second operating point at zero current (measured: with no start-up
+circuit the DC solution sits at 1.3 nA leakage state, v(a) = 50 mV). Start-up: a sense nfet
+(gate on M1's gate node `a`) pulls node `st` low once the core runs; while the core is off, `st`
+is pulled high and an injector nfet (gate `st`) pushes current from the mirror node `b` into `a`.
+Once started the injector is off and the only static cost is the pull-up's current into the
+sense device.
+
+Measured (`su*.sp`, prototype at tt 27 C):
+
+| pull-up on `st` | starts at VDD | t90 after a 1 us ramp | idle cost |
+|---|---|---|---|
+| 4 diode pfets 0.42/4 | 1.62 V (tt) | 138 us | < 0.1 nA |
+| 2 diode pfets 0.42/20 | 1.30 V (tt), 1.59 V (ss 27 C); none at ss -40 C 1.62 V in 13 ms | 86 us | < 0.1 nA |
+| 2 or 3 diode nfets 0.42/20 | none at ss -40 C 1.62 V in 13 ms; starts at ff 85 C (t90 47-147 us) | | |
+
+So the time constant once started is small (C of the core nodes ~0.5 pF charged by ~8 nA:
+0.5 pF x 0.9 V / 8 nA = 56 us; measured 86-138 us) but a stack pull-up fails cold and slow at
+1.62 V because pfet |Vt| is about 1 V there (the started state itself exists at ss -40 C 1.62 V:
+7.5 nA). Design rule for the block: the pull-up must hold `st` above ~0.5 V with pA currents at
+VDD = 1.62 V, -40 C, ss, and the sense device must win over it by orders at ff 85 C. A leakage-ratio
+pull-up (minimum-L pfet, gate at VDD: 4 pA at ss -40 C, 3.1 nA at ff 85 C) against a long-L sense
+nfet should do that at an idle cost < 5 nA hot, < 0.02 nA at tt 27 C (hand estimate from the leakage runs; not simulated yet).
+
+Keep the large gate loads (trim DAC units, 31 x 80 um2 of pfet gate, about 9 pF at 8.9 fF/um2)
+off the core mirror node: fed from their own master branch they do not slow I_REF (with them on
+the core node t = 9 pF x 0.9 V / 8 nA = 1 ms, the whole limit).
+
+Verdict: **startup kept at 1 ms** (brief); measured 0.09-0.14 ms where it starts, but cold start
+at 1.62 V is an open risk. The 10 ms ramp is read as time from VDD reaching 1.8 V (from the start
+of the ramp it could never be < 1 ms). Worst corners: ss -40 C 1.62 V (start), hh -40 C (least
+current, slowest charge).
+
+## IREF process and mismatch
+
+**iref_typ** (tt 27 C 1.80 V, 9..11 nA): I_REF = U_T ln K / R1 + V_R2 / (4 R2), set by R1 and R2;
+prototype 10.46 nA. The window +-10 % is what remains for the layout (contact and head
+resistance of 4 resistor heads of 188 ohm are negligible against 8 Mohm) and model differences
+between libraries (10.46 nA both libraries at 25 C). **Kept** (brief).
+
+**iref_process** (every corner, 27 C, relative to tt): the FET corners move the current only
+through the residue of V_R1 and V_R2 (ss -0.9 %, ff +0.9 %, sf +1.4 %, fs -1.4 %); the resistor
+corners move sheet resistance by -15 % / +15 % (notes; model 1700 / 2300 ohm/square) and I by
+1/0.85 = +17.6 %, 1/1.15 = -13.0 %. Measured: ll +18.2 %, hh -13.4 %. The brief's +-25 % leaves
+7 points unused; a current reference whose spread is set by one sheet resistance has no reason
+to be allowed more than that spread plus the FET residue. **Tightened to +-20 %** (limits at
++17.6 + 1.4 % FET residue + 1 % layout allowance). Worst: ll (high), hh (low).
+
+**iref_mc** (sigma/mean, tt_mm, <= 6 %): with sizes M1 4/8 (32 um2), M2 8 x 32 um2, pfet mirror
+4/16 (64 um2 each), output copy 4/16:
+- M1/M2 Vgs difference: 7.6 x sqrt(1/32 + 1/256) = 1.43 mV against V_R1 = 66 mV: 2.2 %;
+- pfet core mirror: ratio error 7.4 x sqrt(2/64) / (n_p U_T = 1.4 x 25.9 mV = 36 mV, deep weak
+  inversion; conservative, `pfet.sp` measured n_p = 2.24 at 4-40 nA/square, which would give 2.3 %) = 3.6 %,
+  entering as ln(K(1+e)) so divided by ln 8: 1.75 %;
+- pfet output copy of I_REF: 3.6 %;
+- R1: 3.47 % / sqrt(0.35 x 1100) = 0.18 %; CTAT branch (22 % weight, ~5 % own sigma): 1.1 %.
+Total sigma = sqrt(2.2^2 + 1.75^2 + 3.6^2 + 0.18^2 + 1.1^2) = 4.8 %. With the prototype's
+smaller devices (2/4, 2/8) it is about 7 %. **Kept at 6 %** (brief): it fixes the device areas
+above, and the combined library (smaller mismatch) would show about half.
+
+## Supply sensitivity
+
+**iref_line** (+-1 %/V, 1.62..1.98 V, every process corner): prototype with simple mirrors:
+10.355 / 10.458 / 10.557 nA at 1.62 / 1.80 / 1.98 V (tt 25 C) = +5.4 %/V. Hand: the pfet mirror
+sees different Vsd on its two sides (diode 0.94 V, M1 side 1.36 V at 1.8 V), and subthreshold
+output conductance (measured on the nfet: +13 % per 1.2 V at L = 8, about 11 %/V; assume the same
+for the pfet) moves the mirror ratio by ~11 %/V, which enters as 1/ln K: 11 / 2.08 = 5.3 %/V, as
+measured. A cascode on the pfet mirror (gain ~30 in subthreshold) brings it to ~0.2 %/V; the
+output copies need cascodes too. Head-room at 1.62 V: pfet Vsg 0.94 V (tt), ~1.1 V (ss -40 C) +
+cascode Vsd,sat 0.1 V + nfet Vgs 0.44-0.55 V: fits, with 0.0-0.1 V to spare cold, so a
+low-voltage (wide-swing) cascode is needed. **Kept at +-1 %/V** (brief). Worst: ss at 1.62 V
+(head-room) and ff (highest output conductance).
+
+**ratio_line** (+-0.5 %/V): the tap ratio depends on VDD only through the span, i.e. through
+I_L: `d ln r / dV = (ln 2 / N) x d ln I_L / dV`. With the cascoded core (~0.2-0.3 %/V) this is
+0.2 %/V at N = 1; adjacent taps see the same Vds so their DIBL cancels. **Kept** (brief). Worst
+N = 1, ss 1.62 V.
+
+## Ladder PTAT law
+
+A tap device (nfet, source at ground, gate on tap k) in weak inversion carries
+`I_k = I_S exp(V_k / (n U_T))`, so adjacent taps with a step `dV` have the ratio
+`r = exp(dV / (n U_T))`. For `r = 2^(1/N)`: `dV = n U_T ln 2 / N`. With n = 1.49 (chord slope
+measured over the taps, `tap.sp`) and U_T = 25.86 mV at 27 C:
+
+| N | ratio | step dV | span over 7 steps | ladder R at I_L = 10 nA |
+|---|---|---|---|---|
+| 1 | 2 | 26.7 mV | 187 mV | 18.7 Mohm (2540 um of w=0.35) |
+| 2 | 1.414 | 13.05 mV | 91 mV | 9.1 Mohm |
+| 3 | 1.260 | 8.66 mV | 61 mV | 6.1 Mohm |
+
+(dV measured by `tap.sp` at tt 27 C with I_bot = 1 nA into a W/L 32/4 master: 26.67, 13.05,
+8.66 mV; hand with n = 1.5: 26.9, 13.4, 9.0 mV.)
+
+The span is `I_L x R_L` with `I_L` a copy of the PTAT current `I_P = U_T ln K / R1` from the same
+res_xhigh_po: `span = m ln K U_T (R_L / R1)`. The resistor tc and the sheet corner cancel in
+R_L / R1, so span is proportional to U_T and the exponent `dV / (n U_T)` is independent of
+temperature except for n(T). Note the ladder must be fed from the pure PTAT part `I_P`, not from
+`I_REF`, which carries the 1/R-compensating CTAT share.
+
+n is what is left: its spread over FET corners is 0.2 % (`fet.sp`, ss/ff within 0.003 of tt),
+absorbed by the span trim together with the mismatch of the ladder current
+(see [Trim DAC](#trim-dac)). Its change with temperature is small at the tap current densities
+(chord n over the N = 1 taps, from the measured step: 1.494 at -40 C, 1.488 at 27 C, 1.490 at 85 C): measured at fixed code with span proportional to T
+(`tap.sp`), the largest change of an adjacent ratio from 27 C is 0.69 % at -40 C (N = 1, top
+pair), 0.08 % (N = 2), 0.03 % (N = 3); 85 C: 0.04 % / 0.04 % / 0.02 %.
+
+**ratio_drift kept at +-1.5 %** (brief): the measured 0.69 % is on ideal sources; the real
+ladder adds the temperature dependence of the mirror copies of I_L and of the bottom master.
+Worst: N = 1, -40 C, top tap pair.
+
+## Tap-ratio systematic error
+
+n is not constant with current (`nloc.sp`): 1.444, 1.464, 1.545, 1.603 at 0.1, 1, 10, 30
+nA/square. An octave ladder (N = 1) spans 2^7 = 128 in current, so with a uniform ladder the
+adjacent ratios differ along the ladder. Measured (`tap.sp`, tt 27 C, taps W/L 32/4, bottom tap 1
+nA, i.e. 0.125..16 nA/square, step set so that the geometric mean ratio is exact, as a trim would):
+
+| N | error of ratios 0-1 .. 6-7 (%) | max |
+|---|---|---|
+| 1 | +2.14 +1.73 +1.16 +0.39 -0.57 -1.73 -3.02 | 3.02 |
+| 2 | +0.33 +0.25 +0.15 +0.04 -0.09 -0.25 -0.43 | 0.43 |
+| 3 | +0.12 +0.09 +0.05 +0.01 -0.04 -0.09 -0.15 | 0.15 |
+
+ss and ff give the same within 0.01 %; a lower density (0.2 nA bottom) gives the mirrored shape
+(+2.56 .. -0.34 %, leakage raising n at 10 pA/square). A span trim cannot remove this shape.
+Fix: **taper the ladder** for N = 1: segment k gets `R_k = R_mean (1 - e_k / ln 2)`
+(-3.1 % .. +4.4 %), fixing the 27 C shape; what stays is its change with temperature (0.69 %
+at -40 C, above) and the trim quantization (span step 1.40 % gives +-0.70 % span, +-0.49 % in the
+N = 1 ratio). The trim search centres the remaining error, so expect ~0.8-0.9 % at N = 1, -40 C;
+N = 2, 3 need no taper (0.43 %, 0.15 % + 0.25 % / 0.16 % quantization).
+
+**ratio_sys kept at +-1 %** (brief), binding at N = 1 and only with a tapered ladder and the tap
+density fixed (bottom tap current from the PTAT master, 0.1-0.2 nA/square). Worst: N = 1 at
+-40 C, top pair.
+
+## Trim DAC
+
+Span as a function of code c (0..31): `span(c) = S_mid (1 + s (c - 16))`, mid-code = 16.
+- trim_range (reach): code 0 <= -20 % needs 16 s >= 20 %, s >= 1.25 %; code 31 >= +20 % needs
+  15 s >= 20 %, s >= 1.333 %.
+- trim_step: every step <= 1.5 % of the mid-code span.
+So s must lie in 1.333..1.5 %. Design s = 1.40 %: code 0 = -22.4 %, code 31 = +21.0 %.
+
+Implementation: the ladder current is `I_L = I_base + c I_u`, I_base = 0.776 I_mid,
+I_u = 0.0140 I_mid, from a **unary (thermometer) current DAC**: 31 equal pfet units switched by a
+5-to-31 decoder from the latch bank, plus a base source. Every code step adds one more unit and
+removes none, so the transfer is monotonic by construction whatever the mismatch (a binary DAC
+is not: its 15->16 step is the difference of two 16-unit sums, sigma = sqrt(31) sigma_u).
+
+DNL of a unary DAC = the mismatch of one unit: DNL_k = I_u,k / I_u - 1. The step limit leaves
++(1.5 / 1.40 - 1) = +0.07 LSB for positive DNL at s = 1.40 % (+0.125 LSB at the smallest legal s =
+1.333 %, +0.16 at s = 1.29 % if mid-code is taken as 15.5), so the brief's +-0.5 LSB can never be
+reached without failing trim_step first. Unit size for 3 sigma <= 0.07 LSB: sigma_u <= 2.3 %,
+`sigma_u = A_VT / sqrt(WL) / (n_p U_T)`, so sqrt(WL) >= 7.4 / (0.023 x 36) = 8.9, WL >= 80 um2
+(pfet W/L 4/20). The base source only moves the span as a whole, which the trim corrects, so it
+can be small. At nominal die (the corner rows of trim_step and trim_dnl are not MC) the DNL comes
+only from the units' different Vds and switch drops: with cascoded units well below 0.05 LSB.
+**trim_dnl tightened to +-0.25 LSB**; **trim_step kept** at 1.5 %; **trim_range kept** at
++-20 % (reach). Worst corners: the ratio is set by geometry, so FET corners barely move s; ss
+-40 C (least head-room for the unit cascodes) for DNL.
+
+The offset (bottom end) is not trimmed: the bottom of each ladder is the gate of a
+diode-connected master of the tap device type carrying a PTAT copy I_bot, so tap k carries
+`I_bot x (size ratio) x r^k` whatever the process. The ladder current is returned by a matched
+sink so the master carries I_bot only.
+
+One code serves both ladders: their spans must then match without a per-ladder trim, or the
+trimmed ratio rows see the mismatch of two mirror copies (3.6 % sigma in span, 2.5 % in an N = 1
+ratio). Two ways out: both ladders in one series string carrying the same I_L (spans match to
+the resistor, 0.1 %; the second ladder's offset is then a fixed number of steps), or
+resistor-degenerated copies (factor ~6 better). The series string is assumed below.
+
+## Tap-ratio mismatch budget
+
+Per adjacent ratio (ln units, sigma), after the reference and ladder above:
+
+| source | sigma in ln r | can the span trim correct it? |
+|---|---|---|
+| tap output devices, each `A_VT / sqrt(WL) / (n U_T)`, two per ratio | sqrt(2) x 7.6 / sqrt(WL) / 38.8 mV | no (per tap, random) |
+| ladder segment resistance (N = 1: 2540/7 = 363 um of w 0.35) | 3.47 % / sqrt(0.35 x 363) x ln 2 = 0.21 % | no |
+| span (I_L): core 2.8 %, DAC master copy 3.6 %, R_L/R1 0.2 % = 4.6 % | 4.6 % x ln 2 / N = 3.2 % (N=1), 1.6 %, 1.1 % | yes (common to all taps) |
+| trim quantization (uniform +-0.70 % span) | 0.40 % / sqrt 3 x ln 2 / N = 0.28 % (N=1) | (residual of the trim) |
+
+**ratio_mc_trimmed** (3 sigma <= 3 %): sigma <= 1.0 %, leaving sqrt(1.0^2 - 0.21^2 - 0.28^2) =
+0.93 % for the output devices: sqrt(WL) >= sqrt(2) x 7.6 / (0.0093 x 38.8) = 29.8, **WL >= 890 um2
+per tap device** (e.g. nfet W/L 60/15, which also puts a 0.5 nA bottom tap at 0.125 nA/square).
+Sixteen such devices (two ladders x 8) cost 14,200 um2 = 0.014 mm2, a third of the area limit;
+at 3 sigma = 5 % it would be 0.005 mm2. A span trim corrects only the errors common to all taps
+of a ladder (reference current and its copies, R_L/R1, n's process spread, any mismatch of the
+DAC base); it cannot correct the per-tap device and segment errors, which therefore size the
+devices. **Kept at 3 %** (brief).
+
+**ratio_mc_untrimmed** (3 sigma <= 10 %, mid-code): sqrt(0.93^2 + 0.21^2 + 3.16^2) = 3.30 % at
+N = 1: 3 sigma = 9.9 %, at the limit; N = 2: 1.85 % (5.6 %); N = 3: 1.42 % (4.3 %). N = 1
+is met only with the core and the DAC master as sized above (or larger). **Kept at 10 %**
+(brief). With A_VT = 9.3 mV um (ngspice library, measured) the devices would need 1,330 um2; with
+the combined library (~4 mV um) 250 um2.
+
+## Tap compliance
+
+Brief: each tap current within +-2 % while its output moves 0.3..1.5 V. A single subthreshold
+output device fails by far (`comp.sp`: +15.7 % W/L 4/4, +12.8 % 4/8, +12.9 % 8/16, +24.7 % 4/1),
+so every tap gets an nfet cascode (gate at a fixed ~0.55-0.60 V bias shared by all taps). Measured
+(`comp2.sp`, tap 4/4, cascode 4 x 4/4): +0.19 % (7 nA, Vc 0.55), +0.17 % (Vc 0.60), +0.14 % (37 nA),
++0.52 % (1.1 nA), +0.31 % (ss -40 C, 2.8 nA). Hand: subthreshold output conductance
+(~11 %/V) divided by the cascode's intrinsic gain (gm ro ~ 30-50) = 0.2-0.4 %/V x 1.2 V. At 0.3 V
+the cascode needs Vds,sat ~4 U_T = 0.1 V on each device: 0.3 V is enough when the cascode gate
+is at 0.55-0.6 V. **Tightened to +-1 %** (3x margin over the measured worst 0.52 %).
+
+## Current budget
+
+Delivered tap currents excluded. At tt 27 C 1.80 V:
+
+| part | nA |
+|---|---|
+| reference prototype, measured (`ref2.sp`: core 2 x 8.1, pnp bias 8.1, CTAT branch 9.2, output copies 10.4, start-up ~0) | 44.1 |
+| cascode bias branches for the core and the copies (2 x 8) | 16 |
+| trim DAC master branch (shared) | 8 |
+| ladder current I_L, one series string for both ladders, at code 31 | 12 |
+| bottom masters 2 x I_bot (0.5-1 nA) and ladder return sink | 3 |
+| tap cascode bias | 2 |
+| latch bank and decoder leakage (L >= 0.5 um devices) | < 0.1 |
+| total | ~85 |
+
+With two separate ladder currents instead of one string: +12, ~97 nA. **idd_typ tightened to 150
+nA** (50 % margin on the two-ladder figure).
+
+Worst corner: all currents are PTAT / R: +19 % at 85 C (T ratio 358/300) and +18 % at ll
+(measured ll 52.2 nA vs 44.1 tt for the prototype); 97 x 1.19 x 1.18 = 136 nA, plus 1.98 V (+2 %)
+and leakage. Leakage is where the hot corners can blow the budget: a minimum-length pfet leaks
+3.1 nA (ff 85 C) to 5.2 nA (fs 85 C) each (`leak2.sp`); forty of them in the latch bank and
+decoder would add 200 nA. With L >= 0.5 um on every digital and switch device it is 2-3 pA each.
+**idd_max tightened to 300 nA** (2.2 x the estimate; holds only with the L >= 0.5 um rule).
+Worst: ll or fs at 85 C, 1.98 V.
+
+## Latch bank leakage
+
+Five static latches (two cross-coupled inverters each) and their write gating: about 4 off
+devices per latch, 20 in all; with the 5-to-31 decoder of the DAC (if it is counted with the
+bank) about 60 more. At tt 27 C, L >= 0.5 um: 2.2 pA (pfet), 1.9 pA (nfet) each: 20 x 2.2 pA =
+0.044 nA, 80 devices 0.18 nA. Minimum-length pfets would be 16 pA each (tt 27 C): 0.3-1.3 nA, at
+the brief's limit. **latch_idd tightened to 0.25 nA**, which also makes the L >= 0.5 um rule
+testable at the row's condition. latch_pattern (0 errors) **kept**; worst corners for it: ss
+-40 C 1.62 V (weakest write) and ff/fs 85 C (leakage against a held node; with L >= 0.5 um
+devices, leakage of 2-3 pA against a latch holding current of > 1 nA is no threat).
+
+## Area budget
+
+Resistor pitch from the Magic generator (`g.tcl`): one w=0.35 leg every 0.83 um, so 1 um of
+resistor length costs ~0.83 um2 (0.29 um2 per square).
+
+| part | um2 |
+|---|---|
+| R1 (1100 um) and R2 (9000 um), with ring | 9,300 |
+| ladder(s), N = 1 worst: 2 x 2540 um | 4,300 |
+| 16 tap devices x 890 um2 ([mismatch budget](#tap-ratio-mismatch-budget)) | 14,200 |
+| 16 tap cascodes (4 x 4/4) | 1,000 |
+| trim DAC: 31 units x 80 um2 + base + switches | 3,000 |
+| core, pnp (W0p68 cell with its ring, ~10 x 10 um), mirrors, cascodes | 2,000 |
+| latch bank and decoder (L >= 0.5 um) | 1,000 |
+| sum of devices | 34,800 |
+| routing and guard-ring overhead ~15 % | ~40,000 |
+
+So the 0.04 mm2 limit is about what the mismatch-driven tap devices and the CTAT resistor need.
+R2 is the lever if space is short: running the CTAT branch at 2x current with an 8:1 mirror halves
+R2 (-3,700 um2) for +9 nA. **area kept at 0.04 mm2** (brief).
+
+## Corner set
+
+The set (brief): FET tt ss ff sf fs with typical R, resistor ll hh with tt FETs; -40, 27, 85 C;
+1.62, 1.80, 1.98 V. MC: tt_mm, fixed seed, not the `mc` section (notes: its res_xhigh_po sigma is
+~125 %). Temperature rows of I_REF need a library that applies the res_xhigh_po tc
+([pitfalls](#model-library-pitfalls)).
+
+Expected worst corners (for the CI short set: typical plus the two named):
+
+| row | worst (expected) | CI short set |
+|---|---|---|
+| iref_process | ll (+18 %), hh (-13 %) | tt, ll, hh |
+| iref_drift | fs, sf at -40 C | tt, fs, sf |
+| iref_line | ss 1.62 V, ff | tt, ss, ff |
+| trim_step, trim_dnl | ss -40 C (cascode head-room), ff | tt, ss, ff |
+| ratio_sys | N = 1, -40 C (n(I) shape changes), ss/ff equal within 0.01 % | tt_27, tt_-40, tt_85 |
+| ratio_drift | N = 1, -40 C | tt, ss, ff over -40..85 |
+| ratio_line | N = 1, ss 1.62 V | tt, ss, ff |
+| idd_max | ll / fs at 85 C, 1.98 V | tt, ll_85_1v98, fs_85_1v98 |
+| startup | ss -40 C 1.62 V (start), hh -40 C (slow) | tt, ss_-40_1v62, hh_-40 |
+| latch_pattern | ss -40 C 1.62 V, fs/ff 85 C | tt, ss_-40, ff_85 |
+
+## Per-row summary
+
+| id | brief | project | how | one-line reason |
+|---|---|---|---|---|
+| iref_typ | 9..11 nA | 9..11 nA | kept | set by R1, R2; prototype 10.46 nA |
+| iref_process | +-25 % | +-20 % | tightened | spread is the sheet corner (+17.6/-13 %) plus < 1.5 % FET residue |
+| iref_mc | <= 6 % | <= 6 % | kept | 4.8 % sigma with M1 4/8, mirrors 4/16 |
+| iref_drift | +-2 % | +-2 % | kept | PTAT core + 22 % pnp CTAT share: 0.95-1.44 % over the corners |
+| iref_line | +-1 %/V | +-1 %/V | kept | 5.4 %/V without cascodes, ~0.2 %/V with |
+| trim_range | -20/+20 % reach | same | kept | s = 1.40 %/LSB gives -22.4 / +21.0 % |
+| trim_step | <= 1.5 % | <= 1.5 % | kept | 1.40 % nominal; range forces >= 1.333 % |
+| trim_dnl | +-0.5 LSB | +-0.25 LSB | tightened | range + step leave +0.07..0.16 LSB; unary DAC 3 sigma 0.07 LSB |
+| ratio_sys | +-1 % | +-1 % | kept | needs a tapered N = 1 ladder; ~0.9 % expected |
+| ratio_mc_untrimmed | <= 10 % | <= 10 % | kept | 9.9 % at N = 1 with the sizes above |
+| ratio_mc_trimmed | <= 3 % | <= 3 % | kept | sets tap device area 890 um2 (0.014 mm2) |
+| ratio_drift | +-1.5 % | +-1.5 % | kept | 0.69 % ideal at N = 1, -40 C |
+| ratio_line | +-0.5 %/V | +-0.5 %/V | kept | (ln 2 / N) x line of I_L |
+| idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 85-97 nA |
+| idd_max | <= 400 nA | <= 300 nA | tightened | estimate 136 nA with L >= 0.5 um digital |
+| area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2 |
+| startup | <= 1 ms | <= 1 ms | kept | 0.09-0.14 ms measured where it starts; cold start open |
+| latch_pattern | 0 errors | 0 errors | kept | functional |
+| latch_idd | <= 1 nA | <= 0.25 nA | tightened | L >= 0.5 um: ~0.05-0.18 nA |
+| tap_compliance | +-2 % | +-1 % | tightened | cascoded tap: 0.14-0.52 % measured |
