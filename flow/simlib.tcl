@@ -69,22 +69,37 @@ proc ::sim::full_set {} {
     return $out
 }
 
-# Write the model include for a corner (FET and resistor corners combined, as the kit's own
-# .lib sections do, but crossed).  mm=1 switches mismatch on (the tt_mm style).
-proc ::sim::write_models {file fet res {mm 0}} {
-    set C [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set rp [dict get {tt nom ll low hh high} $res]
+# Write the model include for a corner (FET and resistor corners crossed, as the kit's own .lib
+# sections do for one axis at a time).  mm=1 switches mismatch on (the tt_mm style).
+# lib: "ngspice" (default) = libs.tech/ngspice, whose res_xhigh_po applies its temperature
+#      coefficient (tc1 -1.47e-3/C); "combined" = libs.tech/combined, several times faster to load
+#      but its behavioural res_xhigh_po body drops the tc in ngspice 45 (docs/hand-analysis.md,
+#      "Model library pitfalls"): use it only where no resistor temperature law matters.
+proc ::sim::write_models {file fet res {mm 0} {lib ngspice}} {
     set rc [dict get {tt res_typical__cap_typical ll res_low__cap_low hh res_high__cap_high} $res]
-    set fh [open $file w]
-    puts $fh "* models: FET $fet, resistor/capacitor $res, mismatch $mm (written by flow/simlib.tcl)"
-    puts $fh ".param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n.param corner_factor=1"
-    puts $fh ".param process_mc_factor=1\n.param mismatch_factor=1"
-    foreach f [list continuous/parameters_fet_$fet.spice continuous/parameters_res_$rp.spice \
+    switch -- $lib {
+        ngspice {
+            set C [file join $::env(PDK_ROOT) sky130A libs.tech ngspice]
+            set params ".param mc_mm_switch=$mm\n.param mc_pr_switch=0"
+            set files [list corners/$fet.spice r+c/$rc.spice r+c/${rc}__lin.spice corners/$fet/specialized_cells.spice]
+        }
+        combined {
+            set C [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+            set rp [dict get {tt nom ll low hh high} $res]
+            set params ".param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1"
+            set files [list continuous/parameters_fet_$fet.spice continuous/parameters_res_$rp.spice \
                    continuous/parameters_cap_$rp.spice continuous/models_global.spice \
                    continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
                    continuous/models_resistors.spice continuous/models_capacitors.spice \
                    corners/$fet.spice corners/$fet/specialized_cells.spice \
-                   rescap/$rc.spice rescap/${rc}__lin.spice] {
+                   rescap/$rc.spice rescap/${rc}__lin.spice]
+        }
+        default {error "unknown model library '$lib': legal ngspice, combined"}
+    }
+    set fh [open $file w]
+    puts $fh "* models: FET $fet, resistor/capacitor $res, mismatch $mm, library $lib (flow/simlib.tcl)"
+    puts $fh $params
+    foreach f $files {
         if {![file exists [file join $C $f]]} {close $fh; error "model file missing: [file join $C $f]"}
         puts $fh ".include [file join $C $f]"
     }
@@ -96,11 +111,14 @@ proc ::sim::write_models {file fet res {mm 0}} {
 proc ::sim::read_bench {file} {
     if {![file readable $file]} {error "bench not found: $file"}
     set fh [open $file]; set text [read $fh]; close $fh
-    set d [dict create text $text short {} mcstat {} dut {} file [file normalize $file]]
+    set d [dict create text $text short {} mcstat {} dut {} dut_pex {} lib ngspice file [file normalize $file]]
     foreach line [split $text \n] {
-        if {[regexp {^\*\s*(short|mcstat|dut|dut_pex):\s*(.*)$} $line -> k v]} {
+        if {[regexp {^\*\s*(short|mcstat|dut|dut_pex|lib):\s*(.*)$} $line -> k v]} {
             if {$k eq "mcstat"} {dict lappend d mcstat [string trim $v]} else {dict set d $k [string trim $v]}
         }
+    }
+    if {[dict get $d lib] ni {ngspice combined}} {
+        error "bench $file: '* lib: [dict get $d lib]' not one of: ngspice combined"
     }
     return $d
 }
@@ -112,7 +130,7 @@ proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0}} {
     variable root
     set c [parse_corner $corner]
     file mkdir $rundir
-    write_models [file join $rundir models.spice] [dict get $c fet] [dict get $c res] $mm
+    write_models [file join $rundir models.spice] [dict get $c fet] [dict get $c res] $mm [dict get $bench lib]
     file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $rundir .spiceinit]
     set dutinc ""
     if {$dut ne ""} {

@@ -70,3 +70,13 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
     lassign [::t::run {*}$chk -meas $out/fault -require demo_isub -out $out/fault/spec] rc2 text2
     list [expr {$rc == 0 && $rc2 == 1 && [regexp {FAIL demo_isub at} $text2]}] [lindex [split $text2 \n] end-1]
 }
+::t::case resistor_tc_in_models {
+    # the default model library must apply res_xhigh_po's tc (the combined library drops it)
+    lassign [::t::run tclsh flow/corners.tcl -bench tests/cases/flow/bench_rtc.spice -out $out/rtc] rc text
+    if {$rc} {error $text}
+    set fh [open $out/rtc/bench_rtc.sch.data.tsv]
+    foreach l [split [string trim [read $fh]] \n] {lassign [split $l \t] k c v; if {$k eq "r"} {set r($c) $v}}
+    close $fh
+    set lo [expr {$r(tt_m40_1v80) / $r(tt_27_1v80)}]; set hi [expr {$r(tt_85_1v80) / $r(tt_27_1v80)}]
+    list [expr {$lo > 1.08 && $lo < 1.14 && $hi > 0.89 && $hi < 0.95}] [format "R(-40)/R(27) = %.4f, R(85)/R(27) = %.4f" $lo $hi]
+}

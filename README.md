@@ -38,7 +38,8 @@ Monte Carlo), `make spec` (the checker over everything measured under build/), `
   `* short: ...` (typical plus the extremes the hand analysis found worst).
 - **A bench** is an ngspice deck with placeholders `{{MODELS}} {{DUT}} {{TEMP}} {{VDD}} {{COND}}`
   and a `.control` block that prints `MEAS <spec-id> <value>` per spec figure and `DATA <name> <value>`
-  for anything else. `tclsh flow/corners.tcl -bench B -set short|full|c1,c2 -view sch|pex` runs it
+  for anything else; `* lib: ngspice` (default, applies the res_xhigh_po temperature coefficient)
+  or `* lib: combined` (faster to load, drops that tc). `tclsh flow/corners.tcl -bench B -set short|full|c1,c2 -view sch|pex` runs it
   in parallel over `nproc` and writes `build/sim/<bench>.<view>.meas`.
 - **Monte Carlo**: `tclsh flow/mc.tcl -bench B -n 200 -seed 1 -corner tt_27_1v80` runs die i with
   `.option seed=1+i` under the mismatch models (the kit's `tt_mm` switch), crossed with the chosen

@@ -16,9 +16,11 @@
 
 ## Running tools
 - Magic: `magic -dnull -noconsole -rcfile kit/magicrc SCRIPT.tcl` (batch). Output under build/.
-- ngspice: `ngspice -b DECK`; model library `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
-  with the section from the corner; `.spiceinit` (copy of the kit's spinit) beside the deck, which the
-  corner runner writes into each run directory.
+- ngspice: `ngspice -b DECK`, run by flow/corners.tcl or flow/mc.tcl, which write the corner's model
+  include (FET and resistor corner crossed) and `.spiceinit` (copy of the kit's spinit) into each run
+  directory. Model library: `libs.tech/ngspice` by default, because `libs.tech/combined` loads faster
+  but drops res_xhigh_po's temperature coefficient in ngspice 45 (docs/hand-analysis.md, "Model
+  library pitfalls"); a bench may say `* lib: combined` where no resistor temperature law matters.
 - Every script that writes a cell writes to a temporary name first and renames on success, so
   a failure leaves no half-written output.
 
