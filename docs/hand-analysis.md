@@ -33,6 +33,7 @@ Numbers come from three places, always said which:
 | `ref2.sp` via `runref2.sh` | prototype reference (below), DC sweep of temperature -40..85 C step 5 | see [Temperature law of I_REF](#temperature-law-of-iref) |
 | `su*.sp` | prototype reference, VDD ramp 1 us and 10 ms, start-up variants | see [Start-up](#start-up) |
 | `tap.sp` | eight nfet taps, gates at v(master)+k*step, master diode at I_bot | see [Tap-ratio systematic error](#tap-ratio-systematic-error) |
+| `tapmm_*.sp` | 40 tap-sized nfets W/L 60/15 (900 um2), common gate, Vds 0.9 V, tt_mm seed 5 | sigma of ln I at 0.54 nA: 0.33 % (combined), 0.59 % (ngspice lib); at 46 nA: 0.30 % / 0.54 % |
 | `g.tcl` (Magic) | bounding box of `sky130::sky130_fd_pr__res_xhigh_po_0p35` w 0.35 l 100, nx 1 and 10 | 2.01 um wide for one leg, 9.48 um for ten: leg pitch 0.83 um; length overhead 5.8 um |
 
 ## Model library pitfalls
@@ -139,21 +140,25 @@ Measured (`su*.sp`, prototype at tt 27 C):
 | 4 diode pfets 0.42/4 | 1.62 V (tt) | 138 us | < 0.1 nA |
 | 2 diode pfets 0.42/20 | 1.30 V (tt), 1.59 V (ss 27 C); none at ss -40 C 1.62 V in 13 ms | 86 us | < 0.1 nA |
 | 2 or 3 diode nfets 0.42/20 | none at ss -40 C 1.62 V in 13 ms; starts at ff 85 C (t90 47-147 us) | | |
+| leakage ratio: pfet 0.84/0.15 gate at VDD against sense nfet 0.42/2 | 0.94 V (tt); none at ss -40 C 1.62 V (10 ms ramp) nor hh -40 C 1.80 V (1 us ramp); at ff 85 C 1.98 V the injector stays on (I_REF 39 nA instead of ~13) | 219 us | pA at tt |
 
 So the time constant once started is small (C of the core nodes ~0.5 pF charged by ~8 nA:
 0.5 pF x 0.9 V / 8 nA = 56 us; measured 86-138 us) but a stack pull-up fails cold and slow at
 1.62 V because pfet |Vt| is about 1 V there (the started state itself exists at ss -40 C 1.62 V:
 7.5 nA). Design rule for the block: the pull-up must hold `st` above ~0.5 V with pA currents at
-VDD = 1.62 V, -40 C, ss, and the sense device must win over it by orders at ff 85 C. A leakage-ratio
-pull-up (minimum-L pfet, gate at VDD: 4 pA at ss -40 C, 3.1 nA at ff 85 C) against a long-L sense
-nfet should do that at an idle cost < 5 nA hot, < 0.02 nA at tt 27 C (hand estimate from the leakage runs; not simulated yet).
+VDD = 1.62 V, -40 C, ss, and the sense device must win over it by orders at ff 85 C. None of the
+four simple pull-ups tried does both: a diode stack loses its head-room cold (pfet |Vt| ~1 V), and a
+leakage-ratio pull-up spans 4 pA (ss -40 C) to 3.1 nA (ff 85 C) per device, three decades, so it is
+too weak cold or too strong hot. The start-up is the main open design risk of the reference block;
+candidates: a pull-up that is switched off by a mirror copy of the running current (no static
+path when started), helped by a MIM kick from the VDD ramp for the fast ramp.
 
 Keep the large gate loads (trim DAC units, 31 x 80 um2 of pfet gate, about 9 pF at 8.9 fF/um2)
 off the core mirror node: fed from their own master branch they do not slow I_REF (with them on
 the core node t = 9 pF x 0.9 V / 8 nA = 1 ms, the whole limit).
 
-Verdict: **startup kept at 1 ms** (brief); measured 0.09-0.14 ms where it starts, but cold start
-at 1.62 V is an open risk. The 10 ms ramp is read as time from VDD reaching 1.8 V (from the start
+Verdict: **startup kept at 1 ms** (brief); measured 0.09-0.22 ms where it starts, but no start-up
+tried so far starts cold (ss/hh -40 C): open risk, not a reason to move the limit. The 10 ms ramp is read as time from VDD reaching 1.8 V (from the start
 of the ramp it could never be < 1 ms). Worst corners: ss -40 C 1.62 V (start), hh -40 C (least
 current, slowest charge).
 
@@ -315,7 +320,10 @@ Sixteen such devices (two ladders x 8) cost 14,200 um2 = 0.014 mm2, a third of t
 at 3 sigma = 5 % it would be 0.005 mm2. A span trim corrects only the errors common to all taps
 of a ladder (reference current and its copies, R_L/R1, n's process spread, any mismatch of the
 DAC base); it cannot correct the per-tap device and segment errors, which therefore size the
-devices. **Kept at 3 %** (brief).
+devices. Check (`tapmm_*.sp`, 40 devices W/L 60/15 at 0.54 nA): sigma of ln I = 0.59 % (ngspice
+library) / 0.33 % (combined), i.e. 0.84 % / 0.46 % per adjacent ratio against the 0.93 % budgeted;
+trimmed 3 sigma = 3 x sqrt(0.84^2 + 0.21^2 + 0.28^2) = 2.7 % with the ngspice library.
+**Kept at 3 %** (brief).
 
 **ratio_mc_untrimmed** (3 sigma <= 10 %, mid-code): sqrt(0.93^2 + 0.21^2 + 3.16^2) = 3.30 % at
 N = 1: 3 sigma = 9.9 %, at the limit; N = 2: 1.85 % (5.6 %); N = 3: 1.42 % (4.3 %). N = 1
@@ -434,7 +442,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 85-97 nA |
 | idd_max | <= 400 nA | <= 300 nA | tightened | estimate 136 nA with L >= 0.5 um digital |
 | area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2 |
-| startup | <= 1 ms | <= 1 ms | kept | 0.09-0.14 ms measured where it starts; cold start open |
+| startup | <= 1 ms | <= 1 ms | kept | 0.09-0.22 ms measured where it starts; no cold (-40 C) start yet |
 | latch_pattern | 0 errors | 0 errors | kept | functional |
 | latch_idd | <= 1 nA | <= 0.25 nA | tightened | L >= 0.5 um: ~0.05-0.18 nA |
 | tap_compliance | +-2 % | +-1 % | tightened | cascoded tap: 0.14-0.52 % measured |
