@@ -258,11 +258,23 @@ ss and ff give the same within 0.01 %; a lower density (0.2 nA bottom) gives the
 Fix: **taper the ladder** for N = 1: segment k gets `R_k = R_mean (1 - e_k / ln 2)`
 (-3.1 % .. +4.4 %), fixing the 27 C shape; what stays is its change with temperature (0.69 %
 at -40 C, above) and the trim quantization (span step 1.40 % gives +-0.70 % span, +-0.49 % in the
-N = 1 ratio). The trim search centres the remaining error, so expect ~0.8-0.9 % at N = 1, -40 C;
-N = 2, 3 need no taper (0.43 %, 0.15 % + 0.25 % / 0.16 % quantization).
+N = 1 ratio). Checked (`taper.sh`, `evalq.awk`: the N = 1 ladder with segment weights
+0.969 0.975 0.983 0.994 1.008 1.025 1.044, span searched for the smallest worst-pair error, then
+the same search restricted to a grid of 1.40 % span steps at the worst grid phase):
 
-**ratio_sys kept at +-1 %** (brief), binding at N = 1 and only with a tapered ladder and the tap
-density fixed (bottom tap current from the PTAT master, 0.1-0.2 nA/square). Worst: N = 1 at
+| case | best continuous span | on the 1.40 % trim grid (worst phase) |
+|---|---|---|
+| N = 1 tapered, tt 27 C / ss 27 C | 0.13 % / 0.13 % | 0.53 % / 0.53 % |
+| N = 1 tapered, tt -40 C / ff -40 C | 0.44 % / 0.43 % | 0.87 % / 0.87 % |
+| N = 1 tapered, tt 85 C | 0.05 % | 0.50 % |
+| N = 1 uniform, 27 C / -40 C | 2.65 % / 3.05 % | 3.09 % / 3.45 % |
+| N = 2 uniform, 27 C / -40 C | 0.40 % / 0.43 % | 0.63 % / 0.66 % |
+| N = 3 uniform, 27 C / -40 C | 0.15 % / 0.15 % | 0.28 % / 0.29 % |
+
+N = 2 and 3 need no taper.
+
+**ratio_sys kept at +-1 %** (brief), binding at N = 1 (0.87 % worst, ideal sources) and only
+with a tapered ladder and the tap density fixed (bottom tap current from the PTAT master, 0.1-0.2 nA/square). Worst: N = 1 at
 -40 C, top pair.
 
 ## Trim DAC
@@ -434,7 +446,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | trim_range | -20/+20 % reach | same | kept | s = 1.40 %/LSB gives -22.4 / +21.0 % |
 | trim_step | <= 1.5 % | <= 1.5 % | kept | 1.40 % nominal; range forces >= 1.333 % |
 | trim_dnl | +-0.5 LSB | +-0.25 LSB | tightened | range + step leave +0.07..0.16 LSB; unary DAC 3 sigma 0.07 LSB |
-| ratio_sys | +-1 % | +-1 % | kept | needs a tapered N = 1 ladder; ~0.9 % expected |
+| ratio_sys | +-1 % | +-1 % | kept | needs a tapered N = 1 ladder; 0.87 % worst measured on ideal sources |
 | ratio_mc_untrimmed | <= 10 % | <= 10 % | kept | 9.9 % at N = 1 with the sizes above |
 | ratio_mc_trimmed | <= 3 % | <= 3 % | kept | sets tap device area 890 um2 (0.014 mm2) |
 | ratio_drift | +-1.5 % | +-1.5 % | kept | 0.69 % ideal at N = 1, -40 C |
