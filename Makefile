@@ -9,9 +9,9 @@ NPROC    ?= $(shell nproc)
 export NPROC
 SUITES   ?=
 
-.PHONY: all test check-tools setup spec demo clean help
+.PHONY: all test check-tools setup spec demo kit clean help
 
-all: check-tools demo spec
+all: check-tools kit demo spec
 	@echo "make: NOT BUILT YET: current reference (issue 4), ladder distributor (issue 5), top block and datasheet (issue 6), fault runner (issue 7)"
 
 help:
@@ -24,6 +24,11 @@ setup: check-tools
 
 test: check-tools
 	@tclsh tests/run.tcl $(SUITES)
+
+# Every kit primitive of kit/sweep/*.tsv generated and signed off (DRC, KLayout DRC, LVS, structure),
+# plus the planted ring/dummy deletions; layouts in build/sweep/, pictures via flow/signoff/picture.tcl.
+kit: check-tools
+	tclsh tests/run.tcl kit_signoff kit_structure kit_errors
 
 # One-transistor demo bench through the corner and Monte Carlo runners and the checker.
 demo: check-tools
