@@ -34,6 +34,7 @@ Numbers come from three places, always said which:
 | `su*.sp` | prototype reference, VDD ramp 1 us and 10 ms, start-up variants | see [Start-up](#start-up) |
 | `tap.sp` | eight nfet taps, gates at v(master)+k*step, master diode at I_bot | see [Tap-ratio systematic error](#tap-ratio-systematic-error) |
 | `tapmm_*.sp` | 40 tap-sized nfets W/L 60/15 (900 um2), common gate, Vds 0.9 V, tt_mm seed 5 | sigma of ln I at 0.54 nA: 0.33 % (combined), 0.59 % (ngspice lib); at 46 nA: 0.30 % / 0.54 % |
+| `ref3b.sp`, `mcrun.sh` | cascoded prototype: line over corners; 24-die tt_mm MC (seed 1..24) in both libraries | see [Supply sensitivity](#supply-sensitivity), [IREF process and mismatch](#iref-process-and-mismatch) |
 | `g.tcl` (Magic) | bounding box of `sky130::sky130_fd_pr__res_xhigh_po_0p35` w 0.35 l 100, nx 1 and 10 | 2.01 um wide for one leg, 9.48 um for ten: leg pitch 0.83 um; length overhead 5.8 um |
 
 ## Model library pitfalls
@@ -185,9 +186,15 @@ to be allowed more than that spread plus the FET residue. **Tightened to +-20 %*
   entering as ln(K(1+e)) so divided by ln 8: 1.75 %;
 - pfet output copy of I_REF: 3.6 %;
 - R1: 3.47 % / sqrt(0.35 x 1100) = 0.18 %; CTAT branch (22 % weight, ~5 % own sigma): 1.1 %.
-Total sigma = sqrt(2.2^2 + 1.75^2 + 3.6^2 + 0.18^2 + 1.1^2) = 4.8 %. With the prototype's
-smaller devices (2/4, 2/8) it is about 7 %. **Kept at 6 %** (brief): it fixes the device areas
-above, and the combined library (smaller mismatch) would show about half.
+Total sigma = sqrt(2.2^2 + 1.75^2 + 3.6^2 + 0.18^2 + 1.1^2) = 4.8 % with the conservative pfet
+slope, 3.6 % with the measured one (n_p = 2.24: mirror 1.1 %, copy 2.3 %). With the prototype's
+smaller devices (2/4, 2/8) it would be about 7 %.
+Measured (`mcrun.sh`, cascoded prototype `ref3b.sp`, tt_mm, 24 dies, one ngspice run per die
+with `.option seed=1..24`, 27 C, 1.80 V): I_REF sigma/mean 2.72 % (ngspice library), 2.42 %
+(combined); the PTAT part I_P alone 3.42 % / 2.96 % (the CTAT share is partly uncorrelated and
+averages). 24 dies give the sigma to about +-15 %.
+**Tightened to 4 %**: hand 3.6 %, measured 2.7 %; 6 % would let a design with the prototype's
+small core devices pass.
 
 ## Supply sensitivity
 
@@ -196,15 +203,22 @@ above, and the combined library (smaller mismatch) would show about half.
 sees different Vsd on its two sides (diode 0.94 V, M1 side 1.36 V at 1.8 V), and subthreshold
 output conductance (measured on the nfet: +13 % per 1.2 V at L = 8, about 11 %/V; assume the same
 for the pfet) moves the mirror ratio by ~11 %/V, which enters as 1/ln K: 11 / 2.08 = 5.3 %/V, as
-measured. A cascode on the pfet mirror (gain ~30 in subthreshold) brings it to ~0.2 %/V; the
-output copies need cascodes too. Head-room at 1.62 V: pfet Vsg 0.94 V (tt), ~1.1 V (ss -40 C) +
+measured. Cascoding the pfet mirror and M2 (prototype `ref3b.sp`: pfet cascodes W/L 4/4 with
+gate bias from a three-high 0.42/20 pfet diode stack, nfet cascode on M2 with a 0.42/20 diode
+bias; the pnp/CTAT branch left uncascoded; combined library, 27 C) measured I_REF line
+(1.62..1.98 V): tt 0.58, ss 0.59, ff 0.62, sf 0.70, fs 0.53, ll 0.57, hh 0.58 %/V; ff 85 C
+0.42 %/V; the PTAT part I_P alone 0.20-0.47 %/V. The rest comes from the uncascoded CTAT branch
+(follower MF drain and its pfet mirror). Supply current with the cascode biases: 58.1 nA (tt).
+At ss -40 C the same circuit has no operating point at 1.62 V (the pnp stack again) and 2.0 %/V
+between 1.80 and 1.98 V; the row is at 27 C, so it passes, but it is the same head-room problem. Head-room at 1.62 V: pfet Vsg 0.94 V (tt), ~1.1 V (ss -40 C) +
 cascode Vsd,sat 0.1 V + nfet Vgs 0.44-0.55 V: fits, with 0.0-0.1 V to spare cold, so a
-low-voltage (wide-swing) cascode is needed. **Kept at +-1 %/V** (brief). Worst: ss at 1.62 V
-(head-room) and ff (highest output conductance).
+low-voltage (wide-swing) cascode is needed (measured at 1.62 V, tt: the M2-side pfet keeps only
+Vsd = 0.16 V). **Kept at +-1 %/V** (brief): met with ~0.3 %/V margin. Worst: sf (0.70 %/V) and ff;
+ss at 1.62 V for head-room.
 
 **ratio_line** (+-0.5 %/V): the tap ratio depends on VDD only through the span, i.e. through
-I_L: `d ln r / dV = (ln 2 / N) x d ln I_L / dV`. With the cascoded core (~0.2-0.3 %/V) this is
-0.2 %/V at N = 1; adjacent taps see the same Vds so their DIBL cancels. **Kept** (brief). Worst
+I_L: `d ln r / dV = (ln 2 / N) x d ln I_L / dV`. With the cascoded core (I_P measured 0.20-0.47 %/V
+over the FET corners) this is 0.14-0.33 %/V at N = 1; adjacent taps see the same Vds so their DIBL cancels. **Kept** (brief). Worst
 N = 1, ss 1.62 V.
 
 ## Ladder PTAT law
@@ -440,9 +454,9 @@ Expected worst corners (for the CI short set: typical plus the two named):
 |---|---|---|---|---|
 | iref_typ | 9..11 nA | 9..11 nA | kept | set by R1, R2; prototype 10.46 nA |
 | iref_process | +-25 % | +-20 % | tightened | spread is the sheet corner (+17.6/-13 %) plus < 1.5 % FET residue |
-| iref_mc | <= 6 % | <= 6 % | kept | 4.8 % sigma with M1 4/8, mirrors 4/16 |
+| iref_mc | <= 6 % | <= 4 % | tightened | hand 3.6 % (4.8 % conservative), MC 2.72 % (24 dies, ngspice lib) with M1 4/8, mirrors 4/16 |
 | iref_drift | +-2 % | +-2 % | kept | PTAT core + 22 % pnp CTAT share: 0.95-1.44 % over the corners |
-| iref_line | +-1 %/V | +-1 %/V | kept | 5.4 %/V without cascodes, ~0.2 %/V with |
+| iref_line | +-1 %/V | +-1 %/V | kept | 5.4 %/V without cascodes, 0.53-0.70 %/V with (measured) |
 | trim_range | -20/+20 % reach | same | kept | s = 1.40 %/LSB gives -22.4 / +21.0 % |
 | trim_step | <= 1.5 % | <= 1.5 % | kept | 1.40 % nominal; range forces >= 1.333 % |
 | trim_dnl | +-0.5 LSB | +-0.25 LSB | tightened | range + step leave +0.07..0.16 LSB; unary DAC 3 sigma 0.07 LSB |
@@ -450,7 +464,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | ratio_mc_untrimmed | <= 10 % | <= 10 % | kept | 9.9 % at N = 1 with the sizes above |
 | ratio_mc_trimmed | <= 3 % | <= 3 % | kept | sets tap device area 890 um2 (0.014 mm2) |
 | ratio_drift | +-1.5 % | +-1.5 % | kept | 0.69 % ideal at N = 1, -40 C |
-| ratio_line | +-0.5 %/V | +-0.5 %/V | kept | (ln 2 / N) x line of I_L |
+| ratio_line | +-0.5 %/V | +-0.5 %/V | kept | (ln 2 / N) x line of I_P (0.20-0.47 %/V measured): 0.14-0.33 %/V at N = 1 |
 | idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 85-97 nA |
 | idd_max | <= 400 nA | <= 300 nA | tightened | estimate 136 nA with L >= 0.5 um digital |
 | area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2 |
