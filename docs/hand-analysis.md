@@ -121,9 +121,15 @@ v(g) = 1.43 V, v(c) = v(r2) = 0.575 V). The row is specified at 1.80 V only, so 
 the block must lower that stack (e.g. take MF's gate from the emitter and cancel its Vgs
 elsewhere) for start-up and line at 1.62 V cold.
 
-Verdict: **iref_drift kept at +-2 %** (brief). It is met with about 0.5 % margin, and only with
-a library that applies the resistor tc (pitfall 1). Expected worst corner: fs and sf (+1.44,
-+1.19 %), at -40 C.
+Cascoded prototype (`ref3b.sp` via `drift3.sh`, ngspice library, 1.80 V, same R1/R2): I_REF/T
+error tt +1.37 %, ss +1.23 %, ff +1.53 %, sf +1.64 %, fs +1.11 %, ll +1.38 %, hh +1.35 % (worst of
+-40..85 C, now at 85 C; -0.32 % lowest). The PTAT part alone, I_P/T, moves -10.5 % (-40 C) and
++9.4 % (85 C) at tt, which is the hand figure for an uncompensated core. A slightly longer R2
+would centre the cascoded curve (+0.4 % at -40 C vs +1.4 % at 85 C).
+
+Verdict: **iref_drift kept at +-2 %** (brief). It is met with about 0.4-0.5 % margin, and only
+with a library that applies the resistor tc (pitfall 1). Expected worst corners: sf and ff at
+85 C (cascoded), fs at -40 C (simple mirrors).
 
 ## Start-up
 
@@ -438,7 +444,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | row | worst (expected) | CI short set |
 |---|---|---|
 | iref_process | ll (+18 %), hh (-13 %) | tt, ll, hh |
-| iref_drift | fs, sf at -40 C | tt, fs, sf |
+| iref_drift | sf, ff at 85 C; fs at -40 C | tt, sf, fs |
 | iref_line | ss 1.62 V, ff | tt, ss, ff |
 | trim_step, trim_dnl | ss -40 C (cascode head-room), ff | tt, ss, ff |
 | ratio_sys | N = 1, -40 C (n(I) shape changes), ss/ff equal within 0.01 % | tt_27, tt_-40, tt_85 |
@@ -455,7 +461,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | iref_typ | 9..11 nA | 9..11 nA | kept | set by R1, R2; prototype 10.46 nA |
 | iref_process | +-25 % | +-20 % | tightened | spread is the sheet corner (+17.6/-13 %) plus < 1.5 % FET residue |
 | iref_mc | <= 6 % | <= 4 % | tightened | hand 3.6 % (4.8 % conservative), MC 2.72 % (24 dies, ngspice lib) with M1 4/8, mirrors 4/16 |
-| iref_drift | +-2 % | +-2 % | kept | PTAT core + 22 % pnp CTAT share: 0.95-1.44 % over the corners |
+| iref_drift | +-2 % | +-2 % | kept | PTAT core + 22 % pnp CTAT share: 0.95-1.44 % (simple mirrors), 1.11-1.64 % (cascoded) over the corners; pure PTAT would be -10.5/+9.4 % |
 | iref_line | +-1 %/V | +-1 %/V | kept | 5.4 %/V without cascodes, 0.53-0.70 %/V with (measured) |
 | trim_range | -20/+20 % reach | same | kept | s = 1.40 %/LSB gives -22.4 / +21.0 % |
 | trim_step | <= 1.5 % | <= 1.5 % | kept | 1.40 % nominal; range forces >= 1.333 % |
