@@ -85,8 +85,10 @@ pnp_05v5 (W0p68L0p68) and res_xhigh_po (w = 0.35 um):
    ohm/square nominal only above w=0.69). I_P = 8.1 nA at 27 C.
 2. **pnp branch (temperature shaping).** A copy of I_P (8 nA) biases the pnp emitter through a
    diode-connected nfet MD (W/L 4/8). pnp current density 8 nA / 0.46 um2 = 0.017 uA/um2 (model
-   validity >= 0.01 uA/um2 from the notes: >= 4.6 nA). Lowest case: I_P at -40 C and ll/hh is
-   6.4-7.0 nA, still above 4.6 nA. A follower MF (= MD) copies `V_e + U_T ln(I_Q/I_C)`, about Vbe
+   validity >= 0.01 uA/um2 from the notes: >= 4.6 nA). Lowest case: I_P = U_T ln K / R1 falls to
+   0.70 x at -40 C (U_T x 0.777, R1 x 1.11; measured I_P/T -10.5 %), so 5.7 nA at tt and 4.9 nA at
+   hh (R +15 %): only 7 % above the 4.6 nA validity floor. The block should bias the pnp with
+   1.5 x I_P (12 nA at 27 C, 7.4 nA at hh -40 C) for +4 nA of supply current. A follower MF (= MD) copies `V_e + U_T ln(I_Q/I_C)`, about Vbe
    = 0.61 V, onto R2 = 66 Mohm (9000 um / 0.35 um): `I_C = V_R2 / R2` = 9.2 nA, CTAT. The bulk terms
    of MD and MF cancel in EKV, so V_R2 is Vbe plus a small logarithmic term.
 3. **Sum.** `I_REF = I_P + I_C / 4` (pfet mirrors, the I_C mirror 4:1 down) = 8.1 + 2.3 = 10.4 nA.
@@ -103,8 +105,8 @@ subthreshold gm = I / (n U_T) of the biased circuits constant).
 
 Hand: with a pure PTAT core, `I_P / T = k ln K / (q R1(T))`, and R1 falls with temperature
 (tc1 -1.47e-3/C): from 27 C, R rises 11.0 % at -40 C and falls 7.6 % at 85 C (ngspice library,
-above). A plain beta multiplier therefore misses the law by about -10 % / +8 %, four to five
-times the limit. Compensation: add a current whose `V/R` has a more negative tc than PTAT. Let
+above). A plain beta multiplier therefore misses the law by about -10 % / +8 % (measured on the
+prototype's PTAT part: -10.5 % / +9.4 %), four to five times the limit. Compensation: add a current whose `V/R` has a more negative tc than PTAT. Let
 `V_total = P + x Vbe` across the same resistor material. The law `V_total proportional to T R(T)`
 wants, at 300 K, `d ln V / dT = 1/T - |tc1| = 3.33e-3 - 1.47e-3 = 1.86e-3 /K`. With P PTAT
 (3.33e-3 /K) and Vbe = 0.61 V, dVbe/dT about -1.8 mV/K (-2.95e-3 /K): `P (3.33 - 1.86) = x Vbe
@@ -359,7 +361,9 @@ trimmed 3 sigma = 3 x sqrt(0.84^2 + 0.21^2 + 0.28^2) = 2.7 % with the ngspice li
 
 **ratio_mc_untrimmed** (3 sigma <= 10 %, mid-code): sqrt(0.93^2 + 0.21^2 + 3.16^2) = 3.30 % at
 N = 1: 3 sigma = 9.9 %, at the limit; N = 2: 1.85 % (5.6 %); N = 3: 1.42 % (4.3 %). N = 1
-is met only with the core and the DAC master as sized above (or larger). **Kept at 10 %**
+is met only with the core and the DAC master as sized above (or larger). With the measured
+figures instead (I_P copy 3.42 % from the 24-die MC, one more pfet copy 2.3 %, tap pair 0.84 %):
+span 4.1 %, N = 1 ratio sigma sqrt(0.84^2 + 0.21^2 + 2.85^2) = 2.98 %, 3 sigma 8.9 %. **Kept at 10 %**
 (brief). With A_VT = 9.3 mV um (ngspice library, measured) the devices would need 1,330 um2; with
 the combined library (~4 mV um) 250 um2.
 
@@ -380,20 +384,21 @@ Delivered tap currents excluded. At tt 27 C 1.80 V:
 
 | part | nA |
 |---|---|
-| reference prototype, measured (`ref2.sp`: core 2 x 8.1, pnp bias 8.1, CTAT branch 9.2, output copies 10.4, start-up ~0) | 44.1 |
-| cascode bias branches for the core and the copies (2 x 8) | 16 |
+| reference prototype with cascodes, measured (`ref3b.sp`: core 2 x 7.7, pnp bias 7.7, CTAT branch 9.2, output copies 10.0 + 7.7, two cascode bias branches 2 x 7.7, no start-up) | 58.1 |
+| less the test copy of I_P (7.7), plus the pnp bias raised to 1.5 x I_P (+3.9) | -3.8 |
 | trim DAC master branch (shared) | 8 |
 | ladder current I_L, one series string for both ladders, at code 31 | 12 |
 | bottom masters 2 x I_bot (0.5-1 nA) and ladder return sink | 3 |
 | tap cascode bias | 2 |
 | latch bank and decoder leakage (L >= 0.5 um devices) | < 0.1 |
-| total | ~85 |
+| total | ~79 |
 
-With two separate ladder currents instead of one string: +12, ~97 nA. **idd_typ tightened to 150
+(Simple-mirror prototype `ref2.sp`, no cascode biases: 44.1 nA.) With two separate ladder
+currents instead of one string: +12, ~91 nA; with a start-up idle cost of up to 5 nA, ~97 nA. **idd_typ tightened to 150
 nA** (50 % margin on the two-ladder figure).
 
 Worst corner: all currents are PTAT / R: +19 % at 85 C (T ratio 358/300) and +18 % at ll
-(measured ll 52.2 nA vs 44.1 tt for the prototype); 97 x 1.19 x 1.18 = 136 nA, plus 1.98 V (+2 %)
+(measured ll 52.2 nA vs 44.1 tt for the simple-mirror prototype); 97 x 1.19 x 1.18 = 136 nA, plus 1.98 V (+2 %)
 and leakage. Leakage is where the hot corners can blow the budget: a minimum-length pfet leaks
 3.1 nA (ff 85 C) to 5.2 nA (fs 85 C) each (`leak2.sp`); forty of them in the latch bank and
 decoder would add 200 nA. With L >= 0.5 um on every digital and switch device it is 2-3 pA each.
@@ -445,7 +450,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 |---|---|---|
 | iref_process | ll (+18 %), hh (-13 %) | tt, ll, hh |
 | iref_drift | sf, ff at 85 C; fs at -40 C | tt, sf, fs |
-| iref_line | ss 1.62 V, ff | tt, ss, ff |
+| iref_line | sf, ff (measured 0.70, 0.62 %/V); ss 1.62 V for head-room | tt, sf, ss |
 | trim_step, trim_dnl | ss -40 C (cascode head-room), ff | tt, ss, ff |
 | ratio_sys | N = 1, -40 C (n(I) shape changes), ss/ff equal within 0.01 % | tt_27, tt_-40, tt_85 |
 | ratio_drift | N = 1, -40 C | tt, ss, ff over -40..85 |
@@ -471,7 +476,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | ratio_mc_trimmed | <= 3 % | <= 3 % | kept | sets tap device area 890 um2 (0.014 mm2) |
 | ratio_drift | +-1.5 % | +-1.5 % | kept | 0.69 % ideal at N = 1, -40 C |
 | ratio_line | +-0.5 %/V | +-0.5 %/V | kept | (ln 2 / N) x line of I_P (0.20-0.47 %/V measured): 0.14-0.33 %/V at N = 1 |
-| idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 85-97 nA |
+| idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 79-97 nA (reference with cascodes measured 58 nA) |
 | idd_max | <= 400 nA | <= 300 nA | tightened | estimate 136 nA with L >= 0.5 um digital |
 | area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2 |
 | startup | <= 1 ms | <= 1 ms | kept | 0.09-0.22 ms measured where it starts; no cold (-40 C) start yet |
