@@ -34,7 +34,7 @@ Numbers come from three places, always said which:
 | `su*.sp` | prototype reference, VDD ramp 1 us and 10 ms, start-up variants | see [Start-up](#start-up) |
 | `tap.sp` | eight nfet taps, gates at v(master)+k*step, master diode at I_bot | see [Tap-ratio systematic error](#tap-ratio-systematic-error) |
 | `tapmm_*.sp` | 40 tap-sized nfets W/L 60/15 (900 um2), common gate, Vds 0.9 V, tt_mm seed 5 | sigma of ln I at 0.54 nA: 0.33 % (combined), 0.59 % (ngspice lib); at 46 nA: 0.30 % / 0.54 % |
-| `ref3b.sp`, `mcrun.sh` | cascoded prototype: line over corners; 24-die tt_mm MC (seed 1..24) in both libraries | see [Supply sensitivity](#supply-sensitivity), [IREF process and mismatch](#iref-process-and-mismatch) |
+| `ref3.sp`, `ref3b.sp`, `mcrun.sh`, `drift3.sh` | cascoded prototype (ref3b adds a separate I_P output): supply current, line and drift over corners; 24-die tt_mm MC (seed 1..24) in both libraries | see [Supply sensitivity](#supply-sensitivity), [IREF process and mismatch](#iref-process-and-mismatch) |
 | `g.tcl` (Magic) | bounding box of `sky130::sky130_fd_pr__res_xhigh_po_0p35` w 0.35 l 100, nx 1 and 10 | 2.01 um wide for one leg, 9.48 um for ten: leg pitch 0.83 um; length overhead 5.8 um |
 
 ## Model library pitfalls
@@ -384,25 +384,25 @@ Delivered tap currents excluded. At tt 27 C 1.80 V:
 
 | part | nA |
 |---|---|
-| reference prototype with cascodes, measured (`ref3b.sp`: core 2 x 7.7, pnp bias 7.7, CTAT branch 9.2, output copies 10.0 + 7.7, two cascode bias branches 2 x 7.7, no start-up) | 58.1 |
-| less the test copy of I_P (7.7), plus the pnp bias raised to 1.5 x I_P (+3.9) | -3.8 |
+| reference prototype with cascodes, measured (`ref3.sp`: core 2 x 7.7, pnp bias 7.7, CTAT branch 9.2, I_REF output copy 10.0, two cascode bias branches 2 x 7.7, no start-up) | 58.1 |
+| pnp bias raised to 1.5 x I_P | 3.9 |
 | trim DAC master branch (shared) | 8 |
 | ladder current I_L, one series string for both ladders, at code 31 | 12 |
 | bottom masters 2 x I_bot (0.5-1 nA) and ladder return sink | 3 |
 | tap cascode bias | 2 |
 | latch bank and decoder leakage (L >= 0.5 um devices) | < 0.1 |
-| total | ~79 |
+| total | ~87 |
 
 (Simple-mirror prototype `ref2.sp`, no cascode biases: 44.1 nA.) With two separate ladder
-currents instead of one string: +12, ~91 nA; with a start-up idle cost of up to 5 nA, ~97 nA. **idd_typ tightened to 150
-nA** (50 % margin on the two-ladder figure).
+currents instead of one string: +12, ~99 nA; with a start-up idle cost of up to 5 nA, ~104 nA. **idd_typ tightened to 150
+nA** (about 45 % margin on the worst of these figures).
 
 Worst corner: all currents are PTAT / R: +19 % at 85 C (T ratio 358/300) and +18 % at ll
-(measured ll 52.2 nA vs 44.1 tt for the simple-mirror prototype); 97 x 1.19 x 1.18 = 136 nA, plus 1.98 V (+2 %)
+(measured ll 52.2 nA vs 44.1 tt for the simple-mirror prototype); 104 x 1.19 x 1.18 = 146 nA, plus 1.98 V (+2 %)
 and leakage. Leakage is where the hot corners can blow the budget: a minimum-length pfet leaks
 3.1 nA (ff 85 C) to 5.2 nA (fs 85 C) each (`leak2.sp`); forty of them in the latch bank and
 decoder would add 200 nA. With L >= 0.5 um on every digital and switch device it is 2-3 pA each.
-**idd_max tightened to 300 nA** (2.2 x the estimate; holds only with the L >= 0.5 um rule).
+**idd_max tightened to 300 nA** (2 x the estimate; holds only with the L >= 0.5 um rule).
 Worst: ll or fs at 85 C, 1.98 V.
 
 ## Latch bank leakage
@@ -476,8 +476,8 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | ratio_mc_trimmed | <= 3 % | <= 3 % | kept | sets tap device area 890 um2 (0.014 mm2) |
 | ratio_drift | +-1.5 % | +-1.5 % | kept | 0.69 % ideal at N = 1, -40 C |
 | ratio_line | +-0.5 %/V | +-0.5 %/V | kept | (ln 2 / N) x line of I_P (0.20-0.47 %/V measured): 0.14-0.33 %/V at N = 1 |
-| idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 79-97 nA (reference with cascodes measured 58 nA) |
-| idd_max | <= 400 nA | <= 300 nA | tightened | estimate 136 nA with L >= 0.5 um digital |
+| idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 87-104 nA (reference with cascodes measured 58 nA) |
+| idd_max | <= 400 nA | <= 300 nA | tightened | estimate 146 nA with L >= 0.5 um digital |
 | area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2 |
 | startup | <= 1 ms | <= 1 ms | kept | 0.09-0.22 ms measured where it starts; no cold (-40 C) start yet |
 | latch_pattern | 0 errors | 0 errors | kept | functional |
