@@ -398,7 +398,9 @@ currents instead of one string: +12, ~99 nA; with a start-up idle cost of up to 
 nA** (about 45 % margin on the worst of these figures).
 
 Worst corner: all currents are PTAT / R: +19 % at 85 C (T ratio 358/300) and +18 % at ll
-(measured ll 52.2 nA vs 44.1 tt for the simple-mirror prototype); 104 x 1.19 x 1.18 = 146 nA, plus 1.98 V (+2 %)
+(measured ll 52.2 nA vs 44.1 tt for the simple-mirror prototype; the cascoded `ref3.sp` with the
+ngspice library draws 84.2 nA at ll 85 C 1.98 V, 70.1 at fs, 71.6 at ff, i.e. 1.45 x its tt
+figure); 104 x 1.19 x 1.18 = 146 nA, plus 1.98 V (+2 %)
 and leakage. Leakage is where the hot corners can blow the budget: a minimum-length pfet leaks
 3.1 nA (ff 85 C) to 5.2 nA (fs 85 C) each (`leak2.sp`); forty of them in the latch bank and
 decoder would add 200 nA. With L >= 0.5 um on every digital and switch device it is 2-3 pA each.
