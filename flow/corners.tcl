@@ -2,7 +2,10 @@
 #   tclsh flow/corners.tcl -bench DECK ?-set short|full|c1,c2,...? ?-view sch|pex? ?-dut NETLIST?
 #                          ?-out DIR? ?-jobs N?
 # The bench is an ngspice deck with placeholders {{MODELS}} {{DUT}} {{TEMP}} {{VDD}} {{COND}}; it prints
-# "MEAS <spec-id> <value>" for spec figures and "DATA <name> <value>" for other values.
+# "MEAS <spec-id> <value> ?<condition>?" for spec figures and "DATA <name> <value>" for other values.
+# The condition defaults to the corner name; given, "%c" in it stands for the corner, e.g.
+# "MEAS ratio_sys 0.4 n1:%c" -> condition n1:tt_27_1v80 (a tag before ':' keeps the corner readable
+# by the checker), or "MEAS trim_range -22.1 code0" for a 'reach' row.
 # Header directives in the bench:  "* short: c1 c2 c3"  the CI corner set (typical + extremes);
 #                                  "* dut: path"  and  "* dut_pex: path"  the netlists per view.
 # Output: DIR/<bench>/<view>/<corner>/{deck.spice,ngspice.log}, DIR/<bench>.<view>.meas (spec figures)
@@ -49,7 +52,12 @@ proc done {label rundir rc} {
         return
     }
     if {[catch {::sim::parse_meas $log "corner $label"} m]} {lappend failures $m; return}
-    foreach {k v} $m {lappend meas [list $k $label $v $view]; lappend data [list $k $label $v]}
+    foreach {k v} $m {
+        set cond $label
+        regexp {^([^@]+)@(.+)$} $k -> k cond
+        set cond [string map [list %c $label] $cond]
+        lappend meas [list $k $cond $v $view]; lappend data [list $k $cond $v]
+    }
     foreach {k v} [::sim::parse_meas $log "corner $label" DATA 1] {lappend data [list $k $label $v]}
 }
 ::sim::run_pool $jobs $jobs_n done $bname

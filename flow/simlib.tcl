@@ -149,16 +149,18 @@ proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0}} {
     set fh [open [file join $rundir deck.spice] w]; puts -nonewline $fh $text; close $fh
 }
 
-# Parse "<KEY> <name> <value>" lines (KEY = MEAS for spec figures, DATA for raw values) from an
-# ngspice log; error when none is found (unless optional) or a value is not numeric.
+# Parse "<KEY> <name> <value> ?<condition>?" lines (KEY = MEAS for spec figures, DATA for raw values) from an
+# ngspice log; error when none is found.  A third field overrides the condition (e.g. code0/code31
+# for a 'reach' row): the name is returned as name@condition.  Errors (unless optional) or a value is not numeric.
 proc ::sim::parse_meas {log what {key MEAS} {optional 0}} {
     set fh [open $log]; set text [read $fh]; close $fh
     set out {}
     foreach line [split $text \n] {
-        if {[regexp "^${key}\\s+(\\S+)\\s+(\\S+)\\s*\$" $line -> name val]} {
+        if {[regexp "^${key}\\s+(\\S+)\\s+(\\S+)(?:\\s+(\\S+))?\\s*\$" $line -> name val cond]} {
             if {![string is double -strict $val] || [string match -nocase *nan* $val] || [string match -nocase *inf* $val]} {
                 error "$what: measurement '$name' is not a number ('$val'); see $log"
             }
+            if {$cond ne ""} {append name @$cond}
             lappend out $name [expr {double($val)}]
         }
     }

@@ -232,8 +232,10 @@ foreach id $order {
         foreach view {sch pex} {
             set conds [lsort -unique [lmap k [dict keys $worst] {if {[lindex $k 1] ne $view} continue; lindex $k 0}]]
             if {![llength $conds]} continue
-            set typ [llength [lmap c $conds {if {![::sim::is_typical $c]} continue; set c}]]
-            set ext [llength [lmap c $conds {if {[::sim::is_typical $c] || [catch {::sim::parse_corner $c}]} continue; set c}]]
+            # a condition may carry a tag before ':' (e.g. n1:ss_27_1v80); the corner is what follows
+            set cs [lsort -unique [lmap c $conds {regsub {^.*:} $c ""}]]
+            set typ [llength [lmap c $cs {if {![::sim::is_typical $c]} continue; set c}]]
+            set ext [llength [lmap c $cs {if {[::sim::is_typical $c] || [catch {::sim::parse_corner $c}]} continue; set c}]]
             if {!$typ || $ext < 2} {
                 lappend fails "$id ($view): corner coverage: needs typical tt_27_1v80 and two extreme corners, has [join $conds {, }]"
                 lappend out [list $id coverage $btext $ltext - - $unit $view FAIL "needs typical + 2 extreme corners, has: [join $conds { }]"]

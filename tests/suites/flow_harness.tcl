@@ -80,3 +80,8 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
     set lo [expr {$r(tt_m40_1v80) / $r(tt_27_1v80)}]; set hi [expr {$r(tt_85_1v80) / $r(tt_27_1v80)}]
     list [expr {$lo > 1.08 && $lo < 1.14 && $hi > 0.89 && $hi < 0.95}] [format "R(-40)/R(27) = %.4f, R(85)/R(27) = %.4f" $lo $hi]
 }
+::t::case condition_override {
+    lassign [::t::run tclsh flow/corners.tcl -bench tests/cases/flow/bench_cond.spice -out $out/cond] rc text
+    set fh [open $out/cond/bench_cond.sch.meas]; set t [read $fh]; close $fh
+    list [expr {$rc == 0 && [regexp {demo_isub\tn2:ss_m40_1v62\t1.5\tsch} $t] && [regexp {demo_isub\tcode0\t2.5\tsch} $t]}] [string map {\n " | "} $t]
+}

@@ -1,0 +1,5 @@
+# Hand analysis (test)
+## Reference current budget
+text
+## Sigma of the mirror
+text
