@@ -11,7 +11,7 @@ SUITES   ?=
 
 .PHONY: all test check-tools setup spec demo kit clean help
 
-all: check-tools kit demo spec
+all: setup kit demo spec
 	@echo "make: NOT BUILT YET: current reference (issue 4), ladder distributor (issue 5), top block and datasheet (issue 6), fault runner (issue 7)"
 
 help:
@@ -20,7 +20,9 @@ help:
 check-tools:
 	@./flow/check_tools.sh
 
+# Everything make needs beyond this machine kind's EDA tools (gnuplot for the datasheet plots).
 setup: check-tools
+	@./flow/setup.sh
 
 test: check-tools
 	@tclsh tests/run.tcl $(SUITES)
