@@ -433,7 +433,13 @@ proc bk::pl_channel {nets ybase {pitch 1.0} {pins {}}} {
         for {set k 0} {$k <= $nstep} {incr k} {
             set x [bk::gsnap [expr {$a + $k*0.05}]]
             set ok 1
-            foreach u $used($inst) {if {abs($u-$x) < $colpitch} {set ok 0; break}}
+            # same-net columns may coincide (they meet on the same track anyway) when their taps are
+            # 0.8 um apart (pad + spacing), else columns are 1 pitch apart
+            foreach u $used($inst) {
+                set dx [expr {abs([lindex $u 0]-$x)}]
+                set dy [expr {abs([lindex $u 2]-$y)}]
+                if {$dx < $colpitch && !([lindex $u 1] eq $net && $dx < 0.001 && $dy >= 0.8)} {set ok 0; break}
+            }
             if {!$ok} continue
             # metal3 pad at the tap (0.44 + 0.3 spacing), metal4 column up to the cell top
             foreach r $obs3 {if {[bk::_pl_hit $r [expr {$x-0.56}] [expr {$y-0.56}] [expr {$x+0.56}] [expr {$y+0.56}]]} {set ok 0; break}}
@@ -447,7 +453,8 @@ proc bk::pl_channel {nets ybase {pitch 1.0} {pins {}}} {
             set best $x; break
         }
         if {$best eq ""} {error "bk::pl_channel: no free column for $inst/$port (net $net) on its track x $lo..$hi"}
-        lappend used($inst) $best
+        lappend used($inst) [list $best $net $y]
+        puts "pl_channel: $inst/$port net $net layer $l column x=$best y=$y (track $lo..$hi)"
         dict lappend placed $net [list $best $y $l]
     }
     # 2. tracks
@@ -585,6 +592,13 @@ proc bk::pl_lvsref {sch cell instmap} {
             set nodes [lrange $l 1 [expr {$mi-1}]]
             set isd 1
             foreach nd $nodes {if {$nd ni $D} {set isd 0; break}}
+            # a device whose terminals all land on one parent net (a kit finger the block
+            # shorts, e.g. the spare side of a pair used for one device) is a dummy too
+            if {!$isd} {
+                set isd 1
+                foreach nd $nodes {if {![dict exists $instmap $inst $nd]} {set isd 0; break}}
+                if {$isd && [llength [lsort -unique [lmap nd $nodes {dict get $instmap $inst $nd}]]] != 1} {set isd 0}
+            }
             if {!$isd} continue
             set model [lindex $l $mi]; set props [lrange $l [expr {$mi+1}] end]
             set pn [lmap nd $nodes {bk::_pl_map $instmap $inst $nd}]

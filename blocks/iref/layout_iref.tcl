@@ -86,7 +86,8 @@ set _rc [catch {
     }
     set nl {}
     foreach net $iref::pins {if {[dict exists $nets $net]} {lappend nl [list $net {*}[dict get $nets $net]]}}
-    dict for {net taps} $nets {if {$net ni $iref::pins} {lappend nl [list $net {*}$taps]}}
+    # a net with one port and no pin (an unused ladder tap) is left unrouted
+    dict for {net taps} $nets {if {$net ni $iref::pins && [llength $taps] > 1} {lappend nl [list $net {*}$taps]}}
     foreach p $iref::pins {if {![dict exists $nets $p]} {error "layout_iref: pin $p has no port in the plan"}}
     bk::pl_channel $nl [bk::gsnap [expr {$ytop + 2.0}]] 1.0 $iref::pins
     # 4. records, reference netlist, save

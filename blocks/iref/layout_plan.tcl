@@ -1,19 +1,114 @@
-# Placement plan of iref (read by blocks/iref/layout_iref.tcl inside magic).
-# cells: one kit cell per device group, left to right in one row; map: kit port -> iref net.
+# Placement plan of iref (read by blocks/iref/layout_iref.tcl inside magic), from the schematic
+# blocks/iref/iref.spice. One kit cell per device group, left to right in one row; map: kit port ->
+# iref net. Kit limits that shape the grouping: a bk::mirror / bk::pair cell has one common source,
+# so devices with their own source are their own cell; at most one odd branch per mirror, so unit
+# W=4 devices are drawn as 2 fingers of w=2 (or 4 of w=1), which netgen merges back (parallel W).
+# Single w=0.42 devices use side A of a bk::pair; side B is shorted onto A's source (a dummy).
 namespace eval iref {
     variable gap 3.0
-    variable pins {VDD VSS IREF}
+    variable sch [file join [file dirname [file normalize [info script]]] iref.spice]
+    if {[info exists ::env(IREF_SCH)]} {set sch [file normalize $::env(IREF_SCH)]}
+    variable pins {VDD VSS IREF IPTAT}
     variable cells {
-        {inst Xpmb cell iref_pmb gen mirror params {dev pfet w 2 l 16 nf 2 mult 1,1,1,1 diode 1}
-         map {G b D1 a D2 IREF D3 g S VDD B VDD}}
-        {inst Xn1 cell iref_n1 gen pair params {dev nfet w 2 l 8 nf 2 pattern inter}
-         map {DA a GA a DB a GB a S VSS B VSS}}
-        {inst Xn2 cell iref_n2 gen mirror params {dev nfet w 2 l 8 nf 2 mult 4,4 diode 0}
-         map {D0 b D1 b G a S s B VSS}}
-        {inst Xr1 cell iref_r1 gen ladder params {N 1 w 0.35 l 20 k 4 subnet VSUB dummynet VSUB}
-         map {T0 VSS T1 s VSUB VSS}}
+        {inst XnA cell iref_nA gen mirror params {dev nfet w 2 l 8 nf 2 mult 1,1,1,2 diode 1}
+         map {G a D1 vcp D2 pg D3 st S VSS B VSS} note "N1 (diode a), NB, NT, NS x2: 4/8 gate a source VSS"}
+        {inst XnB cell iref_nB gen mirror params {dev nfet w 4 l 8 nf 1 mult 4,4 diode 0}
+         map {D0 x2 D1 x2 G a S s B VSS} note "N2 4/8 x8, source s"}
+        {inst XnC cell iref_nC gen mirror params {dev nfet w 2 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 b D1 b G vcn S x2 B VSS} note "N2C 4/4 x2 cascode"}
+        {inst XpD cell iref_pD gen mirror params {dev pfet w 2 l 16 nf 2 mult 1,1,1,1,1,1 diode 0}
+         map {D0 p1 D1 p2 D2 pn D3 g D4 p3 D5 p7 G b S VDD B VDD} note "P1 P2 PN P4 P3 P7 4/16 gate b"}
+        {inst XpE cell iref_pE gen mirror params {dev pfet w 4 l 16 nf 1 mult 4,1 diode 0}
+         map {D0 c D1 p6 G pg S VDD B VDD} note "P5 x4, P6 4/16 gate pg"}
+        {inst Xc1 cell iref_c1 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 a D1 a G vcp S p1 B VDD} note "P1C"}
+        {inst Xc2 cell iref_c2 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 b D1 b G vcp S p2 B VDD} note "P2C"}
+        {inst Xc3 cell iref_c3 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 vcn D1 vcn G vcp S pn B VDD} note "PNC"}
+        {inst Xc4 cell iref_c4 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 IREF D1 IREF G vcp S p3 B VDD} note "P3C"}
+        {inst Xc5 cell iref_c5 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 IREF D1 IREF G vcp S p6 B VDD} note "P6C"}
+        {inst Xc6 cell iref_c6 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 IPTAT D1 IPTAT G vcp S p7 B VDD} note "P7C"}
+        {inst Xpb cell iref_pb gen pair params {dev pfet w 0.42 l 20 nf 1 pattern inter}
+         map {DA VDD GA vcp DB vcp GB vcp S pb B VDD} note "PB1 (VDD-pb), PB2 (pb-vcp) 0.42/20 gate vcp, common node pb as pair S"}
+        {inst Xpu cell iref_pu gen pair params {dev pfet w 0.42 l 0.15 nf 1 pattern inter}
+         map {DA st GA VDD DB VDD GB VDD S VDD B VDD} note "PU 0.42/0.15 (B side dummy)"}
+        {inst Xncb cell iref_ncb gen pair params {dev nfet w 0.42 l 20 nf 1 pattern inter}
+         map {DA vcn GA vcn DB VSS GB vcn S nb B VSS} note "NCB1 (vcn-nb), NCB2 (nb-VSS) 0.42/20 gate vcn, common node nb as pair S"}
+        {inst Xni cell iref_ni gen pair params {dev nfet w 0.42 l 1 nf 1 pattern inter}
+         map {DA a GA st DB vcn GB st S VDD B VSS} note "NI1, NI2 0.42/1 gate st, common drain VDD as pair S"}
+        {inst Xnl cell iref_nl gen mirror params {dev nfet w 1 l 4 nf 2 mult 1,1 diode 0}
+         map {D0 VDD D1 VDD G c S pg B VSS} note "NL 4/4 follower"}
+        {inst Xmd cell iref_md gen mirror params {dev nfet w 1 l 8 nf 2 mult 1,1 diode 0}
+         map {D0 g D1 g G g S e B VSS} note "MD 4/8 diode"}
+        {inst Xmf cell iref_mf gen mirror params {dev nfet w 1 l 8 nf 2 mult 1,1 diode 0}
+         map {D0 c D1 c G g S r2 B VSS} note "MF 4/8 follower"}
         {inst Xq cell iref_q gen pnparray params {size 0.68 N 2 dummy 1 eu EU en EN base B coll C}
-         map {EU g EN g B VSS C VSS}}
+         map {EU e EN VSS B VSS C VSS} note "Q1 (unit); the N group and dummies on VSS"}
+        {inst Xck cell iref_ck gen mimarray params {rows 1 cols 1 w 8 l 8 dummy 0 top TOP bot BOT}
+         map {TOP VDD BOT st} note "CK 8x8 MIM, top plate VDD"}
+    }
+    # Resistor chains: the unit count of subckt r1chain / r2chain in the schematic, drawn as
+    # bk::ladder cells in series (N segments of k units each, N <= 16, k <= 8, l = the unit l).
+    proc chain {sch name} {
+        set fh [open $sch]; set t [read $fh]; close $fh
+        set i [lsearch -regexp [set lines [split $t \n]] "(?i)^\\.subckt\\s+$name\\s"]
+        if {$i < 0} {error "layout_plan: no .subckt $name in $sch"}
+        set body {}
+        foreach line [lrange $lines [expr {$i+1}] end] {
+            if {[string match -nocase .ends* [string trim $line]]} break
+            lappend body $line
+        }
+        set body [join $body \n]
+        set n 0; set ls {}; set ws {}
+        foreach line [split $body \n] {
+            if {![string match -nocase x* [string trim $line]]} continue
+            incr n
+            regexp {l=([0-9.]+)} $line - l; lappend ls $l
+            regexp {res_xhigh_po_(0p\d+|1p\d+)} $line - w; lappend ws $w
+        }
+        if {[llength [lsort -unique $ls]] != 1 || [llength [lsort -unique $ws]] != 1} {error "layout_plan: $name units differ in l or w"}
+        return [list n $n l [lindex $ls 0] w [string map {p .} [lindex $ws 0]]]
+    }
+    # split n units into ladder cells {N k ...}
+    proc split_units {n} {
+        if {$n == 0} {return {}}
+        for {set p [expr {min($n,128)}]} {$p >= 1} {incr p -1} {
+            set f [factor $p]
+            if {$f eq ""} continue
+            if {[catch {split_units [expr {$n-$p}]} rest]} continue
+            return [list $f {*}$rest]
+        }
+        error "no split"
+    }
+    proc factor {p} {
+        for {set k 8} {$k >= 1} {incr k -1} {
+            if {$p % $k == 0 && $p / $k <= 16} {return [list [expr {$p/$k}] $k]}
+        }
+        return ""
+    }
+    # ladder cells of a chain from net A to net B (substrate VSS)
+    proc ladders {sch name tag a b} {
+        set c [chain $sch $name]
+        set parts [split_units [dict get $c n]]
+        set out {}; set i 0; set from $a
+        foreach pk $parts {
+            lassign $pk N k
+            incr i
+            set to [expr {$i == [llength $parts] ? $b : "${tag}_m$i"}]
+            set map [list T0 $from T$N $to VSUB VSS]
+            for {set j 1} {$j < $N} {incr j} {lappend map T$j ${tag}_${i}_$j}
+            lappend out [list inst X${tag}_$i cell iref_${tag}_$i gen ladder \
+                params [list N $N w [dict get $c w] l [dict get $c l] k $k ndummy 1 subnet VSUB dummynet VSUB] \
+                map $map note "$name part $i: $N x $k units"]
+            set from $to
+        }
+        return $out
     }
     proc lvs_ref {sch instmap} {return [bk::pl_lvsref $sch iref $instmap]}
 }
+# the resistor chains follow the schematic's unit counts
+lappend iref::cells {*}[iref::ladders $iref::sch r1chain r1 s VSS] {*}[iref::ladders $iref::sch r2chain r2 r2 VSS]
