@@ -90,6 +90,15 @@ set _rc [catch {
     dict for {net taps} $nets {if {$net ni $iref::pins && [llength $taps] > 1} {lappend nl [list $net {*}$taps]}}
     foreach p $iref::pins {if {![dict exists $nets $p]} {error "layout_iref: pin $p has no port in the plan"}}
     bk::pl_channel $nl [bk::gsnap [expr {$ytop + 2.0}]] 1.0 $iref::pins
+    # unrouted one-port nets still get their name in iref (a label on a copy of the port's metal)
+    dict for {net taps} $nets {
+        if {$net in $iref::pins || [llength $taps] > 1} continue
+        lassign [lindex $taps 0] inst port
+        lassign [bk::pl_port $inst $port] l x1 y1 x2 y2
+        set ln [dict get {m1 metal1 m2 metal2 m3 metal3 m4 metal4} $l]
+        bk::rect $ln $x1 $y1 $x2 $y2
+        label $net c $ln
+    }
     # 4. records, reference netlist, save
     set r [bk::pl_rec $instmap]
     bk::rec_set rings [dict get $r rings]
