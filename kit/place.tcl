@@ -284,8 +284,9 @@ proc bk::pl_reset {} {
 #
 #   bk::pl_channel NETS YBASE ?pitch 1.0? ?pins {}?
 #       NETS: list of {NET {INST PORT} {INST PORT} ...}. Every tap gets its own metal4 column
-#       from the port (via stack from the port's layer) straight up to a metal3 track of its net
-#       in a channel above all instances (first track at YBASE, one track per net at PITCH).
+#       from the port (via stack from the port's layer) straight up (instances below the channel)
+#       or down (instances above it) to a metal3 track of its net in a channel starting at YBASE
+#       (one track per net at PITCH; keep instances out of YBASE-1 .. YBASE+n*PITCH+1).
 #       The column x is chosen on the port's track (the connected metal strip under the label),
 #       1.0 um from other columns of the same instance and clear of the instance's own metal3 /
 #       metal4 (and metal2 for metal1 ports). Top-level pins: nets in PINS get a label + port on
@@ -414,7 +415,10 @@ proc bk::pl_channel {nets ybase {pitch 1.0} {pins {}}} {
     set taps [lsort -command {apply {{a b} {
         set wa [expr {[lindex $a 6]-[lindex $a 5]}]; set wb [expr {[lindex $b 6]-[lindex $b 5]}]
         expr {$wa < $wb ? -1 : ($wa > $wb ? 1 : 0)}}}} $taps]
-    array set used {}
+    # track of every net (in NETS order)
+    set k 0; set ytrack {}
+    foreach n $nets {dict set ytrack [lindex $n 0] [bk::gsnap [expr {$ybase + $k*$pitch}]]; incr k}
+    set used {}
     set placed {}
     foreach t $taps {
         lassign $t net inst port l y lo hi own
@@ -425,7 +429,8 @@ proc bk::pl_channel {nets ybase {pitch 1.0} {pins {}}} {
             set obs$g [lmap r [bk::_pl_grp $inst $g] {if {$r in $o} continue; set r}]
         }
         set obs2 $obsm2; set obs3 $obsm3; set obs4 $obsm4
-        if {![info exists used($inst)]} {set used($inst) {}}
+        set yt [dict get $ytrack $net]
+        set ylo [expr {min($y,$yt)}]; set yhi [expr {max($y,$yt)}]
         set best ""
         set a [expr {$lo + 0.25}]; set b [expr {$hi - 0.25}]
         if {$b < $a} {set a [expr {($lo+$hi)/2.0}]; set b $a}
@@ -433,18 +438,23 @@ proc bk::pl_channel {nets ybase {pitch 1.0} {pins {}}} {
         for {set k 0} {$k <= $nstep} {incr k} {
             set x [bk::gsnap [expr {$a + $k*0.05}]]
             set ok 1
-            # same-net columns may coincide (they meet on the same track anyway) when their taps are
-            # 0.8 um apart (pad + spacing), else columns are 1 pitch apart
-            foreach u $used($inst) {
-                set dx [expr {abs([lindex $u 0]-$x)}]
-                set dy [expr {abs([lindex $u 2]-$y)}]
-                if {$dx < $colpitch && !([lindex $u 1] eq $net && $dx < 0.001 && $dy >= 0.8)} {set ok 0; break}
+            # columns of other nets whose spans overlap (any instance) stay 1 pitch away;
+            # same-net columns may coincide when their taps are 0.8 um apart (pad + spacing)
+            foreach u $used {
+                lassign $u ux unet uy ulo uhi
+                if {$uhi < $ylo - 0.8 || $ulo > $yhi + 0.8} continue
+                set dx [expr {abs($ux-$x)}]
+                if {$dx >= $colpitch} continue
+                if {$unet eq $net && $dx < 0.001 && abs($uy-$y) >= 0.8} continue
+                set ok 0; break
             }
             if {!$ok} continue
             # metal3 pad at the tap (0.44 + 0.3 spacing), metal4 column up to the cell top
             foreach r $obs3 {if {[bk::_pl_hit $r [expr {$x-0.56}] [expr {$y-0.56}] [expr {$x+0.56}] [expr {$y+0.56}]]} {set ok 0; break}}
             if {!$ok} continue
-            foreach r $obs4 {if {[bk::_pl_hit $r [expr {$x-0.56}] [expr {$y-0.56}] [expr {$x+0.56}] [expr {$top+1}]]} {set ok 0; break}}
+            # the column runs to the cell edge facing the channel (up for cells below it)
+            if {$y < $ybase} {set c1 [expr {$y-0.56}]; set c2 [expr {$top+1}]} else {set c1 [expr {[lindex $bb 1]-1}]; set c2 [expr {$y+0.56}]}
+            foreach r $obs4 {if {[bk::_pl_hit $r [expr {$x-0.56}] $c1 [expr {$x+0.56}] $c2]} {set ok 0; break}}
             if {!$ok} continue
             if {$l eq "m1" || $l eq "m2"} {
                 foreach r $obs2 {if {[bk::_pl_hit $r [expr {$x-0.35}] [expr {$y-0.35}] [expr {$x+0.35}] [expr {$y+0.35}]]} {set ok 0; break}}
@@ -453,16 +463,14 @@ proc bk::pl_channel {nets ybase {pitch 1.0} {pins {}}} {
             set best $x; break
         }
         if {$best eq ""} {error "bk::pl_channel: no free column for $inst/$port (net $net) on its track x $lo..$hi"}
-        lappend used($inst) [list $best $net $y]
+        lappend used [list $best $net $y $ylo $yhi]
         puts "pl_channel: $inst/$port net $net layer $l column x=$best y=$y (track $lo..$hi)"
         dict lappend placed $net [list $best $y $l]
     }
     # 2. tracks
-    set k 0
     foreach n $nets {
         set net [lindex $n 0]
-        set yt [bk::gsnap [expr {$ybase + $k*$pitch}]]
-        incr k
+        set yt [dict get $ytrack $net]
         set cols [lsort -real -index 0 [dict get $placed $net]]
         set xs [lmap c $cols {lindex $c 0}]
         set x0 [lindex $xs 0]; set x1 [lindex $xs end]

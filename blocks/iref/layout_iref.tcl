@@ -64,13 +64,32 @@ set _rc [catch {
         set g [dict get $c gen]
         bk::$g [dict get $c cell] {*}[dict get $c params]
     }
-    # 2. placement: one row, left to right, bottoms aligned
+    # 2. placement: two rows around one routing channel. Tall cells (resistor ladders, pnp, MIM)
+    #    go in the upper row, then cells from the end of the plan until the rows are about as
+    #    wide; every row runs left to right with bottoms aligned.
     bk::pl_reset
     bk::begin iref block {}
-    set x 0.0; set ytop 0.0
+    set sz {}
     foreach c $iref::cells {
-        set o [expr {[dict exists $c orient] ? [dict get $c orient] : "N"}]
-        set bb [bk::pl_inst [dict get $c cell] [dict get $c inst] $x 0 $o]
+        set cb [bk::_pl_cellbbox [dict get $c cell]]
+        dict set sz [dict get $c inst] [list [expr {[lindex $cb 2]-[lindex $cb 0]}] [expr {[lindex $cb 3]-[lindex $cb 1]}]]
+    }
+    set rowA {}; set rowB {}; set wA 0; set wB 0
+    foreach c $iref::cells {
+        lassign [dict get $sz [dict get $c inst]] w h
+        if {$h > 30} {lappend rowB $c; set wB [expr {$wB+$w+$iref::gap}]} else {lappend rowA $c; set wA [expr {$wA+$w+$iref::gap}]}
+    }
+    while {$wB < $wA && [llength $rowA] > 1} {
+        set c [lindex $rowA end]
+        lassign [dict get $sz [dict get $c inst]] w h
+        if {$wB + $w + $iref::gap > $wA - $w - $iref::gap} break
+        set rowA [lrange $rowA 0 end-1]; set rowB [linsert $rowB 0 $c]
+        set wA [expr {$wA-$w-$iref::gap}]; set wB [expr {$wB+$w+$iref::gap}]
+    }
+    set ytop 0.0
+    set x 0.0
+    foreach c $rowA {
+        set bb [bk::pl_inst [dict get $c cell] [dict get $c inst] $x 0 N]
         set x [expr {[lindex $bb 2] + $iref::gap}]
         set ytop [expr {max($ytop, [lindex $bb 3])}]
     }
@@ -89,7 +108,14 @@ set _rc [catch {
     # a net with one port and no pin (an unused ladder tap) is left unrouted
     dict for {net taps} $nets {if {$net ni $iref::pins && [llength $taps] > 1} {lappend nl [list $net {*}$taps]}}
     foreach p $iref::pins {if {![dict exists $nets $p]} {error "layout_iref: pin $p has no port in the plan"}}
-    bk::pl_channel $nl [bk::gsnap [expr {$ytop + 2.0}]] 1.0 $iref::pins
+    set ybase [bk::gsnap [expr {$ytop + 2.0}]]
+    set yB [bk::gsnap [expr {$ybase + [llength $nl]*1.0 + 2.0}]]
+    set x 0.0
+    foreach c $rowB {
+        set bb [bk::pl_inst [dict get $c cell] [dict get $c inst] $x $yB N]
+        set x [expr {[lindex $bb 2] + $iref::gap}]
+    }
+    bk::pl_channel $nl $ybase 1.0 $iref::pins
     # unrouted one-port nets still get their name in iref (a label on a copy of the port's metal)
     dict for {net taps} $nets {
         if {$net in $iref::pins || [llength $taps] > 1} continue
