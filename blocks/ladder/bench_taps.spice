@@ -59,6 +59,7 @@ X3 vdd 0 i3 c30 c31 c32 c33 c34 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b
 XO1 n1a0 n1a1 n1a2 n1a3 n1a4 n1a5 n1a6 n1a7 n1b0 n1b1 n1b2 n1b3 n1b4 n1b5 n1b6 n1b7 o outs
 XO2 n2a0 n2a1 n2a2 n2a3 n2a4 n2a5 n2a6 n2a7 n2b0 n2b1 n2b2 n2b3 n2b4 n2b5 n2b6 n2b7 o outs
 XO3 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b1 n3b2 n3b3 n3b4 n3b5 n3b6 n3b7 o outs
+.option noopiter
 .control
 set vdd = {{VDD}}
 let best = vector(3)

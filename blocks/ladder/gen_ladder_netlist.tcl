@@ -27,6 +27,7 @@ namespace eval lad {
     variable ndiode 71
     variable nbase  55
     variable sw     {1 0.5}
+    variable pcas   {10 1}   ;# pfet cascode of the DAC outputs and its diode
     # digital gates
     variable dn {0.42 0.5}
     variable dp {0.84 0.5}
@@ -95,8 +96,11 @@ proc lad::netlist {N} {
     lappend L ".subckt ladder_n$N $pins"
     lassign $dacu wu lu
     lassign $sw ws ls
+    variable pcas; lassign $pcas wcas lcas
     lappend L "* input: pfet diode of $ndiode DAC units carries I_IN (drawn out of pin IIN)"
-    lappend L "XPD IIN IIN VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1 m=$ndiode"
+    lappend L "XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1 m=$ndiode"
+    lappend L "* cascode diode on top of it: IIN = cascode gate of both DAC outputs (tracks VDD)"
+    lappend L "XPDC IIN IIN pg VDD sky130_fd_pr__pfet_01v8 W=$wcas L=$lcas nf=1"
     lappend L "* decoder: thermometer t<j> = (code >= j), active-low copies tb<j> drive the unit switches"
     for {set j 1} {$j <= 31} {incr j} {
         set g [ge 5 $j]
@@ -106,12 +110,13 @@ proc lad::netlist {N} {
     lassign $tap wt lt mt; lassign $casc wc lc mc; lassign $master wm lm mm
     set segs [dict get $seg $N]
     foreach x {A B} {
-        lappend L "* ---- ladder $x: DAC (base $nbase units + 31 switched units) into the top node ${x}_g7"
-        lappend L "XPB$x ${x}_g7 IIN VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1 m=$nbase"
+        lappend L "* ---- ladder $x: DAC (base $nbase units + 31 switched units) into ${x}_s, pfet cascode to the top node ${x}_g7"
+        lappend L "XPB$x ${x}_s pg VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1 m=$nbase"
         for {set j 1} {$j <= 31} {incr j} {
-            lappend L "XPU$x$j ${x}_u$j IIN VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1"
-            lappend L "XPS$x$j ${x}_g7 tb$j ${x}_u$j VDD sky130_fd_pr__pfet_01v8 W=$ws L=$ls nf=1"
+            lappend L "XPU$x$j ${x}_u$j pg VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1"
+            lappend L "XPS$x$j ${x}_s tb$j ${x}_u$j VDD sky130_fd_pr__pfet_01v8 W=$ws L=$ls nf=1"
         }
+        lappend L "XPC$x ${x}_g7 IIN ${x}_s VDD sky130_fd_pr__pfet_01v8 W=$wcas L=$lcas nf=1"
         lappend L "* resistor string: top node = tap gate g7; segment k between g<k> and g<k+1> (n units of l=$unit_l)"
         for {set k 0} {$k < 7} {incr k} {
             set n [lindex $segs $k]

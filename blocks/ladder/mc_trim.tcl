@@ -1,0 +1,74 @@
+# Monte Carlo of the ladder tap ratios before and after a per-die trim search.
+#   tclsh blocks/ladder/mc_trim.tcl ?-n 10? ?-seed 1? ?-jobs 3? ?-out build/sim? ?-exhaustive 0|1?
+# Runs blocks/ladder/bench_mc.spice through flow/mc.tcl (die i: .option seed = seed+i, tt_mm,
+# tt_27_1v80, 32 codes per die), then per die and spacing N: untrimmed = the ratios at mid-code 16;
+# trimmed = ::ladtrim::search (blocks/ladder/trim_search.tcl) fed by the simulated ratios at the
+# codes it asks for, re-measured at the chosen code.  Statistics pool the 14 adjacent-ratio errors
+# (%, vs 2^(1/N)) of every die.  Writes OUT/ladder_mc.sch.mc.meas (ratio_mc_untrimmed,
+# ratio_mc_trimmed = 3 sigma, condition n<N>:mc) and build/ladder/mc_summary.tsv.
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here .. ..]]
+source [file join $here trim_search.tcl]
+set o [dict create -n 10 -seed 1 -jobs 3 -out build/sim -exhaustive 0]
+foreach {k v} $argv {
+    if {![dict exists $o $k]} {puts stderr "mc_trim: unknown option $k: legal [dict keys $o]"; exit 2}
+    dict set o $k $v
+}
+dict with o {}
+if {![string is integer -strict ${-n}] || ${-n} < 2 || ${-n} > 1000} {puts stderr "mc_trim: parameter -n=${-n} out of range: legal 2..1000"; exit 2}
+cd $root
+set mcout build/ladder/mc
+if {[catch {exec tclsh flow/mc.tcl -bench blocks/ladder/bench_mc.spice -n ${-n} -seed ${-seed} \
+        -corner tt_27_1v80 -out $mcout -jobs ${-jobs} >@ stdout 2>@ stderr} err]} {
+    puts stderr "mc_trim: flow/mc.tcl failed: $err"; exit 1
+}
+set fh [open [file join $mcout bench_mc.sch.mc.tsv]]
+foreach line [split [read $fh] \n] {
+    if {$line eq ""} continue
+    lassign [split $line \t] die seed name val
+    dict set D $die $name $val
+    dict set S $die $seed
+}
+close $fh
+proc ratios {dd N c} {
+    set out {}
+    foreach l {a b} {for {set k 0} {$k < 7} {incr k} {lappend out [dict get $dd r$N$l${k}_$c]}}
+    return $out
+}
+proc stats {xs} {
+    set n [llength $xs]
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set ss 0.0; set w 0.0
+    foreach x $xs {set ss [expr {$ss + ($x - $m)**2}]; if {abs($x) > abs($w)} {set w $x}}
+    set s [expr {sqrt($ss / ($n - 1))}]
+    return [list $m $s [expr {3*$s}] $w]
+}
+set meas {}; set summ [list [list spacing state n_values mean_pct sigma_pct three_sigma_pct worst_pct codes]]
+foreach N {1 2 3} {
+    set r0 [expr {pow(2.0, 1.0/$N)}]
+    set eu {}; set et {}; set codes {}
+    foreach die [lsort [dict keys $D]] {
+        set dd [dict get $D $die]
+        foreach r [ratios $dd $N 16] {lappend eu [expr {100.0*($r/$r0 - 1)}]}
+        set res [::ladtrim::search [list ratios $dd $N] $N -exhaustive ${-exhaustive}]
+        set c [dict get $res code]
+        lappend codes $c
+        foreach r [ratios $dd $N $c] {lappend et [expr {100.0*($r/$r0 - 1)}]}
+    }
+    lassign [stats $eu] m s t w
+    lappend summ [list n$N untrimmed [llength $eu] $m $s $t $w 16]
+    lappend meas [list ratio_mc_untrimmed n$N:mc $t sch]
+    puts [format "mc_trim: N=%d untrimmed: mean %+.3f %% sigma %.3f %% 3sigma %.3f %% worst %+.3f %%" $N $m $s $t $w]
+    lassign [stats $et] m s t w
+    lappend summ [list n$N trimmed [llength $et] $m $s $t $w [join $codes ,]]
+    lappend meas [list ratio_mc_trimmed n$N:mc $t sch]
+    puts [format "mc_trim: N=%d trimmed:   mean %+.3f %% sigma %.3f %% 3sigma %.3f %% worst %+.3f %% codes %s" $N $m $s $t $w [join $codes ,]]
+}
+proc wr {f lines} {
+    file mkdir [file dirname $f]
+    set fh [open $f.tmp w]; foreach l $lines {puts $fh [join $l \t]}; close $fh
+    file rename -force $f.tmp $f
+}
+wr build/ladder/mc_summary.tsv $summ
+wr [file join ${-out} ladder_mc.sch.mc.meas] $meas
+puts "mc_trim: wrote [file join ${-out} ladder_mc.sch.mc.meas] (${-n} dies, seed ${-seed})"
