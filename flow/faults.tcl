@@ -53,7 +53,7 @@ proc read_kv {file legal required} {
 set checks_legal {drc kdrc lvs structure spec}
 proc read_fault {file} {
     global checks_legal
-    set f [read_kv $file {block view edit check expect note benches corners require} {block view edit check expect}]
+    set f [read_kv $file {block view edit check expect note benches corners require partial} {block view edit check expect}]
     dict set f name [file rootname [file tail $file]]
     if {[dict get $f view] ni {layout schematic}} {error "$file: parameter view=[dict get $f view] out of range: legal layout|schematic"}
     foreach c [dict get $f check] {
@@ -62,17 +62,17 @@ proc read_fault {file} {
         if {[catch {regexp -- [dict get $f expect $c] ""} e]} {error "$file: expect regexp for $c: $e"}
     }
     if {"spec" in [dict get $f check]} {
+        if {[dict get $f view] eq "layout" && [llength [dict get $f check]] != 1} {error "$file: a layout fault checked by spec has no other check"}
         foreach k {benches corners require} {if {![dict exists $f $k]} {error "$file: check spec needs key '$k'"}}
     }
     if {[dict get $f view] eq "schematic" && [dict get $f check] ne "spec"} {error "$file: a schematic fault is checked by 'spec' only"}
-    if {[dict get $f view] eq "layout" && "spec" in [dict get $f check]} {error "$file: a layout fault is checked by drc, kdrc, lvs or structure"}
     return $f
 }
 proc read_block {name} {
     global root
     set file [file join $root tests faults $name.block]
     if {![file exists $file]} {error "parameter block=$name out of range: no tests/faults/$name.block"}
-    set b [read_kv $file {cell schematic layout note} {cell schematic}]
+    set b [read_kv $file {cell schematic layout pex note} {cell schematic}]
     if {![file exists [file join $root [dict get $b schematic]]]} {error "block $name: schematic [dict get $b schematic] does not exist"}
     return $b
 }
@@ -133,13 +133,13 @@ proc run_check {check dir cell} {
 }
 
 # Spec check: benches on NETLIST over CORNERS, then spec/check.tcl -require ROWS. {red? message}
-proc run_spec {f netlist dir} {
+proc run_spec {f netlist dir {view sch}} {
     global root
     file delete -force $dir
     file mkdir $dir
     set corners [join [dict get $f corners] ,]
     foreach b [dict get $f benches] {
-        lassign [sh tclsh [q $root/flow/corners.tcl] -bench [q $root/$b] -set $corners -dut [q $netlist] -out [q $dir/sim]] rc o
+        lassign [sh tclsh [q $root/flow/corners.tcl] -bench [q $root/$b] -set $corners -view $view -dut [q $netlist] -out [q $dir/sim]] rc o
         if {$rc} {return [list 1 "bench [file tail $b] failed on the netlist: [oneline [lindex [split [string trim $o] \n] end]]"]}
     }
     lassign [sh tclsh [q $root/spec/check.tcl] -meas [q $dir/sim] -require [join [dict get $f require] ,] -out [q $dir/spec]] rc o
@@ -148,6 +148,26 @@ proc run_spec {f netlist dir} {
     set bad [regexp -all -inline -line {^FAIL .*$} $o]
     set msg [join [concat [lmap r $rows {regsub -all {\s+} $r " "}] $bad] " / "]
     return [list [expr {$rc != 0}] $msg]
+}
+
+# Extracted netlist of a layout directory, by the block's pex command: path of <cell>_rcx.spice.
+proc run_pex {b dir} {
+    if {![dict exists $b pex]} {error "block has no pex command: a layout fault cannot be checked by spec"}
+    lassign [sh [string map [list @OUT@ [q $dir]] [dict get $b pex]]] rc o
+    set n [file join $dir [dict get $b cell]_rcx.spice]
+    if {$rc || ![file exists $n]} {error "extraction failed: [oneline [lindex [split [string trim $o] \n] end]]"}
+    return $n
+}
+# The unfaulted spec run {red msg} must be green, or (partial 1) must not match the expected line.
+proc spec_baseline_ok {f bred bmsg} {
+    if {[dict exists $f partial] && [dict get $f partial]} {
+        if {[line_match [dict get $f expect spec] $bmsg]} {error "the unfaulted run already matches the expected message: $bmsg"}
+    } elseif {$bred} {error "spec check already fails on the unfaulted copy: $bmsg"}
+}
+# A spec message is the checker's lines joined by " / ": the regexp must match within one line.
+proc line_match {re msg} {
+    foreach l [split [string map [list " / " \x01] $msg] \x01] {if {[regexp -- $re $l]} {return 1}}
+    return 0
 }
 
 # ---------------- edit helpers (a fault's edit script runs in namespace fx) ----------------
@@ -479,6 +499,12 @@ foreach file $files {
             set bdir [layout_base [dict get $f block]]
             # unfaulted copy must pass every check this fault uses
             foreach c [dict get $f check] {
+                if {$c eq "spec"} {
+                    set key [dict get $f block]/pexspec/[dict get $f benches]/[dict get $f corners]/[dict get $f require]
+                    if {![info exists baseline($key)]} {set baseline($key) [run_spec $f [run_pex $b $bdir] [file join $out _base [dict get $f block]_spec_[llength [array names baseline]]] pex]}
+                    spec_baseline_ok $f {*}$baseline($key)
+                    continue
+                }
                 set key [dict get $f block]/$c
                 if {![info exists baseline($key)]} {set baseline($key) [run_check $c $bdir $cell]}
                 if {[lindex $baseline($key) 0]} {error "check $c already fails on the unfaulted layout: [lindex $baseline($key) 1]"}
@@ -493,8 +519,13 @@ foreach file $files {
             if {$fx::mcmds ne ""} {apply_magic $cdir $cell}
             set red 1; set msgs {}
             foreach c [dict get $f check] {
-                lassign [run_check $c $cdir $cell] r m
-                set ok [expr {$r && [regexp -- [dict get $f expect $c] $m]}]
+                if {$c eq "spec"} {
+                    lassign [run_spec $f [run_pex $b $cdir] [file join $fdir spec] pex] r m
+                    set ok [expr {$r && [line_match [dict get $f expect $c] $m]}]
+                } else {
+                    lassign [run_check $c $cdir $cell] r m
+                    set ok [expr {$r && [regexp -- [dict get $f expect $c] $m]}]
+                }
                 lappend msgs "$c: $m"
                 if {!$ok} {set red 0}
             }
@@ -502,13 +533,13 @@ foreach file $files {
             set sch [file join $root [dict get $b schematic]]
             set key [dict get $f block]/spec/[dict get $f benches]/[dict get $f corners]/[dict get $f require]
             if {![info exists baseline($key)]} {set baseline($key) [run_spec $f $sch [file join $out _base [dict get $f block]_spec_[llength [array names baseline]]]]}
-            if {[lindex $baseline($key) 0]} {error "spec check already fails on the unfaulted schematic: [lindex $baseline($key) 1]"}
+            spec_baseline_ok $f {*}$baseline($key)
             file mkdir $fdir
             set fx::netlist [file join $fdir [file tail $sch]]
             file copy $sch $fx::netlist
             set what [namespace eval fx [dict get $f edit]]
             lassign [run_spec $f $fx::netlist [file join $fdir spec]] r m
-            set red [expr {$r && [regexp -- [dict get $f expect spec] $m]}]
+            set red [expr {$r && [line_match [dict get $f expect spec] $m]}]
             set msgs [list "spec: $m"]
         }
         set status [expr {$red ? "CAUGHT" : "MISSED"}]

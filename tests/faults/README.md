@@ -37,9 +37,10 @@ A Tcl key/value list; `#` lines are comments.
 | `benches` | (spec) benches run by `flow/corners.tcl -dut <faulted netlist>` |
 | `corners` | (spec) corner list for those benches |
 | `require` | (spec) rows passed to `spec/check.tcl -require`; the checker must exit 1 |
+| `partial` | (spec) 1 when `corners` is smaller than the rows' coverage rule (typical + 2 extremes): the coverage failure is then expected on both runs, and the unfaulted run must only not match `expect` |
 | `note` | free text |
 
-The check messages the regexps see: for drc/kdrc/lvs the `signoff.tcl` result line (lvs adds
+The check messages the regexps see (a spec regexp must match within one checker line): for drc/kdrc/lvs the `signoff.tcl` result line (lvs adds
 netgen's mismatch / property lines), for structure its FAIL lines, for spec the checker's row
 lines and FAIL lines.
 
