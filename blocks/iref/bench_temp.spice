@@ -1,0 +1,51 @@
+* bench_temp: I_REF/T over -40..85 C at the corner's process and supply: one .op per temperature
+* (-40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85 C; a continued DC temperature sweep was seen to
+* jump to a spurious solution at fs 5 C, so each point is solved on its own).
+* MEAS iref_drift = the deviation of I_REF/T from its 27 C value with the largest magnitude (%, signed).
+* The corner's own temperature is not used (the sweep covers the range); corners are named _27_.
+* Needs the ngspice library (applies the res_xhigh_po tc): docs/hand-analysis.md#model-library-pitfalls.
+* short: tt_27_1v80 fs_27_1v80 sf_27_1v80
+* dut: blocks/iref/iref.spice
+{{MODELS}}
+{{DUT}}
+.option scale=1.0u
+.temp 27
+VDD vdd 0 {{VDD}}
+Vo  o  0 0.6
+Vp  op 0 0.6
+X1 vdd 0 o op iref
+.control
+let tk = vector(14)
+let ir = vector(14)
+let k = 0
+foreach t -40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85
+  option temp = $t
+  op
+  let ir[k] = i(vo)
+  let tk[k] = $t + 273.15
+  let k = k + 1
+end
+let q = ir/tk
+let q27 = q[7]
+let dev = 100*(q/q27 - 1)
+let dmax = vecmax(dev)
+let dmin = vecmin(dev)
+let worst = dmax
+if abs(dmin) > abs(dmax)
+  let worst = dmin
+end
+echo MEAS iref_drift $&worst
+let im40 = ir[0]*1e9
+let i27 = ir[7]*1e9
+let i85 = ir[13]*1e9
+let dm40 = dev[0]
+let d85 = dev[13]
+echo DATA drift_max $&dmax
+echo DATA drift_min $&dmin
+echo DATA drift_m40 $&dm40
+echo DATA drift_85 $&d85
+echo DATA iref_m40 $&im40
+echo DATA iref_27 $&i27
+echo DATA iref_85 $&i85
+.endc
+.end
