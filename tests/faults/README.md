@@ -32,7 +32,7 @@ A Tcl key/value list; `#` lines are comments.
 | `block` | block name; `tests/faults/<block>.block` describes it |
 | `view` | `layout` or `schematic` |
 | `edit` | Tcl script of the edit commands below, applied to the copy |
-| `check` | list of checks that must all catch it: `drc` (Magic drc(full)), `kdrc` (KLayout sky130A_mr), `lvs` (netgen, strict rule), `structure` (kit/structure.tcl) for layout faults; `spec` for schematic faults |
+| `check` | list of checks that must all catch it: `drc` (Magic drc(full)), `kdrc` (KLayout sky130A_mr), `lvs` (netgen, strict rule), `structure` (kit/structure.tcl) for layout faults; `spec` for schematic faults, and for a layout fault alone (the copy is extracted by the block's `pex` command and the benches run with `-view pex` on `<cell>_rcx.spice`) |
 | `expect` | dict check -> regexp the check's message must match |
 | `benches` | (spec) benches run by `flow/corners.tcl -dut <faulted netlist>` |
 | `corners` | (spec) corner list for those benches |
@@ -68,7 +68,8 @@ lines and FAIL lines.
 
 ## Block file `BLOCK.block`
 `cell` (top cell / subckt name), `schematic` (netlist path), `layout` (shell command that writes
-the layout into `@OUT@`, e.g. `tclsh blocks/iref/layout_iref.tcl @OUT@`). A new block's faults
+the layout into `@OUT@`, e.g. `tclsh blocks/iref/layout_iref.tcl @OUT@`), `pex` (shell command that writes
+`@OUT@/<cell>_rcx.spice` from the layout in `@OUT@`; needed only by layout faults checked by `spec`). A new block's faults
 need only its `.block` file and its `.fault` files.
 
 ## Self-test
