@@ -290,13 +290,13 @@ set nbox [list [expr {$a}] [expr {$ytop_tr + 100 + $ringband + $ringspace}] [exp
 set nbox_um [lmap v $nbox {bk::gsnap [expr {double($v)/$ipu}]}]
 lassign $nbox nx1 ny1 nx2 ny2
 rect nwell [expr {$nx1 - $ringspace}] [expr {$ny1 - $ringspace}] [expr {$nx2 + $ringspace}] [expr {$ny2 + $ringspace}]
-set nout [bk::guardring -box $nbox_um kind nwell net VDD space [bk::gsnap [expr {double($ringspace)/$ipu}]] name nw port 1]
+set nout [bk::guardring -box $nbox_um kind nwell net VDD space [bk::gsnap [expr {double($ringspace)/$ipu}]] name nw port 0]
 # ring line centres (internal units)
 set nbot [expr {int(round(([lindex $nout 1] + 0.43) * $ipu))}]
 set ntop [expr {int(round(([lindex $nout 3] - 0.43) * $ipu))}]
 # whole-block psub ring
 set all [bk::cell_bbox]
-set pout [bk::guardring -box $all kind psub net VSS space 0.4 name ps port 1]
+set pout [bk::guardring -box $all kind psub net VSS space 0.4 name ps port 0]
 set pbot [expr {int(round(([lindex $pout 1] + 0.25) * $ipu))}]
 # supply stubs
 foreach r $railstubs {
@@ -306,8 +306,18 @@ foreach r $railstubs {
     rect m2 [expr {$tx-26}] [expr {$ty + 26 + $VE}] [expr {$tx+26}] [expr {$yr - 26 - $VE}]
 }
 # pins on the track right ends
+# pins in the order of the schematic's port list (the extracted subckt keeps it)
 foreach p $ports {
-    if {$p in {VDD VSS}} continue
+    if {$p eq "VDD"} {
+        set cx [expr {[lindex $nout 0] + 0.43}]; set cy [expr {[lindex $nout 3] - 0.43}]
+        bk::pin VDD metal1 [bk::gsnap [expr {$cx-0.17}]] [bk::gsnap [expr {$cy-0.17}]] [bk::gsnap [expr {$cx+0.17}]] [bk::gsnap [expr {$cy+0.17}]]
+        continue
+    }
+    if {$p eq "VSS"} {
+        set cx [expr {[lindex $pout 0] + 0.25}]; set cy [expr {[lindex $pout 3] - 0.25}]
+        bk::pin VSS metal1 [bk::gsnap [expr {$cx-0.17}]] [bk::gsnap [expr {$cy-0.17}]] [bk::gsnap [expr {$cx+0.17}]] [bk::gsnap [expr {$cy+0.17}]]
+        continue
+    }
     lassign [dict get $span $p] a b
     set yt [lindex $trk_y [dict get $trackof $p]]
     bk::pin $p metal1 [expr {double($b-60)/$ipu}] [expr {double($yt-26)/$ipu}] [expr {double($b-6)/$ipu}] [expr {double($yt+26)/$ipu}]
