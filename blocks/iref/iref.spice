@@ -46,14 +46,17 @@ XQ1  VSS  VSS  e    sky130_fd_pr__pnp_05v5_W0p68L0p68
 XR2  r2   VSS  VSS r2chain
 * low-headroom load for MF: P5 (4/16 x4) drain c, gate pg; level shift NL (nfet follower, gate c,
 * source pg, tail NT) so c = pg + Vgs(NL) sits ~0.2-0.3 V under VDD instead of a pfet diode drop
-XP5  c    pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1 m=4
-XP6  p6   pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=16 nf=1
+XP5  c    pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 m=4
+XP6  p6   pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1
+* loop compensation: CC (MIM, ~1 pF) from c to VDD makes c the dominant pole of the c-NL-pg-P5 loop
+XCC  VDD  c    sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XNL  VDD  c    pg   VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1
 * ---- start-up: leakage pull-up PU (pfet off, gate VDD) + MIM kick CK hold st high while the core is off;
-* injectors NI1 (into a) and NI2 (into vcn) from VDD; sense NS (x2 N1 copy) pulls st to VSS once running.
+* injectors pull the core on: NI1 pulls b (pfet gates) and NI3 pulls vcp to VSS, NI2 lifts vcn from VDD; sense NS (x2 N1 copy) pulls st to VSS once running.
 XPU  st   VDD  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XCK  VDD  st   sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
-XNI1 VDD  st   a    VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XNI1 b    st   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
+XNI3 vcp  st   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XNI2 VDD  st   vcn  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 .ends iref
 
