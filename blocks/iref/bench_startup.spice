@@ -1,6 +1,6 @@
 * bench_startup: VDD ramps 0 -> corner supply in 1 us and in 10 ms (transient from all nodes at 0 V).
-* MEAS startup = the larger of the two times from VDD reaching its final value to I_REF's last upward
-* crossing of 90 % of its final value (ms). Fails loudly: 1e6 ms if I_REF ends below 1 nA (stuck at zero)
+* MEAS startup = the larger of the two times from VDD reaching its final value to I_REF settling within
+* +-10 % of its final value for good (last crossing of 0.9 and of 1.1 x final; ms). Fails loudly: 1e6 ms if I_REF ends below 1 nA (stuck at zero)
 * or never crosses. Final value = I_REF at the end of the run (1 us ramp: 3 ms; 10 ms ramp: 13 ms).
 * short: tt_27_1v80 ss_m40_1v62 tt-hh_m40_1v62 ff_85_1v98
 * dut: blocks/iref/iref.spice
@@ -26,9 +26,16 @@ foreach ramp 1e-6 1e-2
   let fin = io[length(io)-1]
   let t90 = 1e9
   if fin > 1e-9
-    meas tran tx when i(vo)=$&fin*0.9 cross=LAST
-    if length(tx) > 0
-      let t90 = (tx - $ramp)*1e3
+    let t90 = 0
+    meas tran tlo when i(vo)=$&fin*0.9 cross=LAST
+    if length(tlo) > 0
+      let t90 = (tlo - $ramp)*1e3
+    end
+    meas tran thi when i(vo)=$&fin*1.1 cross=LAST
+    if length(thi) > 0
+      if (thi - $ramp)*1e3 > t90
+        let t90 = (thi - $ramp)*1e3
+      end
     end
   end
   if t90 < 0
