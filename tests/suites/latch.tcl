@@ -1,0 +1,72 @@
+# Trim latch bank (blocks/latch): layout sign-off, pattern bench (sch + pex, short set), a planted
+# dynamic-only latch caught, static supply current, power-up state.  ~1.5-2 min on 3 jobs.
+source [file join [file dirname [info script]] .. lib.tcl]
+cd $::t::root
+set out build/test/latch
+file delete -force $out
+file mkdir $out
+set J 3
+
+::t::case layout-generate {
+    lassign [::t::run magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl < /dev/null] rc o
+    set l [lsearch -inline -all -regexp [split $o \n] {layout_latch:}]
+    list [expr {[file exists build/latch/latch_bank.mag] && [regexp {wrote .*build/latch} $o]}] [join [lrange $l end-1 end] "; "]
+}
+lassign [::t::run tclsh flow/signoff/signoff.tcl build/latch latch_bank -steps drc,kdrc,lvs,pex] so_rc so_out
+foreach s {drc kdrc lvs pex} {
+    ::t::case layout-$s {
+        set l [lsearch -inline -regexp [split $so_out \n] "^$s +(PASS|FAIL) "]
+        if {$l eq ""} {list 0 "step did not run: [string range $so_out 0 200]"} else {list [string match "* PASS *" $l] $l}
+    }
+}
+
+# Read a .meas file: dict corner -> value
+proc meas_of {file id} {
+    set d {}
+    set fh [open $file]
+    foreach line [split [read $fh] \n] {
+        lassign [split $line \t] i c v
+        if {$i eq $id} {dict set d $c $v}
+    }
+    close $fh
+    return $d
+}
+proc all_zero {d} {
+    if {![dict size $d]} {return 0}
+    dict for {c v} $d {if {$v != 0} {return 0}}
+    return 1
+}
+
+foreach view {sch pex} {
+    ::t::case pattern-$view {
+        lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set short -view $view -jobs $J -out $out/$view] rc o
+        if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+        set d [meas_of $out/$view/bench_pattern.$view.meas latch_pattern]
+        list [expr {[dict size $d] == 5 && [all_zero $d]}] "errors per corner: $d"
+    }
+}
+
+::t::case pattern-catches-dynamic-latch {
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set tt_27_1v80,ss_m40_1v62 -dut tests/cases/latch/latch_nofb.spice -jobs $J -out $out/broken] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+    set d [meas_of $out/broken/bench_pattern.sch.meas latch_pattern]
+    set ok [expr {[dict size $d] == 2}]
+    dict for {c v} $d {if {$v <= 0} {set ok 0}}
+    list $ok "feedback inverter removed: errors per corner $d (must be > 0)"
+}
+
+::t::case idd {
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short -jobs $J -out $out/idd] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+    set d [meas_of $out/idd/bench_idd.sch.meas latch_idd]
+    set held [meas_of $out/idd/bench_idd.sch.data.tsv idd_code_held]
+    set v [dict get $d tt_27_1v80]
+    list [expr {$v > 0 && $v <= 0.25 && [dict get $held tt_27_1v80] == 1}] "latch_idd $v nA at tt_27_1v80 (limit 0.25), code held [dict get $held tt_27_1v80]"
+}
+
+::t::case powerup-zero {
+    lassign [::t::run tclsh blocks/latch/run_data.tcl -bench blocks/latch/bench_powerup.spice -set short -jobs $J -out $out/pu] rc o
+    if {$rc} {error "run_data.tcl exit $rc: [string range $o end-300 end]"}
+    set d [meas_of $out/pu/bench_powerup.sch.data.tsv powerup_errors]
+    list [expr {[dict size $d] == 7 && [all_zero $d]}] "outputs not at 0 after the VDD ramp, per corner: $d"
+}
