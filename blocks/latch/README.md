@@ -44,7 +44,7 @@ to VDD) and with D high on slow ramps: 10-30 wrong outputs per corner; the capac
 | latch_idd | tt_27_1v80 | 0.069 nA (00000), 0.054 (11111), 0.060 (10101) |
 | idd (DATA) | ff_85_1v98 / fs_85_1v98 / sf_85_1v98 / tt_85_1v80 / ss_m40_1v62 | 0.127 / 0.099 / 0.156 / 0.089 / 0.056 nA (rerun with the final netlist) |
 | power-up errors | tt_27_1v80 ss_m40_1v62 ff_85_1v62 fs_85_1v62 sf_m40_1v62 fs_m40_1v62 sf_85_1v62 | 0 |
-Full 135-corner pattern run: see the final report of helper H8 (was in progress).
+Full 135-corner pattern run: stopped for time after 31 corners, all 0 errors (11 of them at 1.62 V: tt/tt-ll/tt-hh at -40/27/85, ss_27, ss_m40); the other 104, including ff/fs/sf at -40/85 1.62 V other than those in the short set, not run yet.
 
 ## Layout
     magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl   # -> build/latch/
