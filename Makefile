@@ -9,10 +9,16 @@ NPROC    ?= $(shell nproc)
 export NPROC
 SUITES   ?=
 
-.PHONY: all test check-tools setup spec demo kit clean help
+.PHONY: all test check-tools setup spec demo kit iref latch faults clean help
 
-all: setup kit demo spec
-	@echo "make: NOT BUILT YET: current reference (issue 4), ladder distributor (issue 5), top block and datasheet (issue 6), fault runner (issue 7)"
+# Corner sets for rows that are defined over process corners at one temperature and supply
+# (the temperature / supply sweep happens inside the bench), and for the latch pattern row.
+PROC27   = tt_27_1v80,ss_27_1v80,ff_27_1v80,sf_27_1v80,fs_27_1v80,tt-ll_27_1v80,tt-hh_27_1v80
+LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
+SIM      = build/sim
+
+all: setup kit demo iref latch faults spec
+	@echo "make: NOT BUILT YET: ladder distributor sign-off (issue 5, benches in blocks/ladder, not yet passing end to end), top block and datasheet (issue 6)"
 
 help:
 	@sed -n '2,4p' Makefile
@@ -31,6 +37,28 @@ test: check-tools
 # plus the planted ring/dummy deletions; layouts in build/sweep/, pictures via flow/signoff/picture.tcl.
 kit: check-tools
 	tclsh tests/run.tcl kit_signoff kit_structure kit_errors
+
+# The current reference: layout, sign-off and structure (the iref_layout suite), then every bench on
+# the schematic over its full corner set, and the 200-die fixed-seed Monte Carlo.
+iref: check-tools
+	tclsh tests/run.tcl iref_layout
+	tclsh flow/corners.tcl -bench blocks/iref/bench_op.spice -set full -out $(SIM)
+	tclsh blocks/iref/post.tcl -dir $(SIM) -view sch
+	tclsh flow/corners.tcl -bench blocks/iref/bench_temp.spice -set $(PROC27) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set $(PROC27) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set full -out $(SIM)
+	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -out $(SIM)
+
+# The latch bank: layout sign-off and the short pattern tests (the latch suite), then the
+# write-and-read pattern over every process corner at -40 and 85 C, 1.62 V, and the holding current.
+latch: check-tools
+	tclsh tests/run.tcl latch
+	tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set $(LATCHSET) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short -out $(SIM)
+
+# Planted faults: every tests/faults/*.fault must be caught by its named check.
+faults: check-tools
+	tclsh flow/faults.tcl
 
 # One-transistor demo bench through the corner and Monte Carlo runners and the checker.
 demo: check-tools
