@@ -51,14 +51,20 @@ proc done {label rundir rc} {
         lappend failures "corner $label: ngspice exited $rc; log $log"
         return
     }
-    if {[catch {::sim::parse_meas $log "corner $label"} m]} {lappend failures $m; return}
+    # a corner must print at least one MEAS or DATA line; values must be numbers
+    if {[catch {::sim::parse_meas $log "corner $label" MEAS 1} m]} {lappend failures $m; return}
+    if {[catch {::sim::parse_meas $log "corner $label" DATA 1} d]} {lappend failures $d; return}
+    if {![llength $m] && ![llength $d]} {
+        lappend failures "corner $label: no MEAS or DATA line in the log (simulation failed?): $log"
+        return
+    }
     foreach {k v} $m {
         set cond $label
         regexp {^([^@]+)@(.+)$} $k -> k cond
         set cond [string map [list %c $label] $cond]
         lappend meas [list $k $cond $v $view]; lappend data [list $k $cond $v]
     }
-    foreach {k v} [::sim::parse_meas $log "corner $label" DATA 1] {lappend data [list $k $label $v]}
+    foreach {k v} $d {lappend data [list $k $label $v]}
 }
 ::sim::run_pool $jobs $jobs_n done $bname
 ::sim::write_meas [file join $out $bname.$view.data.tsv] $data

@@ -85,3 +85,7 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
     set fh [open $out/cond/bench_cond.sch.meas]; set t [read $fh]; close $fh
     list [expr {$rc == 0 && [regexp {demo_isub\tn2:ss_m40_1v62\t1.5\tsch} $t] && [regexp {demo_isub\tcode0\t2.5\tsch} $t]}] [string map {\n " | "} $t]
 }
+::t::case silent_bench_refused {
+    lassign [::t::run tclsh flow/corners.tcl -bench tests/cases/flow/bench_silent.spice -out $out/silent] rc text
+    list [expr {$rc == 1 && [regexp {no MEAS or DATA line} $text]}] [lindex [split $text \n] end]
+}
