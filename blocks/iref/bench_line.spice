@@ -13,6 +13,9 @@ VDD vdd 0 1.8
 Vo  o  0 0.6
 Vp  op 0 0.6
 X1 vdd 0 o op iref
+* initial guess only (the running state): without it the .op can land on a spurious solution with R1's
+* node s below VSS (-0.8 V) and uA currents (seen at fs 27 C, sf 85 C, ss 1.98 V)
+.nodeset v(x1.a)=0.43 v(x1.b)=0.84 v(x1.vcp)=0.77 v(x1.vcn)=0.6 v(x1.st)=0 v(x1.s)=0.063 v(x1.x2)=0.17
 .control
 let ir = vector(5)
 let ip = vector(5)

@@ -1,6 +1,7 @@
 * bench_temp: I_REF/T over -40..85 C at the corner's process and supply: one .op per temperature
-* (-40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85 C; a continued DC temperature sweep was seen to
-* jump to a spurious solution at fs 5 C, so each point is solved on its own).
+* (-40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85 C). Each point: reset, .op at 27 C, then .op at T (a continued
+* DC temperature sweep, or ops chained from the previous temperature, were seen to land on a spurious
+* solution with a node below VSS and uA currents at fs/sf).
 * MEAS iref_drift = the deviation of I_REF/T from its 27 C value with the largest magnitude (%, signed).
 * The corner's own temperature is not used (the sweep covers the range); corners are named _27_.
 * Needs the ngspice library (applies the res_xhigh_po tc): docs/hand-analysis.md#model-library-pitfalls.
@@ -14,11 +15,16 @@ VDD vdd 0 {{VDD}}
 Vo  o  0 0.6
 Vp  op 0 0.6
 X1 vdd 0 o op iref
+* initial guess only (the running state): without it the .op can land on a spurious solution with R1's
+* node s below VSS (-0.8 V) and uA currents (seen at fs 27 C, sf 85 C, ss 1.98 V)
+.nodeset v(x1.a)=0.43 v(x1.b)=0.84 v(x1.vcp)=0.77 v(x1.vcn)=0.6 v(x1.st)=0 v(x1.s)=0.063 v(x1.x2)=0.17
 .control
 let tk = vector(14)
 let ir = vector(14)
 let k = 0
 foreach t -40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85
+  reset
+  op
   option temp = $t
   op
   let ir[k] = i(vo)

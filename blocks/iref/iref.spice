@@ -7,12 +7,12 @@
 .subckt iref VDD VSS IREF IPTAT
 * ---- PTAT core (beta multiplier, K = 8): I_P = U_T ln K / R1 --------------------------------
 * nfet core mirror, unit 4/8: N1 diode (x1), N2 (x8); extra copies NB (vcp bias), NT (CTAT-loop tail),
-* NS (start-up sense, x2) share gate a and source VSS... N2's source is s (on R1), so N2 is its own group.
+* NS (start-up sense, x8) share gate a and source VSS... N2's source is s (on R1), so N2 is its own group.
 XN1  a    a    VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 XN2  x2   a    s    VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 m=8
 XNB  vcp  a    VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 XNT  pg   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
-XNS  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 m=2
+XNS  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 m=8
 * R1: res_xhigh_po w=0.35, 14 units of l=100 in series (r1chain, ~8 Mohm)
 XR1  s    VSS  VSS r1chain
 * nfet cascode on N2 (gate vcn), unit 4/4 x2
@@ -44,15 +44,15 @@ XMF  c    g    r2   VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
 XQ1  VSS  VSS  e    sky130_fd_pr__pnp_05v5_W0p68L0p68
 * R2: res_xhigh_po w=0.35, 111 units of l=100 in series (r2chain); R1: 14 units (r1chain)
 XR2  r2   VSS  VSS r2chain
-* low-headroom load for MF: P5 (4/16 x4) drain c, gate pg; level shift NL (nfet follower, gate c,
+* low-headroom load for MF: P5 (4/8 x4, P6 4/8 x1) drain c, gate pg; level shift NL (nfet follower, gate c,
 * source pg, tail NT) so c = pg + Vgs(NL) sits ~0.2-0.3 V under VDD instead of a pfet diode drop
-XP5  c    pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 m=4
-XP6  p6   pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1
+XP5  c    pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 m=4
+XP6  p6   pg   VDD  VDD sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1
 * loop compensation: CC (MIM, ~1 pF) from c to VDD makes c the dominant pole of the c-NL-pg-P5 loop
 XCC  VDD  c    sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-XNL  VDD  c    pg   VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1
+XNL  VDD  c    pg   VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=4
 * ---- start-up: leakage pull-up PU (pfet off, gate VDD) + MIM kick CK hold st high while the core is off;
-* injectors pull the core on: NI1 pulls b (pfet gates) and NI3 pulls vcp to VSS, NI2 lifts vcn from VDD; sense NS (x2 N1 copy) pulls st to VSS once running.
+* injectors pull the core on: NI1 pulls b (pfet gates) and NI3 pulls vcp to VSS, NI2 lifts vcn from VDD; sense NS (x8 N1 copy) pulls st to VSS once running.
 XPU  st   VDD  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XCK  VDD  st   sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
 XNI1 b    st   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
