@@ -602,10 +602,13 @@ proc bk::pl_lvsref {sch cell instmap} {
             foreach nd $nodes {if {$nd ni $D} {set isd 0; break}}
             # a device whose terminals all land on one parent net (a kit finger the block
             # shorts, e.g. the spare side of a pair used for one device) is a dummy too
+            # (for a MOS device the bulk, its fourth node, is left out: it is the well or substrate)
             if {!$isd} {
                 set isd 1
-                foreach nd $nodes {if {![dict exists $instmap $inst $nd]} {set isd 0; break}}
-                if {$isd && [llength [lsort -unique [lmap nd $nodes {dict get $instmap $inst $nd}]]] != 1} {set isd 0}
+                set tn $nodes
+                if {[string match -nocase *fet* [lindex $l $mi]] && [llength $tn] == 4} {set tn [lrange $tn 0 2]}
+                foreach nd $tn {if {![dict exists $instmap $inst $nd]} {set isd 0; break}}
+                if {$isd && [llength [lsort -unique [lmap nd $tn {dict get $instmap $inst $nd}]]] != 1} {set isd 0}
             }
             if {!$isd} continue
             set model [lindex $l $mi]; set props [lrange $l [expr {$mi+1}] end]

@@ -10,16 +10,16 @@ namespace eval iref {
     if {[info exists ::env(IREF_SCH)]} {set sch [file normalize $::env(IREF_SCH)]}
     variable pins {VDD VSS IREF IPTAT}
     variable cells {
-        {inst XnA cell iref_nA gen mirror params {dev nfet w 2 l 8 nf 2 mult 1,1,1,2 diode 1}
-         map {G a D1 vcp D2 pg D3 st S VSS B VSS} note "N1 (diode a), NB, NT, NS x2: 4/8 gate a source VSS"}
+        {inst XnA cell iref_nA gen mirror params {dev nfet w 2 l 8 nf 2 mult 1,1,1,8 diode 1}
+         map {G a D1 vcp D2 pg D3 st S VSS B VSS} note "N1 (diode a), NB, NT, NS x8: 4/8 gate a source VSS"}
         {inst XnB cell iref_nB gen mirror params {dev nfet w 4 l 8 nf 1 mult 4,4 diode 0}
          map {D0 x2 D1 x2 G a S s B VSS} note "N2 4/8 x8, source s"}
         {inst XnC cell iref_nC gen mirror params {dev nfet w 2 l 4 nf 2 mult 1,1 diode 0}
          map {D0 b D1 b G vcn S x2 B VSS} note "N2C 4/4 x2 cascode"}
         {inst XpD cell iref_pD gen mirror params {dev pfet w 2 l 16 nf 2 mult 1,1,1,1,1,1 diode 0}
          map {D0 p1 D1 p2 D2 pn D3 g D4 p3 D5 p7 G b S VDD B VDD} note "P1 P2 PN P4 P3 P7 4/16 gate b"}
-        {inst XpE cell iref_pE gen mirror params {dev pfet w 4 l 16 nf 1 mult 4,1 diode 0}
-         map {D0 c D1 p6 G pg S VDD B VDD} note "P5 x4, P6 4/16 gate pg"}
+        {inst XpE cell iref_pE gen mirror params {dev pfet w 4 l 8 nf 1 mult 4,1 diode 0}
+         map {D0 c D1 p6 G pg S VDD B VDD} note "P5 x4, P6 4/8 gate pg"}
         {inst Xc1 cell iref_c1 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
          map {D0 a D1 a G vcp S p1 B VDD} note "P1C"}
         {inst Xc2 cell iref_c2 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
@@ -39,9 +39,11 @@ namespace eval iref {
         {inst Xncb cell iref_ncb gen pair params {dev nfet w 0.42 l 20 nf 1 pattern inter}
          map {DA vcn GA vcn DB VSS GB vcn S nb B VSS} note "NCB1 (vcn-nb), NCB2 (nb-VSS) 0.42/20 gate vcn, common node nb as pair S"}
         {inst Xni cell iref_ni gen pair params {dev nfet w 0.42 l 1 nf 1 pattern inter}
-         map {DA a GA st DB vcn GB st S VDD B VSS} note "NI1, NI2 0.42/1 gate st, common drain VDD as pair S"}
-        {inst Xnl cell iref_nl gen mirror params {dev nfet w 1 l 4 nf 2 mult 1,1 diode 0}
-         map {D0 VDD D1 VDD G c S pg B VSS} note "NL 4/4 follower"}
+         map {DA b GA st DB vcp GB st S VSS B VSS} note "NI1 (b), NI3 (vcp) 0.42/1 gate st, source VSS"}
+        {inst Xni2 cell iref_ni2 gen pair params {dev nfet w 0.42 l 1 nf 1 pattern inter}
+         map {DA VDD GA st DB vcn GB vcn S vcn B VSS} note "NI2 0.42/1 VDD-vcn gate st (B side dummy on vcn)"}
+        {inst Xnl cell iref_nl gen mirror params {dev nfet w 2 l 1 nf 2 mult 2,2 diode 0}
+         map {D0 VDD D1 VDD G c S pg B VSS} note "NL 4/1 x4 follower"}
         {inst Xmd cell iref_md gen mirror params {dev nfet w 1 l 8 nf 2 mult 1,1 diode 0}
          map {D0 g D1 g G g S e B VSS} note "MD 4/8 diode"}
         {inst Xmf cell iref_mf gen mirror params {dev nfet w 1 l 8 nf 2 mult 1,1 diode 0}
@@ -50,6 +52,8 @@ namespace eval iref {
          map {EU e EN VSS B VSS C VSS} note "Q1 (unit); the N group and dummies on VSS"}
         {inst Xck cell iref_ck gen mimarray params {rows 1 cols 1 w 8 l 8 dummy 0 top TOP bot BOT}
          map {TOP VDD BOT st} note "CK 8x8 MIM, top plate VDD"}
+        {inst Xcc cell iref_cc gen mimarray params {rows 1 cols 1 w 22 l 22 dummy 0 top TOP bot BOT}
+         map {TOP VDD BOT c} note "CC 22x22 MIM (CTAT loop compensation), top plate VDD"}
     }
     # Resistor chains: the unit count of subckt r1chain / r2chain in the schematic, drawn as
     # bk::ladder cells in series (N segments of k units each, N <= 16, k <= 8, l = the unit l).
