@@ -16,18 +16,24 @@ Both first check that magic, netgen, ngspice, klayout and tclsh are on PATH and 
 missing. The brief must sit beside the checkout at `../shared/spec/brief.tsv`. Everything generated
 goes to `build/` (never committed).
 
-Other targets: `make demo` (the one-transistor demo bench over the full corner set and a 200-die
-Monte Carlo), `make spec` (the checker over everything measured under build/), `make clean`.
+Other targets: `make kit` (primitive sweep sign-off), `make iref`, `make latch` (each block's layout
+sign-off and its benches over the full corner set / Monte Carlo), `make faults` (planted faults),
+`make demo` (the one-transistor demo bench over the full corner set and a 200-die Monte Carlo),
+`make spec` (the checker over everything measured under build/sim), `make setup`, `make clean`.
 `make test SUITES="spec_check flow_harness"` runs selected test suites (tests/suites/NAME.tcl).
 
 ## What exists and what does not yet
 
-| part | state |
-|---|---|
-| spec table `spec/spec.tsv`, checker `spec/check.tcl`, hand analysis `docs/hand-analysis.md` | milestone 1 |
-| corner runner `flow/corners.tcl`, Monte Carlo runner `flow/mc.tcl`, demo bench `flow/demo/` | milestone 1 |
-| kit generators `kit/` with DRC/LVS/structure sign-off | issue 3 |
-| current reference `blocks/iref`, ladder distributor `blocks/ladder`, top block, fault runner | not built yet |
+| part | where | state |
+|---|---|---|
+| spec table, checker, hand analysis | `spec/spec.tsv`, `spec/check.tcl`, `docs/hand-analysis.md` | milestone 1 |
+| corner and Monte Carlo runners, demo bench | `flow/corners.tcl`, `flow/mc.tcl`, `flow/demo/` | milestone 1 |
+| kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv` |
+| current reference | `blocks/iref/` | schematic, benches, layout (DRC/LVS/structure clean, extracted); see its README for the measured rows |
+| latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
+| planted faults | `flow/faults.tcl`, `tests/faults/` | iref faults; distributor faults not yet |
+| ladder distributor | `blocks/ladder/` | schematic generator and benches, not yet passing end to end (its suite is parked in tests/cases/ladder) |
+| top block, datasheet | | not built yet |
 
 `make` says which of these it could not run.
 
