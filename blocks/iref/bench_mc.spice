@@ -4,7 +4,7 @@
 * dut: blocks/iref/iref.spice
 {{MODELS}}
 {{DUT}}
-.option scale=1.0u
+.option scale=1.0u reltol=1e-4
 .temp {{TEMP}}
 VDD vdd 0 {{VDD}}
 Vo  o  0 0.6
@@ -13,6 +13,7 @@ X1 vdd 0 o op iref
 * initial guess only (the running state): without it the .op can land on a spurious solution with R1's
 * node s below VSS (-0.8 V) and uA currents (seen at fs 27 C, sf 85 C, ss 1.98 V)
 .nodeset v(x1.a)=0.43 v(x1.b)=0.84 v(x1.vcp)=0.77 v(x1.vcn)=0.6 v(x1.st)=0 v(x1.s)=0.063 v(x1.x2)=0.17
+.nodeset v(x1.g)=1.2 v(x1.e)=0.62 v(x1.r2)=0.61 v(x1.pg)=0.95
 .control
 op
 let iref = i(vo)*1e9

@@ -6,7 +6,7 @@
 * dut: blocks/iref/iref.spice
 {{MODELS}}
 {{DUT}}
-.option scale=1.0u method=gear
+.option scale=1.0u method=gear reltol=1e-4
 .temp {{TEMP}}
 .param vfin={{VDD}}
 .param tr=1u
