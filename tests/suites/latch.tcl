@@ -65,8 +65,8 @@ foreach view {sch pex} {
 }
 
 ::t::case powerup-zero {
-    lassign [::t::run tclsh blocks/latch/run_data.tcl -bench blocks/latch/bench_powerup.spice -set short -jobs $J -out $out/pu] rc o
-    if {$rc} {error "run_data.tcl exit $rc: [string range $o end-300 end]"}
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set short -jobs $J -out $out/pu] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
     set d [meas_of $out/pu/bench_powerup.sch.data.tsv powerup_errors]
     list [expr {[dict size $d] == 7 && [all_zero $d]}] "outputs not at 0 after the VDD ramp, per corner: $d"
 }

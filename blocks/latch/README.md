@@ -24,8 +24,8 @@ to VDD) and with D high on slow ramps: 10-30 wrong outputs per corner; the capac
 ## Benches (run from the repo root)
     tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set short [-view pex]
     tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short
-    tclsh blocks/latch/run_data.tcl -bench blocks/latch/bench_powerup.spice -set short
-    tclsh blocks/latch/run_data.tcl -bench blocks/latch/bench_idd.spice -set ff_85_1v98,...   # DATA off typical
+    tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set short
+    tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set ff_85_1v98,...   # DATA off typical
 - `bench_pattern.spice` (written by `gen_bench_pattern.tcl HOLD_US`, now 100000 us): 44 writes (codes
   0..31, walking 1, walking 0, 01010, 10101); after each write D is complemented; Q and QB read 10 us
   after WE falls and after a 100 ms hold; error = an output not within 20 % of its rail.
@@ -33,8 +33,8 @@ to VDD) and with D high on slow ramps: 10-30 wrong outputs per corner; the capac
   inverter removed (`tests/cases/latch/latch_nofb.spice`) a 5 ms hold still gave 0 errors, 100 ms
   gives 220 (tt 27, ss -40) and 440 (ff/fs 85).
 - `bench_idd.spice`: three banks holding 00000 / 11111 / 10101, supply current averaged over
-  0.9-1 ms; MEAS latch_idd (max, nA) at tt_27_1v80 only (the corner runner needs a MEAS line, so
-  other corners go through `run_data.tcl`, which collects DATA only).
+  0.9-1 ms; MEAS latch_idd (max, nA) at tt_27_1v80 only (the row is defined there;
+  other corners print DATA only, which flow/corners.tcl collects into the .data.tsv).
 - `bench_powerup.spice`: VDD ramps 1 us and 1 ms, D tied high or low, WE low; DATA powerup_errors.
 
 ## Measured (ngspice 45, libs.tech/combined)
