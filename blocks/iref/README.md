@@ -92,3 +92,10 @@ Commit of the netlist measured: see git log of blocks/iref/iref.spice (sense x8,
 | iref_line (end-point, 1.62..1.98 V) | same 7 corners, 27 C | 0.45 .. 0.53 (fs) %/V; I_PTAT alone 0.16-0.20 %/V (short set) |
 | iref_mc (sigma/mean) | tt_mm, 27 C 1.80 V, 200 dies, seed 1 (ngspice library) | 2.82 % (20 dies seed 1: 2.85 %) |
 | extreme ops | ss_m40_1v62 / ff_85_1v98 / fs_85_1v98 | 8.03 / 12.54 / see data (I_REF nA) |
+| startup, 1 us ramp (settle to +-10 % after VDD final) | tt_27_1v80, ss/sf/fs/ff_m40_1v62, tt-ll_m40_1v62, tt-hh_m40_1v62/1v80, ff/fs/sf/tt-ll_85_1v98 | 0.035 (tt-ll 85 C) .. 0.053 ms (tt-hh -40 C); started at every corner run |
+| startup, 10 ms ramp | tt_27_1v80 and the -40 C corners above | 0 ms: I_REF is already within 10 % when the ramp ends (it starts during the ramp) |
+| startup, 10 ms ramp at 85 C | ff/fs/sf/tt-ll_85_1v98 | not finished in this session: ngspice needs > 10 min per run there |
+
+The `iref_sch` suite (short sets + 20-die MC + checker) took 409 s on 4 parallel jobs with the 85 C
+start-up corner in its set; that corner is now out of the CI set (`* short:` of bench_startup).
+Not done: xschem symbol, the full 135-corner runs of bench_op / bench_startup.
