@@ -5,6 +5,7 @@
 * 0.09 V step is printed as DATA line_local_max. The corner's own supply is not used (_1v80 names).
 * short: tt_27_1v80 ss_27_1v80 ff_27_1v80
 * dut: blocks/iref/iref.spice
+* dut_pex: build/iref/iref_rcx.spice
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4

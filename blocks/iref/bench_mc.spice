@@ -2,6 +2,7 @@
 * short: tt_27_1v80
 * mcstat: iref_mc sigma_over_mean_pct iref
 * dut: blocks/iref/iref.spice
+* dut_pex: build/iref/iref_rcx.spice
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4

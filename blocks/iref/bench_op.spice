@@ -3,6 +3,7 @@
 * blocks/iref/post.tcl keeps it at tt_27_1v80 only and turns the 27 C 1.80 V corners into iref_process.
 * short: tt_27_1v80 tt-ll_27_1v80 tt-hh_27_1v80 ss_m40_1v62 ff_85_1v98
 * dut: blocks/iref/iref.spice
+* dut_pex: build/iref/iref_rcx.spice
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4

@@ -7,6 +7,7 @@
 * Needs the ngspice library (applies the res_xhigh_po tc): docs/hand-analysis.md#model-library-pitfalls.
 * short: tt_27_1v80 fs_27_1v80 sf_27_1v80
 * dut: blocks/iref/iref.spice
+* dut_pex: build/iref/iref_rcx.spice
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4
