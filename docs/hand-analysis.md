@@ -166,6 +166,10 @@ Keep the large gate loads (trim DAC units, 31 x 80 um2 of pfet gate, about 9 pF 
 off the core mirror node: fed from their own master branch they do not slow I_REF (with them on
 the core node t = 9 pF x 0.9 V / 8 nA = 1 ms, the whole limit).
 
+Later (issue 4): the reference in blocks/iref/ starts at every cold corner it was run at
+(ss/sf/fs/ff -40 C 1.62 V, hh -40 C) with a leakage pull-up plus MIM kick and an 8-unit sense
+device; figures in blocks/iref/README.md. The limit below was fixed before that and is unchanged.
+
 Verdict: **startup kept at 1 ms** (brief); measured 0.09-0.22 ms where it starts, but no start-up
 tried so far starts cold (ss/hh -40 C): open risk, not a reason to move the limit. The 10 ms ramp is read as time from VDD reaching 1.8 V (from the start
 of the ramp it could never be < 1 ms). Worst corners: ss -40 C 1.62 V (start), hh -40 C (least
