@@ -261,16 +261,22 @@ proc bk::_cc_palindrome {counts} {
     return $seq
 }
 
-proc bk::mirror {cell args} {
-    variable mirror_defaults
-    set gen mirror
-    set p [bk::params $mirror_defaults $args $gen]
-    dict with p {}
+# Device, W and L checks shared by the MOS generators (mirror, pair): nfet_01v8 / pfet_01v8,
+# W 0.42..100 um, L 0.15..20 um, both on the 0.005 um grid.
+proc bk::check_mos {gen dev w l} {
     bk::check_enum $gen dev $dev {nfet pfet}
     bk::check_range $gen w $w 0.42 100
     bk::check_grid $gen w $w
     bk::check_range $gen l $l 0.15 20
     bk::check_grid $gen l $l
+}
+
+proc bk::mirror {cell args} {
+    variable mirror_defaults
+    set gen mirror
+    set p [bk::params $mirror_defaults $args $gen]
+    dict with p {}
+    bk::check_mos $gen $dev $w $l
     bk::check_int $gen nf $nf 1 8
     bk::check_enum $gen diode $diode {0 1}
     # mult: a Tcl list or comma-separated ("1,1,2,4")

@@ -24,11 +24,7 @@ proc bk::pair {cell args} {
     set gen pair
     set p [bk::params $pair_defaults $args $gen]
     dict with p {}
-    bk::check_enum $gen dev $dev {nfet pfet}
-    bk::check_range $gen w $w 0.42 100
-    bk::check_grid $gen w $w
-    bk::check_range $gen l $l 0.15 20
-    bk::check_grid $gen l $l
+    bk::check_mos $gen $dev $w $l
     bk::check_int $gen nf $nf 1 16
     bk::check_enum $gen pattern $pattern {inter cc}
     if {$pattern eq "cc" && $nf % 2} {
