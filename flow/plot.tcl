@@ -13,7 +13,7 @@ foreach {k v} $argv {
 if {[dict get $o out] eq "" || ![llength [dict get $o series]]} {puts stderr "plot.tcl: -out and at least one -series needed; usage: $usage"; exit 2}
 if {[dict get $o style] ni {lines linespoints points boxes}} {puts stderr "plot.tcl: -style '[dict get $o style]' not one of: lines linespoints points boxes"; exit 2}
 proc q {s} {return "\"[string map {\" \\\" \\ \\\\} $s]\""}
-set gp "set terminal pngcairo size [dict get $o size] font 'sans,10'\nset output [q [dict get $o out]]\n"
+set gp "set terminal pngcairo size [dict get $o size] font 'sans,10' noenhanced\nset output [q [dict get $o out]]\n"
 append gp "set title [q [dict get $o title]]\nset xlabel [q [dict get $o xlabel]]\nset ylabel [q [dict get $o ylabel]]\nset grid\nset key outside right\n"
 if {[dict get $o logx]} {append gp "set logscale x\n"}
 if {[dict get $o logy]} {append gp "set logscale y\n"}
@@ -24,7 +24,7 @@ foreach s [dict get $o series] {
     if {![file readable $file]} {puts stderr "plot.tcl: data file not found: $file (series '$label')"; exit 2}
     lappend parts "[q $file] using $xc:$yc with [dict get $o style] title [q $label]"
 }
-append gp "plot [join $parts {, \\\n     }]\n"
+append gp "plot [join $parts ", \\\n     "]\n"
 file mkdir [file dirname [dict get $o out]]
 set tmp [dict get $o out].tmp.png
 set gp [string map [list [q [dict get $o out]] [q $tmp]] $gp]
