@@ -9,7 +9,7 @@ NPROC    ?= $(shell nproc)
 export NPROC
 SUITES   ?=
 
-.PHONY: all test check-tools setup spec demo kit iref latch faults clean help
+.PHONY: all test check-tools setup spec demo kit iref latch faults datasheet clean help
 
 # Corner sets for rows that are defined over process corners at one temperature and supply
 # (the temperature / supply sweep happens inside the bench), and for the latch pattern row.
@@ -20,8 +20,8 @@ STARTSET = $(PROC27),tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62
 LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
 SIM      = build/sim
 
-all: setup kit demo iref latch faults spec
-	@echo "make: NOT BUILT YET: ladder distributor sign-off (issue 5, benches in blocks/ladder, not yet passing end to end), top block and datasheet (issue 6)"
+all: setup kit demo iref latch faults spec datasheet
+	@echo "make: NOT BUILT YET: ladder distributor sign-off (issue 5, benches in blocks/ladder, not yet passing end to end), top block (issue 6); the datasheet lists every row not measured"
 
 help:
 	@sed -n '2,4p' Makefile
@@ -77,6 +77,19 @@ demo: check-tools
 spec: check-tools
 	@mkdir -p build/sim
 	tclsh spec/check.tcl -meas build/sim -require measured -out build/spec
+
+# The datasheet (docs/datasheet.md, docs/plots/): symbols from the subckt lines, the figure benches
+# (flow/figs/), the checker report over build/sim (a failing row is printed as FAIL, so the checker's exit
+# status does not stop it), then the generator. The ladder figure needs the ladder netlist.
+datasheet: check-tools setup
+	-tclsh blocks/ladder/gen_ladder_netlist.tcl
+	tclsh flow/mksym.tcl -all 1
+	tclsh flow/corners.tcl -bench flow/figs/fig_iref_temp.spice -set short -out build/figs
+	tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs
+	-tclsh flow/corners.tcl -bench flow/figs/fig_ladder.spice -set short -out build/figs
+	@mkdir -p $(SIM) && rm -f build/spec/report.tsv
+	-tclsh spec/check.tcl -meas $(SIM) -require measured -out build/spec
+	tclsh flow/datasheet.tcl -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots
 
 clean:
 	rm -rf build
