@@ -372,6 +372,24 @@ if {![missing "I_REF vs temperature" [list $f1]]} {
         lappend figlog "skipped I_REF vs temperature: no iref_T rows in $f1"
     } else {
         plot iref_temp.png -title "I_REF vs temperature" -xlabel "T (C)" -ylabel "I_REF (nA)" -style linespoints {*}$series
+        # the spec's law: I_REF/T relative to its 27 C value (iref_drift)
+        set series {}
+        foreach c [lsort [dict keys $d]] {
+            if {![dict exists $d $c iref_T27]} continue
+            set q27 [expr {[dict get $d $c iref_T27] / 300.15}]
+            set pts {}
+            dict for {nm v} [dict get $d $c] {
+                if {[regexp {^iref_T(-?[0-9.]+)$} $nm -> t]} {lappend pts [list $t [expr {100.0 * ($v / ($t + 273.15) / $q27 - 1)}]]}
+            }
+            set df [file join $::tmpdir drift_$c.dat]
+            wcols $df [lsort -real -index 0 $pts]
+            lappend series -series [list [regsub {_27_1v80$} $c ""] $df 1 2]
+        }
+        if {[llength $series]} {
+            p "I_REF/T relative to its 27 C value (the `iref_drift` figure, limit +-2 %):"
+            p ""
+            plot iref_drift.png -title "I_REF/T vs its 27 C value" -xlabel "T (C)" -ylabel "deviation (%)" -style linespoints {*}$series
+        }
     }
 }
 cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_temp.spice -set short -out build/figs && make datasheet"
@@ -384,7 +402,14 @@ set f2 [lmap c $sc {file join $figs fig_iref_startup sch $c startup.txt}]
 if {![missing "start-up waveform" $f2]} {
     set series {}
     foreach c $sc f $f2 {lappend series -series [list "I_REF $c" $f {($1*1e3)} 4]}
-    plot startup.png -title "I_REF start-up (1 us VDD ramp)" -xlabel "t (ms)" -ylabel "I_REF (nA)" {*}$series
+    # y range from the final currents (the uic start has a short capacitive spike of uA)
+    set yr {}
+    set fd [file join $figs fig_iref_startup.sch.data.tsv]
+    if {[file readable $fd]} {
+        set fin [lmap r [read_tsv $fd] {if {[lindex $r 0] ne "ifinal"} continue; lindex $r 2}]
+        if {[llength $fin]} {set yr [list -yrange "-1:[format %.3g [expr {1.6 * [tcl::mathfunc::max {*}$fin]}]]"]}
+    }
+    plot startup.png -xrange 0:0.3 {*}$yr -title "I_REF start-up (1 us VDD ramp)" -xlabel "t (ms)" -ylabel "I_REF (nA)" {*}$series
 }
 cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs && make datasheet"
 

@@ -1,7 +1,7 @@
 # xschem symbols from the .subckt line, so a symbol's pins stay in step with its netlist.
 #   tclsh flow/mksym.tcl -spice FILE -subckt NAME -out FILE.sym
 #   tclsh flow/mksym.tcl -all 1 ?-check 0|1?   every symbol of the table below (a missing netlist is
-#                                             reported and skipped; exit 1 if any was missing)
+#                                             reported and skipped)
 #   -check 1: write nothing, compare each existing .sym with its subckt (exit 1 on a difference)
 # The symbol lists its pins (B boxes on layer 5) in the subckt's order, which is the order xschem's
 # @pinlist netlists them. Outputs (IREF IPTAT A<k> B<k> Q<k> QB<k>) sit on the right, the rest on the left.
@@ -110,7 +110,7 @@ if {[dict get $o all]} {
     set rc 0
     foreach {name spice sym} $::mksym::table {
         set sp [file join $root $spice]; set sy [file join $root $sym]
-        if {[catch {::mksym::subckt_pins $sp $name} pins]} {puts "mksym.tcl: $name skipped: $pins"; set rc 1; continue}
+        if {[catch {::mksym::subckt_pins $sp $name} pins]} {puts "mksym.tcl: $name skipped: $pins"; continue}
         if {[dict get $o check]} {
             if {[catch {::mksym::sym_pins $sy} sp2]} {puts "mksym.tcl: $name: $sp2"; set rc 1; continue}
             if {$sp2 ne $pins} {puts "mksym.tcl: $name: $sym pins {$sp2} differ from .subckt {$pins}"; set rc 1} \

@@ -1,9 +1,9 @@
 # Small PNG plots for the datasheet through gnuplot.
 #   tclsh flow/plot.tcl -out FILE.png -title T -xlabel X -ylabel Y ?-logx 0|1? ?-logy 0|1? ?-size 640,400?
-#                       ?-style lines|linespoints|points|boxes? -series {LABEL DATAFILE XCOL YCOL} ...
+#                       ?-style lines|linespoints|points|boxes? ?-xrange LO:HI? ?-yrange LO:HI? -series {LABEL DATAFILE XCOL YCOL} ...
 # A data file is whitespace-separated columns ('#' comments), e.g. ngspice `wrdata` output.
-set usage "tclsh flow/plot.tcl -out FILE.png -title T -xlabel X -ylabel Y ?-logx 0|1? ?-logy 0|1? ?-size W,H? ?-style S? -series {LABEL FILE XCOL YCOL} ..."
-set o [dict create out "" title "" xlabel "" ylabel "" logx 0 logy 0 size 640,400 style lines series {}]
+set usage "tclsh flow/plot.tcl -out FILE.png -title T -xlabel X -ylabel Y ?-logx 0|1? ?-logy 0|1? ?-size W,H? ?-style S? ?-xrange LO:HI? ?-yrange LO:HI? -series {LABEL FILE XCOL YCOL} ..."
+set o [dict create out "" title "" xlabel "" ylabel "" logx 0 logy 0 size 640,400 style lines xrange "" yrange "" series {}]
 if {[llength $argv] % 2} {puts stderr "plot.tcl: usage: $usage"; exit 2}
 foreach {k v} $argv {
     set k [string trimleft $k -]
@@ -15,6 +15,14 @@ if {[dict get $o style] ni {lines linespoints points boxes}} {puts stderr "plot.
 proc q {s} {return "\"[string map {\" \\\" \\ \\\\} $s]\""}
 set gp "set terminal pngcairo size [dict get $o size] font 'sans,10' noenhanced\nset output [q [dict get $o out]]\n"
 append gp "set title [q [dict get $o title]]\nset xlabel [q [dict get $o xlabel]]\nset ylabel [q [dict get $o ylabel]]\nset grid\nset key outside right\n"
+foreach ax {xrange yrange} {
+    set r [dict get $o $ax]
+    if {$r eq ""} continue
+    if {![regexp {^([-+0-9.eE]*):([-+0-9.eE]*)$} $r -> lo hi] || ($lo ne "" && ![string is double -strict $lo]) || ($hi ne "" && ![string is double -strict $hi])} {
+        puts stderr "plot.tcl: -$ax '$r': expected LO:HI (numbers, either may be empty)"; exit 2
+    }
+    append gp "set $ax \[$r\]\n"
+}
 if {[dict get $o logx]} {append gp "set logscale x\n"}
 if {[dict get $o logy]} {append gp "set logscale y\n"}
 set parts {}
