@@ -109,7 +109,7 @@ p "with a CTAT (pnp V_BE / R2) share summed in gives I_REF of about 10 nA with a
 p "copy I_PTAT feeds the distributor: two matched eight-tap res_xhigh_po ladders per spacing whose tap nfets"
 p "deliver currents in ratios of 2^(1/N) per step (N = 1, 2, 3), with a 5-bit thermometer trim DAC on the ladder"
 p "current held in a latch bank. Only primitive devices drawn by the kit's Magic generators; no ideal element"
-p "inside the block. The top cell `bias_top` connects reference, latch bank and ladders."
+p "inside the block. The top cell `bias_top` connects reference (I_PTAT into the ladder input), latch bank\n(trim code) and one ladder pair, with VDD-VSS decoupling; its outputs are the 16 tap currents."
 p ""
 
 # ---- pins

@@ -9,14 +9,18 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval ::mksym {}
 
-# symbol table: subckt  netlist  symbol
+# symbol table: subckt  netlist  symbol (a netlist under build/ is written by the command in ::mksym::gen)
 set ::mksym::table {
     iref       blocks/iref/iref.spice             blocks/iref/iref.sym
     latch_bank blocks/latch/latch.spice           blocks/latch/latch_bank.sym
     ladder_n1  build/ladder/ladder_n1.spice       blocks/ladder/ladder_n1.sym
     ladder_n2  build/ladder/ladder_n2.spice       blocks/ladder/ladder_n2.sym
     ladder_n3  build/ladder/ladder_n3.spice       blocks/ladder/ladder_n3.sym
-    bias_top   blocks/bias_top/bias_top.spice     blocks/bias_top/bias_top.sym
+    bias_top   build/bias_top/bias_top.spice     blocks/bias_top/bias_top.sym
+}
+set ::mksym::gen {
+    build/ladder     {tclsh blocks/ladder/gen_ladder_netlist.tcl}
+    build/bias_top   {tclsh blocks/bias_top/gen_top.tcl}
 }
 
 # pins of .subckt NAME in FILE ('+' continuation lines joined, params after '=' dropped)

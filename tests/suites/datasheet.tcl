@@ -103,10 +103,9 @@ foreach {name spicef symf} $::mksym::table {
             return [list 0 "netlist $spicef exists but no symbol $symf: tclsh flow/mksym.tcl -all 1"]
         }
         if {![file exists $spicef]} {
-            if {[string match build/* $spicef]} {
-                # generated netlist: make it (the ladder generator writes build/ladder/)
-                lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl] grc gout
-            }
+            # generated netlist: make it with its generator (::mksym::gen)
+            set gdir [file dirname $spicef]
+            if {[dict exists $::mksym::gen $gdir]} {lassign [::t::run {*}[dict get $::mksym::gen $gdir]] grc gout}
             if {![file exists $spicef]} {return [list 0 "symbol $symf but its netlist $spicef is missing"]}
         }
         set want [::mksym::subckt_pins $spicef $name]
