@@ -83,6 +83,7 @@ spec: check-tools
 # status does not stop it), then the generator. The ladder figure needs the ladder netlist.
 datasheet: check-tools setup
 	-tclsh blocks/ladder/gen_ladder_netlist.tcl
+	-tclsh blocks/bias_top/gen_top.tcl
 	tclsh flow/mksym.tcl -all 1
 	tclsh flow/corners.tcl -bench flow/figs/fig_iref_temp.spice -set short -out build/figs
 	tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs
