@@ -1,0 +1,67 @@
+* bench_idd: supply current of the whole bias block (spec idd_typ, idd_max), tap currents excluded.
+* VDD feeds only the block's VDD pin; the 16 tap outputs are held at 0.9 V by a separate source VO
+* (its current, the tap currents, is not counted: DATA itaps). D0..D4 and WE from bench sources;
+* WE high (latch transparent, Q = D: static CMOS, no DC path) and the code set by D.
+* .op at codes 0, 16 and 31 (the DAC current rises with the code); idd = the largest of the three.
+* MEAS idd_typ at tt_27_1v80 only, MEAS idd_max at every corner (nA).
+* short: tt_27_1v80 ff_85_1v98 ff-ll_85_1v98 ss-hh_m40_1v62
+* dut: build/bias_top/bias_top.spice
+* dut_pex: build/bias_top/layout/bias_top_rcx.spice
+{{MODELS}}
+{{DUT}}
+.option scale=1.0u reltol=1e-4
+.option noopiter
+.temp {{TEMP}}
+.param vdd={{VDD}}
+VDD vdd 0 {vdd}
+VO  o   0 0.9
+VWE we  0 {vdd}
+VD0 d0  0 0
+VD1 d1  0 0
+VD2 d2  0 0
+VD3 d3  0 0
+VD4 d4  0 0
+X1 vdd 0 d0 d1 d2 d3 d4 we o o o o o o o o o o o o o o o o bias_top
+* initial guess for the reference (bench_op of blocks/iref: without it the .op can land on a spurious state)
+.nodeset v(x1.xref.a)=0.43 v(x1.xref.b)=0.84 v(x1.xref.vcp)=0.77 v(x1.xref.vcn)=0.6 v(x1.xref.st)=0
+.nodeset v(x1.xref.s)=0.063 v(x1.xref.x2)=0.17 v(x1.xref.g)=1.2 v(x1.xref.e)=0.62 v(x1.xref.r2)=0.61 v(x1.xref.pg)=0.95
+.control
+set vdd = {{VDD}}
+let imax = 0
+let codes = vector(3)
+let codes[1] = 16
+let codes[2] = 31
+let k = 0
+while k < 3
+  let c = codes[k]
+  let b0 = c % 2
+  let b1 = floor(c/2) % 2
+  let b2 = floor(c/4) % 2
+  let b3 = floor(c/8) % 2
+  let b4 = floor(c/16) % 2
+  alter vd0 = $&b0*$vdd
+  alter vd1 = $&b1*$vdd
+  alter vd2 = $&b2*$vdd
+  alter vd3 = $&b3*$vdd
+  alter vd4 = $&b4*$vdd
+  op
+  let idd = -i(vdd)*1e9
+  let itaps = -i(vo)*1e9
+  let ipt = v(x1.iptat)
+  let cc = c
+  echo DATA idd_code$&cc $&idd
+  echo DATA itaps_code$&cc $&itaps
+  echo DATA v_iptat_code$&cc $&ipt
+  if idd > imax
+    let imax = idd
+  end
+  let k = k + 1
+end
+echo DATA idd_max_na $&imax
+echo MEAS idd_max $&imax
+strcmp ntyp {{COND}} tt_27_1v80
+if $ntyp = 0
+  echo MEAS idd_typ $&imax
+end
+.endc
+.end

@@ -1,0 +1,87 @@
+* bench_ratio: the blocks working together on the built top (bias_top, spacing N = 1 as make builds
+* it, schematic or extracted layout): reference IPTAT -> ladder IIN, latch Q -> ladder code, taps out.
+* For every code 0..31 (latch transparent, WE high, D = code) the worst adjacent error
+* |I(k+1)/I(k) / 2 - 1| over both ladders; MEAS ratio_sys <signed worst error at the best code>
+* top_n1:<corner> (nominal die, searched code). Tap outputs at 0.9 V through 0 V sensors.
+* short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
+* dut: build/bias_top/bias_top.spice
+* dut_pex: build/bias_top/layout/bias_top_rcx.spice
+{{MODELS}}
+{{DUT}}
+.option scale=1.0u reltol=1e-4
+.option noopiter
+.temp {{TEMP}}
+.param vdd={{VDD}}
+VDD vdd 0 {vdd}
+VO  o   0 0.9
+VWE we  0 {vdd}
+VD0 d0  0 0
+VD1 d1  0 0
+VD2 d2  0 0
+VD3 d3  0 0
+VD4 d4  0 0
+Va0 o a0 0
+Va1 o a1 0
+Va2 o a2 0
+Va3 o a3 0
+Va4 o a4 0
+Va5 o a5 0
+Va6 o a6 0
+Va7 o a7 0
+Vb0 o b0 0
+Vb1 o b1 0
+Vb2 o b2 0
+Vb3 o b3 0
+Vb4 o b4 0
+Vb5 o b5 0
+Vb6 o b6 0
+Vb7 o b7 0
+X1 vdd 0 d0 d1 d2 d3 d4 we a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 bias_top
+* initial guess for the reference (see blocks/iref/bench_op.spice)
+.nodeset v(x1.xref.a)=0.43 v(x1.xref.b)=0.84 v(x1.xref.vcp)=0.77 v(x1.xref.vcn)=0.6 v(x1.xref.st)=0
+.nodeset v(x1.xref.s)=0.063 v(x1.xref.x2)=0.17 v(x1.xref.g)=1.2 v(x1.xref.e)=0.62 v(x1.xref.r2)=0.61 v(x1.xref.pg)=0.95
+.control
+set vdd = {{VDD}}
+let best = 1e9
+let bestc = 0
+let beste = 0
+let c = 0
+while c < 32
+  let b0 = c % 2
+  let b1 = floor(c/2) % 2
+  let b2 = floor(c/4) % 2
+  let b3 = floor(c/8) % 2
+  let b4 = floor(c/16) % 2
+  alter vd0 = $&b0*$vdd
+  alter vd1 = $&b1*$vdd
+  alter vd2 = $&b2*$vdd
+  alter vd3 = $&b3*$vdd
+  alter vd4 = $&b4*$vdd
+  op
+  let wa = 0
+  let ws = 0
+  foreach l a b
+    foreach k 0 1 2 3 4 5 6
+      let kk = $k + 1
+      let e = 100*(i(v{$l}{$&kk})/i(v{$l}{$k})/2 - 1)
+      if abs(e) > wa
+        let wa = abs(e)
+        let ws = e
+      end
+    end
+  end
+  if wa < best
+    let best = wa
+    let beste = ws
+    let bestc = c
+  end
+  let c = c + 1
+end
+echo MEAS ratio_sys $&beste top_n1:%c
+echo DATA code_best $&bestc
+let ia0 = i(va0)*1e9
+let ia7 = i(va7)*1e9
+echo DATA ia0_code31_na $&ia0
+echo DATA ia7_code31_na $&ia7
+.endc
+.end
