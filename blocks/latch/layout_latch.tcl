@@ -2,6 +2,7 @@
 #   magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl     (from the repo root)
 # Writes build/latch/ (latch_bank.mag + gencell subcells, latch_bank.ref.spice = latch.spice,
 # latch_bank.rec.tcl) through a temporary directory renamed on success; on error nothing is left.
+# (env LATCH_OUTDIR overrides the output directory, e.g. for the top assembly)
 #
 # Drawing (no standard cells): the schematic is read from latch.spice and flattened; every device
 # is one nf=1 gencell (magic::gencell sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8). pfets in a top
@@ -17,7 +18,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 namespace eval bk {}
 source [file join $root kit kit.tcl]
 set cell latch_bank
-set final [file join $root build latch]
+set final [expr {[info exists env(LATCH_OUTDIR)] ? [file normalize $env(LATCH_OUTDIR)] : [file join $root build latch]}]
 set tmp [file join $root build latch.tmp[pid]]
 file delete -force $tmp
 set bk::outdir $tmp
