@@ -64,58 +64,108 @@ set _rc [catch {
         set g [dict get $c gen]
         bk::$g [dict get $c cell] {*}[dict get $c params]
     }
-    # 2. placement: two rows around one routing channel. Tall cells (resistor ladders, pnp, MIM)
-    #    go in the upper row, then cells from the end of the plan until the rows are about as
-    #    wide; every row runs left to right with bottoms aligned.
-    bk::pl_reset
-    bk::begin iref block {}
-    set sz {}
-    foreach c $iref::cells {
-        set cb [bk::_pl_cellbbox [dict get $c cell]]
-        dict set sz [dict get $c inst] [list [expr {[lindex $cb 2]-[lindex $cb 0]}] [expr {[lindex $cb 3]-[lindex $cb 1]}]]
-    }
-    set rowA {}; set rowB {}; set wA 0; set wB 0
-    foreach c $iref::cells {
-        lassign [dict get $sz [dict get $c inst]] w h
-        if {$h > 30} {lappend rowB $c; set wB [expr {$wB+$w+$iref::gap}]} else {lappend rowA $c; set wA [expr {$wA+$w+$iref::gap}]}
-    }
-    while {$wB < $wA && [llength $rowA] > 1} {
-        set c [lindex $rowA end]
-        lassign [dict get $sz [dict get $c inst]] w h
-        if {$wB + $w + $iref::gap > $wA - $w - $iref::gap} break
-        set rowA [lrange $rowA 0 end-1]; set rowB [linsert $rowB 0 $c]
-        set wA [expr {$wA-$w-$iref::gap}]; set wB [expr {$wB+$w+$iref::gap}]
-    }
-    set ytop 0.0
-    set x 0.0
-    foreach c $rowA {
-        set bb [bk::pl_inst [dict get $c cell] [dict get $c inst] $x 0 N]
-        set x [expr {[lindex $bb 2] + $iref::gap}]
-        set ytop [expr {max($ytop, [lindex $bb 3])}]
-    }
-    # 3. nets: net -> taps
+    # 2. nets: net -> taps
     set instmap {}
     set nets {}
+    set byinst {}
     foreach c $iref::cells {
         set inst [dict get $c inst]
+        dict set byinst $inst $c
         dict for {port net} [dict get $c map] {
             dict set instmap $inst $port $net
             dict lappend nets $net [list $inst $port]
         }
     }
-    set nl {}
-    foreach net $iref::pins {if {[dict exists $nets $net]} {lappend nl [list $net {*}[dict get $nets $net]]}}
-    # a net with one port and no pin (an unused ladder tap) is left unrouted
-    dict for {net taps} $nets {if {$net ni $iref::pins && [llength $taps] > 1} {lappend nl [list $net {*}$taps]}}
     foreach p $iref::pins {if {![dict exists $nets $p]} {error "layout_iref: pin $p has no port in the plan"}}
-    set ybase [bk::gsnap [expr {$ytop + 2.0}]]
-    set yB [bk::gsnap [expr {$ybase + [llength $nl]*1.0 + 2.0}]]
-    set x 0.0
-    foreach c $rowB {
-        set bb [bk::pl_inst [dict get $c cell] [dict get $c inst] $x $yB N]
-        set x [expr {[lindex $bb 2] + $iref::gap}]
+    # every plan cell in exactly one row or the ladder column
+    set side [lmap c $iref::cells {if {[dict get $c gen] eq "ladder"} {dict get $c inst} else continue}]
+    set inrows [concat {*}$iref::rows]
+    foreach c $iref::cells {
+        set i [dict get $c inst]
+        if {$i ni $inrows && $i ni $side} {error "layout_iref: cell $i is in no row of iref::rows"}
     }
-    bk::pl_channel $nl $ybase 1.0 $iref::pins
+    foreach i $inrows {if {![dict exists $byinst $i]} {error "layout_iref: row entry $i is not a cell of the plan"}}
+    if {[llength $iref::rows] % 2} {lappend iref::rows {}}
+    set nch [expr {[llength $iref::rows]/2}]
+    # channel of each instance
+    set chof {}
+    for {set r 0} {$r < [llength $iref::rows]} {incr r} {foreach i [lindex $iref::rows $r] {dict set chof $i [expr {$r/2}]}}
+    foreach i $side {dict set chof $i 0}
+    # nets of each channel (a net with a single port overall stays unrouted)
+    set chnets {}
+    for {set c 0} {$c < $nch} {incr c} {
+        set l {}
+        dict for {net taps} $nets {
+            if {$net ni $iref::pins && [llength $taps] < 2} continue
+            set tt [lmap t $taps {if {[dict get $chof [lindex $t 0]] == $c} {set t} else continue}]
+            if {[llength $tt]} {lappend l [list $net {*}$tt]}
+        }
+        lappend chnets $l
+    }
+    set sz {}
+    foreach c $iref::cells {
+        set cb [bk::_pl_cellbbox [dict get $c cell]]
+        dict set sz [dict get $c inst] [list [expr {[lindex $cb 2]-[lindex $cb 0]}] [expr {[lindex $cb 3]-[lindex $cb 1]}]]
+    }
+    # 3. placement and channels, bottom to top
+    bk::pl_reset
+    bk::begin iref block {}
+    set y 0.0
+    set xmax 0.0
+    set tracks {}
+    set pinsdone {}
+    for {set c 0} {$c < $nch} {incr c} {
+        set below [lindex $iref::rows [expr {2*$c}]]
+        set above [lindex $iref::rows [expr {2*$c+1}]]
+        set x 0.0; set ytop $y
+        foreach i $below {
+            set bb [bk::pl_inst [dict get $byinst $i cell] $i $x $y N]
+            set x [expr {[lindex $bb 2] + $iref::gap}]
+            set ytop [expr {max($ytop, [lindex $bb 3])}]
+        }
+        set xmax [expr {max($xmax,$x)}]
+        set nl [lindex $chnets $c]
+        set ybase [bk::gsnap [expr {$ytop + 2.0}]]
+        set yB [bk::gsnap [expr {$ybase + ([llength $nl]-1)*$iref::pitch + 2.0}]]
+        set x 0.0; set ytop2 $yB
+        foreach i $above {
+            set bb [bk::pl_inst [dict get $byinst $i cell] $i $x $yB N]
+            set x [expr {[lindex $bb 2] + $iref::gap}]
+            set ytop2 [expr {max($ytop2, [lindex $bb 3])}]
+        }
+        set xmax [expr {max($xmax,$x)}]
+        if {$c == 0} {
+            # ladder column right of the rows, bottoms at the first row's
+            set x [expr {$xmax + 0.0}]
+            foreach i $side {
+                set bb [bk::pl_inst [dict get $byinst $i cell] $i $x 0.0 N]
+                set x [expr {[lindex $bb 2] + $iref::gap}]
+            }
+        }
+        set pins [lmap p $iref::pins {if {$p in $pinsdone} continue; set p}]
+        set res [bk::pl_channel $nl $ybase $iref::pitch $pins]
+        dict for {net v} $res {
+            dict lappend tracks $net [list [dict get $v y] [lindex [lsort -real [dict get $v xs]] 0]]
+            if {$net in $iref::pins && $net ni $pinsdone} {lappend pinsdone $net}
+        }
+        set y [bk::gsnap [expr {$ytop2 + $iref::gap}]]
+    }
+    # spines: a net on tracks of several channels gets a metal4 column left of the rows
+    set k 0
+    dict for {net tl} $tracks {
+        if {[llength $tl] < 2} continue
+        set xs [bk::gsnap [expr {-3.0 - $k*1.0}]]
+        incr k
+        set ys {}
+        foreach t $tl {
+            lassign $t yt x0
+            bk::pl_wire m3 0.3 $xs $yt $x0 $yt
+            bk::pl_via m3 m4 $xs $yt
+            lappend ys $yt
+        }
+        set ys [lsort -real $ys]
+        bk::pl_wire m4 0.3 $xs [lindex $ys 0] $xs [lindex $ys end]
+    }
     # unrouted one-port nets still get their name in iref (a label on a copy of the port's metal)
     dict for {net taps} $nets {
         if {$net in $iref::pins || [llength $taps] > 1} continue

@@ -10,16 +10,24 @@ namespace eval iref {
     if {[info exists ::env(IREF_SCH)]} {set sch [file normalize $::env(IREF_SCH)]}
     variable pins {VDD VSS IREF IPTAT}
     variable cells {
-        {inst XnA cell iref_nA gen mirror params {dev nfet w 2 l 8 nf 2 mult 1,1,1,8 diode 1}
-         map {G a D1 vcp D2 pg D3 st S VSS B VSS} note "N1 (diode a), NB, NT, NS x8: 4/8 gate a source VSS"}
-        {inst XnB cell iref_nB gen mirror params {dev nfet w 4 l 8 nf 1 mult 4,4 diode 0}
-         map {D0 x2 D1 x2 G a S s B VSS} note "N2 4/8 x8, source s"}
+        {inst XnA cell iref_nA gen mirror params {dev nfet w 2 l 8 nf 2 mult 1,1,1 diode 1}
+         map {G a D1 vcp D2 pg S VSS B VSS} note "N1 (diode a), NB, NT: 2 x 2/8 gate a source VSS"}
+        {inst Xns cell iref_ns gen pair params {dev nfet w 8 l 8 nf 2 pattern inter}
+         map {DA st DB st GA a GB a S VSS B VSS} note "NS 4 x 8/8 start-up sense (both sides on st)"}
+        {inst XnB1 cell iref_nB1 gen mirror params {dev nfet w 2 l 8 nf 2 mult 2,2 diode 0}
+         map {D0 x2 D1 x2 G a S s B VSS} note "N2 first half: 8 x 2/8, source s"}
+        {inst XnB2 cell iref_nB2 gen mirror params {dev nfet w 2 l 8 nf 2 mult 2,2 diode 0}
+         map {D0 x2 D1 x2 G a S s B VSS} note "N2 second half: 8 x 2/8, source s"}
         {inst XnC cell iref_nC gen mirror params {dev nfet w 2 l 4 nf 2 mult 1,1 diode 0}
          map {D0 b D1 b G vcn S x2 B VSS} note "N2C 4/4 x2 cascode"}
-        {inst XpD cell iref_pD gen mirror params {dev pfet w 2 l 16 nf 2 mult 1,1,1,1,1,1 diode 0}
-         map {D0 p1 D1 p2 D2 pn D3 g D4 p3 D5 p7 G b S VDD B VDD} note "P1 P2 PN P4 P3 P7 4/16 gate b"}
-        {inst XpE cell iref_pE gen mirror params {dev pfet w 4 l 8 nf 1 mult 4,1 diode 0}
-         map {D0 c D1 p6 G pg S VDD B VDD} note "P5 x4, P6 4/8 gate pg"}
+        {inst XpD1 cell iref_pD1 gen mirror params {dev pfet w 2 l 16 nf 2 mult 1,1 diode 0}
+         map {D0 p1 D1 p2 G b S VDD B VDD} note "P1 P2 4/16 gate b (core pair)"}
+        {inst XpD2 cell iref_pD2 gen mirror params {dev pfet w 2 l 16 nf 2 mult 1,1 diode 0}
+         map {D0 pn D1 g G b S VDD B VDD} note "PN P4 4/16 gate b"}
+        {inst XpD3 cell iref_pD3 gen mirror params {dev pfet w 2 l 16 nf 2 mult 1,1 diode 0}
+         map {D0 p3 D1 p7 G b S VDD B VDD} note "P3 P7 4/16 gate b (output pair)"}
+        {inst XpE cell iref_pE gen mirror params {dev pfet w 4 l 8 nf 1 mult 8,1 diode 0}
+         map {D0 c D1 p6 G pg S VDD B VDD} note "P5 x8, P6 4/8 gate pg"}
         {inst Xc1 cell iref_c1 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
          map {D0 a D1 a G vcp S p1 B VDD} note "P1C"}
         {inst Xc2 cell iref_c2 gen mirror params {dev pfet w 2 l 4 nf 2 mult 1,1 diode 0}
@@ -116,3 +124,21 @@ namespace eval iref {
 }
 # the resistor chains follow the schematic's unit counts
 lappend iref::cells {*}[iref::ladders $iref::sch r1chain r1 s VSS] {*}[iref::ladders $iref::sch r2chain r2 r2 VSS]
+# Floor plan (bottom to top): rows of kit cells, left to right. Rows 2c and 2c+1 face routing
+# channel c (row 2c below it, row 2c+1 above it); the resistor ladders stand in a column right of
+# the rows and tap channel 0. A net met in several channels is joined by a metal4 spine left of
+# the rows. Grouped so that each channel carries few nets: channel 0 the PTAT core (N2, R1, R2,
+# CTAT pair, pnp), 1 the core pfets, 2 the outputs and the CTAT load, 3 the bias and start-up.
+namespace eval iref {
+    variable rows {
+        {XnB1 XnB2}
+        {XnC Xmd Xq Xmf}
+        {XpD1 Xc1 Xc2}
+        {XpD2 Xc3}
+        {XpD3 Xc4 Xc6}
+        {Xc5 XpE Xnl Xcc}
+        {Xpb Xncb}
+        {XnA Xns Xni Xni2 Xpu Xck}
+    }
+    variable pitch 0.8
+}
