@@ -95,6 +95,7 @@ set VE 20       ;# metal1/metal2 extension beyond a via on the stub axis
 set SP 80       ;# minimum stub centre distance (52 + 28)
 set TW 60       ;# track width
 set TP 120      ;# track pitch
+set PORTROOM 500 ;# extra track length at a port's right end (label + top-level via stack)
 set GAP 70      ;# gap between slots (bbox to bbox)
 
 # Prototype gencell per (dev w l): name, bbox, polycont box, S/D offset.
@@ -205,8 +206,9 @@ set trackof {}
 foreach net $nets {
     lassign [dict get $span $net] a b
     set a [expr {$a - 26 - $VE}]; set b [expr {$b + 26 + $VE}]
-    # ports: room for a label at the right end
-    if {$net in $ports} {set b [expr {$b + 100}]}
+    # ports: room at the right end for the label and for a via stack of the top-level router
+    # (bk::pl_channel: a via1 pad clear of other nets' metal2 stubs needs ~1 um of free track)
+    if {$net in $ports} {set b [expr {$b + $PORTROOM}]}
     dict set span $net [list $a $b]
     set k 0
     while {$k < [llength $trackend] && [lindex $trackend $k] + 60 > $a} {incr k}
