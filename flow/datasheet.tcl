@@ -304,6 +304,9 @@ proc missing {name files} {
         p "**$name: skipped**, missing input: [join [lmap f $m {string cat "`" $f "`"}] {, }]"
         p ""
         lappend figlog "skipped $name: missing [join $m { }]"
+    } else {
+        p "Data: [join [lmap f $files {string cat "`" $f "` (" [clock format [file mtime $f] -format {%Y-%m-%d %H:%M} -gmt 1] " UTC)"}] {, }]."
+        p ""
     }
     return [llength $m]
 }
@@ -464,6 +467,13 @@ if {![missing "span vs trim code" [list $f3]]} {
         lappend figlog "skipped span vs code: no complete span rows in $f3"
     } else {
         plot span.png -title "Ladder span v(g7)-v(g0) vs trim code" -xlabel "trim code" -ylabel "span (mV)" -style linespoints {*}$series
+        foreach l {a b} {
+            if {[dict exists $d $c span_${l}_c16] && [dict exists $d $c span_${l}_c0] && [dict exists $d $c span_${l}_c31]} {
+                set s16 [dict get $d $c span_${l}_c16]
+                p [format "Ladder %s: span at code 0 %+.2f %%, at code 31 %+.2f %% of the code-16 span (%.2f mV)." [string toupper $l] [expr {100.0 * ([dict get $d $c span_${l}_c0] / $s16 - 1)}] [expr {100.0 * ([dict get $d $c span_${l}_c31] / $s16 - 1)}] $s16]
+                p ""
+            }
+        }
     }
 }
 cmd "(same run as the tap currents)"

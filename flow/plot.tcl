@@ -23,6 +23,7 @@ foreach ax {xrange yrange} {
     }
     append gp "set $ax \[$r\]\n"
 }
+if {[dict get $o style] eq "boxes"} {append gp "set style fill transparent solid 0.4 border\nset boxwidth 0.9 relative\n"}
 if {[dict get $o logx]} {append gp "set logscale x\n"}
 if {[dict get $o logy]} {append gp "set logscale y\n"}
 set parts {}

@@ -137,3 +137,12 @@ foreach {name spicef symf} $::mksym::table {
     lassign [::t::run tclsh flow/mksym.tcl -spice blocks/iref/iref.spice -subckt nosuch -out $W/x.sym] rc m
     list [expr {$rc == 1 && [string match "*no .subckt nosuch*" $m] && ![file exists $W/x.sym]}] $m
 }
+::t::case ratio_histograms_from_mc {
+    # three synthetic dies: 3 x 14 ratios per histogram, one PNG per spacing (or "not drawn" without gnuplot)
+    lassign [gen -ladmc $D/ladmc -out $W/ds5.md -plots $W/plots5 -plot $have_gnuplot] rc5 log5
+    set m [slurp $W/ds5.md]
+    set ok [expr {$rc5 == 0 && [regexp {N = 1: 3 dies, 42 ratios} $m] && [regexp {N = 3: 3 dies, 42 ratios} $m]
+                  && [regexp {ladder bench_mc \(mc_trim.tcl\) \| tt_27_1v80 \| 3 \| 1 \|} $m]}]
+    if {$have_gnuplot} {foreach N {1 2 3} {set ok [expr {$ok && [file exists $W/plots5/ratio_hist_n$N.png]}]}}
+    list $ok $log5
+}
