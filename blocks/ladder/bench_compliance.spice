@@ -13,9 +13,9 @@ Vp p 0 {vp}
 XR1 p q 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1100
 Vs q 0 0
 Vo o 0 0.9
-F1 i1 0 Vs 1
-F2 i2 0 Vs 1
-F3 i3 0 Vs 1
+F1 0 i1 Vs 1
+F2 0 i2 Vs 1
+F3 0 i3 Vs 1
 * code bits, one set per spacing (set by the control loop)
 V10 c10 0 0
 V11 c11 0 0

@@ -2,8 +2,8 @@
 #   tclsh blocks/ladder/gen_ladder_netlist.tcl ?-out DIR? ?-N 1|2|3|all?
 # writes DIR/ladder_n<N>.spice (default DIR build/ladder), each holding .subckt ladder_n<N> with pins
 #   VDD VSS IIN D0 D1 D2 D3 D4 A0..A7 B0..B7
-# IIN : PTAT input current, drawn OUT of the pin (the pin is the gate/drain of a pfet diode; the
-#       reference's PTAT output sinks it).  D0..D4: trim code (D0 = LSB), CMOS levels, e.g. latch Q0..Q4.
+# IIN : PTAT input current, sourced INTO the pin (the pin is the gate/drain of an nfet diode, ~0.3-0.5 V;
+#       connect the reference's IPTAT pfet output directly).  D0..D4: trim code (D0 = LSB), CMOS levels, e.g. latch Q0..Q4.
 # A0..A7, B0..B7: tap current sinks of ladder A and B (cascoded nfets), A0 the smallest current,
 #       I(Ak+1)/I(Ak) = 2^(1/N).
 # Only sky130_fd_pr devices; every digital device has L >= 0.5 um.  See blocks/ladder/README.md.
@@ -27,7 +27,12 @@ namespace eval lad {
     variable ndiode 71
     variable nbase  55
     variable sw     {1 0.5}
-    variable pcas   {10 1}   ;# pfet cascode of the DAC outputs and its diode
+    variable pcas   {10 1}   ;# pfet cascode of the DAC outputs and its diode: pfet_01v8_lvt (W L)
+    # (pfet_01v8 there: body effect, source ~0.7 V under VDD, puts the cascode gate at ~0 V at 1.62 V and
+    #  leaves no head-room for the nfet input copy XNO/XNOC; the lvt pair keeps node pc at ~0.5 V)
+    # input nfet diode / copy (nfet_01v8, W L) and the copy's lvt cascode (W L)
+    variable nin    {4 8}
+    variable ninc   {8 1}
     # digital gates
     variable dn {0.42 0.5}
     variable dp {0.84 0.5}
@@ -97,10 +102,19 @@ proc lad::netlist {N} {
     lassign $dacu wu lu
     lassign $sw ws ls
     variable pcas; lassign $pcas wcas lcas
-    lappend L "* input: pfet diode of $ndiode DAC units carries I_IN (drawn out of pin IIN)"
+    variable nin; variable ninc
+    lassign $nin wni lni; lassign $ninc wnc lnc
+    lappend L "* input: I_IN sourced INTO pin IIN (the reference's IPTAT pfet output) -> nfet XNI (gate IIN) under"
+    lappend L "* its lvt cascode diode XNIC; XNO copies it (1:1) under the same lvt cascode XNOC (gate IIN, like the"
+    lappend L "* taps), so XNI and XNO sit at the same low drain voltage (no Vds/U_T error drifting with T)"
+    lappend L "XNIC IIN IIN ni VSS sky130_fd_pr__nfet_01v8_lvt W=$wnc L=$lnc nf=1"
+    lappend L "XNI ni IIN VSS VSS sky130_fd_pr__nfet_01v8 W=$wni L=$lni nf=1"
+    lappend L "XNO no IIN VSS VSS sky130_fd_pr__nfet_01v8 W=$wni L=$lni nf=1"
+    lappend L "XNOC pc IIN no VSS sky130_fd_pr__nfet_01v8_lvt W=$wnc L=$lnc nf=1"
+    lappend L "* pfet diode of $ndiode DAC units carries the copy; pfet cascode diode XPDC on top of it:"
+    lappend L "* node pc = cascode gate of both DAC outputs (tracks VDD)"
     lappend L "XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1 m=$ndiode"
-    lappend L "* cascode diode on top of it: IIN = cascode gate of both DAC outputs (tracks VDD)"
-    lappend L "XPDC IIN IIN pg VDD sky130_fd_pr__pfet_01v8 W=$wcas L=$lcas nf=1"
+    lappend L "XPDC pc pc pg VDD sky130_fd_pr__pfet_01v8_lvt W=$wcas L=$lcas nf=1"
     lappend L "* decoder: thermometer t<j> = (code >= j), active-low copies tb<j> drive the unit switches"
     for {set j 1} {$j <= 31} {incr j} {
         set g [ge 5 $j]
@@ -116,7 +130,7 @@ proc lad::netlist {N} {
             lappend L "XPU$x$j ${x}_u$j pg VDD VDD sky130_fd_pr__pfet_01v8 W=$wu L=$lu nf=1"
             lappend L "XPS$x$j ${x}_s tb$j ${x}_u$j VDD sky130_fd_pr__pfet_01v8 W=$ws L=$ls nf=1"
         }
-        lappend L "XPC$x ${x}_g7 IIN ${x}_s VDD sky130_fd_pr__pfet_01v8 W=$wcas L=$lcas nf=1"
+        lappend L "XPC$x ${x}_g7 pc ${x}_s VDD sky130_fd_pr__pfet_01v8_lvt W=$wcas L=$lcas nf=1"
         lappend L "* resistor string: top node = tap gate g7; segment k between g<k> and g<k+1> (n units of l=$unit_l)"
         for {set k 0} {$k < 7} {incr k} {
             set n [lindex $segs $k]
@@ -153,10 +167,18 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         file rename -force $f.tmp $f
         puts "gen_ladder_netlist: wrote $f"
     }
-    # ladder_all.spice: the three spacings in one include (the benches instantiate all three)
+    # ladder_all.spice: the three spacings in one file (the benches instantiate all three)
     set f [file join $out ladder_all.spice]
     set fh [open $f.tmp w]
-    foreach N {1 2 3} {puts $fh ".include [file normalize [file join $out ladder_n$N.spice]]"}
+    # the three subckts copied in (not .include) so that a planted fault edits one self-contained file
+    foreach N {1 2 3} {puts -nonewline $fh [lad::netlist $N]}
+    close $fh
+    file rename -force $f.tmp $f
+    # ladder_iref.spice: the three spacings plus the reference (blocks/iref/iref.spice), for bench_iref
+    set f [file join $out ladder_iref.spice]
+    set fh [open $f.tmp w]
+    foreach N {1 2 3} {puts -nonewline $fh [lad::netlist $N]}
+    puts $fh ".include [file normalize [file join [file dirname [info script]] .. iref iref.spice]]"
     close $fh
     file rename -force $f.tmp $f
 }
