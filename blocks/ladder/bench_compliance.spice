@@ -1,4 +1,4 @@
-* Ladder bench: tap compliance. All 48 tap outputs (N = 1, 2, 3) swept together 0.3..1.5 V (code 14);
+* Ladder bench: tap compliance. All 48 tap outputs (N = 1, 2, 3) swept together 0.3..1.5 V (per-spacing tt best codes of bench_taps);
 * each tap current at 0.3 V and 1.5 V relative to its value at 0.9 V.
 * MEAS tap_compliance <signed worst change, %> n<N>:<corner>.
 * short: tt_27_1v80
@@ -60,13 +60,18 @@ XO3 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b1 n3b2 n3b3 n3b4 n3b5 n3b6 n
 .option noopiter
 .control
 set vdd = {{VDD}}
-let code = 14
-let b0 = code % 2
-let b1 = floor(code/2) % 2
-let b2 = floor(code/4) % 2
-let b3 = floor(code/8) % 2
-let b4 = floor(code/16) % 2
+* trim code per spacing: the best codes of bench_taps at tt_27_1v80 (n1 n2 n3)
+let codes = vector(3)
+let codes[0] = 16
+let codes[1] = 15
+let codes[2] = 15
 foreach n 1 2 3
+  let code = codes[$n - 1]
+  let b0 = code % 2
+  let b1 = floor(code/2) % 2
+  let b2 = floor(code/4) % 2
+  let b3 = floor(code/8) % 2
+  let b4 = floor(code/16) % 2
   alter v{$n}0 = $&b0*$vdd
   alter v{$n}1 = $&b1*$vdd
   alter v{$n}2 = $&b2*$vdd

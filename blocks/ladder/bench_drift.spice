@@ -1,7 +1,8 @@
-* Ladder bench: drift of every adjacent tap ratio from 27 C at -40 C and 85 C, code fixed (14, the
-* code bench_taps finds best at tt 27 C), N = 1, 2, 3, at the corner's FET/R corner and supply.
+* Ladder bench: drift of every adjacent tap ratio from 27 C at -40 C and 85 C, code fixed (per spacing, the
+* codes bench_taps finds best at tt 27 C), N = 1, 2, 3, at the corner's FET/R corner and supply.
 * The bench sets the temperature itself (option temp); the PTAT input follows T (B source on temper).
 * MEAS ratio_drift <signed worst change, %> n<N>:<corner>  (corner names carry 27 C, the reference).
+* DATA itap_n<N><a|b><k>_t<T>: every tap current (nA) at -40, 27, 85 C (datasheet: tap current vs tap).
 * short: tt_27_1v80 ss_27_1v80 ff_27_1v80
 * dut: build/ladder/ladder_all.spice
 {{MODELS}}
@@ -61,13 +62,18 @@ XO3 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b1 n3b2 n3b3 n3b4 n3b5 n3b6 n
 .option noopiter
 .control
 set vdd = {{VDD}}
-let code = 14
-let b0 = code % 2
-let b1 = floor(code/2) % 2
-let b2 = floor(code/4) % 2
-let b3 = floor(code/8) % 2
-let b4 = floor(code/16) % 2
+* trim code per spacing: the best codes of bench_taps at tt_27_1v80 (n1 n2 n3)
+let codes = vector(3)
+let codes[0] = 16
+let codes[1] = 15
+let codes[2] = 15
 foreach n 1 2 3
+  let code = codes[$n - 1]
+  let b0 = code % 2
+  let b1 = floor(code/2) % 2
+  let b2 = floor(code/4) % 2
+  let b3 = floor(code/8) % 2
+  let b4 = floor(code/16) % 2
   alter v{$n}0 = $&b0*$vdd
   alter v{$n}1 = $&b1*$vdd
   alter v{$n}2 = $&b2*$vdd
@@ -79,6 +85,14 @@ let t = 0
 foreach tc 27 -40 85
   option temp = $tc
   op
+  foreach n 1 2 3
+    foreach l a b
+      foreach k 0 1 2 3 4 5 6 7
+        let it = i(v.xo{$n}.v{$l}{$k})*1e9
+        echo DATA itap_n{$n}{$l}{$k}_t$tc $&it
+      end
+    end
+  end
   foreach n 1 2 3
     foreach l 0 1
       foreach k 0 1 2 3 4 5 6

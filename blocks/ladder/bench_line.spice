@@ -1,6 +1,6 @@
-* Ladder bench: supply sensitivity of every adjacent tap ratio, 1.62 V to 1.98 V, code fixed (14),
+* Ladder bench: supply sensitivity of every adjacent tap ratio, 1.62 V to 1.98 V, code fixed (per spacing, the tt best codes of bench_taps),
 * N = 1, 2, 3, at the corner's process and temperature. MEAS ratio_line <signed worst, %/V> n<N>:<corner>.
-* short: tt_27_1v80 ss_27_1v80 ff_27_1v80
+* short: tt_27_1v80 sf_27_1v80 fs_27_1v80
 * dut: build/ladder/ladder_all.spice
 {{MODELS}}
 {{DUT}}
@@ -59,13 +59,18 @@ XO3 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b1 n3b2 n3b3 n3b4 n3b5 n3b6 n
 .option noopiter
 .control
 set vdd = 1.62
-let code = 14
-let b0 = code % 2
-let b1 = floor(code/2) % 2
-let b2 = floor(code/4) % 2
-let b3 = floor(code/8) % 2
-let b4 = floor(code/16) % 2
+* trim code per spacing: the best codes of bench_taps at tt_27_1v80 (n1 n2 n3)
+let codes = vector(3)
+let codes[0] = 16
+let codes[1] = 15
+let codes[2] = 15
 foreach n 1 2 3
+  let code = codes[$n - 1]
+  let b0 = code % 2
+  let b1 = floor(code/2) % 2
+  let b2 = floor(code/4) % 2
+  let b3 = floor(code/8) % 2
+  let b4 = floor(code/16) % 2
   alter v{$n}0 = $&b0*$vdd
   alter v{$n}1 = $&b1*$vdd
   alter v{$n}2 = $&b2*$vdd
@@ -77,6 +82,12 @@ let t = 0
 foreach vv 1.62 1.98
   alter vdd = $vv
   foreach n 1 2 3
+    let code = codes[$n - 1]
+    let b0 = code % 2
+    let b1 = floor(code/2) % 2
+    let b2 = floor(code/4) % 2
+    let b3 = floor(code/8) % 2
+    let b4 = floor(code/16) % 2
     alter v{$n}0 = $&b0*$vv
     alter v{$n}1 = $&b1*$vv
     alter v{$n}2 = $&b2*$vv

@@ -3,7 +3,7 @@
 * both ladders; MEAS ratio_sys <the signed worst error at the best code> n<N>:<corner>.
 * Bench-only sources: the PTAT input (an ideal V ~ T across a res_xhigh_po R1, copied by F sources,
 * so I_IN = U_T-like / R like the reference's I_P), the code bits and the 0.9 V tap outputs.
-* short: tt_27_1v80 tt_m40_1v80 tt_85_1v80 ss_m40_1v62 ff_85_1v98
+* short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
 * dut: build/ladder/ladder_all.spice
 {{MODELS}}
 {{DUT}}

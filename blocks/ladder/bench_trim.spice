@@ -3,8 +3,9 @@
 * MEAS trim_step: worst span step of both ladders, % of the mid-code (16) span; a non-monotonic step
 *   prints NONMONOTONIC and MEAS trim_step 999 (fails the checker loudly).
 * MEAS trim_dnl: worst |DNL| (signed), LSB = (span31 - span0)/31.
+* DATA span_<a|b>_<code>: span (V) at every code (datasheet: span vs code).
 * MEAS trim_range: span at code 0 and 31 relative to code 16 (%), printed only at tt_27_1v80.
-* short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
+* short: tt_27_1v80 ss_27_1v80 ff_27_1v80
 * dut: build/ladder/ladder_all.spice
 {{MODELS}}
 {{DUT}}
@@ -64,6 +65,10 @@ while c < 32
   op
   let spa[c] = v(x1.a_g7) - v(x1.a_g0)
   let spb[c] = v(x1.b_g7) - v(x1.b_g0)
+  let sa = spa[c]
+  let sb = spb[c]
+  echo DATA span_a_$&c $&sa
+  echo DATA span_b_$&c $&sb
   let c = c + 1
 end
 let wstep = 0

@@ -5,7 +5,9 @@
 # trimmed = ::ladtrim::search (blocks/ladder/trim_search.tcl) fed by the simulated ratios at the
 # codes it asks for, re-measured at the chosen code.  Statistics pool the 14 adjacent-ratio errors
 # (%, vs 2^(1/N)) of every die.  Writes OUT/ladder_mc.sch.mc.meas (ratio_mc_untrimmed,
-# ratio_mc_trimmed = 3 sigma, condition n<N>:mc) and build/ladder/mc_summary.tsv.
+# ratio_mc_trimmed = 3 sigma, condition n<N>:mc), OUT/ladder_mc_summary.tsv (per spacing and state) and
+# OUT/ladder_mc_dies.tsv (die seed spacing ladder k code_trimmed err_untrimmed_pct err_trimmed_pct:
+# every adjacent-ratio error of every die before (code 16) and after the trim search).
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here trim_search.tcl]
@@ -17,7 +19,7 @@ foreach {k v} $argv {
 dict with o {}
 if {![string is integer -strict ${-n}] || ${-n} < 2 || ${-n} > 1000} {puts stderr "mc_trim: parameter -n=${-n} out of range: legal 2..1000"; exit 2}
 cd $root
-set mcout build/ladder/mc
+set mcout build/ladder/mc/[string map {/ _} ${-out}]
 if {[catch {exec tclsh flow/mc.tcl -bench blocks/ladder/bench_mc.spice -n ${-n} -seed ${-seed} \
         -corner tt_27_1v80 -out $mcout -jobs ${-jobs} >@ stdout 2>@ stderr} err]} {
     puts stderr "mc_trim: flow/mc.tcl failed: $err"; exit 1
@@ -43,17 +45,23 @@ proc stats {xs} {
     set s [expr {sqrt($ss / ($n - 1))}]
     return [list $m $s [expr {3*$s}] $w]
 }
+set dies [list {die seed spacing ladder k code_trimmed err_untrimmed_pct err_trimmed_pct}]
 set meas {}; set summ [list [list spacing state n_values mean_pct sigma_pct three_sigma_pct worst_pct codes]]
 foreach N {1 2 3} {
     set r0 [expr {pow(2.0, 1.0/$N)}]
     set eu {}; set et {}; set codes {}
     foreach die [lsort [dict keys $D]] {
         set dd [dict get $D $die]
-        foreach r [ratios $dd $N 16] {lappend eu [expr {100.0*($r/$r0 - 1)}]}
         set res [::ladtrim::search [list ratios $dd $N] $N -exhaustive ${-exhaustive}]
         set c [dict get $res code]
         lappend codes $c
-        foreach r [ratios $dd $N $c] {lappend et [expr {100.0*($r/$r0 - 1)}]}
+        set i 0
+        foreach ru [ratios $dd $N 16] rt [ratios $dd $N $c] {
+            set u [expr {100.0*($ru/$r0 - 1)}]; set v [expr {100.0*($rt/$r0 - 1)}]
+            lappend eu $u; lappend et $v
+            lappend dies [list $die [dict get $S $die] n$N [expr {$i < 7 ? "a" : "b"}] [expr {$i % 7}] $c [format %.4f $u] [format %.4f $v]]
+            incr i
+        }
     }
     lassign [stats $eu] m s t w
     lappend summ [list n$N untrimmed [llength $eu] $m $s $t $w 16]
@@ -69,6 +77,7 @@ proc wr {f lines} {
     set fh [open $f.tmp w]; foreach l $lines {puts $fh [join $l \t]}; close $fh
     file rename -force $f.tmp $f
 }
-wr build/ladder/mc_summary.tsv $summ
+wr [file join ${-out} ladder_mc_summary.tsv] $summ
+wr [file join ${-out} ladder_mc_dies.tsv] $dies
 wr [file join ${-out} ladder_mc.sch.mc.meas] $meas
 puts "mc_trim: wrote [file join ${-out} ladder_mc.sch.mc.meas] (${-n} dies, seed ${-seed})"

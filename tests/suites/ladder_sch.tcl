@@ -1,0 +1,99 @@
+# Ladder distributor (blocks/ladder), schematic view: netlist generator, trim search, the short form
+# of every ladder bench (CI corner sets in each bench's '* short:' line), the bench with the real
+# reference at tt, the datasheet tables, a short Monte Carlo (5 dies, seed 1) with per-die trim search,
+# and the spec checker on the ladder rows.  Output under build/test/ladder/.  Jobs: $NPROC (default nproc).
+source [file join [file dirname [info script]] .. lib.tcl]
+cd $::t::root
+source flow/simlib.tcl
+set out build/test/ladder
+file delete -force $out
+file mkdir $out
+set jobs [expr {[info exists ::env(NPROC)] && [string is integer -strict $::env(NPROC)] ? $::env(NPROC) : 2}]
+proc rd {f} {set fh [open $f]; set t [read $fh]; close $fh; return $t}
+proc data {f} {
+    set d [dict create]
+    foreach line [split [rd $f] \n] {
+        if {$line eq ""} continue
+        lassign [split $line \t] name cond val
+        dict set d $name $cond $val
+    }
+    return $d
+}
+
+::t::case netlist_generate {
+    lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl] rc text
+    if {$rc} {return [list 0 $text]}
+    foreach N {1 2 3} {
+        set t [rd build/ladder/ladder_n$N.spice]
+        set nt [regexp -all -line {^XMT[AB][0-7] } $t]
+        set nr [regexp -all -line {^XR[AB][0-6] .*res_xhigh_po} $t]
+        set nu [regexp -all -line {^XPU[AB][0-9]+ } $t]
+        set ideal [regexp -all -line {^[RCLVIEFGHB]} $t]
+        set shortl [regexp -all -line {^XM(N|P)\S+ .* L=0\.([0-4])[0-9]* } $t]
+        # input: IIN is the gate of nfets only (current sourced into the pin), no pfet touches IIN
+        set pin [regexp -all -line {^X\S+ .*\mIIN\M.* sky130_fd_pr__pfet} $t]
+        set nin [regexp -all -line {^XNI ni IIN VSS VSS sky130_fd_pr__nfet_01v8 } $t]
+        if {$nt != 16 || $nr != 14 || $nu != 62 || $ideal || $shortl || $pin || $nin != 1} {
+            return [list 0 "ladder_n$N: taps $nt (16), segments $nr (14), DAC units $nu (62), ideal elements $ideal (0), digital L<0.5 $shortl (0), pfets on IIN $pin (0), nfet input XNI $nin (1)"]
+        }
+    }
+    list 1 "3 netlists: 16 taps, 14 segments, 2x31 DAC units, nfet input at IIN, no ideal elements"
+}
+::t::case netlist_bad_N {
+    lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl -N 4 -out $out/bad] rc text
+    list [expr {$rc != 0 && [string match "*N=4 out of range: legal*" $text] && ![file exists $out/bad/ladder_n4.spice]}] $text
+}
+::t::case trim_search_finds_optimum {
+    source blocks/ladder/trim_search.tcl
+    # synthetic die: ratio k error = a_k + 1.0 %/code * (c - 20); best code 20 with a_k in -1.5..+1.5
+    proc fake {c} {lmap a {-1.5 0.5 1.5} {expr {2.0 * (1 + (0.01*($a + ($c - 20))))}}}
+    set r [::ladtrim::search fake 1]
+    set x [::ladtrim::search fake 1 -exhaustive 1]
+    set bad [catch {::ladtrim::search fake 4} e]
+    list [expr {[dict get $r code] == [dict get $x code] && [dict get $r code] == 20 && $bad && [string match *N=4* $e]}] \
+        "descent code [dict get $r code] (worst [format %.2f [dict get $r err]] %, [llength [dict get $r evals]] evals), exhaustive [dict get $x code]; bad N: $e"
+}
+foreach b {taps trim drift line compliance} {
+    ::t::case bench_${b}_short [string map [list @B@ $b] {
+        set t0 [clock seconds]
+        lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_@B@.spice -set short -out $out -jobs $jobs] rc text
+        list [expr {$rc == 0 && [file exists $out/bench_@B@.sch.meas]}] "[lindex [split $text \n] end] ([expr {[clock seconds]-$t0}] s)"
+    }]
+}
+# the real reference (blocks/iref/iref.spice) drives IIN directly: the best code must bring every
+# adjacent ratio within the ratio_sys limit, and the IIN pin must leave the reference's pfet output
+# its head-room (pin at most VDD - 0.4 V)
+::t::case bench_iref_tt {
+    set t0 [clock seconds]
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_iref.spice -set tt_27_1v80 -out $out -jobs $jobs] rc text
+    if {$rc} {return [list 0 [lindex [split $text \n] end]]}
+    set d [data $out/bench_iref.sch.data.tsv]
+    set ok 1; set msg {}
+    foreach N {1 2 3} {
+        set e [dict get $d err_n$N tt_27_1v80]; set v [dict get $d viin_n$N tt_27_1v80]; set i [dict get $d iin_n$N tt_27_1v80]
+        if {abs($e) > 1.0 || $v > 1.4 || $i <= 1.0} {set ok 0}
+        lappend msg [format "n%d: err %+.3f %% at code %d, I_IN %.2f nA, V(IIN) %.3f V, idd %.1f nA (iref %.1f)" $N $e \
+            [expr {int([dict get $d code_n$N tt_27_1v80])}] $i $v [dict get $d idd_n$N tt_27_1v80] [dict get $d idd_iref_n$N tt_27_1v80]]
+    }
+    list $ok "[join $msg {; }] ([expr {[clock seconds]-$t0}] s)"
+}
+::t::case datasheet_tables {
+    lassign [::t::run tclsh blocks/ladder/post.tcl -dir $out] rc text
+    if {$rc} {return [list 0 $text]}
+    set nt [expr {[llength [split [string trim [rd $out/ladder_taps.tsv]] \n]] - 1}]
+    set ns [expr {[llength [split [string trim [rd $out/ladder_span.tsv]] \n]] - 1}]
+    # drift short corners x 3 spacings x 16 taps x 3 temperatures; trim short corners x 32 codes
+    set cd [llength [dict get [::sim::read_bench blocks/ladder/bench_drift.spice] short]]
+    set ct [llength [dict get [::sim::read_bench blocks/ladder/bench_trim.spice] short]]
+    list [expr {$nt == $cd*3*16*3 && $ns == $ct*32}] "ladder_taps.tsv $nt rows, ladder_span.tsv $ns rows"
+}
+::t::case mc_trim_short {
+    set t0 [clock seconds]
+    lassign [::t::run tclsh blocks/ladder/mc_trim.tcl -n 5 -seed 1 -jobs $jobs -out $out] rc text
+    list [expr {$rc == 0 && [file exists $out/ladder_mc.sch.mc.meas] && [file exists $out/ladder_mc_dies.tsv]}] "[join [lsearch -all -inline [split $text \n] *trimmed*] { | }] ([expr {[clock seconds]-$t0}] s)"
+}
+::t::case checker_ladder_rows {
+    set ids trim_range,trim_step,trim_dnl,ratio_sys,ratio_mc_untrimmed,ratio_mc_trimmed,ratio_drift,ratio_line,tap_compliance
+    lassign [::t::run tclsh spec/check.tcl -meas $out -require $ids -out $out/spec] rc text
+    list [expr {$rc == 0}] "exit $rc; [join [lsearch -all -inline [split $text \n] *FAIL*] { | }]"
+}
