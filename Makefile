@@ -9,7 +9,7 @@ NPROC    ?= $(shell nproc)
 export NPROC
 SUITES   ?=
 
-.PHONY: all test check-tools setup spec demo kit iref latch faults datasheet clean help
+.PHONY: all test check-tools setup spec demo kit iref latch ladder faults datasheet clean help
 
 # Corner sets for rows that are defined over process corners at one temperature and supply
 # (the temperature / supply sweep happens inside the bench), and for the latch pattern row.
@@ -20,8 +20,8 @@ STARTSET = $(PROC27),tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62
 LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
 SIM      = build/sim
 
-all: setup kit demo iref latch faults spec datasheet
-	@echo "make: NOT BUILT YET: ladder distributor sign-off (issue 5, benches in blocks/ladder, not yet passing end to end), top block (issue 6); the datasheet lists every row not measured"
+all: setup kit demo iref latch ladder faults spec datasheet
+	@echo "make: NOT BUILT YET: ladder distributor layout (issue 5), top block (issue 6); the datasheet lists every row not measured"
 
 help:
 	@sed -n '2,4p' Makefile
@@ -63,8 +63,25 @@ latch: check-tools
 	tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set $(LATCHSET) -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short -out $(SIM)
 
-# Planted faults: every tests/faults/*.fault must be caught by its named check.
+# The ladder distributor (schematic): the ladder_sch suite (CI sets, 5-die MC), then ratio_sys over the
+# full corner set, trim/drift/line over every process corner at 27 C 1.80 V, the bench with the real
+# reference, the datasheet tables (build/sim/ladder_*.tsv) and the 200-die fixed-seed MC with trim search.
+ladder: check-tools
+	tclsh tests/run.tcl ladder_sch
+	tclsh blocks/ladder/gen_ladder_netlist.tcl
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_taps.spice -set full -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_trim.spice -set $(PROC27) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_drift.spice -set $(PROC27) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_line.spice -set $(PROC27) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_compliance.spice -set short -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_iref.spice -set short -out $(SIM)
+	tclsh blocks/ladder/post.tcl -dir $(SIM)
+	nice tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs $(NPROC) -out $(SIM)
+
+# Planted faults: every tests/faults/*.fault must be caught by its named check
+# (the ladder faults edit the generated distributor netlist, generated first).
 faults: check-tools
+	tclsh blocks/ladder/gen_ladder_netlist.tcl
 	tclsh flow/faults.tcl
 
 # One-transistor demo bench through the corner and Monte Carlo runners and the checker.
