@@ -1,7 +1,7 @@
 # Datasheet generator: docs/datasheet.md from the spec checker's report, the measurement/DATA files,
 # the figure benches (flow/figs/) and the xschem symbols.
 #   tclsh flow/datasheet.tcl ?-report build/spec/report.tsv? ?-spec spec/spec.tsv? ?-brief ../shared/spec/brief.tsv?
-#                            ?-sim build/sim? ?-figs build/figs? ?-ladmc build/ladder?
+#                            ?-sim build/sim? ?-figs build/figs?
 #                            ?-out docs/datasheet.md? ?-plots docs/plots? ?-plot 1|0?
 # Every spec row is printed for the sch and the pex view: worst condition (least margin), value, margin,
 # PASS/FAIL, number of conditions; a row/view without a measurement says "not measured".
@@ -13,9 +13,9 @@ namespace eval ::mksym {variable library 1}
 source [file join $root flow mksym.tcl]
 
 proc die {msg} {puts stderr "datasheet.tcl: $msg"; exit 2}
-set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-ladmc DIR? ?-out F.md? ?-plots DIR? ?-plot 1|0?"
+set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-out F.md? ?-plots DIR? ?-plot 1|0?"
 set o [dict create report build/spec/report.tsv spec spec/spec.tsv \
-    brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs ladmc build/ladder \
+    brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs \
     out docs/datasheet.md plots docs/plots plot 1]
 if {[llength $argv] % 2} {die "usage: $usage"}
 foreach {k v} $argv {
@@ -263,7 +263,7 @@ foreach view {sch pex} {
 }
 p ""
 set mcs [lsort [glob -nocomplain -directory $sim *.mc.summary.tsv]]
-set lsum [file join $ladmc mc_summary.tsv]
+set lsum [file join $sim ladder_mc_summary.tsv]
 if {![llength $mcs] && ![file readable $lsum]} {
     p "Monte Carlo: no summary found (`$sim/*.mc.summary.tsv`, `$lsum` missing)."
 } else {
@@ -284,11 +284,11 @@ if {![llength $mcs] && ![file readable $lsum]} {
         p "| [regsub {\.mc\.summary\.tsv$} [file tail $f] ""] | $cn | $nd | $sd | [join $names {; }] |"
     }
     if {[file readable $lsum]} {
-        set lt [file join $ladmc mc bench_mc.sch.mc.tsv]
+        set lt [file join $sim ladder_mc_dies.tsv]
         set nd "?"; set sd "?"
         if {[file readable $lt]} {
-            set dies [lsort -unique [lmap r [read_tsv $lt] {lindex $r 0}]]
-            set seeds [lsort -integer -unique [lmap r [read_tsv $lt] {lindex $r 1}]]
+            set dies [lsort -unique [lmap r [lrange [read_tsv $lt] 1 end] {lindex $r 0}]]
+            set seeds [lsort -integer -unique [lmap r [lrange [read_tsv $lt] 1 end] {lindex $r 1}]]
             set nd [llength $dies]; set sd [lindex $seeds 0]
         }
         set v {}
@@ -422,105 +422,88 @@ if {![missing "start-up waveform" $f2]} {
 }
 cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs && make datasheet"
 
-# 3. tap currents vs tap (log), 4. span vs code
-set f3 [file join $figs fig_ladder.sch.data.tsv]
-p "### Tap currents vs tap, three spacings (code 16, tt 27 C 1.80 V, taps at 0.9 V)"
+# 3.-5. ladder figures from the ladder's datasheet tables (blocks/ladder/post.tcl, blocks/ladder/mc_trim.tcl)
+proc check_header {f want} {
+    set h [lindex [read_tsv $f] 0]
+    if {$h ne $want} {
+        p "**[file tail $f]: skipped**, header `[join $h { }]` is not `[join $want { }]`"; p ""
+        lappend ::figlog "skipped $f: header [join $h { }]"
+        return 0
+    }
+    return 1
+}
+set f3 [file join $sim ladder_taps.tsv]
+p "### Tap currents vs tap, three spacings (typical corner, 27 C, code as in bench_drift)"
 p ""
-if {![missing "tap currents vs tap" [list $f3]]} {
-    set d [data_dict $f3]
+if {![missing "tap currents vs tap" [list $f3]] && [check_header $f3 {corner spacing ladder tap temp_C current_nA}]} {
+    set rows [lrange [read_tsv $f3] 1 end]
+    set conds [lsort -unique [lmap r $rows {lindex $r 0}]]
+    set c [expr {"tt_27_1v80" in $conds ? "tt_27_1v80" : [lindex $conds 0]}]
     set series {}
-    foreach c [lsort [dict keys $d]] {
-        foreach N {1 2 3} {
-            foreach l {a b} {
-                set pts {}
-                for {set k 0} {$k < 8} {incr k} {
-                    if {[dict exists $d $c i_n$N$l$k]} {lappend pts [list $k [expr {abs([dict get $d $c i_n$N$l$k])}]]}
-                }
-                if {[llength $pts] != 8} continue
-                set df [file join $::tmpdir taps_${c}_n$N$l.dat]
-                wcols $df $pts
-                lappend series -series [list "N=$N [string toupper $l]" $df 1 2]
-            }
+    foreach N {1 2 3} {
+        foreach l {a b} {
+            set pts [lmap r $rows {
+                lassign $r rc sp lad k t i
+                if {$rc ne $c || $sp ne "n$N" || $lad ne $l || $t != 27} continue
+                list $k [expr {abs($i)}]
+            }]
+            if {[llength $pts] != 8} continue
+            set df [file join $::tmpdir taps_n$N$l.dat]
+            wcols $df [lsort -integer -index 0 $pts]
+            lappend series -series [list "N=$N [string toupper $l]" $df 1 2]
         }
     }
     if {![llength $series]} {
-        p "**tap currents vs tap: skipped**, `$f3` has no complete i_n<N><l><k> rows"; p ""
-        lappend figlog "skipped tap currents: no complete i_n rows in $f3"
+        p "**tap currents vs tap: skipped**, `$f3` has no complete set of 8 taps at $c, 27 C"; p ""
+        lappend figlog "skipped tap currents: no complete tap set in $f3"
     } else {
-        plot taps.png -title "Tap current vs tap (code 16)" -xlabel "tap k" -ylabel "I (nA)" -logy 1 -style linespoints {*}$series
+        p "Corner $c, 27 C."
+        p ""
+        plot taps.png -title "Tap current vs tap ($c, 27 C)" -xlabel "tap k" -ylabel "I (nA)" -logy 1 -style linespoints {*}$series
     }
 }
-cmd "tclsh blocks/ladder/gen_ladder_netlist.tcl && tclsh flow/corners.tcl -bench flow/figs/fig_ladder.spice -set short -out build/figs && make datasheet"
-p "### Ladder span vs trim code (N = 1 instance, tt 27 C 1.80 V)"
-p ""
-if {![missing "span vs trim code" [list $f3]]} {
-    set d [data_dict $f3]
-    set series {}
-    foreach c [lsort [dict keys $d]] {
-        foreach l {a b} {
-            set pts {}
-            for {set k 0} {$k < 32} {incr k} {
-                if {[dict exists $d $c span_${l}_c$k]} {lappend pts [list $k [dict get $d $c span_${l}_c$k]]}
-            }
-            if {[llength $pts] != 32} continue
-            set df [file join $::tmpdir span_${c}_$l.dat]
-            wcols $df $pts
-            lappend series -series [list "ladder [string toupper $l]" $df 1 2]
-        }
-    }
-    if {![llength $series]} {
-        p "**span vs trim code: skipped**, `$f3` has no complete span_<l>_c<code> rows (32 codes)"; p ""
-        lappend figlog "skipped span vs code: no complete span rows in $f3"
-    } else {
-        plot span.png -title "Ladder span v(g7)-v(g0) vs trim code" -xlabel "trim code" -ylabel "span (mV)" -style linespoints {*}$series
-        foreach l {a b} {
-            if {[dict exists $d $c span_${l}_c16] && [dict exists $d $c span_${l}_c0] && [dict exists $d $c span_${l}_c31]} {
-                set s16 [dict get $d $c span_${l}_c16]
-                p [format "Ladder %s: span at code 0 %+.2f %%, at code 31 %+.2f %% of the code-16 span (%.2f mV)." [string toupper $l] [expr {100.0 * ([dict get $d $c span_${l}_c0] / $s16 - 1)}] [expr {100.0 * ([dict get $d $c span_${l}_c31] / $s16 - 1)}] $s16]
-                p ""
-            }
-        }
-    }
-}
-cmd "(same run as the tap currents)"
+cmd "tclsh blocks/ladder/gen_ladder_netlist.tcl && tclsh flow/corners.tcl -bench blocks/ladder/bench_drift.spice -set short -out build/sim && tclsh flow/corners.tcl -bench blocks/ladder/bench_trim.spice -set short -out build/sim && tclsh blocks/ladder/post.tcl -dir build/sim && make datasheet"
 
-# 5. ratio-error histograms before / after trim
+set f4 [file join $sim ladder_span.tsv]
+p "### Ladder span vs trim code (N = 1 instance, relative to code 16, every corner run)"
+p ""
+if {![missing "span vs trim code" [list $f4]] && [check_header $f4 {corner code span_a_V span_b_V rel_a_pct rel_b_pct}]} {
+    set rows [lrange [read_tsv $f4] 1 end]
+    set series {}
+    foreach c [lsort -unique [lmap r $rows {lindex $r 0}]] {
+        set pts [lmap r $rows {if {[lindex $r 0] ne $c} continue; list [lindex $r 1] [lindex $r 4] [lindex $r 5]}]
+        if {[llength $pts] != 32} continue
+        set df [file join $::tmpdir span_$c.dat]
+        wcols $df [lsort -integer -index 0 $pts]
+        lappend series -series [list "$c A" $df 1 2] -series [list "$c B" $df 1 3]
+        set p0 [lindex [lsort -integer -index 0 $pts] 0]; set p31 [lindex [lsort -integer -index 0 $pts] end]
+        lappend spanlines [format "%s: code 0 %+.2f / %+.2f %%, code 31 %+.2f / %+.2f %% (A / B)" $c [lindex $p0 1] [lindex $p0 2] [lindex $p31 1] [lindex $p31 2]]
+    }
+    if {![llength $series]} {
+        p "**span vs trim code: skipped**, `$f4` has no corner with all 32 codes"; p ""
+        lappend figlog "skipped span vs code: no corner with 32 codes in $f4"
+    } else {
+        plot span.png -title "Ladder span vs trim code (relative to code 16)" -xlabel "trim code" -ylabel "span change (%)" -style linespoints {*}$series
+        foreach l $spanlines {p "- $l"}
+        p ""
+    }
+}
+cmd "(bench_trim and post.tcl as above)"
+
 p "### Adjacent tap-ratio error, Monte Carlo, before and after the per-die trim"
 p ""
-set f5 [file join $ladmc mc bench_mc.sch.mc.tsv]
-set f5s [file join $ladmc mc_summary.tsv]
-if {![missing "ratio-error histograms" [list $f5 $f5s]]} {
-    set D {}
-    foreach r [read_tsv $f5] {lassign $r die seed nm val; dict set D $die $nm $val}
-    set dies [lsort [dict keys $D]]
-    foreach r [lrange [read_tsv $f5s] 1 end] {
-        lassign $r sp state
-        if {$state eq "trimmed"} {dict set codes $sp [split [lindex $r 7] ,]}
-    }
+set f5 [file join $sim ladder_mc_dies.tsv]
+if {![missing "ratio-error histograms" [list $f5]] && [check_header $f5 {die seed spacing ladder k code_trimmed err_untrimmed_pct err_trimmed_pct}]} {
+    set rows [lrange [read_tsv $f5] 1 end]
     foreach N {1 2 3} {
-        if {![info exists codes] || ![dict exists $codes n$N] || [llength [dict get $codes n$N]] != [llength $dies]} {
-            p "**N = $N: skipped**, `$f5s` has no trimmed code per die for n$N ([llength $dies] dies in `$f5`)"; p ""
-            lappend figlog "skipped histogram N=$N: codes missing in $f5s"
+        set sel [lsearch -all -inline -index 2 -exact $rows n$N]
+        if {![llength $sel]} {
+            p "**N = $N: skipped**, no n$N rows in `$f5`"; p ""
+            lappend figlog "skipped histogram N=$N: no rows in $f5"
             continue
         }
-        set r0 [expr {pow(2.0, 1.0/$N)}]
-        set eu {}; set et {}; set bad 0
-        foreach die $dies c [dict get $codes n$N] {
-            foreach l {a b} {
-                for {set k 0} {$k < 7} {incr k} {
-                    foreach {code var} [list 16 eu $c et] {
-                        set key r$N$l${k}_$code
-                        if {![dict exists $D $die $key]} {incr bad; continue}
-                        lappend $var [expr {100.0 * ([dict get $D $die $key] / $r0 - 1)}]
-                    }
-                }
-            }
-        }
-        if {$bad || ![llength $eu]} {
-            p "**N = $N: skipped**, $bad ratio values missing in `$f5`"; p ""
-            lappend figlog "skipped histogram N=$N: $bad values missing"
-            continue
-        }
+        set eu [lmap r $sel {lindex $r 6}]; set et [lmap r $sel {lindex $r 7}]
+        set ndie [llength [lsort -unique [lmap r $sel {lindex $r 0}]]]
         set all [concat $eu $et]
         set lo [tcl::mathfunc::min {*}$all]; set hi [tcl::mathfunc::max {*}$all]
         set w [expr {max(($hi - $lo) / 30.0, 1e-3)}]
@@ -535,12 +518,12 @@ if {![missing "ratio-error histograms" [list $f5 $f5s]]} {
             wcols $df $pts
             lappend series -series [list $lab $df 1 2]
         }
-        p "N = $N: [llength $dies] dies, [llength $eu] ratios each histogram."
+        p "N = $N: $ndie dies, [llength $eu] ratios per histogram."
         p ""
         plot ratio_hist_n$N.png -title "Adjacent ratio error, N = $N" -xlabel "error vs 2^(1/$N) (%)" -ylabel "count" -style boxes {*}$series
     }
 }
-cmd "tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs 3 && make datasheet"
+cmd "tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs 3 -out build/sim && make datasheet"
 
 # ---- layout pictures
 p "## Layout"

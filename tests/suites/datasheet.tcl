@@ -12,7 +12,7 @@ file mkdir $W
 proc gen {args} {
     global D W
     ::t::run tclsh flow/datasheet.tcl -report $D/report.tsv -spec $D/spec.tsv -brief $D/brief.tsv \
-        -sim $D/figs -figs $D/figs -ladmc $D/none {*}$args
+        -sim $D/figs -figs $D/figs {*}$args
 }
 proc slurp {f} {set fh [open $f]; set t [read $fh]; close $fh; return $t}
 # the markdown table row of ID in the section of VIEW
@@ -139,10 +139,16 @@ foreach {name spicef symf} $::mksym::table {
 }
 ::t::case ratio_histograms_from_mc {
     # three synthetic dies: 3 x 14 ratios per histogram, one PNG per spacing (or "not drawn" without gnuplot)
-    lassign [gen -ladmc $D/ladmc -out $W/ds5.md -plots $W/plots5 -plot $have_gnuplot] rc5 log5
+    lassign [gen -out $W/ds5.md -plots $W/plots5 -plot $have_gnuplot] rc5 log5
     set m [slurp $W/ds5.md]
-    set ok [expr {$rc5 == 0 && [regexp {N = 1: 3 dies, 42 ratios} $m] && [regexp {N = 3: 3 dies, 42 ratios} $m]
+    set ok [expr {$rc5 == 0 && [regexp {N = 1: 3 dies, 42 ratios per histogram} $m] && [regexp {N = 3: 3 dies, 42 ratios per histogram} $m]
                   && [regexp {ladder bench_mc \(mc_trim.tcl\) \| tt_27_1v80 \| 3 \| 1 \|} $m]}]
     if {$have_gnuplot} {foreach N {1 2 3} {set ok [expr {$ok && [file exists $W/plots5/ratio_hist_n$N.png]}]}}
     list $ok $log5
+}
+::t::case ladder_tables_plotted {
+    set ok [expr {[regexp {!\[taps.png\]\(plots/taps.png\)} $md] && [regexp {!\[span.png\]\(plots/span.png\)} $md]
+                  && [regexp {tt_27_1v80: code 0 -28.57 / -28.57 %, code 31 \+26.79 / \+26.79 %} $md]}]
+    if {!$have_gnuplot} {set ok [expr {[regexp {tt_27_1v80: code 0 -28.57} $md]}]}
+    list $ok [lindex [regexp -inline {[^\n]*code 0[^\n]*} $md] 0]
 }
