@@ -97,14 +97,13 @@ spec: check-tools
 
 # The datasheet (docs/datasheet.md, docs/plots/): symbols from the subckt lines, the figure benches
 # (flow/figs/), the checker report over build/sim (a failing row is printed as FAIL, so the checker's exit
-# status does not stop it), then the generator. The ladder figure needs the ladder netlist.
+# status does not stop it), then the generator. The ladder plots read the tables of `make ladder`.
 datasheet: check-tools setup
 	-tclsh blocks/ladder/gen_ladder_netlist.tcl
 	-tclsh blocks/bias_top/gen_top.tcl
 	tclsh flow/mksym.tcl -all 1
 	tclsh flow/corners.tcl -bench flow/figs/fig_iref_temp.spice -set short -out build/figs
 	tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs
-	-tclsh flow/corners.tcl -bench flow/figs/fig_ladder.spice -set short -out build/figs
 	@mkdir -p $(SIM) && rm -f build/spec/report.tsv
 	-tclsh spec/check.tcl -meas $(SIM) -require measured -out build/spec
 	tclsh flow/datasheet.tcl -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots
