@@ -72,7 +72,8 @@ ladder: check-tools
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_taps.spice -set full -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_trim.spice -set $(PROC27) -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_drift.spice -set $(PROC27) -out $(SIM)
-	tclsh flow/corners.tcl -bench blocks/ladder/bench_line.spice -set $(PROC27) -out $(SIM)
+	# own directory: blocks/iref/bench_line.spice writes $(SIM)/bench_line.sch.meas (same bench name)
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_line.spice -set $(PROC27) -out $(SIM)/ladder
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_compliance.spice -set short -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_iref.spice -set short -out $(SIM)
 	tclsh blocks/ladder/post.tcl -dir $(SIM)
