@@ -50,7 +50,7 @@ adds it to the record. `bk::ring CELL w W h H ...` makes a standalone ring cell 
 
 | key | default | legal | meaning |
 |---|---|---|---|
-| dev | nfet | nfet, pfet | sky130_fd_pr__nfet_01v8 / pfet_01v8 |
+| dev | nfet | nfet, nfet_lvt, pfet | sky130_fd_pr__nfet_01v8 / nfet_01v8_lvt / pfet_01v8 |
 | w | 1.0 | 0.42..100 um, 0.005 grid | unit finger width |
 | l | 1.0 | 0.15..20 um, 0.005 grid | length |
 | nf | 1 | 1..8 | fingers per unit device (each finger is drawn as its own nf=1 gencell) |
@@ -78,7 +78,7 @@ the array. Ports: D0 (if diode=0), D1..Dk, G, S (metal2, left track ends), B (ri
 
 | key | default | legal | meaning |
 |---|---|---|---|
-| dev | nfet | nfet, pfet | device |
+| dev | nfet | nfet, nfet_lvt, pfet | device (nfet_lvt = sky130_fd_pr__nfet_01v8_lvt) |
 | w, l | 1.0, 1.0 | w 0.42..100, l 0.15..20 um | finger size |
 | nf | 2 | 1..16 (even for cc) | fingers per device |
 | pattern | inter | inter, cc | inter: one row ABAB..; cc: 2x2 quad, rows A..AB..B / B..BA..A |
@@ -100,7 +100,9 @@ metal3 at the right. Ring psub/nwell on B. Ports DA DB GA GB S B.
 | N | 4 | 1..16 | segments per ladder; a port after every segment |
 | w | 0.35 | 0.35, 0.69, 1.41 | unit width = device sky130_fd_pr__res_xhigh_po_0p35/_0p69/_1p41 (width is fixed per device) |
 | l | 2.0 | 0.51..100 um, 0.01 grid | unit length (gencell allows 0.5, but its 0.34 um body then breaks poly.1a) |
-| k | 1 | 1..8 | units in series per segment |
+| k | 1 | 1..8 | units in series per segment (all segments equal) |
+| units | {} | list of 1..16 integers 1..128 (space or comma separated) | units per segment, bottom segment first (tapered ladders); sets N, so N and k must then be omitted |
+| rows | 1 | 1..32, <= units per cell; 1 with dummy_between | rows of the serpentine placement |
 | interleave | 0 | 0, 1 | 1: two ladders A and B in one row |
 | ndummy | 1 | 0..4 | dummy units at each row end |
 | dummy_between | 0 | 0, 1 (1 only with interleave 1) | a dummy between every two neighbouring units of different ladders |
@@ -111,7 +113,16 @@ Ports: T0..TN (interleave 0) or TA0..TAN, TB0..TBN (interleave 1), T0 = bottom e
 end of the chain; subnet (ring m1); dummynet (metal2 strap left of the row) when it differs from
 subnet, otherwise the strap is tied to the ring by via1. Every tap is a port, so LVS keeps each
 segment as its own device (netgen merges series units only inside a segment).
-Layout: all units vertical in one row at pitch w+0.48 um; a ladder's units are chained left to
+Rows (rows > 1): the unit sequence (ABBA... or A...) is cut into `rows` equal chunks; even rows run
+left to right, odd rows right to left (serpentine), each row with ndummy dummies at both ends (the
+last row filled up with dummies to the same length). A chain that changes row goes on its metal2
+track to a metal3 jumper column beside the row end (via2 at both ends). The dummy strap runs left
+of all rows. `order` in CELL.rec.tcl is then the rows joined by `/`; `segments`, `rows`, `row_pitch`
+are recorded too. Every row holds A and B units in ABBA order, so a gradient across the rows
+cancels as well as one along them. The N=1 distributor ladder pair (units 112 113 114 115 117 119
+121, l=4, interleave 1, rows 8) is 1622 units + 18 dummies in about 175 x 101 um (sweep row
+lad_taper_n1).
+One row: Layout: all units vertical in one row at pitch w+0.48 um; a ladder's units are chained left to
 right, snake fashion (links alternate top / bottom); links are metal1 stubs, via1, metal2 tracks
 above / below the row. Interleaved unit order (without dummies) `ABBA ABBA ...`, stored as `order`
 in CELL.rec.tcl (D = dummy, e.g. `DADBBDAADBD` for N=3 with dummy_between). A and B centroids
