@@ -333,6 +333,7 @@ bk::rec_set area_um2 $area
 set fh [open $spice]; set ref [read $fh]; close $fh
 if {[catch {bk::finish $cell $ref} err]} {die $err}
 file delete -force $final
+file mkdir [file dirname $final]
 file rename $tmp $final
 puts "layout_latch: wrote $final"
 quit -noprompt
