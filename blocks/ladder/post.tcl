@@ -36,6 +36,7 @@ proc need {d cond name} {
 set d [load [file join $dir bench_drift.$view.data.tsv]]
 set rows [list {corner spacing ladder tap temp_C current_nA}]
 foreach cond [lsort [dict keys $d]] {
+    if {![regexp {^[a-z]+(-[a-z]+)?_m?[0-9]+_[0-9]v[0-9]+$} $cond]} continue ;# MEAS rows (n<N>:corner, code0), not DATA
     foreach N {1 2 3} {foreach l {a b} {for {set k 0} {$k < 8} {incr k} {foreach T {-40 27 85} {
         lappend rows [list $cond n$N $l $k $T [need $d $cond itap_n$N$l${k}_t$T]]
     }}}}
@@ -44,6 +45,7 @@ set taps $rows
 set d [load [file join $dir bench_trim.$view.data.tsv]]
 set rows [list {corner code span_a_V span_b_V rel_a_pct rel_b_pct}]
 foreach cond [lsort [dict keys $d]] {
+    if {![regexp {^[a-z]+(-[a-z]+)?_m?[0-9]+_[0-9]v[0-9]+$} $cond]} continue ;# MEAS rows (n<N>:corner, code0), not DATA
     set a16 [need $d $cond span_a_16]; set b16 [need $d $cond span_b_16]
     for {set c 0} {$c < 32} {incr c} {
         set a [need $d $cond span_a_$c]; set b [need $d $cond span_b_$c]
