@@ -10,7 +10,7 @@
 #
 # Per-segment unit counts: key `units {u1 u2 ...}` (replaces N and k; tapered ladders).
 # Rows: `rows R` cuts the unit sequence into R rows, serpentine (odd rows right to left), each row
-# with its own dummies; a chain that changes row jumps on a metal3 column beside the row end.
+# with its own dummies; a chain that changes row jumps on a metal1 column beside the row end.
 # Unit instances: the first unit is a gencell, the others are uses of the same cell def
 # (a gencell call per unit takes minutes for a 1600-unit cell).
 #
@@ -27,7 +27,7 @@
 # alternates +-1 pitch and does not accumulate along the ladder. Recorded as `order`.
 
 namespace eval bk {
-    variable ladder_defaults [dict create N 4 w 0.35 l 2.0 k 1 units {} rows 1 interleave 0 ndummy 1 \
+    variable ladder_defaults [dict create N 4 w 0.35 l 2.0 k 1 units {} rows 1 tapext 0 interleave 0 ndummy 1 \
         dummy_between 0 dummynet VSUB subnet VSUB]
 }
 
@@ -59,6 +59,8 @@ proc bk::_ladder_check {p given} {
         }
     }
     bk::check_int $g rows $rows 1 32
+    bk::check_range $g tapext $tapext 0 20
+    bk::check_grid $g tapext $tapext
     bk::check_enum $g interleave $interleave {0 1}
     bk::check_int $g ndummy $ndummy 0 4
     bk::check_enum $g dummy_between $dummy_between {0 1}
@@ -120,8 +122,8 @@ proc bk::ladder {cell args} {
     set vh 26                               ;# half via1
     set pad [expr {max(32, $mh)}]            ;# half width of the m1 pad under via1
     set ext 60                              ;# m2 extension beyond an end via
-    set v2h 28; set v2m2 40; set v2m3 50    ;# via2 half, its m2 and m3 pad halves
-    set m3h 30                              ;# half width of a metal3 row-to-row jumper
+    set v2h 26; set v2m2 40; set v2m3 40    ;# via1 half, its m2 and m1 pad halves at a jumper end
+    set m3h 30                              ;# half width of a metal1 row-to-row jumper
     set colp 200                            ;# pitch of the jumper columns beside the rows
     set col0 [expr {$wu/2 + 220}]           ;# first jumper column, from the outermost unit centre
     set rgap 100                            ;# clearance between the channels of two rows
@@ -231,6 +233,24 @@ proc bk::ladder {cell args} {
         set xx [lindex $xs $x]
         lappend links($r,$side) [list $net($L,$M) $xx $xx $lab($L,$M) [list $xx] {}]
     }
+    # Tap landing: a tap link that stays in its row is stretched by tapext on both sides (within
+    # the row), so a block router finds room for a column on every tap.
+    if {$tapext > 0} {
+        set te [bk::um2i $tapext]
+        for {set r 0} {$r < $rows} {incr r} {
+            foreach side {top bot} {
+                set nl {}
+                foreach lk $links($r,$side) {
+                    if {[lindex $lk 3] && ![llength [lindex $lk 5]]} {
+                        lset lk 1 [expr {max([lindex $xs 0], [lindex $lk 1] - $te)}]
+                        lset lk 2 [expr {min([lindex $xs end], [lindex $lk 2] + $te)}]
+                    }
+                    lappend nl $lk
+                }
+                set links($r,$side) $nl
+            }
+        }
+    }
     # Track assignment, left-edge algorithm per row and side (2 ends on one track >= 160 apart).
     for {set r 0} {$r < $rows} {incr r} {
         foreach side {top bot} {
@@ -316,8 +336,8 @@ proc bk::ladder {cell args} {
                 paint m2
                 foreach x $vx {
                     box values [expr {$x-$v2m2}] [expr {$yc-$v2m2}] [expr {$x+$v2m2}] [expr {$yc+$v2m2}]; paint m2
-                    box values [expr {$x-$v2m3}] [expr {$yc-$v2m3}] [expr {$x+$v2m3}] [expr {$yc+$v2m3}]; paint m3
-                    box values [expr {$x-$v2h}] [expr {$yc-$v2h}] [expr {$x+$v2h}] [expr {$yc+$v2h}]; paint via2
+                    box values [expr {$x-$v2m3}] [expr {$yc-$v2m3}] [expr {$x+$v2m3}] [expr {$yc+$v2m3}]; paint m1
+                    box values [expr {$x-$v2h}] [expr {$yc-$v2h}] [expr {$x+$v2h}] [expr {$yc+$v2h}]; paint via1
                     set trky($x,$r,$nn) $yc
                     set xmin [expr {min($xmin, $x-$v2m3)}]
                     set xmax [expr {max($xmax, $x+$v2m3)}]
@@ -329,12 +349,12 @@ proc bk::ladder {cell args} {
             }
         }
     }
-    # metal3 jumpers between rows
+    # metal1 jumpers between rows (the cell uses metal1 and metal2 only: metal3 and up stay free for the block)
     foreach jp $jumpers {
         lassign $jp xc ra rb side nn
         set ya $trky($xc,$ra,$nn); set yb $trky($xc,$rb,$nn)
         box values [expr {$xc-$m3h}] [expr {min($ya,$yb)}] [expr {$xc+$m3h}] [expr {max($ya,$yb)}]
-        paint m3
+        paint m1
     }
     # Dummies: outermost track of every row on both sides, joined by a metal2 strap left of the rows.
     set xstrap ""

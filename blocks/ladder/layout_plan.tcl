@@ -1,0 +1,194 @@
+# Placement plan of the ladder distributor core (read by blocks/ladder/layout_ladder.tcl inside
+# magic), derived from the generated schematic build/ladder/ladder_n<N>.spice
+# (blocks/ladder/gen_ladder_netlist.tcl): no device size or net is typed here.
+#
+# Scope (this revision): the analog core = ladders A and B (XRA*, XRB*), the 16 tap devices
+# (XMT*), their 16 cascodes (XMC*) and the two bottom masters (XMM*). The trim DAC, its switches,
+# the thermometer decoder and the input pfets are NOT drawn yet: the nets the core shares with
+# them (and the subckt pins the core touches) become the pins of cell ladder_n<N>_core, and the
+# LVS reference is the core's devices cut out of the schematic (lad::core_sch).
+#
+# Kit cells (one per matched group):
+#   ladder  one bk::ladder cell, A and B interleaved ABBA in serpentine rows, the segment unit
+#           counts = schematic segment length / unit length (header "ladder unit ... l=<lu>").
+#   tap k   bk::pair 2x2 common centroid of XMTAk / XMTBk (fingers of w 7.5: nf 8 at W 60).
+#   casc    bk::mirror nfet_lvt per cascode (two branches on the one drain: netgen merges them).
+#   master  bk::pair interdigitated XMMA / XMMB (W*m in fingers of w 15: nf 16 at 60 x 4).
+namespace eval lad {
+    variable gap 3.0
+    variable pitch 0.8
+    variable N 1
+    if {[info exists ::env(LADDER_N)]} {set N $::env(LADDER_N)}
+    if {![string is integer -strict $N] || $N < 1 || $N > 3} {
+        error "layout_plan: parameter N=$N out of range: legal 1..3"
+    }
+    variable cell ladder_n${N}_core
+    variable sch [file join $bk::root build ladder ladder_n$N.spice]
+    if {[info exists ::env(LADDER_SCH)]} {set sch [file normalize $::env(LADDER_SCH)]}
+    variable full ladder_n$N
+    variable fingerw 15.0   ;# finger width of cascodes and masters (one row of fingers)
+    variable tapw 7.5       ;# finger width of the tap devices (2x2 common centroid: two rows; at
+                            ;# 15 um fingers the array centre is > 15 um from the ring, LU.2)
+    variable rowsR 8        ;# rows of the ladder cell
+
+    # --- netlist reading ---------------------------------------------------------------------
+    proc readsch {sch name} {
+        if {![file exists $sch]} {error "layout_plan: no schematic $sch (run tclsh blocks/ladder/gen_ladder_netlist.tcl)"}
+        set fh [open $sch]; set t [read $fh]; close $fh
+        set t [string map {"\n+" " "} $t]
+        set lines [split $t \n]
+        set i [lsearch -regexp $lines "(?i)^\\.subckt\\s+$name\\s"]
+        if {$i < 0} {error "layout_plan: no .subckt $name in $sch"}
+        set pins [lrange [lindex $lines $i] 2 end]
+        set devs {}
+        foreach line [lrange $lines [expr {$i+1}] end] {
+            set line [string trim $line]
+            if {[string match -nocase .ends* $line]} break
+            if {$line eq "" || [string match {\**} $line]} continue
+            set w [regexp -all -inline {\S+} $line]
+            set mi [lsearch -glob $w sky130_fd_pr__*]
+            if {$mi < 0} {error "layout_plan: device line without a sky130_fd_pr model: $line"}
+            set props {}
+            foreach kv [lrange $w [expr {$mi+1}] end] {
+                if {[regexp {^([A-Za-z]+)=(\S+)$} $kv - k v]} {dict set props [string tolower $k] $v}
+            }
+            dict set devs [lindex $w 0] [dict create nodes [lrange $w 1 [expr {$mi-1}]] model [lindex $w $mi] props $props line $line]
+        }
+        # unit length of the ladder (header comment)
+        if {![regexp {ladder unit res_xhigh_po w=([0-9.]+) l=([0-9.]+)} $t - uw ul]} {
+            error "layout_plan: no 'ladder unit res_xhigh_po w=.. l=..' header in $sch"
+        }
+        return [list pins $pins devs $devs uw $uw ul $ul text $t]
+    }
+    proc dev {d name} {
+        if {![dict exists $d devs $name]} {error "layout_plan: schematic has no device $name"}
+        return [dict get $d devs $name]
+    }
+    proc prop {dv k {def ""}} {
+        if {[dict exists $dv props $k]} {return [dict get $dv props $k]}
+        if {$def ne ""} {return $def}
+        error "layout_plan: device [dict get $dv line] has no $k="
+    }
+    proc isint {x} {expr {abs($x - round($x)) < 1e-6}}
+
+    variable S [readsch $sch $full]
+    variable cells {}
+    variable coredevs {}
+    # --- ladders ---------------------------------------------------------------------------------
+    set segs {}; set taps {}
+    foreach L {A B} {
+        set j 0; set u {}; set tn {}
+        while {[dict exists $S devs XR$L$j]} {
+            set dv [dev $S XR$L$j]
+            lassign [dict get $dv nodes] hi lo sub
+            if {$j == 0} {lappend tn $lo}
+            lappend tn $hi
+            set n [expr {[prop $dv l] / [dict get $S ul]}]
+            if {![isint $n]} {error "layout_plan: XR$L$j l=[prop $dv l] is not a whole number of [dict get $S ul] um units"}
+            lappend u [expr {int(round($n))}]
+            lappend coredevs XR$L$j
+            incr j
+        }
+        if {$j == 0} {error "layout_plan: no ladder resistors XR${L}0.. in the schematic"}
+        dict set segs $L $u; dict set taps $L $tn
+    }
+    if {[dict get $segs A] ne [dict get $segs B]} {error "layout_plan: ladders A and B differ: [dict get $segs A] / [dict get $segs B]"}
+    set map {}
+    foreach L {A B} {
+        set j 0
+        foreach n [dict get $taps $L] {lappend map T$L$j $n; incr j}
+    }
+    lappend map VSS $sub
+    variable ntap [llength [dict get $taps A]]
+    lappend cells [list inst Xlad cell ${cell}_lad gen ladder \
+        params [list units [dict get $segs A] w [dict get $S uw] l [dict get $S ul] interleave 1 rows $rowsR tapext 1.5 ndummy 1 subnet VSS dummynet VSS] \
+        map $map note "ladders A, B: [dict get $segs A] units of l=[dict get $S ul]"]
+    # --- tap devices and cascodes ---------------------------------------------------------------
+    proc fingers {W {fingerw ""}} {
+        if {$fingerw eq ""} {set fingerw $::lad::fingerw}
+        set nf [expr {$W / $fingerw}]
+        if {![isint $nf] || $nf < 1} {error "layout_plan: W=$W is not a multiple of the finger width $fingerw"}
+        return [expr {int(round($nf))}]
+    }
+    for {set k 0} {$k < $ntap} {incr k} {
+        set a [dev $S XMTA$k]; set b [dev $S XMTB$k]
+        foreach key {w l} {if {[prop $a $key] != [prop $b $key]} {error "layout_plan: XMTA$k / XMTB$k differ in $key"}}
+        set nf [fingers [expr {[prop $a w] * [prop $a m 1]}] $tapw]
+        lassign [dict get $a nodes] dA gA sA bA
+        lassign [dict get $b nodes] dB gB sB bB
+        if {$sA ne $sB || $bA ne $bB} {error "layout_plan: XMTA$k / XMTB$k have different source or bulk"}
+        lappend cells [list inst Xt$k cell ${cell}_t$k gen pair \
+            params [list dev nfet w $tapw l [prop $a l] nf $nf pattern [expr {$nf % 2 ? "inter" : "cc"}]] \
+            map [list DA $dA DB $dB GA $gA GB $gB S $sA B $bA] note "tap $k: XMTA$k / XMTB$k"]
+        lappend coredevs XMTA$k XMTB$k
+        foreach L {A B} {
+            set c [dev $S XMC$L$k]
+            if {![string match *nfet_01v8_lvt [dict get $c model]]} {error "layout_plan: XMC$L$k is not an nfet_01v8_lvt"}
+            set nfc [fingers [expr {[prop $c w] * [prop $c m 1]}]]
+            if {$nfc % 2} {error "layout_plan: XMC$L$k: odd finger count $nfc"}
+            lassign [dict get $c nodes] d g s bb
+            lappend cells [list inst Xc$L$k cell ${cell}_c$L$k gen mirror \
+                params [list dev nfet_lvt w $fingerw l [prop $c l] nf 1 mult [expr {$nfc/2}],[expr {$nfc/2}] diode 0] \
+                map [list D0 $d D1 $d G $g S $s B $bb] note "cascode XMC$L$k"]
+            lappend coredevs XMC$L$k
+        }
+    }
+    # --- bottom masters ---------------------------------------------------------------------------
+    set a [dev $S XMMA]; set b [dev $S XMMB]
+    set nf [fingers [expr {[prop $a w] * [prop $a m 1]}]]
+    lassign [dict get $a nodes] dA gA sA bA
+    lassign [dict get $b nodes] dB gB sB bB
+    lappend cells [list inst Xm cell ${cell}_m gen pair \
+        params [list dev nfet w $fingerw l [prop $a l] nf $nf pattern inter] \
+        map [list DA $dA DB $dB GA $gA GB $gB S $sA B $bA] note "masters XMMA / XMMB"]
+    lappend coredevs XMMA XMMB
+
+    # --- core reference cut out of the schematic ---------------------------------------------
+    # Pins: subckt pins the core touches, plus every net shared with a device outside the core.
+    proc core_sch {file} {
+        variable S; variable coredevs; variable cell
+        set in {}; set out {}
+        dict for {n dv} [dict get $S devs] {
+            foreach nd [dict get $dv nodes] {
+                if {$n in $coredevs} {dict set in $nd 1} else {dict set out $nd 1}
+            }
+        }
+        set pins {}
+        foreach p [dict get $S pins] {if {[dict exists $in $p]} {lappend pins $p}}
+        foreach nd [lsort -dictionary [dict keys $in]] {
+            if {[dict exists $out $nd] && $nd ni $pins} {lappend pins $nd}
+        }
+        set txt "* ladder distributor core cut by blocks/ladder/layout_plan.tcl out of the schematic (devices [llength $coredevs])\n"
+        append txt ".subckt $cell [join $pins { }]\n"
+        foreach n $coredevs {
+            set line [dict get [dict get $S devs $n] line]
+            # the schematic names the plain res_xhigh_po with w=0.35; the extracted device is
+            # the width-specific model (the LVS setup compares those by name)
+            if {[regexp {sky130_fd_pr__res_xhigh_po\s+w=([0-9.]+)} $line - w]} {
+                set suf [string map {. p} [format %.2f $w]]
+                set line [regsub {sky130_fd_pr__res_xhigh_po\s+w=[0-9.]+} $line "sky130_fd_pr__res_xhigh_po_$suf"]
+            }
+            append txt $line \n
+        }
+        append txt ".ends\n"
+        set fh [open $file.tmp w]; puts -nonewline $fh $txt; close $fh
+        file rename -force $file.tmp $file
+        return $pins
+    }
+    proc lvs_ref {sch instmap} {variable cell; return [bk::pl_lvsref $sch $cell $instmap]}
+
+    # --- floor plan ---------------------------------------------------------------------------
+    # Rows 2c / 2c+1 face channel c. Taps 0..3 below channel 0 with their cascodes above it,
+    # taps 4..7 below channel 1 with theirs and the masters above; the ladder cell stands right of
+    # the rows and taps channel 0 (nets met in two channels get a metal4 spine left of the rows).
+    variable rows {}
+    set h [expr {($ntap + 1) / 2}]
+    for {set part 0} {$part < 2} {incr part} {
+        set lo [expr {$part*$h}]; set hi [expr {min($ntap, $lo+$h)}]
+        set r0 {}; set r1 {}
+        for {set k $lo} {$k < $hi} {incr k} {lappend r0 Xt$k; lappend r1 XcA$k XcB$k}
+        if {$part == 1} {lappend r1 Xm}
+        lappend rows $r0 $r1
+    }
+    variable pins {}
+}

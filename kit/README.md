@@ -103,6 +103,7 @@ metal3 at the right. Ring psub/nwell on B. Ports DA DB GA GB S B.
 | k | 1 | 1..8 | units in series per segment (all segments equal) |
 | units | {} | list of 1..16 integers 1..128 (space or comma separated) | units per segment, bottom segment first (tapered ladders); sets N, so N and k must then be omitted |
 | rows | 1 | 1..32, <= units per cell; 1 with dummy_between | rows of the serpentine placement |
+| tapext | 0 | 0..20 um, 0.005 grid | a tap link that stays in its row gets its metal2 track stretched by this much on both sides (inside the row), so a block router has room for one column per tap (A and B taps of one boundary sit side by side) |
 | interleave | 0 | 0, 1 | 1: two ladders A and B in one row |
 | ndummy | 1 | 0..4 | dummy units at each row end |
 | dummy_between | 0 | 0, 1 (1 only with interleave 1) | a dummy between every two neighbouring units of different ladders |
@@ -116,7 +117,7 @@ segment as its own device (netgen merges series units only inside a segment).
 Rows (rows > 1): the unit sequence (ABBA... or A...) is cut into `rows` equal chunks; even rows run
 left to right, odd rows right to left (serpentine), each row with ndummy dummies at both ends (the
 last row filled up with dummies to the same length). A chain that changes row goes on its metal2
-track to a metal3 jumper column beside the row end (via2 at both ends). The dummy strap runs left
+track to a metal1 jumper column beside the row end (via1 at both ends; the cell uses metal1 and metal2 only). The dummy strap runs left
 of all rows. `order` in CELL.rec.tcl is then the rows joined by `/`; `segments`, `rows`, `row_pitch`
 are recorded too. Every row holds A and B units in ABBA order, so a gradient across the rows
 cancels as well as one along them. The N=1 distributor ladder pair (units 112 113 114 115 117 119
