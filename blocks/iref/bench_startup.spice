@@ -5,7 +5,7 @@
 * or never crosses. Final value = I_REF at the end of the run (1 us ramp: 3 ms; 10 ms ramp: 13 ms).
 * short: tt_27_1v80 ss_m40_1v62 tt-hh_m40_1v62
 * dut: blocks/iref/iref.spice
-* dut_pex: build/iref/iref_rcx.spice
+* dut_pex: build/iref/iref_rcx_tran.spice
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u method=gear

@@ -1,0 +1,57 @@
+# iref extracted view: the short corner sets of bench_op (+ post-step), bench_temp, bench_line and
+# bench_startup on view pex (R+C netlist of the layout, subckt iref), then the spec checker on the
+# rows iref_typ, iref_process, iref_drift, iref_line, startup of view pex.
+# Netlist: build/iref/iref_rcx.spice as written by the iref_layout suite when it is newer than the
+# schematic, the layout scripts and the kit; otherwise this suite generates and extracts the layout
+# itself under build/test/iref_pex/layout. Output under build/test/iref_pex/.
+source [file join [file dirname [info script]] .. lib.tcl]
+cd $::t::root
+set out build/test/iref_pex
+file delete -force $out
+file mkdir $out
+set rcx build/iref/iref_rcx.spice
+set srcs [list blocks/iref/iref.spice blocks/iref/layout_iref.tcl blocks/iref/layout_plan.tcl \
+    blocks/iref/layout_pex.tcl kit/place.tcl {*}[glob kit/*.tcl]]
+proc stale {f srcs} {
+    if {![file exists $f]} {return 1}
+    set t [file mtime $f]
+    foreach s $srcs {if {[file mtime $s] > $t} {return 1}}
+    return 0
+}
+set ok [::t::case netlist {
+    if {[stale $rcx $srcs]} {
+        set d $out/layout
+        lassign [::t::run tclsh blocks/iref/layout_iref.tcl $d] rc text
+        if {$rc} {return [list 0 "layout: $text"]}
+        lassign [::t::run tclsh blocks/iref/layout_pex.tcl $d blocks/iref/iref.spice] rc text
+        if {$rc} {return [list 0 "pex: $text"]}
+        set rcx $d/iref_rcx.spice
+        set how "extracted here"
+    } else {set how "from the iref_layout suite"}
+    set fh [open $rcx]; set d [read $fh]; close $fh
+    list [expr {[regexp -line {^\.subckt iref VDD VSS IREF IPTAT\s*$} $d] && [regexp -all -line {^R} $d] > 0}] "$rcx ($how)"
+}]
+if {!$ok} {
+    foreach c {bench_op bench_op_post bench_temp bench_line bench_startup check} {::t::record $c FAIL "no extracted netlist"}
+    return
+}
+foreach b {op temp line startup} {
+    ::t::case bench_$b [format {
+        lassign [::t::run tclsh flow/corners.tcl -bench blocks/iref/bench_%1$s.spice -set short -view pex -dut %3$s -out %2$s] rc text
+        set ok [expr {$rc == 0 && [file exists %2$s/bench_%1$s.pex.meas]}]
+        list $ok [lindex [split [string trim $text] \n] end]
+    } $b $out $rcx]
+    if {$b eq "op"} {
+        ::t::case bench_op_post [format {
+            lassign [::t::run tclsh blocks/iref/post.tcl -dir %1$s -view pex] rc text
+            list [expr {$rc == 0}] [string trim $text]
+        } $out]
+    }
+}
+::t::case check [format {
+    lassign [::t::run tclsh spec/check.tcl -meas %1$s -out %1$s/spec -require iref_typ,iref_process,iref_drift,iref_line,startup] rc text
+    set fails [lsearch -all -inline [split $text \n] *FAIL*]
+    set rows [lsearch -all -inline [split $text \n] *pex*]
+    foreach r $rows {puts "  [string trim $r]"}
+    list [expr {$rc == 0 && [llength $rows] > 0}] "exit $rc; [llength $rows] pex rows; [llength $fails] FAIL lines: [join [lrange $fails 0 3] { | }]"
+} $out]
