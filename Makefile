@@ -51,10 +51,11 @@ iref: check-tools
 	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set $(PROC27) -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set $(STARTSET) -out $(SIM)
 	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -out $(SIM)
-	tclsh flow/corners.tcl -bench blocks/iref/bench_op.spice -set short -view pex -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/iref/bench_op.spice -set full -view pex -out $(SIM)
 	tclsh blocks/iref/post.tcl -dir $(SIM) -view pex
 	tclsh flow/corners.tcl -bench blocks/iref/bench_temp.spice -set $(PROC27) -view pex -out $(SIM)
-	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set short -view pex -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set $(PROC27) -view pex -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set $(STARTSET) -view pex -out $(SIM)
 
 # The latch bank: layout sign-off and the short pattern tests (the latch suite), then the
 # write-and-read pattern over every process corner at -40 and 85 C, 1.62 V, and the holding current.
