@@ -8,6 +8,8 @@ cd $::t::root
 set out build/faults
 set faults [lsort [glob -nocomplain tests/faults/*.fault]]
 set self [lsort [glob -nocomplain tests/faults/selftest/*.fault]]
+# the ladder faults edit the generated distributor netlist (build/ladder/ladder_all.spice)
+exec tclsh blocks/ladder/gen_ladder_netlist.tcl
 ::t::case runner-has-faults {
     list [expr {[llength $faults] > 0 && [llength $self] > 0}] "[llength $faults] faults, [llength $self] self-test faults"
 }
