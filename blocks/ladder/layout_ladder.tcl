@@ -31,6 +31,12 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
         puts stderr "layout_ladder: parameter OUTDIR=$out out of range: legal a directory under [file join $_root build]"
         exit 1
     }
+    # the schematic the plan reads (written by the schematic generator when missing)
+    if {![file exists [file join $_root build ladder ladder_n$N.spice]]} {
+        if {[catch {exec tclsh [file join $_root blocks ladder gen_ladder_netlist.tcl] 2>@1} m]} {
+            puts stderr "layout_ladder: gen_ladder_netlist.tcl failed: $m"; exit 1
+        }
+    }
     set tmp $out.tmp[pid]
     file delete -force $tmp; file mkdir $tmp
     set t0 [clock milliseconds]
@@ -86,8 +92,9 @@ set _rc [catch {
     }
     foreach p $lad::pins {if {![dict exists $nets $p]} {error "layout_ladder: pin $p has no port in the plan"}}
     # every plan cell in exactly one row or the ladder column
-    set side [lmap c $lad::cells {if {[dict get $c gen] eq "ladder"} {dict get $c inst} else continue}]
     set inrows [concat {*}$lad::rows]
+    # a ladder cell not in a row stands in a side column (below the rows, right of the first two)
+    set side [lmap c $lad::cells {if {[dict get $c gen] eq "ladder" && [dict get $c inst] ni $inrows} {dict get $c inst} else continue}]
     foreach c $lad::cells {
         set i [dict get $c inst]
         if {$i ni $inrows && $i ni $side} {error "layout_ladder: cell $i is in no row of lad::rows"}

@@ -178,17 +178,14 @@ namespace eval lad {
     proc lvs_ref {sch instmap} {variable cell; return [bk::pl_lvsref $sch $cell $instmap]}
 
     # --- floor plan ---------------------------------------------------------------------------
-    # Rows 2c / 2c+1 face channel c. Taps 0..3 below channel 0 with their cascodes above it,
-    # taps 4..7 below channel 1 with theirs and the masters above; the ladder cell stands right of
-    # the rows and taps channel 0 (nets met in two channels get a metal4 spine left of the rows).
+    # Rows 2c / 2c+1 face channel c (below / above it); nets met in several channels get a metal4
+    # spine left of the rows.
     variable rows {}
-    set h [expr {($ntap + 1) / 2}]
-    for {set part 0} {$part < 2} {incr part} {
-        set lo [expr {$part*$h}]; set hi [expr {min($ntap, $lo+$h)}]
-        set r0 {}; set r1 {}
-        for {set k $lo} {$k < $hi} {incr k} {lappend r0 Xt$k; lappend r1 XcA$k XcB$k}
-        if {$part == 1} {lappend r1 Xm}
-        lappend rows $r0 $r1
-    }
+    set q [expr {($ntap + 3) / 4}]
+    set tp {}; for {set k 0} {$k < $ntap} {incr k} {lappend tp Xt$k}
+    set cs {}; for {set k 0} {$k < $ntap} {incr k} {lappend cs XcA$k XcB$k}
+    # channel 0: taps 0,1 below, 2,3 above; channel 1: taps 4,5 below, 6,7 above; channel 2:
+    # the cascodes below, the masters and the ladder cell above (its ports route down into it)
+    lappend rows [lrange $tp 0 1] [lrange $tp 2 3] [lrange $tp 4 5] [lrange $tp 6 end] $cs [list Xm Xlad]
     variable pins {}
 }
