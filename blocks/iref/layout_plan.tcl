@@ -5,7 +5,7 @@
 # W=4 devices are drawn as 2 fingers of w=2 (or 4 of w=1), which netgen merges back (parallel W).
 # Single w=0.42 devices use side A of a bk::pair; side B is shorted onto A's source (a dummy).
 namespace eval iref {
-    variable gap 3.0
+    variable gap 1.5
     variable sch [file join [file dirname [file normalize [info script]]] iref.spice]
     if {[info exists ::env(IREF_SCH)]} {set sch [file normalize $::env(IREF_SCH)]}
     variable pins {VDD VSS IREF IPTAT}
@@ -132,13 +132,13 @@ lappend iref::cells {*}[iref::ladders $iref::sch r1chain r1 s VSS] {*}[iref::lad
 namespace eval iref {
     variable rows {
         {XnB1 XnB2}
-        {XnC Xmd Xq Xmf}
+        {XnC Xmd Xmf}
         {XpD1 Xc1 Xc2}
-        {XpD2 Xc3}
+        {XpD2 Xc3 Xni Xni2}
         {XpD3 Xc4 Xc6}
-        {Xc5 XpE Xnl Xcc}
+        {Xc5 XpE Xnl Xck Xpu}
         {Xpb Xncb}
-        {XnA Xns Xni Xni2 Xpu Xck}
+        {XnA Xns Xq Xcc}
     }
-    variable pitch 0.8
+    variable pitch 0.7
 }
