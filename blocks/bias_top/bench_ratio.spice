@@ -1,8 +1,8 @@
 * bench_ratio: the blocks working together on the built top (bias_top, spacing N = 1 as make builds
 * it, schematic or extracted layout): reference IPTAT -> ladder IIN, latch Q -> ladder code, taps out.
-* For every code 0..31 (latch transparent, WE high, D = code) the worst adjacent error
-* |I(k+1)/I(k) / 2 - 1| over both ladders; MEAS ratio_sys <signed worst error at the best code>
-* top_n1:<corner> (nominal die, searched code). Tap outputs at 0.9 V through 0 V sensors.
+* Code searched by descent from mid-code (latch transparent, WE high, D = code), per code the worst
+* adjacent error |I(k+1)/I(k) / 2 - 1| over both ladders; MEAS ratio_sys <signed worst error at the
+* best code> top_n1:<corner> (nominal die). Tap outputs at 0.9 V through 0 V sensors.
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
 * dut: build/bias_top/bias_top.spice
 * dut_pex: build/bias_top/layout/bias_top_rcx.spice
@@ -42,11 +42,17 @@ X1 vdd 0 d0 d1 d2 d3 d4 we a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 bias_
 .nodeset v(x1.xref.s)=0.063 v(x1.xref.x2)=0.17 v(x1.xref.g)=1.2 v(x1.xref.e)=0.62 v(x1.xref.r2)=0.61 v(x1.xref.pg)=0.95
 .control
 set vdd = {{VDD}}
+* descent from mid-code (the worst error is convex in the code, blocks/ladder/README.md): 16, then 17
+* or 15, then on in the better direction while the worst error falls
 let best = 1e9
-let bestc = 0
+let bestc = 16
 let beste = 0
-let c = 0
-while c < 32
+let c = 16
+let phase = 0
+let dir = 0
+let nops = 0
+let done = 0
+while done = 0
   let b0 = c % 2
   let b1 = floor(c/2) % 2
   let b2 = floor(c/4) % 2
@@ -58,6 +64,7 @@ while c < 32
   alter vd3 = $&b3*$vdd
   alter vd4 = $&b4*$vdd
   op
+  let nops = nops + 1
   let wa = 0
   let ws = 0
   foreach l a b
@@ -70,18 +77,52 @@ while c < 32
       end
     end
   end
+  let better = 0
   if wa < best
+    let better = 1
     let best = wa
     let beste = ws
     let bestc = c
   end
-  let c = c + 1
+  if phase = 3
+    if better = 1
+      let c = c + dir
+    else
+      let done = 1
+    end
+  end
+  if phase = 2
+    if better = 1
+      let dir = -1
+      let phase = 3
+      let c = c - 1
+    else
+      let done = 1
+    end
+  end
+  if phase = 1
+    if better = 1
+      let dir = 1
+      let phase = 3
+      let c = c + 1
+    else
+      let phase = 2
+      let c = 15
+    end
+  end
+  if phase = 0
+    let phase = 1
+    let c = 17
+  end
+  if c < 0
+    let done = 1
+  end
+  if c > 31
+    let done = 1
+  end
 end
 echo MEAS ratio_sys $&beste top_n1:%c
 echo DATA code_best $&bestc
-let ia0 = i(va0)*1e9
-let ia7 = i(va7)*1e9
-echo DATA ia0_code31_na $&ia0
-echo DATA ia7_code31_na $&ia7
+echo DATA ops $&nops
 .endc
 .end

@@ -1,0 +1,123 @@
+# The whole bias block (blocks/bias_top): schematic generator, supply current and tap ratios through
+# the real reference on the schematic (short corner sets), layout assembled from the blocks' own
+# generators and signed off (Magic DRC, KLayout DRC, strict netgen LVS against the top schematic,
+# structure check of every block's rings and dummies), area, R+C extraction and the idd / ratio
+# benches on the extracted view at tt_27_1v80.  Budget 12 min on 2 cores.
+source [file join [file dirname [info script]] .. lib.tcl]
+cd $::t::root
+set out build/test/top
+file delete -force $out
+file mkdir $out
+set J [expr {[info exists env(NPROC)] && [string is integer -strict $env(NPROC)] && $env(NPROC) > 0 ? min($env(NPROC), 3) : 2}]
+set lay build/bias_top/layout
+proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
+proc bk_rec {f} {dict create {*}[regsub -all -line {^#.*$} [readf $f] ""]}
+# dict condition -> value of spec id ID in a .meas file
+proc meas_of {file id} {
+    set d {}
+    foreach line [split [readf $file] \n] {
+        lassign [split $line \t] i c v
+        if {$i eq $id} {dict set d $c $v}
+    }
+    return $d
+}
+proc bench {name set view} {
+    global J out
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/bias_top/$name.spice -set $set -view $view -jobs $J -out $out/$view] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-400 end]"}
+    return $out/$view/$name.$view.meas
+}
+proc check_idd {f ncorners} {
+    set t [meas_of $f idd_typ]; set m [meas_of $f idd_max]
+    set ok [expr {[dict size $t] == 1 && [dict exists $t tt_27_1v80] && [dict size $m] == $ncorners}]
+    dict for {c v} $t {if {$v <= 0 || $v > 150} {set ok 0}}
+    dict for {c v} $m {if {$v <= 0 || $v > 300} {set ok 0}}
+    list $ok "idd_typ (<= 150 nA) $t; idd_max (<= 300 nA) $m"
+}
+proc check_ratio {f ncorners} {
+    set r [meas_of $f ratio_sys]
+    set ok [expr {[dict size $r] == $ncorners}]
+    dict for {c v} $r {if {abs($v) > 1.0} {set ok 0}}
+    list $ok "ratio_sys (|e| <= 1 %) $r"
+}
+
+# ---- schematic ------------------------------------------------------------------------------
+::t::case netlist {
+    lassign [::t::run tclsh blocks/bias_top/gen_top.tcl -N 1 -out build/bias_top] rc o
+    if {$rc} {return [list 0 $o]}
+    set d [readf build/bias_top/bias_top.spice]
+    set pins {VDD VSS D0 D1 D2 D3 D4 WE A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7}
+    if {![regexp -line {^\.subckt bias_top (.*)$} $d - p] || [string trim $p] ne $pins} {return [list 0 "subckt bias_top pins '$p', expected '$pins'"]}
+    # nothing ideal inside the block: only X (subckt / sky130_fd_pr device) lines in any subckt
+    set bad {}
+    foreach l [split $d \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] in {* + .}} continue
+        if {![string match -nocase x* $l]} {lappend bad $l}
+    }
+    if {[llength $bad]} {return [list 0 "non-subcircuit element(s) in the block: [lrange $bad 0 3]"]}
+    foreach s {iref latch_bank ladder_n1 bias_decap} {
+        if {![regexp -line "^\\.subckt $s " $d]} {return [list 0 "no subckt $s"]}
+    }
+    list 1 "bias_top ([llength $pins] pins), blocks iref latch_bank ladder_n1 bias_decap, only X elements"
+}
+::t::case netlist-bad-input {
+    set f build/bias_top/bias_top.spice
+    set m0 [file mtime $f]; set s0 [readf $f]
+    lassign [::t::run tclsh blocks/bias_top/gen_top.tcl -N 4 -out build/bias_top] rc o
+    lassign [::t::run tclsh blocks/bias_top/gen_top.tcl -decap 0x3 -out build/bias_top] rc2 o2
+    set ok [expr {$rc != 0 && [string match "*parameter N=4 out of range: legal 1, 2, 3*" $o]
+                  && $rc2 != 0 && [string match "*parameter decap=0x3 out of range*" $o2]
+                  && [readf $f] eq $s0}]
+    list $ok "$o | $o2"
+}
+::t::case idd-sch   {check_idd [bench bench_idd short sch] 4}
+::t::case ratio-sch {check_ratio [bench bench_ratio short sch] 3}
+
+# ---- layout ---------------------------------------------------------------------------------
+set gen [::t::case layout-generate {
+    lassign [::t::run tclsh blocks/bias_top/layout_top.tcl $lay] rc o
+    set l [lsearch -inline -all -regexp [split $o \n] {layout_top:}]
+    list [expr {$rc == 0 && [file exists $lay/bias_top.mag]}] [join $l "; "]
+}]
+if {!$gen} {
+    foreach c {drc kdrc lvs structure area pex idd-pex ratio-pex} {::t::record $c FAIL "no layout (generate failed)"}
+    return
+}
+lassign [::t::run tclsh flow/signoff/signoff.tcl $lay bias_top -steps drc,kdrc,lvs] so_rc so_out
+foreach s {drc kdrc lvs} {
+    ::t::case $s {
+        set l [lsearch -inline -regexp [split $so_out \n] "^$s +(PASS|FAIL) "]
+        if {$l eq ""} {return [list 0 "step did not run: [string range $so_out 0 200]"]}
+        if {$s eq "lvs"} {
+            # the reference must hold the schematic's bias_top subckt unchanged
+            regexp {\.subckt bias_top .*?\n\.ends bias_top} [readf build/bias_top/bias_top.spice] body
+            if {[string first $body [readf $lay/bias_top.ref.spice]] < 0} {return [list 0 "LVS reference does not hold the schematic's subckt bias_top"]}
+        }
+        list [string match "* PASS *" $l] $l
+    }
+}
+::t::case structure {
+    lassign [::t::run tclsh kit/structure.tcl $lay bias_top] rc o
+    set r [bk_rec $lay/bias_top.rec.tcl]
+    list [expr {$rc == 0 && [llength [dict get $r rings]] > 1}] [lindex [split [string trim $o] \n] end]
+}
+::t::case area {
+    set d [readf $lay/bias_top_area.data]
+    set f [split [lindex [split $d \n] 0] \t]
+    set a [lindex $f 2]
+    # the spec row (mm2, condition layout) for the checker
+    file mkdir build/sim
+    set fh [open build/sim/bias_top_area.pex.meas w]; puts $fh [join [list area layout $a pex] \t]; close $fh
+    list [expr {[lindex $f 0] eq "area" && $a > 0 && $a <= 0.04}] "$a mm2 (limit 0.04); [string trim [lindex [split $d \n] 1]]"
+}
+set pex [::t::case pex {
+    lassign [::t::run tclsh blocks/bias_top/layout_pex.tcl $lay build/bias_top/bias_top.spice] rc o
+    list [expr {$rc == 0 && [regexp -all -line {^R} [readf $lay/bias_top_rcx.spice]] > 0}] [lindex [split [string trim $o] \n] end]
+}]
+if {$pex} {
+    ::t::case idd-pex   {check_idd [bench bench_idd tt_27_1v80 pex] 1}
+    ::t::case ratio-pex {check_ratio [bench bench_ratio tt_27_1v80 pex] 1}
+} else {
+    foreach c {idd-pex ratio-pex} {::t::record $c FAIL "no extracted netlist"}
+}
