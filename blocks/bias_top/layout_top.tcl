@@ -9,7 +9,7 @@
 #      ladder_n1   blocks/ladder/layout_ladder.tcl, when it exists (see LADDER below)
 #    and every .mag of them copied into one directory (a name clash with different content stops)
 # 3. in batch magic: the decap array (bk::mimarray bias_decap, VDD top plate, VSS bottom), the
-#    blocks placed around one routing channel (iref above it, latch / ladder / decap below),
+#    blocks placed around one routing channel (iref and latch above it, ladder and decap below),
 #    every connection routed by bt_channel (bk::pl_channel's scheme, metal4 columns from the block ports to one metal3
 #    track per net), the pin tracks (VDD VSS D0..D4 WE A0..A7 B0..B7) run out to the left edge
 #    where they are labelled, an outer psub guard ring on VSS around everything (VSS track tied to
@@ -53,10 +53,15 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     set ladder_script [file join $_root blocks ladder layout_ladder.tcl]
     set have_ladder 0
     if {[file exists $ladder_script]} {
-        # the ladder generator's interface (as for iref): tclsh SCRIPT OUTDIR ?-N 1?
-        if {[catch {exec tclsh $ladder_script [file join $sub ladder] -N 1 2>@1} m]} {die "ladder layout: $m"}
-        if {![file exists [file join $sub ladder ladder_n1.mag]]} {die "ladder layout: no ladder_n1.mag in [file join $sub ladder]"}
-        set have_ladder 1
+        # the ladder generator: tclsh SCRIPT ?-N 1|2|3? ?OUTDIR?; it writes ladder_n1.mag (the whole
+        # distributor) or, while only its analog core is drawn, ladder_n1_core.mag
+        if {[catch {exec tclsh $ladder_script -N 1 [file join $sub ladder] 2>@1} m]} {die "ladder layout: $m"}
+        if {[file exists [file join $sub ladder ladder_n1.mag]]} {
+            set have_ladder 1
+        } elseif {[file exists [file join $sub ladder ladder_n1_core.mag]]} {
+            set have_ladder core
+            puts "layout_top: WARNING the ladder layout is its analog core only (ladder_n1_core: no DAC, decoder, input mirror): placed and its VSS / tap pins routed, LVS must fail"
+        } else {die "ladder layout: neither ladder_n1.mag nor ladder_n1_core.mag in [file join $sub ladder]"}
     } else {
         puts "layout_top: WARNING no ladder layout generator ($ladder_script): top built WITHOUT the ladder (LVS must fail)"
     }
@@ -91,13 +96,13 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     file delete -force $out
     file rename $tmp $out
     set a [string trim [readf [file join $out bias_top_area.data]]]
-    puts "layout_top: bias_top -> $out ([expr {([clock milliseconds]-$t0)/1000.0}] s), ladder [expr {$have_ladder ? {included} : {MISSING}}]; $a"
+    puts "layout_top: bias_top -> $out ([expr {([clock milliseconds]-$t0)/1000.0}] s), ladder [dict get {1 included core {CORE ONLY} 0 MISSING} $have_ladder]; $a"
     exit 0
 }
 
 # ---------------- inside magic ----------------
 # Channel router for the blocks below the channel (after bk::pl_channel, with one more rule):
-# every tap gets a metal4 column from its port up to its net's metal3 track (one per net, NETS
+# every tap gets a metal4 column from its port up or down to its net's metal3 track (one per net, NETS
 # order, pitch 1 um from YBASE). The column x is searched on the port's own strip (bk::pl_tap) and
 # must keep: 1 um from columns of other nets, its pads clear of the block's other-net metal2
 # (0.35) and metal3 (0.56), its metal4 clear of the block's metal4, and - unlike pl_channel - its
@@ -133,7 +138,9 @@ proc bt_channel {nets ybase} {
                 if {!$ok} continue
                 foreach r [dict get $obs m3] {if {[bk::_pl_hit $r [expr {$x-0.56}] [expr {$y-0.56}] [expr {$x+0.56}] [expr {$y+0.56}]]} {set ok 0; break}}
                 if {!$ok} continue
-                foreach r [dict get $obs m4] {if {[bk::_pl_hit $r [expr {$x-0.56}] [expr {$y-0.56}] [expr {$x+0.56}] [expr {[lindex $bb 3]+1}]]} {set ok 0; break}}
+                # the column runs to the block edge facing the channel
+                if {$y < $ybase} {set c1 [expr {$y-0.56}]; set c2 [expr {[lindex $bb 3]+1}]} else {set c1 [expr {[lindex $bb 1]-1}]; set c2 [expr {$y+0.56}]}
+                foreach r [dict get $obs m4] {if {[bk::_pl_hit $r [expr {$x-0.56}] $c1 [expr {$x+0.56}] $c2]} {set ok 0; break}}
                 if {!$ok} continue
                 if {$l in {m1 m2}} {
                     foreach r [dict get $obs m2] {if {[bk::_pl_hit $r [expr {$x-0.35}] [expr {$y-0.35}] [expr {$x+0.35}] [expr {$y+0.35}]]} {set ok 0; break}}
@@ -184,12 +191,17 @@ set _rc [catch {
     bk::mimarray bias_decap rows 2 cols 2 w 10 l 10 top VDD bot VSS dummy 0
     # instances: name cell port->net map
     set insts {}
-    lappend insts [list XREF iref above {VDD VDD VSS VSS IREF VDD IPTAT iptat}]
-    lappend insts [list XLAT latch_bank below {VDD VDD VSS VSS D0 D0 D1 D1 D2 D2 D3 D3 D4 D4 WE WE Q0 q0 Q1 q1 Q2 q2 Q3 q3 Q4 q4}]
-    if {$_ladder} {
+    # side: exit = above the channel, ports taken out on its left side; above / below = channel-routed
+    lappend insts [list XREF iref exit {VDD VDD VSS VSS IREF VDD IPTAT iptat}]
+    lappend insts [list XLAT latch_bank above {VDD VDD VSS VSS D0 D0 D1 D1 D2 D2 D3 D3 D4 D4 WE WE Q0 q0 Q1 q1 Q2 q2 Q3 q3 Q4 q4}]
+    if {$_ladder eq "1"} {
         set m {VDD VDD VSS VSS IIN iptat D0 q0 D1 q1 D2 q2 D3 q3 D4 q4}
         foreach x {A B} {for {set k 0} {$k < 8} {incr k} {lappend m $x$k $x$k}}
         lappend insts [list XLAD ladder_n1 below $m]
+    } elseif {$_ladder eq "core"} {
+        set m {VSS VSS}
+        foreach x {A B} {for {set k 0} {$k < 8} {incr k} {lappend m $x$k $x$k}}
+        lappend insts [list XLAD ladder_n1_core below $m]
     }
     lappend insts [list XDEC bias_decap below {VDD VDD VSS VSS}]
     set pins {VDD VSS D0 D1 D2 D3 D4 WE}
@@ -202,7 +214,7 @@ set _rc [catch {
         lassign $i inst cell side map
         # iref (above the channel): its ports leave on its left side (routed below, not by
         # pl_channel: a metal4 column down from its mid-height channel meets its own columns)
-        if {$side eq "above"} continue
+        if {$side eq "exit"} continue
         dict for {port net} $map {dict lappend nets $net [list $inst $port]}
     }
     set nl {}
@@ -233,7 +245,7 @@ set _rc [catch {
     set x $xm
     foreach i $insts {
         lassign $i inst cell side
-        if {$side ne "above"} continue
+        if {$side ni {exit above}} continue
         lassign [dict get $sz $inst] w h
         bk::pl_inst $cell $inst $x [bk::gsnap [expr {$chtop + $gap}]] N
         set x [bk::gsnap [expr {$x + $w + $gap}]]
@@ -244,7 +256,7 @@ set _rc [catch {
     set k 0
     foreach i $insts {
         lassign $i inst cell side map
-        if {$side ne "above"} continue
+        if {$side ne "exit"} continue
         dict for {port net} $map {
             lassign [bk::pl_port $inst $port] l x1 y1 x2 y2
             if {$l ne "m3"} {error "layout_top: port $inst/$port on $l, expected metal3 (iref channel track)"}
@@ -283,7 +295,7 @@ set _rc [catch {
         if {$net eq "VSS"} {bk::pl_via m1 m3 $xr $yt}
     }
     # records: every ring and dummy of the blocks in top coordinates (nets of a block's own
-    # internal nodes as INST/net, the extraction's name for them)
+    # internal nodes as INST.net, the extraction's name for them)
     foreach i $insts {
         lassign $i inst cell side map
         set rf [file join $_out $cell.rec.tcl]
@@ -294,16 +306,16 @@ set _rc [catch {
             dict set g bbox [bk::_pl_xbox $inst [dict get $g bbox]]
             dict set g inner [bk::_pl_xbox $inst [dict get $g inner]]
             set nt [dict get $g net]
-            dict set g net [expr {[dict exists $map $nt] ? [dict get $map $nt] : "$inst/$nt"}]
+            dict set g net [expr {[dict exists $map $nt] ? [dict get $map $nt] : "$inst.$nt"}]
             bk::rec_add rings $g
         }
         foreach d [dict get $r dummies] {
             dict set d name $inst/[dict get $d name]
             dict set d bbox [bk::_pl_xbox $inst [dict get $d bbox]]
             set nt [dict get $d tied]
-            dict set d tied [expr {[dict exists $map $nt] ? [dict get $map $nt] : "$inst/$nt"}]
+            dict set d tied [expr {[dict exists $map $nt] ? [dict get $map $nt] : "$inst.$nt"}]
             if {[dict exists $d free]} {
-                dict set d free [lmap f [dict get $d free] {expr {[dict exists $map $f] ? [dict get $map $f] : "$inst/$f"}}]
+                dict set d free [lmap f [dict get $d free] {expr {[dict exists $map $f] ? [dict get $map $f] : "$inst.$f"}}]
             }
             bk::rec_add dummies $d
         }
