@@ -9,7 +9,7 @@ NPROC    ?= $(shell nproc)
 export NPROC
 SUITES   ?=
 
-.PHONY: all test check-tools setup spec demo kit iref latch ladder faults datasheet clean help
+.PHONY: all test check-tools setup spec demo kit iref latch ladder top faults datasheet clean help
 
 # Corner sets for rows that are defined over process corners at one temperature and supply
 # (the temperature / supply sweep happens inside the bench), and for the latch pattern row.
@@ -20,8 +20,8 @@ STARTSET = $(PROC27),tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62
 LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
 SIM      = build/sim
 
-all: setup kit demo iref latch ladder faults spec datasheet
-	@echo "make: NOT BUILT YET: ladder distributor layout (issue 5), top block (issue 6); the datasheet lists every row not measured"
+all: setup kit demo iref latch ladder top faults spec datasheet
+	@echo "make: NOT BUILT YET: ladder distributor layout (issue 5; only its analog core is drawn), so the top block (issue 6) fails LVS and has no extracted view; the datasheet lists every row not measured"
 
 help:
 	@sed -n '2,4p' Makefile
@@ -79,6 +79,19 @@ ladder: check-tools
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_iref.spice -set short -out $(SIM)
 	tclsh blocks/ladder/post.tcl -dir $(SIM)
 	nice tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs $(NPROC) -out $(SIM)
+
+# The whole bias block (issue 6, blocks/bias_top): the top suite (schematic generator, CI idd / ratio
+# sets, layout assembled from the blocks' own generators, sign-off, area row, extraction, pex benches;
+# it goes on when a case fails - area and LVS are known red, see blocks/bias_top/README.md), then idd
+# and the tap ratio through the real reference over the full set, the three spacings over the process
+# corners at 27 C 1.80 V, and the extracted view on the short sets.
+top: check-tools
+	-tclsh tests/run.tcl top
+	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_idd.spice -set full -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_ratio.spice -set full -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_ratio_all.spice -set $(PROC27) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_idd.spice -set short -view pex -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_ratio.spice -set short -view pex -out $(SIM)
 
 # Planted faults: every tests/faults/*.fault must be caught by its named check
 # (the ladder faults edit the generated distributor netlist, generated first).
