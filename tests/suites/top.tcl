@@ -71,8 +71,8 @@ proc check_ratio {f ncorners} {
                   && [readf $f] eq $s0}]
     list $ok "$o | $o2"
 }
-::t::case idd-sch   {check_idd [bench bench_idd short sch] 4}
-::t::case ratio-sch {check_ratio [bench bench_ratio short sch] 3}
+::t::case idd-sch   {check_idd [bench bench_top_idd short sch] 4}
+::t::case ratio-sch {check_ratio [bench bench_top_ratio short sch] 3}
 
 # ---- layout ---------------------------------------------------------------------------------
 set gen [::t::case layout-generate {
@@ -116,8 +116,8 @@ set pex [::t::case pex {
     list [expr {$rc == 0 && [regexp -all -line {^R} [readf $lay/bias_top_rcx.spice]] > 0}] [lindex [split [string trim $o] \n] end]
 }]
 if {$pex} {
-    ::t::case idd-pex   {check_idd [bench bench_idd tt_27_1v80 pex] 1}
-    ::t::case ratio-pex {check_ratio [bench bench_ratio tt_27_1v80 pex] 1}
+    ::t::case idd-pex   {check_idd [bench bench_top_idd tt_27_1v80 pex] 1}
+    ::t::case ratio-pex {check_ratio [bench bench_top_ratio tt_27_1v80 pex] 1}
 } else {
     foreach c {idd-pex ratio-pex} {::t::record $c FAIL "no extracted netlist"}
 }

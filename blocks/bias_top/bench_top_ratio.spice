@@ -1,4 +1,4 @@
-* bench_ratio: the blocks working together on the built top (bias_top, spacing N = 1 as make builds
+* bench_top_ratio: the blocks working together on the built top (bias_top, spacing N = 1 as make builds
 * it, schematic or extracted layout): reference IPTAT -> ladder IIN, latch Q -> ladder code, taps out.
 * Code searched by descent from mid-code (latch transparent, WE high, D = code), per code the worst
 * adjacent error |I(k+1)/I(k) / 2 - 1| over both ladders; MEAS ratio_sys <signed worst error at the

@@ -1,11 +1,11 @@
-* bench_ratio_all: the blocks working together - adjacent tap ratios of the whole block (reference ->
+* bench_top_ratio_all: the blocks working together - adjacent tap ratios of the whole block (reference ->
 * ladder -> taps, latch Q -> ladder code) for the three spacings N = 1, 2, 3 (bias_top_n1..n3, one
 * reference each). For every code 0..31 (latch transparent, WE high, D = code) the worst adjacent
 * error |I(k+1)/I(k) / 2^(1/N) - 1| over both ladders; MEAS ratio_sys <signed worst error at the
 * best code> top_n<N>:<corner> (nominal die, searched code). Tap outputs at 0.9 V through 0 V sensors.
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
 * dut: build/bias_top/bias_top_all.spice
-* (schematic only: the layout holds one spacing, see bench_ratio.spice for the extracted view)
+* (schematic only: the layout holds one spacing, see bench_top_ratio.spice for the extracted view)
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4

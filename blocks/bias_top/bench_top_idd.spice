@@ -1,4 +1,4 @@
-* bench_idd: supply current of the whole bias block (spec idd_typ, idd_max), tap currents excluded.
+* bench_top_idd: supply current of the whole bias block (spec idd_typ, idd_max), tap currents excluded.
 * VDD feeds only the block's VDD pin; the 16 tap outputs are held at 0.9 V by a separate source VO
 * (its current, the tap currents, is not counted: DATA itaps). D0..D4 and WE from bench sources;
 * WE high (latch transparent, Q = D: static CMOS, no DC path) and the code set by D.
