@@ -363,8 +363,9 @@ proc fx::short {iname pa pb} {
 # non-dummy gencell device of instance INST is replaced, at the same origin, by a gencell of the
 # same type with the given parameters changed (e.g. w 4.2).
 proc fx::resize_device {iname index args} {
-    variable dir
-    set sub [lindex [inst $iname] 1]
+    variable dir; variable cell
+    # INST "." = a device drawn directly in the top cell (a flat block layout such as latch_bank)
+    set sub [expr {$iname eq "." ? $cell : [lindex [inst $iname] 1]}]
     set ipu [ipu $sub]
     set dums [dict get [rec $sub] dummies]
     set devs {}
@@ -431,6 +432,26 @@ proc fx::param {inst key value {subckt ""}} {
     if {!$n} {error "no device matching $inst in .subckt $subckt of [file tail $netlist]"}
     writef $netlist [join $lines \n]
     return "$n device(s) $inst in $subckt: $key [lsort -unique $old] -> $value"
+}
+# Remove every device matching the instance glob INST (with its + continuation lines) from
+# .subckt SUBCKT (default the block's cell), e.g. the data devices of a feedback inverter.
+proc fx::delete {inst {subckt ""}} {
+    variable netlist; variable cell
+    if {$subckt eq ""} {set subckt $cell}
+    set in 0; set n 0; set out {}; set gone {}; set skip 0
+    foreach l [split [readf $netlist] \n] {
+        if {$skip && [string match +* $l]} continue
+        set skip 0
+        if {[regexp -nocase "^\\.subckt\\s+$subckt\\s" $l]} {set in 1}
+        if {$in && [regexp -nocase {^\.ends} $l]} {set in 0}
+        if {$in && ![regexp {^[.*+]} $l] && [string trim $l] ne "" && [string match -nocase $inst [lindex [split [string trim $l]] 0]]} {
+            lappend gone [lindex [split [string trim $l]] 0]; incr n; set skip 1; continue
+        }
+        lappend out $l
+    }
+    if {!$n} {error "no device matching $inst in .subckt $subckt of [file tail $netlist]"}
+    writef $netlist [join $out \n]
+    return "$subckt: deleted [join $gone { }]"
 }
 # Replace the model (last non-parameter word) of device INST in .subckt SUBCKT.
 proc fx::model {inst newmodel {subckt ""}} {

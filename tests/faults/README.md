@@ -58,6 +58,7 @@ lines and FAIL lines.
 - `resize_device INST INDEX key value ...` replace the INDEX-th (0-based, left to right)
   non-dummy gencell device in INST's kit cell by a gencell of the same device with the parameters
   changed (read from the device cell's own parameter string; e.g. `w 5`), same origin.
+  INST `.` means a device drawn directly in the top cell (a flat block layout, e.g. latch_bank).
 - `magic SCRIPT` raw Magic Tcl appended to the edit (run in the copy with `snap internal`);
   `touch CELL` to have CELL saved.
 
@@ -65,6 +66,8 @@ lines and FAIL lines.
 - `param INSTGLOB KEY VALUE ?SUBCKT?` set KEY=VALUE on every device whose instance name matches the
   glob inside `.subckt SUBCKT` (default: the block's cell); KEY must already be on the line.
 - `model INST NEWMODEL ?SUBCKT?` replace the model name of device INST.
+- `delete INSTGLOB ?SUBCKT?` remove every device matching the glob (with its `+` continuation
+  lines) from `.subckt SUBCKT`, e.g. `delete {XM[NP]3} latch_bit` breaks the latch feedback.
 
 ## Block file `BLOCK.block`
 `cell` (top cell / subckt name), `schematic` (netlist path), `layout` (shell command that writes
