@@ -262,6 +262,18 @@ foreach view {sch pex} {
     p "- `$view`: [expr {[llength $cs] ? "[llength $cs] conditions: [join $cs {, }]" : "none"}]"
 }
 p ""
+proc meas_files {dir} {
+    set out [glob -nocomplain -types f -directory $dir *.meas]
+    foreach d [glob -nocomplain -types d -directory $dir *] {lappend out {*}[meas_files $d]}
+    return $out
+}
+set mf [lsort [meas_files $sim]]
+if {[llength $mf]} {
+    p "Measurement files under `$sim` (written):"
+    p ""
+    foreach f $mf {p "- `[string range $f [expr {[string length $sim] + 1}] end]` ([clock format [file mtime $f] -format {%Y-%m-%d %H:%M} -gmt 1] UTC)"}
+    p ""
+}
 set mcs [lsort [glob -nocomplain -directory $sim *.mc.summary.tsv]]
 set lsum [file join $sim ladder_mc_summary.tsv]
 if {![llength $mcs] && ![file readable $lsum]} {
