@@ -124,7 +124,7 @@ set pindesc {
     VSS "ground"
     IREF "output: I_REF sourced out of the pin (cascoded pfet), keep at 0.2..1.2 V"
     IPTAT "output: PTAT current sourced out of the pin, for the ladder current"
-    IIN "input: PTAT ladder current drawn out of the pin (diode-connected pfet cascode)"
+    IIN "input: PTAT ladder current, sourced into the pin (from the reference's IPTAT)"
     WE "input: latch write enable (high = transparent)"
 }
 proc pin_desc {p} {
