@@ -10,6 +10,8 @@ set faults [lsort [glob -nocomplain tests/faults/*.fault]]
 set self [lsort [glob -nocomplain tests/faults/selftest/*.fault]]
 # the ladder faults edit the generated distributor netlist (build/ladder/ladder_all.spice)
 exec tclsh blocks/ladder/gen_ladder_netlist.tcl
+# and the top faults the generated top netlist (build/bias_top/bias_top.spice)
+exec tclsh blocks/bias_top/gen_top.tcl
 ::t::case runner-has-faults {
     list [expr {[llength $faults] > 0 && [llength $self] > 0}] "[llength $faults] faults, [llength $self] self-test faults"
 }
