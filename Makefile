@@ -97,6 +97,7 @@ top: check-tools
 # (the ladder faults edit the generated distributor netlist, generated first).
 faults: check-tools
 	tclsh blocks/ladder/gen_ladder_netlist.tcl
+	tclsh blocks/bias_top/gen_top.tcl
 	tclsh flow/faults.tcl
 
 # One-transistor demo bench through the corner and Monte Carlo runners and the checker.
