@@ -72,6 +72,7 @@ namespace eval lad {
     proc isint {x} {expr {abs($x - round($x)) < 1e-6}}
 
     variable S [readsch $sch $full]
+    variable taps {}
     variable cells {}
     variable coredevs {}
     # --- ladders ---------------------------------------------------------------------------------
@@ -158,6 +159,10 @@ namespace eval lad {
         foreach nd [lsort -dictionary [dict keys $in]] {
             if {[dict exists $out $nd] && $nd ni $pins} {lappend pins $nd}
         }
+        # the ladder tap nodes too (the benches probe the tap gates, e.g. v(x1.a_g7) - v(x1.a_g0),
+        # and the extracted core must keep them as nodes of the parent)
+        variable taps
+        foreach L {A B} {foreach nd [dict get $taps $L] {if {$nd ni $pins} {lappend pins $nd}}}
         set txt "* ladder distributor core cut by blocks/ladder/layout_plan.tcl out of the schematic (devices [llength $coredevs])\n"
         append txt ".subckt $cell [join $pins { }]\n"
         foreach n $coredevs {
