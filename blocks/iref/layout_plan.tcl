@@ -14,7 +14,7 @@ namespace eval iref {
          map {G a D1 vcp D2 pg S VSS B VSS} note "N1 (diode a), NB, NT: 2 x 2/8 gate a source VSS"}
         {inst Xns cell iref_ns gen pair params {dev nfet w 8 l 8 nf 2 pattern inter}
          map {DA st DB st GA a GB a S VSS B VSS} note "NS 4 x 8/8 start-up sense (both sides on st)"}
-        {inst XnB1 cell iref_nB1 gen mirror params {dev nfet w 2 l 8 nf 2 mult 2,2 diode 0}
+        {inst XnB cell iref_nB gen mirror params {dev nfet w 2 l 8 nf 2 mult 2,2 diode 0}
          map {D0 x2 D1 x2 G a S s B VSS} note "N2 first half: 8 x 2/8, source s"}
         {inst XnB2 cell iref_nB2 gen mirror params {dev nfet w 2 l 8 nf 2 mult 2,2 diode 0}
          map {D0 x2 D1 x2 G a S s B VSS} note "N2 second half: 8 x 2/8, source s"}
@@ -131,7 +131,7 @@ lappend iref::cells {*}[iref::ladders $iref::sch r1chain r1 s VSS] {*}[iref::lad
 # CTAT pair, pnp), 1 the core pfets, 2 the outputs and the CTAT load, 3 the bias and start-up.
 namespace eval iref {
     variable rows {
-        {XnB1 XnB2}
+        {XnB XnB2}
         {XnC Xmd Xmf}
         {XpD1 Xc1 Xc2}
         {XpD2 Xc3 Xni Xni2}
