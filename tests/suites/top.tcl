@@ -85,8 +85,9 @@ if {!$gen} {
     return
 }
 lassign [::t::run tclsh flow/signoff/signoff.tcl $lay bias_top -steps drc,kdrc,lvs] so_rc so_out
+set lvs_ok 0
 foreach s {drc kdrc lvs} {
-    ::t::case $s {
+    set r [::t::case $s {
         set l [lsearch -inline -regexp [split $so_out \n] "^$s +(PASS|FAIL) "]
         if {$l eq ""} {return [list 0 "step did not run: [string range $so_out 0 200]"]}
         if {$s eq "lvs"} {
@@ -95,7 +96,8 @@ foreach s {drc kdrc lvs} {
             if {[string first $body [readf $lay/bias_top.ref.spice]] < 0} {return [list 0 "LVS reference does not hold the schematic's subckt bias_top"]}
         }
         list [string match "* PASS *" $l] $l
-    }
+    }]
+    if {$s eq "lvs"} {set lvs_ok $r}
 }
 ::t::case structure {
     lassign [::t::run tclsh kit/structure.tcl $lay bias_top] rc o
@@ -112,12 +114,15 @@ foreach s {drc kdrc lvs} {
     list [expr {[lindex $f 0] eq "area" && $a > 0 && $a <= 0.04}] "$a mm2 (limit 0.04); [string trim [lindex [split $d \n] 1]]"
 }
 set pex [::t::case pex {
+    # the extracted view stands for the block only when the layout is the schematic (LVS)
     lassign [::t::run tclsh blocks/bias_top/layout_pex.tcl $lay build/bias_top/bias_top.spice] rc o
-    list [expr {$rc == 0 && [regexp -all -line {^R} [readf $lay/bias_top_rcx.spice]] > 0}] [lindex [split [string trim $o] \n] end]
+    set m [lindex [split [string trim $o] \n] end]
+    if {!$lvs_ok} {set m "LVS fails, the extraction is not the block: $m"}
+    list [expr {$lvs_ok && $rc == 0 && [regexp -all -line {^R} [readf $lay/bias_top_rcx.spice]] > 0}] $m
 }]
 if {$pex} {
     ::t::case idd-pex   {check_idd [bench bench_top_idd tt_27_1v80 pex] 1}
     ::t::case ratio-pex {check_ratio [bench bench_top_ratio tt_27_1v80 pex] 1}
 } else {
-    foreach c {idd-pex ratio-pex} {::t::record $c FAIL "no extracted netlist"}
+    foreach c {idd-pex ratio-pex} {::t::record $c FAIL "no valid extracted view (see the pex case)"}
 }
