@@ -1,0 +1,99 @@
+# blocks/bias_top: the whole bias block (issue 6)
+
+Reference (blocks/iref) + ladder distributor (blocks/ladder, spacing N) + trim latch bank
+(blocks/latch) + VDD-VSS MIM decoupling, as one subcircuit, its benches, its layout assembled from
+the blocks' own generators, sign-off and extraction.
+
+Files: `gen_top.tcl` (schematic generator), `bench_top_idd.spice`, `bench_top_ratio.spice`,
+`bench_top_ratio_all.spice` (benches), `layout_top.tcl` (layout), `layout_pex.tcl` (extracted
+netlist for the pex view), `tests/suites/top.tcl` (CI), `tests/faults/top*.fault` + `top.block`.
+
+## Schematic (`gen_top.tcl`)
+
+    tclsh blocks/bias_top/gen_top.tcl ?-N 1|2|3? ?-out DIR? ?-decap ROWSxCOLS? ?-dw UM?
+
+writes `DIR/bias_top.spice` (default `build/bias_top`, N 1, decap 2x2 of 10 um) and
+`DIR/bias_top_all.spice` (the same with `bias_top_n1`, `bias_top_n2`, `bias_top_n3`). Each is one
+self-contained file: the blocks' subcircuits copied verbatim from their sources at generation time
+(`blocks/iref/iref.spice`, `blocks/latch/latch.spice`, the ladder generator run into `DIR/ladder`),
+the decap subckt and the top. Nothing is typed twice: a change in a block shows up at the next
+generation. Bad input stops with the parameter and its legal range, nothing written.
+
+    .subckt bias_top VDD VSS D0 D1 D2 D3 D4 WE A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7
+    XREF VDD VSS VDD iptat iref                      * IREF tied to VDD (unused here: no current)
+    XLAT D0..D4 WE q0..q4 qb0..qb4 VDD VSS latch_bank * QB outputs unused
+    XLAD VDD VSS iptat q0..q4 A0..A7 B0..B7 ladder_n<N>
+    XDEC VDD VSS bias_decap                          * 2x2 cap_mim_m3_1 10x10 um (bk::mimarray)
+
+No ideal element, no enable pin (no block has one).
+
+| pin | dir | what |
+|---|---|---|
+| VDD, VSS | supply | 1.62..1.98 V |
+| D0..D4 | in | trim code (D0 = LSB), CMOS levels, written into the latch while WE is high |
+| WE | in | latch write enable: high = transparent (Q follows D), low = hold |
+| A0..A7, B0..B7 | out | tap current sinks of ladders A and B (cascoded nfets, 0.3..1.5 V), A0 smallest, ratio 2^(1/N) per step |
+
+Internal nets: `iptat` (iref's PTAT output, sourced into the ladder's IIN nfet diode), `q0..q4`
+(latch Q -> ladder code bits).
+
+## Benches (`* lib: ngspice`, `.option noopiter`, iref nodesets)
+- `bench_top_idd`: VDD on the block's VDD only; the 16 taps held at 0.9 V by a separate source (not
+  counted); WE high, D = code; .op at codes 0, 16, 31; idd = the largest. `MEAS idd_typ` at
+  tt_27_1v80, `MEAS idd_max` at every corner. DATA per code: idd, tap current, v(iptat).
+- `bench_top_ratio`: the built top (N = 1) through the real reference; code searched by descent
+  from 16 (convex error, blocks/ladder/README.md), worst adjacent error over both ladders;
+  `MEAS ratio_sys <e> top_n1:<corner>`; DATA code_best, ops. Also on the extracted view.
+- `bench_top_ratio_all`: the three spacings (`bias_top_all.spice`), exhaustive 32 codes
+  (`MEAS ratio_sys ... top_n<N>:<corner>`), schematic only, for `make top` (164 s per corner).
+
+## Layout (`layout_top.tcl`)
+
+    tclsh blocks/bias_top/layout_top.tcl ?OUTDIR?     (default build/bias_top/layout)
+
+1. regenerates the schematic (N = 1); 2. rebuilds each block with its own script into
+`OUTDIR.tmp/sub/<block>` (`layout_iref.tcl DIR`, `layout_latch.tcl` with `LATCH_OUTDIR`,
+`layout_ladder.tcl -N 1 DIR`) and copies their cells into one directory (a name used by two
+blocks with different content stops the script); 3. in magic: `bk::mimarray bias_decap`, iref and
+latch above one horizontal channel, ladder and decap below it; every connection is a metal4 column
+from the block port to one metal3 track per net (like `bk::pl_channel`, plus a rule that keeps the
+via pads off the blocks' own vias: a half-overlapping via1 pair from two cells merges into one
+over-long cut in the GDS, KLayout via.1a_b); iref's ports are its channel-track labels deep inside
+it, so they leave on its left side on metal3 to four columns left of everything; the pin tracks
+run out to the left edge through an outer psub VSS guard ring (VSS tied to it) and are labelled
+there (all 24 pins on the left edge). Records: every ring and dummy of the blocks in top
+coordinates (a block's internal net as `INST.net`, the flat extraction's name); LVS reference =
+the blocks' own references (schematic + kit dummies) + the schematic's `bias_top` subckt
+unchanged. The blocks' cells are restored after `bk::finish` (its `writeall force` re-saved them
+at magscale 1 and rounded half-grid shapes: 941 DRC errors before that fix).
+
+While `blocks/ladder/layout_ladder.tcl` draws only the ladder's analog core (`ladder_n1_core`:
+ladders, taps, cascodes, masters; no DAC, decoder, input mirror), the top places the core and
+routes its VSS and 16 tap pins; LVS must then fail (and does). With no ladder script at all the
+ladder is left out. When the script writes a whole `ladder_n1.mag`, it is placed and every pin
+routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
+
+## Measured (04:50 UTC, only what was run)
+| figure | value | where |
+|---|---|---|
+| idd_typ | 103.1 nA (code 31; 85.7/89.2/92.3 nA at codes 0/16/31 with the earlier ladder input) | sch, tt_27_1v80 |
+| idd_max | 153.1 nA ff-ll_85_1v98, 141.2 ff_85_1v98, 72.2 ss-hh_m40_1v62 (limit 300) | sch, short set |
+| ratio_sys (top, N=1, through the real reference) | -0.21 % (code 14) tt_27_1v80, -0.63 % (code 18) ss_m40_1v62, +0.52 % (code 12) ff_85_1v98 | sch |
+| ratio_sys, exhaustive, three spacings (earlier ladder netlist, before the input-mirror change) | n1 -0.56 %, n2 -0.38 %, n3 +0.25 % (all code 17) | sch, tt_27_1v80 |
+| area | **0.1948 mm2** (412.8 x 471.9 um, ring and pins included) against 0.04 mm2: FAILS; the ladder core alone is 0.113 mm2 (366 x 308 um), iref 0.037, latch 0.0014 | layout (ladder core only) |
+| Magic drc(full) / KLayout sky130A_mr | 0 / 0 | layout with the ladder core |
+| structure | 54 rings, 146 dummies PASS | layout |
+| LVS | FAIL (ladder DAC/decoder/input not drawn); iref, latch_bank, bias_decap match uniquely inside the top | layout |
+| pex | extraction runs (10150 R, 7723 C) but is not the block while LVS fails; idd/ratio on it not counted | - |
+| planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
+
+CI suite (`make test SUITES=top`): 345 s with `taskset -c 0,1` NPROC=2 on a loaded machine.
+
+## Commands
+    tclsh blocks/bias_top/gen_top.tcl
+    tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_idd.spice -set short|full -out build/sim
+    tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_ratio.spice -set short -out build/sim
+    tclsh blocks/bias_top/layout_top.tcl && tclsh flow/signoff/signoff.tcl build/bias_top/layout bias_top
+    tclsh kit/structure.tcl build/bias_top/layout bias_top
+    tclsh blocks/bias_top/layout_pex.tcl      # build/bias_top/layout/bias_top_rcx.spice, subckt bias_top
+    make top ; make test SUITES=top
