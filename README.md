@@ -19,7 +19,7 @@ goes to `build/` (never committed).
 Other targets: `make kit` (primitive sweep sign-off), `make iref`, `make latch` (each block's layout
 sign-off and its benches over the full corner set / Monte Carlo), `make faults` (planted faults),
 `make demo` (the one-transistor demo bench over the full corner set and a 200-die Monte Carlo),
-`make spec` (the checker over everything measured under build/sim), `make datasheet` (docs/datasheet.md and
+`make top` (the whole block: layout, sign-off, idd and tap ratio over the full set), `make spec` (the checker over everything measured under build/sim), `make datasheet` (docs/datasheet.md and
 docs/plots/ from what is under build/), `make setup`, `make clean`.
 `make test SUITES="spec_check flow_harness"` runs selected test suites (tests/suites/NAME.tcl).
 
@@ -34,7 +34,7 @@ docs/plots/ from what is under build/), `make setup`, `make clean`.
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
 | planted faults | `flow/faults.tcl`, `tests/faults/` | iref faults; distributor faults not yet |
 | ladder distributor | `blocks/ladder/` | schematic generator and benches, not yet passing end to end (its suite is parked in tests/cases/ladder) |
-| top block | `blocks/bias_top/` | see its files |
+| top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean; LVS fails until the ladder's DAC/decoder are drawn; 0.195 mm2 against 0.04); `make top`, see its README |
 | datasheet, symbols | `flow/datasheet.tcl`, `flow/mksym.tcl`, `flow/figs/`, `blocks/*/*.sym`, `docs/datasheet.md` | `make datasheet`: spec table per view (worst condition, margin), pins, plots; rows not measured say so |
 
 `make` says which of these it could not run.
