@@ -23,7 +23,7 @@ proc row {md view id} {
 }
 
 set have_gnuplot [expr {[auto_execok gnuplot] ne ""}]
-lassign [gen -out $W/ds.md -plots $W/plots -plot $have_gnuplot] rc log
+lassign [gen -out $W/ds.md -plots $W/plots] rc log
 set md [expr {[file exists $W/ds.md] ? [slurp $W/ds.md] : ""}]
 
 ::t::case generator_runs {
@@ -48,7 +48,10 @@ set md [expr {[file exists $W/ds.md] ? [slurp $W/ds.md] : ""}]
         [lindex [regexp -inline {[^\n]*start-up waveform: skipped[^\n]*} $md] 0]
 }
 ::t::case plot_drawn_from_data {
-    if {!$have_gnuplot} {return {0 "gnuplot not on PATH (make setup installs it)"}}
+    if {!$have_gnuplot} {
+        # without gnuplot the figure must say it was not drawn, and link no image
+        return [list [expr {[string match "*iref_temp.png: plot failed*" $md] && ![string match "*(plots/iref_temp.png)*" $md]}] "no gnuplot: [lindex [regexp -inline {[^\n]*iref_temp.png[^\n]*} $md] 0]"]
+    }
     set png $W/plots/iref_temp.png
     list [expr {[file size $png] > 1000 && [string match "*!\\\[iref_temp.png\\\](plots/iref_temp.png)*" $md]}] "$png [file size $png] bytes"
 }
@@ -139,7 +142,7 @@ foreach {name spicef symf} $::mksym::table {
 }
 ::t::case ratio_histograms_from_mc {
     # three synthetic dies: 3 x 14 ratios per histogram, one PNG per spacing (or "not drawn" without gnuplot)
-    lassign [gen -out $W/ds5.md -plots $W/plots5 -plot $have_gnuplot] rc5 log5
+    lassign [gen -out $W/ds5.md -plots $W/plots5] rc5 log5
     set m [slurp $W/ds5.md]
     set ok [expr {$rc5 == 0 && [regexp {N = 1: 3 dies, 42 ratios per histogram} $m] && [regexp {N = 3: 3 dies, 42 ratios per histogram} $m]
                   && [regexp {ladder bench_mc \(mc_trim.tcl\) \| tt_27_1v80 \| 3 \| 1 \|} $m]}]
