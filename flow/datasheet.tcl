@@ -12,7 +12,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval ::mksym {variable library 1}
 source [file join $root flow mksym.tcl]
 
-proc die {msg} {puts stderr "datasheet.tcl: $msg"; exit 2}
+proc die {msg} {
+    if {[info exists ::tmpdir]} {file delete -force $::tmpdir}
+    puts stderr "datasheet.tcl: $msg"; exit 2
+}
 set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-out F.md? ?-plots DIR? ?-plot 1|0?"
 set o [dict create report build/spec/report.tsv spec spec/spec.tsv \
     brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs \
