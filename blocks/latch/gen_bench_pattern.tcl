@@ -2,13 +2,13 @@
 # after changing the pattern list or the timing):  tclsh blocks/latch/gen_bench_pattern.tcl ?HOLD_US? ?DISTURB_V?
 # Patterns: all 32 codes, walking ones, walking zeros, checkerboard 01010 / 10101 (44 writes).
 set hold_us [expr {[llength $argv] > 0 ? [lindex $argv 0] : 100}]
-set dv [expr {[llength $argv] > 1 ? [lindex $argv 1] : 0.3}]
+set dv [expr {[llength $argv] > 1 ? [lindex $argv 1] : 0.45}]
 if {[llength $argv] > 2} {puts stderr "usage: tclsh blocks/latch/gen_bench_pattern.tcl ?HOLD_US? ?DISTURB_V?"; exit 2}
 if {![string is double -strict $hold_us] || $hold_us < 25 || $hold_us > 1000000} {
     puts stderr "gen_bench_pattern: parameter HOLD_US=$hold_us out of range: legal 25..1000000"; exit 2
 }
-if {![string is double -strict $dv] || $dv < 0 || $dv > 0.4} {
-    puts stderr "gen_bench_pattern: parameter DISTURB_V=$dv out of range: legal 0..0.4"; exit 2
+if {![string is double -strict $dv] || $dv < 0 || $dv > 0.5} {
+    puts stderr "gen_bench_pattern: parameter DISTURB_V=$dv out of range: legal 0..0.5"; exit 2
 }
 set codes {}
 for {set c 0} {$c < 32} {incr c} {lappend codes $c}
