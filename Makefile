@@ -58,10 +58,15 @@ iref: check-tools
 	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set $(STARTSET) -view pex -out $(SIM)
 
 # The latch bank: layout sign-off and the short pattern tests (the latch suite), then the
-# write-and-read pattern over every process corner at -40 and 85 C, 1.62 V, and the holding current.
+# write-and-read pattern (with the over-rail D disturb) over every process corner at -40 and 85 C,
+# 1.62 V on the schematic and the extracted layout, the disturb margin, the power-up state and
+# the holding current.
 latch: check-tools
 	tclsh tests/run.tcl latch
 	tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set $(LATCHSET) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set $(LATCHSET) -view pex -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/latch/bench_disturb.spice -set $(LATCHSET) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set $(LATCHSET) -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short -out $(SIM)
 
 # The ladder distributor (schematic): the ladder_sch suite (CI sets, 5-die MC), then ratio_sys over the
