@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 # Extracted view of the ladder distributor for the benches' pex view:
-#   tclsh blocks/ladder/layout_pex.tcl ?CELLDIR? ?OUT?
+#   tclsh blocks/ladder/layout_pex.tcl ?-view c|rc? ?CELLDIR? ?OUT?
+#       -view c (default): the C-only extraction (hierarchical, devices as drawn + wiring C);
+#       -view rc: the R+C extraction of a flat copy (about 4900 R: a DC operating point of the
+#       benches did not converge within 15 min on it, gmin stepping)
 #       (defaults build/ladder_lay/ladder_n1_core, build/ladder_lay/ladder_all_pex.spice)
 # 1. flow/signoff/signoff.tcl CELLDIR ladder_n1_core -steps pex (C-only and R+C on a flat copy),
 #    the R+C subckt renamed ladder_n1_core with the pins of CELLDIR/ladder_n1_core.sch.spice
@@ -15,6 +18,9 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; file rename -force $f.tmp $f}
 proc die {m} {puts stderr "layout_pex: $m"; exit 1}
+set view c
+if {[lindex $argv 0] eq "-view"} {set argv [lassign $argv - view]}
+if {$view ni {c rc}} {die "parameter -view=$view out of range: legal c|rc"}
 lassign $argv celldir out
 set cell ladder_n1_core
 if {$celldir eq ""} {set celldir [file join $root build ladder_lay $cell]}
@@ -32,10 +38,10 @@ foreach l [split [readf $core] \n] {if {[string match X* $l]} {lappend cdevs [li
 set t0 [clock milliseconds]
 catch {exec tclsh [file join $root flow signoff signoff.tcl] $celldir $cell -steps pex 2>@1} so
 puts [string trim $so]
-set rc [file join $celldir ${cell}_rcx.spice]
+set rc [file join $celldir [expr {$view eq "rc" ? "${cell}_rcx.spice" : "${cell}_pex.spice"}]]
 if {![regexp {pex\s+PASS} $so] || ![file exists $rc]} {die "PEX failed"}
 set d [string map {"\n+" " "} [readf $rc]]
-if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $d line name lpins]} {die "no .subckt in $rc"}
+if {![regexp -line "^\\.subckt\\s+(${cell}_rcflat|$cell)\\s+(.*)\$" $d line name lpins]} {die "no .subckt $cell in $rc"}
 if {[lsort $lpins] ne [lsort $cpins]} {die "pins differ: layout {$lpins} core reference {$cpins}"}
 set d [string map [list $line ".subckt $cell [join $cpins { }]"] $d]
 set d [regsub -all -line "^\\.ends\\s+$name\\s*$" $d ".ends"]
