@@ -1,6 +1,7 @@
 * Ladder Monte Carlo bench (run by blocks/ladder/mc_trim.tcl through flow/mc.tcl, one die per run,
-* mismatch on, fixed seed): every adjacent tap ratio of both ladders, N = 1, 2, 3, at every trim code
-* 0..31 (DATA r<N><a|b><k>_<code>), for the per-die trim search (blocks/ladder/trim_search.tcl).
+* mismatch on, fixed seed): every adjacent tap ratio of both ladders, N = 1, 2, 3, at
+* the codes a descent from 16 needs (lines "TRIM r<N><a|b><k>_<code> value", read from the die logs by mc_trim.tcl; DATA lo_n<N>, hi_n<N>: the range), for the per-die trim
+* search of blocks/ladder/trim_search.tcl (run on these values by mc_trim.tcl).
 * mcstat below only satisfies flow/mc.tcl (its output goes to build/ladder/mc, not to the checker);
 * mc_trim.tcl writes the ratio_mc_untrimmed / ratio_mc_trimmed figures.
 * mcstat: ratio_mc_untrimmed three_sigma e16_n1
@@ -62,14 +63,39 @@ XO3 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b1 n3b2 n3b3 n3b4 n3b5 n3b6 n
 .option noopiter
 .control
 set vdd = {{VDD}}
-let c = 0
-while c < 32
-  let b0 = c % 2
-  let b1 = floor(c/2) % 2
-  let b2 = floor(c/4) % 2
-  let b3 = floor(c/8) % 2
-  let b4 = floor(c/16) % 2
+* per spacing n (index nn = n-1): wa[nn*32+c] = worst |ratio error| (%) at code c (-1 = not simulated),
+* st[nn] = 0 eval 16, 1 eval 15, 2 eval 17, 3 extend down (lo-1), 4 extend up (hi+1), 5 done.
+* The range [lo, hi] grows from 15..17 while its edge code still improves, so it holds every code the
+* descent of trim_search.tcl asks for (the worst error is convex in the code).
+let wa = vector(96)*0 - 1
+let st = vector(3)*0
+let lo = vector(3)*0 + 15
+let hi = vector(3)*0 + 17
+let cur = vector(3)*0
+let busy = 1
+while busy > 0
   foreach n 1 2 3
+    let nn = $n - 1
+    let s = st[nn]
+    let c = 16
+    if s = 1
+      let c = 15
+    end
+    if s = 2
+      let c = 17
+    end
+    if s = 3
+      let c = lo[nn] - 1
+    end
+    if s = 4
+      let c = hi[nn] + 1
+    end
+    let cur[nn] = c
+    let b0 = c % 2
+    let b1 = floor(c/2) % 2
+    let b2 = floor(c/4) % 2
+    let b3 = floor(c/8) % 2
+    let b4 = floor(c/16) % 2
     alter v{$n}0 = $&b0*$vdd
     alter v{$n}1 = $&b1*$vdd
     alter v{$n}2 = $&b2*$vdd
@@ -77,24 +103,68 @@ while c < 32
     alter v{$n}4 = $&b4*$vdd
   end
   op
+  let busy = 0
   foreach n 1 2 3
-    let w = 0
-    foreach l a b
-      foreach k 0 1 2 3 4 5 6
-        let kk = $k + 1
-        let r = i(v.xo{$n}.v{$l}{$&kk})/i(v.xo{$n}.v{$l}{$k})
-        echo DATA r{$n}{$l}{$k}_$&c $&r
-        let e = 100*(r/2^(1/$n) - 1)
-        if abs(e) > abs(w)
-          let w = e
+    let nn = $n - 1
+    let s = st[nn]
+    if s < 5
+      let c = cur[nn]
+      let w = 0
+      foreach l a b
+        foreach k 0 1 2 3 4 5 6
+          let kk = $k + 1
+          let r = i(v.xo{$n}.v{$l}{$&kk})/i(v.xo{$n}.v{$l}{$k})
+          echo TRIM r{$n}{$l}{$k}_$&c $&r
+          let e = 100*(r/2^(1/$n) - 1)
+          if abs(e) > abs(w)
+            let w = e
+          end
         end
       end
-    end
-    if c = 16
-      echo DATA e16_n{$n} $&w
+      let wa[nn*32 + c] = abs(w)
+      if c = 16
+        if s = 0
+          echo DATA e16_n{$n} $&w
+        end
+      end
+      if s = 3
+        let lo[nn] = c
+      end
+      if s = 4
+        let hi[nn] = c
+      end
+      if s < 2
+        let st[nn] = s + 1
+      else
+        let ns = 5
+        let l0 = lo[nn]
+        let h0 = hi[nn]
+        if l0 > 0
+          if wa[nn*32 + l0] < wa[nn*32 + l0 + 1]
+            let ns = 3
+          end
+        end
+        if ns = 5
+          if h0 < 31
+            if wa[nn*32 + h0] < wa[nn*32 + h0 - 1]
+              let ns = 4
+            end
+          end
+        end
+        let st[nn] = ns
+      end
+      if st[nn] < 5
+        let busy = 1
+      end
     end
   end
-  let c = c + 1
+end
+foreach n 1 2 3
+  let nn = $n - 1
+  let l0 = lo[nn]
+  let h0 = hi[nn]
+  echo DATA lo_n{$n} $&l0
+  echo DATA hi_n{$n} $&h0
 end
 .endc
 .end

@@ -144,6 +144,10 @@ proc lad::netlist {N} {
             lappend L "XMC$x$k $x$k ${x}_g$k ${x}_d$k VSS sky130_fd_pr__nfet_01v8_lvt W=$wc L=$lc nf=1 m=$mc"
         }
     }
+    # a device of m > 1 parallel units also gets mult = m: the sky130 models scale their mismatch
+    # by 1/sqrt(l*w*mult) (not by ngspice's instance m), so without it m parallel units would carry the
+    # mismatch of one unit (seen as a 5 % A-to-B span offset in the Monte Carlo)
+    set L [lmap l $L {regsub {^(X\S+ .* m=([2-9]|[1-9][0-9]+))$} $l {\1 mult=\2}}]
     lappend L ".ends ladder_n$N"
     return [join $L \n]\n
 }

@@ -1,7 +1,7 @@
 # Monte Carlo of the ladder tap ratios before and after a per-die trim search.
 #   tclsh blocks/ladder/mc_trim.tcl ?-n 10? ?-seed 1? ?-jobs 3? ?-out build/sim? ?-exhaustive 0|1?
 # Runs blocks/ladder/bench_mc.spice through flow/mc.tcl (die i: .option seed = seed+i, tt_mm,
-# tt_27_1v80, 32 codes per die), then per die and spacing N: untrimmed = the ratios at mid-code 16;
+# tt_27_1v80; the deck simulates the codes a descent from 16 needs), then per die and spacing N: untrimmed = the ratios at mid-code 16;
 # trimmed = ::ladtrim::search (blocks/ladder/trim_search.tcl) fed by the simulated ratios at the
 # codes it asks for, re-measured at the chosen code.  Statistics pool the 14 adjacent-ratio errors
 # (%, vs 2^(1/N)) of every die.  Writes OUT/ladder_mc.sch.mc.meas (ratio_mc_untrimmed,
@@ -32,9 +32,23 @@ foreach line [split [read $fh] \n] {
     dict set S $die $seed
 }
 close $fh
+# the ratios at the codes each die simulated: "TRIM r<N><l><k>_<code> value" lines of the die logs
+foreach die [dict keys $D] {
+    set log [file join $mcout bench_mc sch mc $die ngspice.log]
+    set fh [open $log]; set txt [read $fh]; close $fh
+    set nr 0
+    foreach {- name val} [regexp -all -inline -line {^TRIM\s+(\S+)\s+(\S+)\s*$} $txt] {
+        if {![string is double -strict $val]} {puts stderr "mc_trim: $die: ratio $name is '$val' (see $log)"; exit 1}
+        dict set D $die $name $val; incr nr
+    }
+    if {!$nr} {puts stderr "mc_trim: $die: no TRIM lines in $log"; exit 1}
+}
 proc ratios {dd N c} {
     set out {}
-    foreach l {a b} {for {set k 0} {$k < 7} {incr k} {lappend out [dict get $dd r$N$l${k}_$c]}}
+    foreach l {a b} {for {set k 0} {$k < 7} {incr k} {
+        if {![dict exists $dd r$N$l${k}_$c]} {error "mc_trim: code $c of spacing $N was not simulated (bench_mc range lo..hi too narrow)"}
+        lappend out [dict get $dd r$N$l${k}_$c]
+    }}
     return $out
 }
 proc stats {xs} {
