@@ -2,7 +2,7 @@
 * Three copies of the bank, each with its own supply, write 00000, 11111 and 10101 (WE pulse),
 * then hold with WE low and D at the written code; the supply current is averaged over the last
 * 100 us of a 1 ms hold. latch_idd = the largest of the three (nA). MEAS only at tt_27_1v80,
-* DATA at every corner (other corners: tclsh blocks/latch/run_data.tcl, the corner runner needs a MEAS line).
+* DATA at every corner (tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set CORNERS).
 * short: tt_27_1v80
 * lib: combined
 * dut: blocks/latch/latch.spice

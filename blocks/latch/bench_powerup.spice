@@ -1,7 +1,7 @@
 * Latch bank power-up bench: the supply ramps from 0 with WE held low; every latch must come up
 * holding 0 (Q < 20 % VDD, QB > 80 % VDD). Four copies: ramp 1 us and 1 ms, D tied to the
 * (ramping) supply or to ground. No spec figure: DATA powerup_errors (the test requires 0).
-*   tclsh blocks/latch/run_data.tcl -bench blocks/latch/bench_powerup.spice -set short
+*   tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set short   (DATA-only corners are collected)
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v62 fs_85_1v62 sf_m40_1v62 fs_m40_1v62 sf_85_1v62
 * lib: combined
 * dut: blocks/latch/latch.spice

@@ -1,11 +1,12 @@
 # Trim latch bank (blocks/latch): layout sign-off, pattern bench (sch + pex, short set), a planted
-# dynamic-only latch caught, static supply current, power-up state.  ~1.5-2 min on 3 jobs.
+# dynamic-only latch caught (over-rail D disturb, see blocks/latch/README.md), the disturb margin, static
+# supply current, power-up state. ~1.5 min on 2 jobs (NPROC).
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
 set out build/test/latch
 file delete -force $out
 file mkdir $out
-set J 3
+set J [expr {[info exists env(NPROC)] && [string is integer -strict $env(NPROC)] && $env(NPROC) > 0 ? $env(NPROC) : 3}]
 
 ::t::case layout-generate {
     lassign [::t::run magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl < /dev/null] rc o
@@ -47,12 +48,34 @@ foreach view {sch pex} {
 }
 
 ::t::case pattern-catches-dynamic-latch {
-    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set tt_27_1v80,ss_m40_1v62 -dut tests/cases/latch/latch_nofb.spice -jobs $J -out $out/broken] rc o
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set tt_27_1v80,ss_m40_1v62,fs_m40_1v62 -dut tests/cases/latch/latch_nofb.spice -jobs $J -out $out/broken] rc o
     if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
     set d [meas_of $out/broken/bench_pattern.sch.meas latch_pattern]
-    set ok [expr {[dict size $d] == 2}]
+    set ok [expr {[dict size $d] == 3}]
     dict for {c v} $d {if {$v <= 0} {set ok 0}}
     list $ok "feedback inverter removed: errors per corner $d (must be > 0)"
+}
+
+# The disturb of bench_pattern (D held DISTURB_V beyond the rail during the hold) must sit between
+# what the static latch survives and what the dynamic (broken-feedback) latch survives, at the
+# weakest corners of each: bench_disturb sweeps dv 0..0.8 V per corner.
+proc bench_dv {} {
+    set fh [open blocks/latch/bench_pattern.spice]; set t [read $fh]; close $fh
+    if {![regexp -line {^\.param .*\mdv=([0-9.]+)} $t - dv]} {error "no dv= in bench_pattern.spice"}
+    return $dv
+}
+::t::case disturb-margin {
+    set dv [bench_dv]
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_disturb.spice -set tt_27_1v80,ff_85_1v62,sf_85_1v62 -jobs $J -out $out/dist] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_disturb.spice -set tt_27_1v80,fs_m40_1v62 -dut tests/cases/latch/latch_nofb.spice -jobs $J -out $out/distnofb] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+    set okv [meas_of $out/dist/bench_disturb.sch.data.tsv disturb_ok_v]
+    set failn [meas_of $out/distnofb/bench_disturb.sch.data.tsv disturb_fail_v]
+    set ok [expr {[dict size $okv] == 3 && [dict size $failn] == 2}]
+    dict for {c v} $okv {if {$v <= $dv} {set ok 0}}
+    dict for {c v} $failn {if {$v <= 0 || $v > $dv} {set ok 0}}
+    list $ok "bench dv $dv V; static latch holds up to (must be > dv): $okv; dynamic latch fails from (must be <= dv): $failn"
 }
 
 ::t::case idd {
