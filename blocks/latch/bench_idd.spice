@@ -11,6 +11,10 @@
 {{DUT}}
 .temp {{TEMP}}
 .param vdd={{VDD}}
+* gmin 1e-15 (default 1e-12): the default shunts every junction with 1 pS, which at 1.8 V adds
+* ~0.06 nA of non-physical supply current to this bank (tt 27 C: 0.069 nA at 1e-12, 0.0112 at 1e-15,
+* 0.0111 at 1e-16).
+.option gmin=1e-15
 VA va 0 {vdd}
 VB vb 0 {vdd}
 VC vc 0 {vdd}
