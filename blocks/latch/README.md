@@ -17,45 +17,156 @@ Truth table / timing: WE = 1: transparent, Q follows D (the feedback is off, so 
 WE = 0: holds; D is ignored. D must be stable from before WE rises until after it falls (the bench
 uses a 100 ns WE pulse, D set 18 ns before, changed 50 ns after WE falls). Holding draws leakage only.
 
-Power-up: with WE low the bank comes up holding 0 (Q = 0, QB = 1). A first version without the MOS
-capacitors and with a 2/0.6 I1 pull-up came up at 1 for a 1 us ramp (the big pfet gate coupled X
-to VDD) and with D high on slow ramps: 10-30 wrong outputs per corner; the capacitors fixed it.
+Power-up: with WE low the bank is meant to come up holding 0 (Q = 0, QB = 1). A first version without
+the MOS capacitors and with a 2/0.6 I1 pull-up came up at 1 for a 1 us ramp (the big pfet gate
+coupled X to VDD) and with D high on slow ramps: 10-30 wrong outputs per corner; the capacitors
+fixed it on the schematic. **Open: the extracted layout does not always come up at 0 on a 1 us
+ramp at 27 C** (see Measured); the 1 ms ramp is clean everywhere.
 
 ## Benches (run from the repo root)
     tclsh flow/corners.tcl -bench blocks/latch/bench_pattern.spice -set short [-view pex]
-    tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short
-    tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set short
-    tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set ff_85_1v98,...   # DATA off typical
-- `bench_pattern.spice` (written by `gen_bench_pattern.tcl HOLD_US`, now 100000 us): 44 writes (codes
-  0..31, walking 1, walking 0, 01010, 10101); after each write D is complemented; Q and QB read 10 us
-  after WE falls and after a 100 ms hold; error = an output not within 20 % of its rail.
-  MEAS latch_pattern. The long hold is what makes a dynamic-only latch fail: with the feedback
-  inverter removed (`tests/cases/latch/latch_nofb.spice`) a 5 ms hold still gave 0 errors, 100 ms
-  gives 220 (tt 27, ss -40) and 440 (ff/fs 85).
+    tclsh flow/corners.tcl -bench blocks/latch/bench_disturb.spice -set short [-view pex] [-dut tests/cases/latch/latch_nofb.spice]
+    tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short        # or -set c1,c2,... (DATA)
+    tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set short [-view pex]
+    make latch      # suite, then pattern sch+pex, disturb and power-up over LATCHSET, idd
+- `bench_pattern.spice` (written by `gen_bench_pattern.tcl ?HOLD_US? ?DISTURB_V?`, now 100 us and
+  0.45 V): 44 writes (codes 0..31, walking 1, walking 0, 01010, 10101). After each write D is
+  complemented *and driven DISTURB_V beyond the rail* (VSS - 0.45 V where a 1 is stored,
+  VDD + 0.45 V where a 0 is stored) for the whole hold; Q and QB read 10 us after WE falls and
+  after the 100 us hold; error = an output not within 20 % of its rail. MEAS latch_pattern.
+  ~2 s of ngspice per corner (it was ~100 ms simulated hold per write before, the slowest part of CI).
+- `bench_disturb.spice`: the margin of that disturb. Code 10101 written, D complemented and driven
+  dv beyond the rail, 100 us hold, dv swept 0..0.8 V in 0.05 V steps; DATA disturb_ok_v (largest
+  passing dv) and disturb_fail_v (first failing dv).
 - `bench_idd.spice`: three banks holding 00000 / 11111 / 10101, supply current averaged over
-  0.9-1 ms; MEAS latch_idd (max, nA) at tt_27_1v80 only (the row is defined there;
-  other corners print DATA only, which flow/corners.tcl collects into the .data.tsv).
-- `bench_powerup.spice`: VDD ramps 1 us and 1 ms, D tied high or low, WE low; DATA powerup_errors.
+  0.9-1 ms, `.option gmin=1e-15`; MEAS latch_idd (max, nA) at tt_27_1v80 only (the row is defined
+  there; other corners print DATA, which flow/corners.tcl collects into the .data.tsv).
+- `bench_powerup.spice`: VDD ramps 1 us and 1 ms, D tied high or low, WE low; DATA powerup_errors
+  (4 banks x 5 bits x Q/QB = 40 outputs).
+
+## Disturb: why a static latch must pass and a dynamic one cannot
+A dynamic latch (feedback broken, `tests/cases/latch/latch_nofb.spice`: XMP3/XMN3 removed) keeps its
+bit only as charge on X (~20-40 fF: MOS cap, I1/buffer gates, junctions). The only thing that
+disturbs X while WE is low is leakage, mainly through the off write gate XMN4/XMP4 whose far side
+is D. With D at the rails that leakage is pA, and the old bench needed a 100 ms hold per write to
+see it (a 5 ms hold gave 0 errors). Driving D dv beyond the rail opposite the stored bit gives the
+off gate device a gate-source voltage of dv in the conducting direction (XMN4: gate WEI = 0,
+source D = -dv; XMP4: gate WEB = VDD, source D = VDD + dv), so its subthreshold current grows by
+exp(dv / (n kT/q)), ~1e4-1e6 for dv = 0.45 V (n ~ 1.5), to nA, and a floating X moves by volts
+within microseconds. A static latch holds X through the clocked feedback inverter I2, which is
+on (gate overdrive = the full supply, >= 1.62 V) and supplies uA-range restoring current (its
+weakest leg, the pull-up XMP3 0.42/2 in series with XMP2, is still in strong inversion); as long as
+dv stays below the write gate's threshold (0.5-0.7 V over the corners) its leakage stays far
+below that, so X moves by millivolts and the bit cannot flip. The bench therefore only asks for
+the property that defines a static latch: a restoring path stronger than a subthreshold leak.
+Measured (bench_disturb, 100 us hold, sch; pex identical at every corner):
+
+| corner | static latch holds up to / first fails at dv | dynamic latch holds up to / fails at dv |
+|---|---|---|
+| tt_m40_1v62 | 0.55 / 0.60 | 0.30 / 0.35 |
+| ss_m40_1v62 | 0.60 / 0.65 | 0.30 / 0.35 |
+| ff_m40_1v62 | 0.55 / 0.60 | 0.30 / 0.35 |
+| sf_m40_1v62 | 0.55 / 0.60 | 0.25 / 0.30 |
+| fs_m40_1v62 | 0.60 / 0.65 | 0.35 / 0.40 |
+| tt_85_1v62 | 0.55 / 0.60 | 0.15 / 0.20 |
+| ss_85_1v62 | 0.55 / 0.60 | 0.15 / 0.20 |
+| ff_85_1v62 | 0.50 / 0.55 | 0.15 / 0.20 |
+| sf_85_1v62 | 0.50 / 0.55 | 0.15 / 0.20 |
+| fs_85_1v62 | 0.55 / 0.60 | 0.20 / 0.25 |
+| tt_27_1v80 | 0.60 / 0.65 | 0.20 / 0.25 |
+
+The bench uses 0.45 V: 0.05 V inside the static latch's worst hold limit (ff/sf 85 C, where the
+write gate starts to conduct at 0.55 V) and 0.05 V above the dynamic latch's worst failure point
+(fs -40 C). The suite case `disturb-margin` re-measures both ends (static at tt_27, ff_85, sf_85;
+dynamic at tt_27, fs_m40) and fails if the bench's dv leaves that window. The detection does not
+rest on the simulator's gmin: with `.option gmin=1e-15` the dynamic latch still gives 440-880
+errors (fs/ss -40, tt 27, ff 85) and the static one 0 (ss -40, ff/sf 85), but the pattern bench
+then takes ~25 s per corner instead of ~2 s, so it keeps the default gmin.
 
 ## Measured (ngspice 45, libs.tech/combined)
-| figure | condition | value |
+latch_pattern, 0.45 V disturb, 100 us hold:
+
+| netlist | corners | errors |
 |---|---|---|
-| latch_pattern | tt_27_1v80 ss_m40_1v62 ff_85_1v62 fs_85_1v62 sf_m40_1v62, sch and pex | 0 errors |
-| latch_idd | tt_27_1v80 | 0.069 nA (00000), 0.054 (11111), 0.060 (10101) |
-| idd (DATA) | ff_85_1v98 / fs_85_1v98 / sf_85_1v98 / tt_85_1v80 / ss_m40_1v62 | 0.127 / 0.099 / 0.156 / 0.089 / 0.056 nA (rerun with the final netlist) |
-| power-up errors | tt_27_1v80 ss_m40_1v62 ff_85_1v62 fs_85_1v62 sf_m40_1v62 fs_m40_1v62 sf_85_1v62 | 0 |
-Full 135-corner pattern run: stopped for time after 31 corners, all 0 errors (11 of them at 1.62 V: tt/tt-ll/tt-hh at -40/27/85, ss_27, ss_m40); the other 104, including ff/fs/sf at -40/85 1.62 V other than those in the short set, not run yet.
+| latch.spice (sch) | LATCHSET (tt ss ff sf fs at -40 and 85 C, 1.62 V) + tt_27_1v80 | 0 at every corner |
+| extracted layout (pex, C-only) | same 11 corners | 0 at every corner |
+| latch_nofb.spice (feedback removed) | -40 C corners | 440 each |
+| latch_nofb.spice | 85 C corners | 880 (tt/ss/sf 85: 880, ff/fs 85: 880) |
+| latch_nofb.spice | tt_27_1v80 | 660 |
+
+(880 = 44 writes x 2 reads x 5 bits x Q/QB; 440 = one read or one direction lost.)
+Static latch at 0.4 V (the first setting): 0 errors at LATCHSET + tt_27_1v80, ff/fs/sf_85_1v98 (sch),
+LATCHSET + tt_27 (pex).
+
+latch_idd and holding current (nA, 00000 / 11111 / 10101, gmin 1e-15; DATA except tt_27_1v80):
+
+| corner | sch | pex |
+|---|---|---|
+| tt_27_1v80 (**latch_idd**, limit 0.25) | 0.0112 / 0.0058 / 0.0080 -> **0.0112** | 0.0092 / 0.0049 / 0.0066 -> **0.0092** |
+| tt_m40_1v62 | 0.0048 / 0.0029 / 0.0038 | 0.0009 / -0.0014 / -0.0002 |
+| ss_m40_1v62 | 0.0040 / 0.0024 / 0.0029 | 0.0001 / -0.0025 / -0.0015 |
+| ff_m40_1v62 | 0.0045 / 0.0025 / 0.0033 | 0.0013 / 0.0005 / 0.0002 |
+| sf_m40_1v62 | 0.0049 / 0.0039 / 0.0043 | 0.0008 / -0.0018 / -0.0009 |
+| fs_m40_1v62 | 0.0046 / 0.0020 / 0.0033 | 0.0022 / 0.0019 / 0.0012 |
+| tt_85_1v62 | 0.0236 / 0.0241 / 0.0239 | 0.0352 / 0.0355 / 0.0354 |
+| ss_85_1v62 | 0.0156 / 0.0152 / 0.0153 | 0.0287 / 0.0270 / 0.0277 |
+| ff_85_1v62 | 0.0380 / 0.0399 / 0.0391 | 0.0480 / 0.0505 / 0.0495 |
+| sf_85_1v62 | 0.0636 / 0.0623 / 0.0629 | 0.0763 / 0.0743 / 0.0751 |
+| fs_85_1v62 | 0.0098 / 0.0102 / 0.0100 | 0.0232 / 0.0225 / 0.0229 |
+| tt_85_1v80 | 0.0313 / 0.0281 / 0.0295 | 0.0418 / 0.0391 / 0.0402 |
+| ff_85_1v98 | 0.0639 / 0.0547 / 0.0584 | 0.0737 / 0.0655 / 0.0688 |
+| fs_85_1v98 | 0.0355 / 0.0224 / 0.0276 | 0.0454 / 0.0345 / 0.0389 |
+| sf_85_1v98 | 0.0937 / 0.0784 / 0.0840 | 0.1034 / 0.0894 / 0.0951 |
+| tt-ll_85_1v98 | 0.0506 / 0.0375 / 0.0425 | 0.0603 / 0.0490 / 0.0536 |
+
+The -40 C pex values (a few pA, some negative) are at the resolution of the 100 us average, not
+leakage. Before gmin was set, the same bench read 0.069 nA at tt_27_1v80 (and 0.056 nA at every
+-40 C corner): ~0.06 nA of that was the default gmin (1 pS per junction), not the circuit
+(tt_27_1v80: 0.0117 nA at gmin 1e-14, 0.0112 at 1e-15, 0.0111 at 1e-16).
+idd_code_held = 1 at every corner above.
+
+Power-up (DATA powerup_errors, 40 outputs; WE low, D high or low, VDD ramps 1 us and 1 ms):
+
+| netlist | corners | wrong outputs |
+|---|---|---|
+| sch | LATCHSET, tt_27_1v80, tt_m40_1v98, ff_85_1v98 | 0 at every corner |
+| pex | LATCHSET, tt_m40_1v98, ff_85_1v98 | 0 at every corner |
+| pex | ss_27_1v80, sf_27_1v80, tt_27_1v62, tt_m40_1v80, tt_85_1v80, sf_m40_1v80, fs_85_1v80, ss_m40_1v98 | 0 |
+| pex | tt_27_1v80 | **14** (1 us ramp: all 5 bits with D high, 2 bits with D low come up at 1) |
+| pex | ff_27_1v80 / fs_27_1v80 / tt_27_1v98 | **10 / 10 / 20** |
+
+So the power-up state is 0 on the schematic at every corner run, and on the extracted layout at
+-40 and 85 C and at 1.62 V, but **not at 27 C, 1.8-1.98 V with a 1 us supply ramp** on the layout
+(tt, ff, fs). The schematic has no junction areas (no ad/as) while the extracted devices do: the
+X-node drain junctions of the pfets (XMP3, XMP4, in the VDD nwell) couple X up on a fast ramp,
+which the 2/2 nfet MOS capacitor (off while X is low) does not outweigh. Not fixed (it needs a
+stronger skew and a new layout); the suite's powerup-zero case runs the schematic only.
 
 ## Layout
     magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl   # -> build/latch/
+    LATCH_OUTDIR=DIR magic ... blocks/latch/layout_latch.tcl                      # -> DIR
     tclsh flow/signoff/signoff.tcl build/latch latch_bank -steps drc,kdrc,lvs,pex
 Reads latch.spice, flattens it, one nf=1 gencell per device; pfet row on top (nwell, bk::guardring
 nwell VDD), nfet row below, a metal1 track channel between (left-edge packing: 6 tracks for 38
 nets), metal2 stubs from each terminal via1 to its track or to the VDD/VSS ring; bk::guardring psub
-VSS around all. Pins in the schematic's port order. 99.91 x 14.05 um = 1404 um2 (the area budget
-gives 1000 um2 to latch bank + decoder: over).
-Sign-off measured: Magic drc(full) 0, KLayout sky130A_mr feol/beol/offgrid 0 items, netgen LVS
-unique match (no property errors), PEX C-only 345 caps.
+VSS around all. Pins in the schematic's port order. 101.16 x 14.05 um = 1421 um2 (port tracks
+2.5 um longer at the right end for the top-level router; the area budget gives 1000 um2 to latch
+bank + decoder: over).
+Sign-off measured (suite run of this version): Magic drc(full) 0, KLayout sky130A_mr
+feol/beol/offgrid 0 items, netgen LVS unique match (no property errors), PEX C-only 337 caps.
 
-Test: `make test SUITES=latch` (tests/suites/latch.tcl, 10 cases): 5 min 25 s on a machine loaded
-by other jobs (load ~30 on 8 cores); the KLayout step and the three 5-corner pattern runs dominate.
+## Tests and planted faults
+`make test SUITES=latch` (tests/suites/latch.tcl, 11 cases: layout generate/drc/kdrc/lvs/pex,
+pattern sch and pex on the short set, pattern-catches-dynamic-latch (latch_nofb at tt_27, ss_m40,
+fs_m40, must be > 0), disturb-margin, idd, powerup-zero). Jobs = $NPROC (default 3).
+Time, NPROC=2, no taskset, machine shared with other helpers (load 15-25 on 8 cores): 1 min 19 s
+(disturb bench 0.4 V version) and 4 min 12 s (final version, while I ran other corner sets
+beside it). Single-job ngspice time per deck on the same machine: pattern 1.7-2.6 s per corner,
+power-up 0.7-0.9 s, idd 0.5 s; 20 decks in total ~28 s, plus ~10 s layout and sign-off. A run with
+`taskset -c 0,1` could not be measured: other helpers' jobs were pinned to the same two cores
+(21 min wall for the same suite).
+Planted faults (tests/faults/latch*.fault, run by flow/faults.tcl and the faults suite):
+- `latch_layout_missized`: XB0/XMN1 (nfet 0.42/2, device 5 of the flat layout) redrawn W 0.84 in the
+  layout only -> LVS "Property errors" (netgen: w 0.84 vs 0.42, B0/MN1). Caught.
+- `latch_sch_nofb`: XMP3/XMN3 deleted from latch_bit -> latch_pattern FAIL at tt_27_1v80 (440),
+  ss_m40_1v62 (440), ff_85_1v62 (880). Caught.
