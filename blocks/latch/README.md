@@ -52,7 +52,8 @@ is D. With D at the rails that leakage is pA, and the old bench needed a 100 ms 
 see it (a 5 ms hold gave 0 errors). Driving D dv beyond the rail opposite the stored bit gives the
 off gate device a gate-source voltage of dv in the conducting direction (XMN4: gate WEI = 0,
 source D = -dv; XMP4: gate WEB = VDD, source D = VDD + dv), so its subthreshold current grows by
-exp(dv / (n kT/q)), ~1e4-1e6 for dv = 0.45 V (n ~ 1.5), to nA, and a floating X moves by volts
+exp(dv / (n kT/q)): for dv = 0.45 V and n ~ 1.5 about 2e4 at 85 C, 1e5 at 27 C, 3e6 at -40 C,
+so a floating X moves by volts
 within microseconds. A static latch holds X through the clocked feedback inverter I2, which is
 on (gate overdrive = the full supply, >= 1.62 V) and supplies uA-range restoring current (its
 weakest leg, the pull-up XMP3 0.42/2 in series with XMP2, is still in strong inversion); as long as
@@ -137,10 +138,17 @@ Power-up (DATA powerup_errors, 40 outputs; WE low, D high or low, VDD ramps 1 us
 
 So the power-up state is 0 on the schematic at every corner run, and on the extracted layout at
 -40 and 85 C and at 1.62 V, but **not at 27 C, 1.8-1.98 V with a 1 us supply ramp** on the layout
-(tt, ff, fs). The schematic has no junction areas (no ad/as) while the extracted devices do: the
-X-node drain junctions of the pfets (XMP3, XMP4, in the VDD nwell) couple X up on a fast ramp,
-which the 2/2 nfet MOS capacitor (off while X is low) does not outweigh. Not fixed (it needs a
-stronger skew and a new layout); the suite's powerup-zero case runs the schematic only.
+(tt, ff, fs). Cause not pinned down; what was measured at tt_27_1v80 (1 us ramp):
+- schematic with layout-like junction areas added (ad/as/pd/ps of every device): 0 errors, so the
+  junctions alone do not do it;
+- extracted netlist without the top-level routing capacitances (device subcircuit caps kept):
+  20 errors; without every extracted capacitance: 0 errors. The device-level extracted caps
+  (< 1 fF each: poly to substrate/nwell, S/D to substrate) are enough to tip it.
+A race this sensitive (sub-fF, and non-monotonic in temperature: -40 and 85 C pass) means the
+power-up skew (MOS caps on X and QBI, weak I2 pull-up) has no margin against the write gate and
+the WE buffer (WEB/WEI) settling during a fast ramp; the likely fix is a power-up skew on the
+WE buffer (WEB held to VDD, WEI to VSS while the supply ramps) and/or larger skew capacitors,
+with a new layout. Not fixed here; the suite's powerup-zero case runs the schematic only.
 
 ## Layout
     magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl   # -> build/latch/
