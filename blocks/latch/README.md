@@ -51,15 +51,27 @@ disturbs X while WE is low is leakage, mainly through the off write gate XMN4/XM
 is D. With D at the rails that leakage is pA, and the old bench needed a 100 ms hold per write to
 see it (a 5 ms hold gave 0 errors). Driving D dv beyond the rail opposite the stored bit gives the
 off gate device a gate-source voltage of dv in the conducting direction (XMN4: gate WEI = 0,
-source D = -dv; XMP4: gate WEB = VDD, source D = VDD + dv), so its subthreshold current grows by
-exp(dv / (n kT/q)): for dv = 0.45 V and n ~ 1.5 about 2e4 at 85 C, 1e5 at 27 C, 3e6 at -40 C,
-so a floating X moves by volts
-within microseconds. A static latch holds X through the clocked feedback inverter I2, which is
-on (gate overdrive = the full supply, >= 1.62 V) and supplies uA-range restoring current (its
-weakest leg, the pull-up XMP3 0.42/2 in series with XMP2, is still in strong inversion); as long as
-dv stays below the write gate's threshold (0.5-0.7 V over the corners) its leakage stays far
-below that, so X moves by millivolts and the bit cannot flip. The bench therefore only asks for
-the property that defines a static latch: a restoring path stronger than a subthreshold leak.
+source D = -dv; XMP4: gate WEB = VDD, source D = VDD + dv), so its current grows roughly by
+exp(dv / (n kT/q)) (n ~ 1.5: ~2e4 at 85 C, 1e5 at 27 C, 3e6 at -40 C for 0.45 V). A floating X
+then moves by volts within the hold: 23 nA on ~30 fF is ~0.8 V/us.
+A static latch holds X through the clocked feedback inverter I2, which is on with the full supply
+on its gates and sources a restoring current that a leak must exceed to move X. Measured with a
+DC operating point (one-off deck, not kept), 1.62 V, devices alone (combined library), X held 0.3 V from its rail,
+dv = 0.45 V:
+
+| corner | I2 pull-up leg (XMP2 1/0.6 + XMP3 0.42/2) | XMN4 leak (D = -0.45 V, X at VDD) | I2 pull-down leg | XMP4 leak (D = VDD + 0.45 V, X at 0) |
+|---|---|---|---|---|
+| ss -40 C | 2.13 uA | 35 nA | 51.7 uA | 0.004 nA |
+| fs -40 C | 2.66 uA | 23 nA | 53.7 uA | 0.026 nA |
+| tt 27 C | 2.22 uA | 221 nA | 42.5 uA | 0.50 nA |
+| ff 85 C | 2.41 uA | 656 nA | 37.7 uA | 9.6 nA |
+| fs 85 C | 2.34 uA | 234 nA | 32.7 uA | 18.8 nA |
+| sf 85 C | 1.94 uA | 824 nA | 36.2 uA | 2.5 nA |
+
+So at 0.45 V the restoring current exceeds the disturb by 2.3x (sf 85 C, stored 1: the weak
+pull-up against XMN4) to >1000x; a latch whose restoring path cannot beat a few hundred nA of
+off-device leakage is not a static latch in any useful sense. The stored-1 side is the limit
+(XMN4 near its threshold at 85 C), which is where the static latch fails first in the sweep.
 Measured (bench_disturb, 100 us hold, sch; pex identical at every corner):
 
 | corner | static latch holds up to / first fails at dv | dynamic latch holds up to / fails at dv |
