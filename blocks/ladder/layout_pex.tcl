@@ -45,6 +45,31 @@ if {![regexp -line "^\\.subckt\\s+(${cell}_rcflat|$cell)\\s+(.*)\$" $d line name
 if {[lsort $lpins] ne [lsort $cpins]} {die "pins differ: layout {$lpins} core reference {$cpins}"}
 set d [string map [list $line ".subckt $cell [join $cpins { }]"] $d]
 set d [regsub -all -line "^\\.ends\\s+$name\\s*$" $d ".ends"]
+# Capacitors on nodes that nothing but capacitors touch (ext2spice -hierarchy writes parent-level
+# coupling caps to ladder-cell internal nodes it does not export as subckt pins): those nodes float,
+# and a DC operating point is singular. Dropped and counted.
+proc floating_caps {d} {
+    set cur ""; set x {}; set out {}; set nd 0
+    set lines [split $d \n]
+    foreach l $lines {
+        if {[regexp {^\.subckt (\S+) (.*)} $l - cur p]} {foreach n $p {dict set x $cur,$n 1}; continue}
+        if {[string match .ends* $l]} {set cur ""; continue}
+        if {$cur ne "" && [string match X* $l]} {foreach n [lrange $l 1 end-1] {dict set x $cur,$n 1}}
+    }
+    set cur ""
+    foreach l $lines {
+        if {[regexp {^\.subckt (\S+)} $l - cur]} {lappend out $l; continue}
+        if {[string match .ends* $l]} {set cur ""; lappend out $l; continue}
+        if {$cur ne "" && [string match C* $l]} {
+            set fl 0
+            foreach n [lrange $l 1 2] {if {$n ne "0" && ![dict exists $x $cur,$n]} {set fl 1}}
+            if {$fl} {incr nd; continue}
+        }
+        lappend out $l
+    }
+    return [list [join $out \n] $nd]
+}
+lassign [floating_caps $d] d ndrop
 writef $rc $d
 
 # hybrid ladder_all: core devices of ladder_n1 -> Xcore
@@ -68,4 +93,4 @@ append txt "* ---- R+C extraction of $cell (flow/signoff/signoff.tcl -steps pex)
 append txt $d
 writef $out $txt
 set nr [regexp -all -line {^R} $d]; set nc [regexp -all -line {^C} $d]
-puts "layout_pex: $out (ladder_n1 core extracted: $nr R, $nc C; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
+puts "layout_pex: $out (ladder_n1 core extracted: $nr R, $nc C, $ndrop C on floating nodes dropped; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
