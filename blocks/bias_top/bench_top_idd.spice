@@ -10,7 +10,12 @@
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4
-.option noopiter
+* Each .op is checked. ngspice's fall-back "transient op" (after failed gmin and source stepping)
+* returned non-physical states it called converged: iref node s at -0.95 V, idd 18-45 uA
+* (ss_85_1v62, ss-hh_27_1v98 with gmin stepping) or idd -6.5 uA (sf-hh_m40_1v62 with source
+* stepping), and a failed attempt poisons the next .op's starting point. So per code: `reset`
+* (fresh state), .op with the default dynamic gmin stepping; when the supply current is outside
+* 1 nA .. 2 uA, .op again with source stepping only (gminsteps=0); still outside -> 1e6 (fails).
 .temp {{TEMP}}
 .param vdd={{VDD}}
 VDD vdd 0 {vdd}
@@ -27,6 +32,7 @@ X1 vdd 0 d0 d1 d2 d3 d4 we o o o o o o o o o o o o o o o o bias_top
 .nodeset v(x1.xref.s)=0.063 v(x1.xref.x2)=0.17 v(x1.xref.g)=1.2 v(x1.xref.e)=0.62 v(x1.xref.r2)=0.61 v(x1.xref.pg)=0.95
 .control
 set vdd = {{VDD}}
+let nbad = 0
 let imax = 0
 let codes = vector(3)
 let codes[1] = 16
@@ -39,12 +45,34 @@ while k < 3
   let b2 = floor(c/4) % 2
   let b3 = floor(c/8) % 2
   let b4 = floor(c/16) % 2
+  reset
   alter vd0 = $&b0*$vdd
   alter vd1 = $&b1*$vdd
   alter vd2 = $&b2*$vdd
   alter vd3 = $&b3*$vdd
   alter vd4 = $&b4*$vdd
   op
+  let idd = -i(vdd)*1e9
+  let bad = 0
+  if idd < 1
+    let bad = 1
+  end
+  if idd > 2000
+    let bad = 1
+  end
+  if bad = 1
+    option gminsteps=0
+    op
+    let idd = -i(vdd)*1e9
+    let bad = 0
+    if idd < 1
+      let bad = 1
+    end
+    if idd > 2000
+      let bad = 1
+    end
+  end
+  let nbad = nbad + bad
   let idd = -i(vdd)*1e9
   let itaps = -i(vo)*1e9
   let ipt = v(x1.iptat)
@@ -57,6 +85,10 @@ while k < 3
   end
   let k = k + 1
 end
+if nbad > 0
+  let imax = 1e6
+end
+echo DATA bad_ops $&nbad
 echo DATA idd_max_na $&imax
 echo MEAS idd_max $&imax
 strcmp ntyp {{COND}} tt_27_1v80

@@ -9,7 +9,12 @@
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4
-.option noopiter
+* Each .op is checked. ngspice's fall-back "transient op" (after failed gmin and source stepping)
+* returned non-physical states it called converged: iref node s at -0.95 V, idd 18-45 uA
+* (ss_85_1v62, ss-hh_27_1v98 with gmin stepping) or idd -6.5 uA (sf-hh_m40_1v62 with source
+* stepping), and a failed attempt poisons the next .op's starting point. So per code: `reset`
+* (fresh state), .op with the default dynamic gmin stepping; when the supply current is outside
+* 1 nA .. 2 uA, .op again with source stepping only (gminsteps=0); still outside -> 1e6 (fails).
 .temp {{TEMP}}
 .param vdd={{VDD}}
 VDD vdd 0 {vdd}
@@ -42,6 +47,7 @@ X1 vdd 0 d0 d1 d2 d3 d4 we a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 bias_
 .nodeset v(x1.xref.s)=0.063 v(x1.xref.x2)=0.17 v(x1.xref.g)=1.2 v(x1.xref.e)=0.62 v(x1.xref.r2)=0.61 v(x1.xref.pg)=0.95
 .control
 set vdd = {{VDD}}
+let nbad = 0
 * descent from mid-code (the worst error is convex in the code, blocks/ladder/README.md): 16, then 17
 * or 15, then on in the better direction while the worst error falls
 let best = 1e9
@@ -58,12 +64,34 @@ while done = 0
   let b2 = floor(c/4) % 2
   let b3 = floor(c/8) % 2
   let b4 = floor(c/16) % 2
+  reset
   alter vd0 = $&b0*$vdd
   alter vd1 = $&b1*$vdd
   alter vd2 = $&b2*$vdd
   alter vd3 = $&b3*$vdd
   alter vd4 = $&b4*$vdd
   op
+  let idd = -i(vdd)*1e9
+  let bad = 0
+  if idd < 1
+    let bad = 1
+  end
+  if idd > 2000
+    let bad = 1
+  end
+  if bad = 1
+    option gminsteps=0
+    op
+    let idd = -i(vdd)*1e9
+    let bad = 0
+    if idd < 1
+      let bad = 1
+    end
+    if idd > 2000
+      let bad = 1
+    end
+  end
+  let nbad = nbad + bad
   let nops = nops + 1
   let wa = 0
   let ws = 0
@@ -121,6 +149,10 @@ while done = 0
     let done = 1
   end
 end
+if nbad > 0
+  let beste = 1e6
+end
+echo DATA bad_ops $&nbad
 echo MEAS ratio_sys $&beste top_n1:%c
 echo DATA code_best $&bestc
 echo DATA ops $&nops

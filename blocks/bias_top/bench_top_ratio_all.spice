@@ -9,7 +9,12 @@
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4
-.option noopiter
+* Each .op is checked. ngspice's fall-back "transient op" (after failed gmin and source stepping)
+* returned non-physical states it called converged: iref node s at -0.95 V, idd 18-45 uA
+* (ss_85_1v62, ss-hh_27_1v98 with gmin stepping) or idd -6.5 uA (sf-hh_m40_1v62 with source
+* stepping), and a failed attempt poisons the next .op's starting point. So per code: `reset`
+* (fresh state), .op with the default dynamic gmin stepping; when the supply current is outside
+* 1 nA .. 2 uA, .op again with source stepping only (gminsteps=0); still outside -> 1e6 (fails).
 .temp {{TEMP}}
 .param vdd={{VDD}}
 VDD vdd 0 {vdd}
@@ -53,6 +58,7 @@ XO3 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b1 n3b2 n3b3 n3b4 n3b5 n3b6 n
 .nodeset v(x3.xref.s)=0.063 v(x3.xref.x2)=0.17 v(x3.xref.g)=1.2 v(x3.xref.e)=0.62 v(x3.xref.r2)=0.61 v(x3.xref.pg)=0.95
 .control
 set vdd = {{VDD}}
+let nbad = 0
 let best = vector(3)
 let bestc = vector(3)
 let beste = vector(3)
@@ -66,12 +72,34 @@ while c < 32
   let b2 = floor(c/4) % 2
   let b3 = floor(c/8) % 2
   let b4 = floor(c/16) % 2
+  reset
   alter vd0 = $&b0*$vdd
   alter vd1 = $&b1*$vdd
   alter vd2 = $&b2*$vdd
   alter vd3 = $&b3*$vdd
   alter vd4 = $&b4*$vdd
   op
+  let idd = -i(vdd)*1e9
+  let bad = 0
+  if idd < 1
+    let bad = 1
+  end
+  if idd > 2000
+    let bad = 1
+  end
+  if bad = 1
+    option gminsteps=0
+    op
+    let idd = -i(vdd)*1e9
+    let bad = 0
+    if idd < 1
+      let bad = 1
+    end
+    if idd > 2000
+      let bad = 1
+    end
+  end
+  let nbad = nbad + bad
   foreach n 1 2 3
     let r0 = 2^(1/$n)
     let wa = 0
@@ -95,9 +123,13 @@ while c < 32
   end
   let c = c + 1
 end
+echo DATA bad_ops $&nbad
 foreach n 1 2 3
   let nn = $n - 1
   let e = beste[nn]
+  if nbad > 0
+    let e = 1e6
+  end
   let cc = bestc[nn]
   echo MEAS ratio_sys $&e top_n{$n}:%c
   echo DATA code_n{$n} $&cc
