@@ -71,7 +71,8 @@ proc flatten {subs sub prefix map} {
     }
     return $out
 }
-set spice [file join $root blocks latch latch.spice]
+# env LATCH_SPICE overrides the schematic (experiments; the committed layout is drawn from latch.spice)
+set spice [expr {[info exists env(LATCH_SPICE)] ? [file normalize $env(LATCH_SPICE)] : [file join $root blocks latch latch.spice]}]
 if {[catch {
     set subs [read_spice $spice]
     if {![dict exists $subs $cell]} {error "no .subckt $cell in $spice"}

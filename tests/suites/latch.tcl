@@ -1,6 +1,6 @@
 # Trim latch bank (blocks/latch): layout sign-off, pattern bench (sch + pex, short set), a planted
 # dynamic-only latch caught (over-rail D disturb, see blocks/latch/README.md), the disturb margin, static
-# supply current, power-up state. ~1.5 min on 2 jobs (NPROC).
+# supply current, power-up state (schematic and extracted layout). ~2-3.5 min on 2 jobs (NPROC) on a shared machine.
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
 set out build/test/latch
@@ -92,4 +92,14 @@ proc bench_dv {} {
     if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
     set d [meas_of $out/pu/bench_powerup.sch.data.tsv powerup_errors]
     list [expr {[dict size $d] == 7 && [all_zero $d]}] "outputs not at 0 after the VDD ramp, per corner: $d"
+}
+
+# Power-up on the extracted layout: the short set plus the 27 C corners where the layout with 2/2
+# skew capacitors came up at 1 on the 1 us ramp (tt 14, ff 10, tt_27_1v98 20 wrong outputs).
+::t::case powerup-zero-pex {
+    set cs tt_27_1v80,ss_m40_1v62,ff_85_1v62,fs_85_1v62,sf_m40_1v62,ff_27_1v80,fs_27_1v80,tt_27_1v98
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set $cs -view pex -jobs $J -out $out/pupex] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+    set d [meas_of $out/pupex/bench_powerup.pex.data.tsv powerup_errors]
+    list [expr {[dict size $d] == 8 && [all_zero $d]}] "extracted layout, outputs not at 0 after the VDD ramp, per corner: $d"
 }
