@@ -29,7 +29,7 @@ namespace eval lad {
     variable fingerw 15.0   ;# finger width of cascodes and masters (one row of fingers)
     variable tapw 7.5       ;# finger width of the tap devices (2x2 common centroid: two rows; at
                             ;# 15 um fingers the array centre is > 15 um from the ring, LU.2)
-    variable rowsR 8        ;# rows of the ladder cell
+    variable ladw 170.0     ;# target width of the ladder cell (um): rows = ceil(units x pitch / ladw)
 
     # --- netlist reading ---------------------------------------------------------------------
     proc readsch {sch name} {
@@ -100,6 +100,8 @@ namespace eval lad {
         foreach n [dict get $taps $L] {lappend map T$L$j $n; incr j}
     }
     lappend map VSS $sub
+    set M [tcl::mathop::+ {*}[dict get $segs A]]
+    variable rowsR [expr {max(1, min(32, int(ceil(2.0*$M*([dict get $S uw] + 0.48) / $ladw))))}]
     variable ntap [llength [dict get $taps A]]
     lappend cells [list inst Xlad cell ${cell}_lad gen ladder \
         params [list units [dict get $segs A] w [dict get $S uw] l [dict get $S ul] interleave 1 rows $rowsR tapext 1.5 ndummy 1 subnet VSS dummynet VSS] \
