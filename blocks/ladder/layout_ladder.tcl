@@ -20,12 +20,20 @@ set _root [file normalize [file join $_here .. ..]]
 if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     # ---------------- tclsh wrapper ----------------
     set N 1
-    if {[lindex $argv 0] eq "-N"} {set argv [lassign $argv - N]}
+    set part core
+    while {[string match -* [lindex $argv 0]]} {
+        switch -- [lindex $argv 0] {
+            -N {set argv [lassign $argv - N]}
+            -part {set argv [lassign $argv - part]}
+            default {puts stderr "layout_ladder: unknown option [lindex $argv 0]: legal -N, -part"; exit 2}
+        }
+    }
+    if {$part ni {core inp}} {puts stderr "layout_ladder: parameter part=$part out of range: legal core, inp"; exit 1}
     if {![string is integer -strict $N] || $N < 1 || $N > 3} {
         puts stderr "layout_ladder: parameter N=$N out of range: legal 1..3"; exit 1
     }
     if {[llength $argv] > 1} {puts stderr "usage: tclsh blocks/ladder/layout_ladder.tcl ?-N 1|2|3? ?OUTDIR?"; exit 2}
-    set cell ladder_n${N}_core
+    set cell ladder_n${N}_$part
     set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $_root build ladder_lay $cell]}]]
     if {[string first [file join $_root build]/ $out/] != 0} {
         puts stderr "layout_ladder: parameter OUTDIR=$out out of range: legal a directory under [file join $_root build]"
@@ -42,6 +50,7 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     set t0 [clock milliseconds]
     set env(LADDER_OUTDIR) $tmp
     set env(LADDER_N) $N
+    set env(LADDER_PART) $part
     catch {exec magic -dnull -noconsole -rcfile [file join $_root kit magicrc] [info script] < /dev/null > [file join $tmp layout.log] 2>@1}
     if {![file exists [file join $tmp _ok]]} {
         set msg "magic ended without result"

@@ -22,7 +22,12 @@ namespace eval lad {
     if {![string is integer -strict $N] || $N < 1 || $N > 3} {
         error "layout_plan: parameter N=$N out of range: legal 1..3"
     }
-    variable cell ladder_n${N}_core
+    # part: core (ladders, taps, cascodes, masters) | inp (input nfet mirror XNI/XNO and its lvt
+    # cascodes XNIC/XNOC at IIN; first piece of the trim cell, see lad::inp below)
+    variable part core
+    if {[info exists ::env(LADDER_PART)]} {set part $::env(LADDER_PART)}
+    if {$part ni {core inp}} {error "layout_plan: parameter part=$part out of range: legal core, inp"}
+    variable cell ladder_n${N}_$part
     variable sch [file join $bk::root build ladder ladder_n$N.spice]
     if {[info exists ::env(LADDER_SCH)]} {set sch [file normalize $::env(LADDER_SCH)]}
     variable full ladder_n$N
@@ -163,8 +168,8 @@ namespace eval lad {
         }
         # the ladder tap nodes too (the benches probe the tap gates, e.g. v(x1.a_g7) - v(x1.a_g0),
         # and the extracted core must keep them as nodes of the parent)
-        variable taps
-        foreach L {A B} {foreach nd [dict get $taps $L] {if {$nd ni $pins} {lappend pins $nd}}}
+        variable taps; variable part
+        if {$part eq "core"} {foreach L {A B} {foreach nd [dict get $taps $L] {if {$nd ni $pins} {lappend pins $nd}}}}
         set txt "* ladder distributor core cut by blocks/ladder/layout_plan.tcl out of the schematic (devices [llength $coredevs])\n"
         append txt ".subckt $cell [join $pins { }]\n"
         foreach n $coredevs {
@@ -194,5 +199,34 @@ namespace eval lad {
     # channel 0: taps 0,1 below, 2,3 above; channel 1: taps 4,5 below, 6,7 above; channel 2:
     # the cascodes below, the masters and the ladder cell above (its ports route down into it)
     lappend rows [lrange $tp 0 1] [lrange $tp 2 3] [lrange $tp 4 5] [lrange $tp 6 end] $cs [list Xm Xlad]
+
+    # --- part inp: input nfet mirror and its lvt cascodes (replaces the core plan) ----------------
+    # XNI / XNO (same W/L, gate and source shared): one bk::mirror 1:1 (ABBA, no diode: the gate is
+    # IIN, not the drain; two fingers of W/2 per device). XNIC / XNOC (lvt cascodes, different sources): one bk::mirror each, the
+    # device in four fingers of W/4 on one drain (netgen merges them), like the core cascodes.
+    if {$part eq "inp"} {
+        set cells {}; set coredevs {}
+        set a [dev $S XNI]; set b [dev $S XNO]
+        foreach key {w l} {if {[prop $a $key] != [prop $b $key]} {error "layout_plan: XNI / XNO differ in $key"}}
+        lassign [dict get $a nodes] dA gA sA bA
+        lassign [dict get $b nodes] dB gB sB bB
+        if {$gA ne $gB || $sA ne $sB || $bA ne $bB} {error "layout_plan: XNI / XNO do not share gate, source and bulk"}
+        if {![string match *nfet_01v8 [dict get $a model]]} {error "layout_plan: XNI is not an nfet_01v8"}
+        lappend cells [list inst Xni cell ${cell}_ni gen mirror \
+            params [list dev nfet w [expr {[prop $a w]/2.0}] l [prop $a l] nf 2 mult 1,1 diode 0] \
+            map [list D0 $dA D1 $dB G $gA S $sA B $bA] note "input mirror XNI / XNO"]
+        lappend coredevs XNI XNO
+        foreach {n i} {XNIC XcI XNOC XcO} {
+            set c [dev $S $n]
+            if {![string match *nfet_01v8_lvt [dict get $c model]]} {error "layout_plan: $n is not an nfet_01v8_lvt"}
+            if {[prop $c m 1] != 1} {error "layout_plan: $n has m != 1"}
+            lassign [dict get $c nodes] d g s bb
+            lappend cells [list inst $i cell ${cell}_[string tolower $i] gen mirror \
+                params [list dev nfet_lvt w [expr {[prop $c w]/4.0}] l [prop $c l] nf 2 mult 1,1 diode 0] \
+                map [list D0 $d D1 $d G $g S $s B $bb] note "input cascode $n"]
+            lappend coredevs $n
+        }
+        set rows [list {Xni} {XcI XcO}]
+    }
     variable pins {}
 }

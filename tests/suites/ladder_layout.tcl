@@ -2,7 +2,8 @@
 # ladders A/B, 16 taps, cascodes, masters): generate from build/ladder/ladder_n1.spice, sign off
 # (Magic DRC, KLayout DRC, strict netgen LVS against the core cut out of the schematic + kit
 # dummies, structure check of every kit ring and dummy, a planted ring deletion that must be
-# caught), area. The DAC, decoder and input pfets are not drawn yet (see layout_plan.tcl).
+# caught), area. Then the trim cell's input stage (cases inp-*); the DAC,
+# switches, decoder and input pfets are not drawn yet (see layout_plan.tcl).
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
 set N 1
@@ -19,6 +20,59 @@ proc step {s} {
 ::t::case schematic {
     lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl] rc out
     list [expr {$rc == 0 && [file exists build/ladder/ladder_n$N.spice]}] [lindex [split [string trim $out] \n] end]
+}
+# ---- input stage of the trim cell (layout_ladder.tcl -part inp: XNI/XNO mirror, XNIC/XNOC lvt
+# cascodes; the DAC, switches and decoder are not drawn yet): generate, DRC, KLayout DRC, strict LVS,
+# structure, and a planted reference fault (XNO drawn W=4, reference says W=5) that LVS must catch.
+set icell ladder_n${N}_inp
+set idir build/ladder_lay/$icell
+proc istep {s {d ""} {c ""}} {
+    global idir icell
+    if {$d eq ""} {set d $idir; set c $icell}
+    lassign [::t::run tclsh flow/signoff/signoff.tcl $d $c -steps $s] rc out
+    set line [lindex [split [string trim $out] \n] end]
+    return [list [expr {$rc == 0 && [string match "$s *PASS*" $line]}] $line]
+}
+set igen [::t::case inp-generate {
+    lassign [::t::run tclsh blocks/ladder/layout_ladder.tcl -N $N -part inp $idir] rc out
+    list [expr {$rc == 0 && [file exists $idir/$icell.mag]}] [lindex [split [string trim $out] \n] end]
+}]
+if {$igen} {
+    ::t::case inp-cut {
+        set ref [readf $idir/$icell.ref.spice]
+        set s [string map {"\n+" " "} [readf build/ladder/ladder_n$N.spice]]
+        set miss {}
+        foreach d {XNI XNO XNIC XNOC} {
+            set l [string trim [lindex [regexp -inline -line "^$d\\s.*$" $s] 0]]
+            if {$l eq "" || [string first $l $ref] < 0} {lappend miss $d}
+        }
+        list [expr {![llength $miss]}] "input devices missing from the reference: [llength $miss] $miss"
+    }
+    ::t::case inp-drc  {istep drc}
+    ::t::case inp-kdrc {istep kdrc}
+    ::t::case inp-lvs  {istep lvs}
+    ::t::case inp-structure {
+        lassign [::t::run tclsh kit/structure.tcl $idir $icell] rc out
+        list [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+    }
+    ::t::case inp-lvs-fault {
+        set fd build/ladder_lay/fault_inp
+        file delete -force $fd; file copy $idir $fd
+        set r [readf $fd/$icell.ref.spice]
+        set r2 [regsub -line {^(XNO\s.*\sW=)4(\s)} $r {\15\2}]
+        if {$r2 eq $r} {return [list 0 "could not plant the fault (no XNO W=4 line)"]}
+        set fh [open $fd/$icell.ref.spice w]; puts -nonewline $fh $r2; close $fh
+        lassign [istep lvs $fd $icell] ok line
+        file delete -force $fd
+        list [expr {!$ok}] "XNO W=4 -> 5 in the reference: $line"
+    }
+    ::t::case inp-area {
+        set d [readf $idir/${icell}_area.data]
+        set f [split [lindex [split $d \n] 0] \t]
+        list [expr {[lindex $f 0] eq "area" && [lindex $f 2] > 0}] "[lindex $f 2] mm2 ([string trim [lindex [split $d \n] 1]])"
+    }
+} else {
+    foreach c {inp-cut inp-drc inp-kdrc inp-lvs inp-structure inp-lvs-fault inp-area} {::t::record $c FAIL "no layout (inp generate failed)"}
 }
 set gen [::t::case generate {
     lassign [::t::run tclsh blocks/ladder/layout_ladder.tcl -N $N $dir] rc out
