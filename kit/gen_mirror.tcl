@@ -1,6 +1,6 @@
 # Common-centroid current mirror (kit generator contract, docs/conventions.md).
 #   bk::mirror CELL ?key value ...?
-#     dev    nfet|nfet_lvt|pfet  nfet_01v8, nfet_01v8_lvt or pfet_01v8
+#     dev    nfet|nfet_lvt|pfet|pfet_lvt  nfet_01v8, nfet_01v8_lvt, pfet_01v8 or pfet_01v8_lvt (l >= 0.35)
 #     w l    um                  unit device width / length (w >= 0.42, l >= 0.15)
 #     nf     1..8                fingers of a unit device (each finger is drawn as its own nf=1 device)
 #     mult   {m0 m1 ...}|m0,m1,.. integer multiples of the unit for D0 (reference) D1 .. Dk, 1..16 each
@@ -24,7 +24,7 @@ namespace eval bk {
 # Create (once per cell) an nf=1 gencell of DEV with gate contact on top (up) or bottom,
 # remove the instance, and return {name chan pc bbox} of the prototype in its own coordinates.
 proc bk::_cc_proto {cell dev w l pos} {
-    set mdev [dict get {nfet sky130_fd_pr__nfet_01v8 nfet_lvt sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8} $dev]
+    set mdev [dict get {nfet sky130_fd_pr__nfet_01v8 nfet_lvt sky130_fd_pr__nfet_01v8_lvt pfet sky130_fd_pr__pfet_01v8 pfet_lvt sky130_fd_pr__pfet_01v8_lvt} $dev]
     set before [cellname list children $cell]
     box values 0 0 0 0
     set topc [expr {$pos eq "top"}]
@@ -37,7 +37,7 @@ proc bk::_cc_proto {cell dev w l pos} {
     delete
     select clear
     load $name -silent
-    set ch [dict get {nfet nmos nfet_lvt nmoslvt pfet pmos} $dev]
+    set ch [dict get {nfet nmos nfet_lvt nmoslvt pfet pmos pfet_lvt pmoslvt} $dev]
     box values -1000000 -1000000 1000000 1000000
     select area $ch; set chan [select bbox]; select clear
     box values -1000000 -1000000 1000000 1000000
@@ -217,7 +217,7 @@ proc bk::_cc_finish {cell dev w l arr ports body} {
     set bb [dict get $arr bbox]
     set bum [lmap v $bb {bk::_cc_um $v}]
     set sp [dict get $cc_geo ringspace]
-    if {$dev eq "pfet"} {
+    if {$dev in {pfet pfet_lvt}} {
         # n-well over the whole array up to the ring's inner edge (merges with the ring band)
         lassign $bum x1 y1 x2 y2
         bk::_cc_rect nwell [bk::um2i [expr {$x1-$sp}]] [bk::um2i [expr {$y1-$sp}]] [bk::um2i [expr {$x2+$sp}]] [bk::um2i [expr {$y2+$sp}]]
@@ -226,7 +226,7 @@ proc bk::_cc_finish {cell dev w l arr ports body} {
         lassign $r a b c d
         bk::pin $net metal2 [bk::_cc_um $a] [bk::_cc_um $b] [bk::_cc_um $c] [bk::_cc_um $d]
     }
-    set kind [expr {$dev eq "pfet" ? "nwell" : "psub"}]
+    set kind [expr {$dev in {pfet pfet_lvt} ? "nwell" : "psub"}]
     bk::guardring -box $bum kind $kind net $body space $sp name ring
     foreach dm [dict get $arr dummies] {bk::rec_add dummies $dm}
     set lines {}
@@ -264,10 +264,11 @@ proc bk::_cc_palindrome {counts} {
 # Device, W and L checks shared by the MOS generators (mirror, pair): nfet_01v8 / pfet_01v8,
 # W 0.42..100 um, L 0.15..20 um, both on the 0.005 um grid.
 proc bk::check_mos {gen dev w l} {
-    bk::check_enum $gen dev $dev {nfet nfet_lvt pfet}
+    bk::check_enum $gen dev $dev {nfet nfet_lvt pfet pfet_lvt}
     bk::check_range $gen w $w 0.42 100
     bk::check_grid $gen w $w
     bk::check_range $gen l $l 0.15 20
+    if {$dev eq "pfet_lvt"} {bk::check_range $gen l $l 0.35 20}
     bk::check_grid $gen l $l
 }
 
