@@ -2,11 +2,15 @@
 # magic), derived from the generated schematic build/ladder/ladder_n<N>.spice
 # (blocks/ladder/gen_ladder_netlist.tcl): no device size or net is typed here.
 #
-# Scope (this revision): the analog core = ladders A and B (XRA*, XRB*), the 16 tap devices
+# Scope: part core (default, cell ladder_n<N>_core) = the analog core = ladders A and B (XRA*, XRB*), the 16 tap devices
 # (XMT*), their 16 cascodes (XMC*) and the two bottom masters (XMM*). The trim DAC, its switches,
 # the thermometer decoder and the input pfets are NOT drawn yet: the nets the core shares with
 # them (and the subckt pins the core touches) become the pins of cell ladder_n<N>_core, and the
 # LVS reference is the core's devices cut out of the schematic (lad::core_sch).
+# Part inp (env LADDER_PART=inp, cell ladder_n<N>_inp): the first piece of the trim cell: input nfet
+# mirror XNI/XNO, its lvt cascodes XNIC/XNOC and the pfet lvt cascodes XPDC/XPCA/XPCB (see the
+# end of this file). Still not drawn: the DAC units (XPD, XPBA/B, XPUA/Bk), the switches XPSA/Bk and
+# the decoder (the kit has no 2-D unit array nor logic cells yet), so no ladder_n<N>_trim / ladder_n<N>.
 #
 # Kit cells (one per matched group):
 #   ladder  one bk::ladder cell, A and B interleaved ABBA in serpentine rows, the segment unit
@@ -226,7 +230,19 @@ namespace eval lad {
                 map [list D0 $d D1 $d G $g S $s B $bb] note "input cascode $n"]
             lappend coredevs $n
         }
-        set rows [list {Xni} {XcI XcO}]
+        # pfet_01v8_lvt cascodes: XPDC (diode on the DAC diode, node pc), XPCA / XPCB (DAC outputs to
+        # the ladder tops); one bk::mirror each, W in four fingers of W/4 on one drain
+        foreach {n i} {XPDC XpD XPCA XpA XPCB XpB} {
+            set c [dev $S $n]
+            if {![string match *pfet_01v8_lvt [dict get $c model]]} {error "layout_plan: $n is not a pfet_01v8_lvt"}
+            if {[prop $c m 1] != 1} {error "layout_plan: $n has m != 1"}
+            lassign [dict get $c nodes] d g s bb
+            lappend cells [list inst $i cell ${cell}_[string tolower $i] gen mirror \
+                params [list dev pfet_lvt w [expr {[prop $c w]/4.0}] l [prop $c l] nf 2 mult 1,1 diode 0] \
+                map [list D0 $d D1 $d G $g S $s B $bb] note "pfet cascode $n"]
+            lappend coredevs $n
+        }
+        set rows [list {Xni XcI XcO} {XpD XpA XpB}]
     }
     variable pins {}
 }

@@ -2,8 +2,8 @@
 # ladders A/B, 16 taps, cascodes, masters): generate from build/ladder/ladder_n1.spice, sign off
 # (Magic DRC, KLayout DRC, strict netgen LVS against the core cut out of the schematic + kit
 # dummies, structure check of every kit ring and dummy, a planted ring deletion that must be
-# caught), area. Then the trim cell's input stage (cases inp-*); the DAC,
-# switches, decoder and input pfets are not drawn yet (see layout_plan.tcl).
+# caught), area. Then the trim cell's input stage and cascodes (cases inp-*); the DAC units,
+# XPD, switches and decoder are not drawn yet (see layout_plan.tcl).
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
 set N 1
@@ -21,8 +21,9 @@ proc step {s} {
     lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl] rc out
     list [expr {$rc == 0 && [file exists build/ladder/ladder_n$N.spice]}] [lindex [split [string trim $out] \n] end]
 }
-# ---- input stage of the trim cell (layout_ladder.tcl -part inp: XNI/XNO mirror, XNIC/XNOC lvt
-# cascodes; the DAC, switches and decoder are not drawn yet): generate, DRC, KLayout DRC, strict LVS,
+# ---- input stage of the trim cell (layout_ladder.tcl -part inp: XNI/XNO mirror, XNIC/XNOC lvt cascodes,
+# pfet lvt cascodes XPDC/XPCA/XPCB;
+# the DAC units, XPD, switches and decoder are not drawn yet): generate, DRC, KLayout DRC, strict LVS,
 # structure, and a planted reference fault (XNO drawn W=4, reference says W=5) that LVS must catch.
 set icell ladder_n${N}_inp
 set idir build/ladder_lay/$icell
@@ -42,7 +43,7 @@ if {$igen} {
         set ref [readf $idir/$icell.ref.spice]
         set s [string map {"\n+" " "} [readf build/ladder/ladder_n$N.spice]]
         set miss {}
-        foreach d {XNI XNO XNIC XNOC} {
+        foreach d {XNI XNO XNIC XNOC XPDC XPCA XPCB} {
             set l [string trim [lindex [regexp -inline -line "^$d\\s.*$" $s] 0]]
             if {$l eq "" || [string first $l $ref] < 0} {lappend miss $d}
         }
