@@ -1,57 +1,91 @@
-# blocks/iref: 1.8 V nanoamp current reference (schematic side, issue 4)
+# blocks/iref: 1.8 V nanoamp current reference (issue 4)
 
 Files: `iref.spice` (hand-written subcircuit), `bench_op|temp|line|startup|mc.spice` (benches),
-`post.tcl` (bench_op post-step), `tests/suites/iref_sch.tcl` (CI). Layout (`layout_*`) is another helper's.
+`post.tcl` (bench_op post-step), `layout_iref.tcl` + `layout_plan.tcl` (layout), `layout_pex.tcl` (extraction),
+CI suites `tests/suites/iref_sch.tcl`, `iref_layout.tcl`, `iref_pex.tcl`.
 
 ## Pins
 `.subckt iref VDD VSS IREF IPTAT`
-- `IREF`: current **sourced out of** the pin (cascoded pfet), I_REF = I_P + I_C/4, 10.3 nA (tt 27 C 1.80 V).
+- `IREF`: current **sourced out of** the pin (cascoded pfet), I_REF = I_P + I_C/8, 10.3 nA (tt 27 C 1.80 V).
 - `IPTAT`: current **sourced out of** the pin (cascoded pfet), pure PTAT copy I_P, 7.9 nA (tt) - for the
   ladder current of the distributor (the ladder wants I_P, not I_REF: docs/hand-analysis.md#ladder-ptat-law).
 - Both were simulated into 0.6 V; the pfet cascodes need the pin below about VDD - 0.4 V.
 - No enable pin.
 
 ## Topology and equations
-1. **PTAT core** (beta multiplier, K = 8): N1 (nfet 4/8, diode, gate `a`), N2 (8 x 4/8, source `s` on R1),
+1. **PTAT core** (beta multiplier, K = 8): N1 (nfet 4/8 = 2 fingers 2/8, diode, gate `a`), N2 (8 x 4/8 = 16 fingers 2/8, source `s` on R1),
    nfet cascode N2C (2 x 4/4, gate `vcn`); pfet mirror 4/16 (gate `b`) with wide-swing pfet cascodes
    (2 x 4/4, gate `vcp`; P2's gate taken from P2C's drain). `I_P = U_T ln K / R1` in weak inversion
    (measured V_R1 = 63 mV at tt 27 C). R1 = 14 x res_xhigh_po_0p35 l=100 (~8 Mohm as measured: V(s)/I_P).
    Cascode biases: vcp = VDD - Vsg of PB1+PB2 (pfet 0.42/20, two in series, fed by NB = N1 copy);
    vcn = Vgs of NCB1+NCB2 (nfet 0.42/20, two in series, fed by PN+PNC = pfet copy).
 2. **CTAT branch**: P4 (pfet copy of I_P) biases the pnp Q1 (sky130_fd_pr__pnp_05v5_W0p68L0p68, B = C = VSS)
-   through diode nfet MD (4/8); follower MF (4/8) copies ~Vbe onto R2 = 111 x res_xhigh_po_0p35 l=100:
+   through diode nfet MD (4/8); follower MF (4/8) copies ~Vbe onto R2 = 54 x res_xhigh_po_0p35 l=100:
    `I_C = V_R2 / R2` (V_R2 = Vbe + Vgs(MD) - Vgs(MF)). MF's load is **not** a pfet diode (that was the
-   prototype's head-room failure at ss -40 C 1.62 V): P5 (4 x 4/8, gate `pg`, drain `c`) is regulated by
+   prototype's head-room failure at ss -40 C 1.62 V): P5 (8 x 4/8, gate `pg`, drain `c`) is regulated by
    the nfet follower NL (4 x 4/1, gate c, source pg, tail NT = N1 copy), so c = pg + Vgs(NL) sits
-   0.13..0.46 V under VDD (measured fs 85 C .. ss -40 C) and MF keeps > 0.3 V of Vds at ss -40 C 1.62 V.
+   under VDD and MF keeps 0.45 V of Vds at ss -40 C 1.62 V (c 1.16 V, r2 0.71 V measured).
    CC (cap_mim_m3_1 22 x 22 um, c to VDD) compensates the c-NL-pg-P5 loop.
-3. **Sum**: IREF = P3 (I_P copy) + P6 (4/8, = P5/4, I_C/4), both cascoded (gate vcp). CTAT share ~23 %
-   (hand-analysis "Temperature law of IREF"); R2 = 111 units was set by the temperature sweep (117 units gave
-   +1.36 % at 85 C, 111 units centre the parabola better).
+3. **Sum**: IREF = P3 (I_P copy) + P6 (4/8, = P5/8, I_C/8), both cascoded (gate vcp). CTAT share ~23 %
+   (hand-analysis "Temperature law of IREF"). Since issue 4 (layout) the CTAT branch runs at ~19 nA through
+   P5 = 8 x P6, so R2 is 54 units instead of 111 at I_C/4 (half the resistor area, +9.5 nA supply current).
+   R2 = 54 was set by temperature sweeps on both views (50 / 54 / 58 units: 50 tilts the curve to +2.2 % at
+   -40 C (fs), 58 to +1.55 % at 85 C (sf) on the schematic, and the extracted view adds ~+0.5 % at 85 C).
 4. **Start-up**: node `st` is held high while the core is off by a leakage pull-up PU (pfet 0.42/0.15, gate
    at VDD) plus a MIM kick CK (8 x 8 um, VDD to st) for fast ramps; st drives three injectors: NI1 pulls `b`
    (the pfet gates) and NI3 pulls `vcp` to VSS, NI2 lifts `vcn` from VDD (nfets 0.42/1). Once the core runs,
-   the sense NS (8 x N1 unit, gate a) pulls st to VSS (measured 13 mV at fs 85 C, where PU leaks most;
-   with NS = 2 units st sat at 0.38 V there and I_REF was +40 %). Static cost: the PU leakage (pA cold,
+   the sense NS (4 fingers 8/8, gate a; same W/L total as 8 N1 units) pulls st to VSS (measured 11 mV at
+   fs 85 C 1.98 V, where PU leaks most; with 2 units st sat at 0.38 V there and I_REF was +40 %). Static cost: the PU leakage (pA cold,
    a few nA at fs/ff 85 C).
 
-## Devices and intended kit cells (device list as of commit; keep stable)
-| group | devices | kit cell |
+## Devices, as drawn (schematic lines = layout fingers; kit cells of blocks/iref/layout_plan.tcl)
+Every parallel finger is its own schematic instance (XN2, XN2_2 .. XN2_16): ngspice draws one mismatch sample
+per instance, so an `m=16` line carried the mismatch of a single finger (iref_mc 4.0 % on 200 dies; 2.2 % with
+separate instances on 40 dies, 2.4 % on the extracted view, whose fingers are separate devices anyway).
+Finger widths are the drawn ones: a schematic W=4 N2 against the layout's 2 x W=2 N1 fingers (another model
+bin) had moved I_REF by +4 % and iref_drift by +0.2 % between the views.
+
+| group | devices (W/L um x fingers) | kit cell (instance) |
 |---|---|---|
-| nfet core mirror, unit 4/8, gate a, source VSS | N1 (diode, x1), NB x1, NT x1, NS x8 | bk::mirror dev nfet w 4 l 8 mult {1 1 1 8} diode 1 (D0=a) |
-| N2 | 8 x 4/8, gate a, source s | bk::mirror dev nfet w 4 l 8 (its own source s; or one mirror with N1 if the generator gets per-branch sources) |
-| pfet mirror, unit 4/16, gate b, source VDD | P1 P2 PN P4 P3 P7 (x1 each) | bk::mirror dev pfet w 4 l 16 mult {1 1 1 1 1 1} diode 0 |
-| pfet cascodes 4/4, gate vcp | P1C P2C PNC P3C P6C P7C (x2 each) | bk::mirror dev pfet w 4 l 4 (sources differ: per-branch) or pair cells |
-| nfet cascode | N2C 2 x 4/4 gate vcn | bk::mirror / gencell |
-| bias diodes | PB1+PB2 pfet 0.42/20, NCB1+NCB2 nfet 0.42/20 (series pairs) | gencell |
-| CTAT pair | MD, MF nfet 4/8 | bk::pair w 4 l 8 |
-| CTAT load | P5 4 x 4/8, P6 1 x 4/8, gate pg | bk::mirror dev pfet w 4 l 8 mult {4 1} diode 0 |
-| follower | NL 4 x 4/1 | gencell nf 4 or bk::mirror unit |
-| pnp | Q1, one W0p68L0p68 | bk::pnparray size 0.68 N 1 (netlist instantiates the primitive C B E directly) |
-| R1 | 14 x res_xhigh_po_0p35 l=100 in series (subckt r1chain) | bk::ladder w 0.35 l 100 N 14 (only ends used) |
-| R2 | 111 x res_xhigh_po_0p35 l=100 in series (subckt r2chain) | bk::ladder w 0.35 l 100 (N*k = 111; e.g. two cells) |
-| caps | CC 22 x 22 um, CK 8 x 8 um cap_mim_m3_1 | bk::mimarray |
-| start-up | PU pfet 0.42/0.15, NI1 NI2 NI3 nfet 0.42/1 | gencell |
+| nfet core copies, gate a, source VSS | N1 (diode), NB, NT: 2/8 x 2 each | bk::mirror nfet w 2 l 8 nf 2 mult 1,1,1 diode 1 (XnA) |
+| N2, source s | 2/8 x 16 | two bk::mirror nfet w 2 l 8 nf 2 mult 2,2 (XnB, XnB2) |
+| start-up sense NS | 8/8 x 4 | bk::pair nfet w 8 l 8 nf 2, both sides on st (Xns) |
+| pfet mirror, gate b, source VDD | P1 P2 / PN P4 / P3 P7: 2/16 x 2 each | three bk::mirror pfet w 2 l 16 nf 2 mult 1,1 (XpD1..3) |
+| pfet cascodes, gate vcp | P1C P2C PNC P3C P6C P7C: 2/4 x 4 each | one bk::mirror pfet w 2 l 4 nf 2 mult 1,1 each (Xc1..6) |
+| nfet cascode | N2C 2/4 x 4 | bk::mirror (XnC) |
+| bias diodes | PB1+PB2 pfet 0.42/20, NCB1+NCB2 nfet 0.42/20 | bk::pair (Xpb, Xncb) |
+| CTAT pair | MD, MF: 1/8 x 4 each | bk::mirror nfet w 1 l 8 nf 2 mult 1,1 (Xmd, Xmf) |
+| CTAT load | P5 4/8 x 8, P6 4/8 x 1 | bk::mirror pfet w 4 l 8 mult 8,1 (XpE) |
+| follower | NL 2/1 x 8 | bk::mirror (Xnl) |
+| pnp | Q1 W0p68L0p68 | bk::pnparray (Xq; dummies on VSS) |
+| R1, R2 | 14 / 54 x res_xhigh_po_0p35 l=100 | bk::ladder N 2 k 7 (Xr1_1), N 9 k 6 (Xr2_1) |
+| caps | CC 22 x 22 um, CK 8 x 8 um cap_mim_m3_1 | bk::mimarray (Xcc, Xck) |
+| start-up | PU pfet 0.42/0.15, NI1 NI2 NI3 nfet 0.42/1 | bk::pair (Xpu, Xni, Xni2) |
+
+## Layout
+`tclsh blocks/iref/layout_iref.tcl ?OUTDIR?` (default `build/iref`): cell **`iref`**, pins VDD VSS IREF IPTAT
+(metal3, left ends of their channel tracks), written as `build/iref/iref.mag` plus the kit subcells
+`build/iref/iref_*.mag` (GDS from the sign-off step: `build/iref/iref.gds`). Bounding box
+**263.9 x 124.8 um = 0.0329 mm2** (guard rings included; bbox x -13.25 .. 250.69, y 0 .. 124.825 um in the cell:
+the metal4 spines sit left of x = 0; see `build/iref/iref_area.data`). Floor plan (`iref::rows` in layout_plan.tcl): 8 rows of
+kit cells around 4 horizontal routing channels (row 2c below channel c, row 2c+1 above it; metal4 column per
+tap, metal3 track per net at 0.7 um pitch), the two resistor ladders in a column on the right tapping
+channel 0, nets met in several channels joined by metal4 spines left of the rows; cells 1.5 um apart
+(nwell.2a needs 1.27 um between wells of neighbouring cells).
+Sign-off (tests/suites/iref_layout.tcl): Magic drc(full) 0, KLayout sky130A_mr feol/beol/offgrid 0 items,
+netgen LVS strict match, structure check 25 rings / 62 dummies, planted ring / dummy deletion caught.
+
+![iref layout](../../docs/iref_layout.png)
+
+**Area is not at the 0.015 mm2 aim** (was 0.106 mm2 in one row): the kit cells alone add up to ~0.018 mm2
+(ladders 0.0071, MOS cells ~0.011, each with its own guard ring and end dummies, long-L fingers laid side by
+side in one row), and rows + channels hold them at ~45 % density. Getting to 0.015 needs denser kit cells
+(multi-row mirrors / shared rings), not placement. The ladder column is 109 um tall (l = 100 um units).
+
+`tclsh blocks/iref/layout_pex.tcl ?CELLDIR?` extracts `iref_rcx.spice` (R+C, subckt iref, schematic pin order;
+used by the DC benches and Monte Carlo on view pex) and `iref_rcx_tran.spice` (the same with extracted wire
+resistors below 10 kohm shorted; bench_startup's `dut_pex`: wire R x node C is < 10 ns against ms settling,
+while the 4400-resistor network made one pex start-up corner take 3-4 min; the results agree to 0.1 %).
 
 ## Benches (all `* lib: ngspice`, the default, which applies the res_xhigh_po tc)
 - `bench_op`: .op, outputs into 0.6 V; prints MEAS iref_typ at every corner, DATA iref/iptat/idd.
@@ -68,6 +102,9 @@ Files: `iref.spice` (hand-written subcircuit), `bench_op|temp|line|startup|mc.sp
 - All DC benches carry `.nodeset` (initial guess only) and `reltol=1e-4`: without them ngspice's .op
   landed on non-physical solutions (R1 node s at -0.8 V with uA currents at fs 27 C / sf 85 C / ss 1.98 V;
   R2 node at 1.26e7 V at fs -30 C) while reporting success. A continued `dc temp` / `dc VDD` sweep did the same.
+  The nodesets of the nodes that sit under VDD (b, vcp, g, pg, c) are written relative to the corner's
+  supply (`{{{VDD}}-0.96}` ...): with absolute 1.8 V values the .op at tt-hh -40 C 1.62 V landed on
+  b = -0.5 V, s = -0.6 V and 4.6 uA.
 
 ## Run
     tclsh flow/corners.tcl -bench blocks/iref/bench_op.spice -set full -out build/sim && tclsh blocks/iref/post.tcl -dir build/sim
@@ -76,26 +113,42 @@ Files: `iref.spice` (hand-written subcircuit), `bench_op|temp|line|startup|mc.sp
     tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set full -out build/sim
     tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -out build/sim
     tclsh spec/check.tcl -meas build/sim -require iref_typ,iref_process,iref_mc,iref_drift,iref_line,startup
-    make test SUITES=iref_sch
+    make test SUITES="iref_layout iref_pex iref_sch"
+    make iref      # layout sign-off, then the full sets on both views (see Makefile)
+The extracted view: add `-view pex` (netlist from the `* dut_pex:` header: build/iref/iref_rcx.spice, or
+iref_rcx_tran.spice for bench_startup; written by the iref_layout suite / layout_pex.tcl).
 bench_temp and bench_line sweep temperature / supply themselves, so over the full set they repeat the same
 sweep per temperature/supply name; run them on the 7 process corners at _27_1v80.
 
-## Measured (schematic, ngspice 45, libs.tech/ngspice)
-Commit of the netlist measured: see git log of blocks/iref/iref.spice (sense x8, NL 4/1 x4, P5/P6 4/8).
+## Measured (ngspice 45, libs.tech/ngspice; schematic and extracted view side by side)
+Netlist: blocks/iref/iref.spice as of the commit that adds this table (R2 54 units, P5 x8, devices as
+drawn); extracted view = build/iref/iref_rcx.spice of the layout above (R+C; start-up: iref_rcx_tran.spice).
+All runs of the full sets of `make iref` (op: 135 corners; temp, line: the 7 process corners at 27 C 1.80 V;
+start-up: STARTSET = the 7 process corners at 27 C 1.80 V + the same 7 at -40 C 1.62 V).
 
-| figure | corners run | result |
+| figure (limit) | sch | pex |
 |---|---|---|
-| iref_typ | tt_27_1v80 | 10.313 nA (limit 9..11) |
-| I_PTAT, supply current of the reference | tt_27_1v80 | 7.92 nA, 76.2 nA (both outputs into 0.6 V) |
-| iref_process | tt ss ff sf fs, tt-ll, tt-hh at 27 C 1.80 V | ll +9.36 %, hh -7.90 %, FET corners -1.34 (fs) .. +1.30 (sf) % |
-| iref_drift (I/T vs 27 C, -40..85 C, 14 points) | same 7 corners, 1.80 V | +0.94 (ss) .. +1.38 (sf) %; curve is a parabola, ends high, minimum ~-0.1 % |
-| iref_line (end-point, 1.62..1.98 V) | same 7 corners, 27 C | 0.45 .. 0.53 (fs) %/V; I_PTAT alone 0.16-0.20 %/V (short set) |
-| iref_mc (sigma/mean) | tt_mm, 27 C 1.80 V, 200 dies, seed 1 (ngspice library) | 2.82 % (20 dies seed 1: 2.85 %) |
-| extreme ops | ss_m40_1v62 / ff_85_1v98 / fs_85_1v98 | 8.03 / 12.54 / see data (I_REF nA) |
-| startup, 1 us ramp (settle to +-10 % after VDD final) | tt_27_1v80, ss/sf/fs/ff_m40_1v62, tt-ll_m40_1v62, tt-hh_m40_1v62/1v80, ff/fs/sf/tt-ll_85_1v98 | 0.035 (tt-ll 85 C) .. 0.053 ms (tt-hh -40 C); started at every corner run |
-| startup, 10 ms ramp | tt_27_1v80 and the -40 C corners above | 0 ms: I_REF is already within 10 % when the ramp ends (it starts during the ramp) |
-| startup, 10 ms ramp at 85 C | ff/fs/sf/tt-ll_85_1v98 | not finished in this session: ngspice needs > 10 min per run there |
+| iref_typ, tt 27 C 1.80 V (9..11 nA) | 10.328 nA | 10.329 nA |
+| I_PTAT, supply current, tt 27 C 1.80 V | 7.958 nA, 85.7 nA | 7.958 nA, 85.7 nA |
+| iref_process, 15 corners at 27 C 1.80 V (+-20 %) | -9.26 (fs-hh) .. +10.94 (sf-ll) %; FET alone -1.48 (fs) .. +1.46 (sf) % | -9.26 .. +10.93 % |
+| I_REF over all 135 corners | 7.38 (fs-hh -40 C 1.62 V) .. 13.84 (sf-ll 85 C 1.98 V) nA | 7.38 .. 13.90 nA |
+| supply current, worst of 135 | 144.8 nA (fs-ll 85 C 1.98 V) | 145.3 nA |
+| iref_drift, 7 process corners (+-2 %) | +1.12 (sf) .. **+1.53 (fs, at -40 C)**, margin 0.47 % | +1.31 (tt-ll) .. **+1.62 (sf, at 85 C)**, margin 0.38 % |
+| iref_line, end-point 1.62..1.98 V, 7 corners (+-1 %/V) | 0.63 .. 0.73 (fs) %/V | 0.63 .. 0.73 (fs) %/V |
+| iref_mc, tt_mm 27 C 1.80 V, seed 1 (4 %) | 2.32 % (200 dies) | 2.43 % (40 dies; not in make) |
+| startup, 1 us and 10 ms ramps, STARTSET (1 ms) | 0.039 (tt-ll 27 C) .. 0.050 ms (tt-hh -40 C 1.62 V); 10 ms ramp: 0. Run on the netlist before the m= expansion (electrically identical; 6 corners rerun after it: same values to 4 digits) | 0.042 (tt-ll 27 C) .. 0.056 ms (fs -40 C 1.62 V); 10 ms ramp: 0 (already settled at ramp end) |
 
-The `iref_sch` suite (short sets + 20-die MC + checker) took 409 s on 4 parallel jobs with the 85 C
-start-up corner in its set; that corner is now out of the CI set (`* short:` of bench_startup).
-Not done: xschem symbol, the full 135-corner runs of bench_op / bench_startup.
+Drift on both views, per corner (worst end, %): sch tt 1.26, ss 1.34, ff 1.13, sf 1.12, fs 1.53, tt-ll 1.27,
+tt-hh 1.26; pex tt 1.34, ss 1.34, ff 1.49, sf 1.62, fs 1.52, tt-ll 1.31, tt-hh 1.37. The schematic curve ends
+high at -40 C, the extracted one at 85 C: the layout's drain/source junction leakage (ad/as/pd/ps, absent from
+the hand netlist) adds ~+0.5 % at 85 C (measured by stripping them from the extracted netlist: pex drift
+fell back to the schematic's). The old 2.01 % at sf on pex was +0.2 % from the N1/N2 finger-width mismatch
+(W=4 in the schematic vs 2 x W=2 drawn) plus this leakage, on a curve already ending high at 85 C; R2 54 units
+centres the window between the two views.
+The line sensitivity rose from 0.45-0.53 %/V (R2 111, I_C/4) to 0.63-0.73 %/V with the 8:1 CTAT split.
+
+CI (`make test`): iref_sch (short sets, 20-die MC), iref_layout (sign-off + extraction), iref_pex (short sets
+of op/temp/line/startup on view pex + checker: rows iref_typ, iref_process, iref_drift, iref_line, startup).
+iref_pex measured 721 s wall (377 s CPU) with `taskset -c 0,1` NPROC=2 on a machine loaded ~20, before the
+start-up netlist reduction; the three pex start-up corners then took 10.5 of those minutes, ~1 min each after it.
+Not done: the 10 ms ramp at 85 C (see below), a pex Monte Carlo in `make`.
