@@ -9,12 +9,13 @@
 {{MODELS}}
 {{DUT}}
 .option scale=1.0u reltol=1e-4
-* Each .op is checked. ngspice's fall-back "transient op" (after failed gmin and source stepping)
-* returned non-physical states it called converged: iref node s at -0.95 V, idd 18-45 uA
-* (ss_85_1v62, ss-hh_27_1v98 with gmin stepping) or idd -6.5 uA (sf-hh_m40_1v62 with source
-* stepping), and a failed attempt poisons the next .op's starting point. So per code: `reset`
-* (fresh state), .op with the default dynamic gmin stepping; when the supply current is outside
-* 1 nA .. 2 uA, .op again with source stepping only (gminsteps=0); still outside -> 1e6 (fails).
+* Each .op is checked. ngspice's direct Newton and its fall-back "transient op" (after failed gmin
+* and source stepping) return non-physical states they call converged: iref node s at -0.95 V, idd
+* 18-45 uA or -1.7 mA / -6.5 uA (seen at tt_m40_1v80, ss_85_1v62, ss-hh_27_1v98, sf-hh_m40_1v62, ...),
+* and a failed attempt poisons the next .op's starting point. So per code, each attempt after
+* `reset` (fresh state): noopiter (straight to gmin stepping), then the default (direct Newton
+* first), then source stepping only (gminsteps=0); the first with the supply current inside
+* 1 nA .. 2 uA counts; none -> 1e6 (fails loudly).
 .temp {{TEMP}}
 .param vdd={{VDD}}
 VDD vdd 0 {vdd}
@@ -65,6 +66,7 @@ while done = 0
   let b3 = floor(c/8) % 2
   let b4 = floor(c/16) % 2
   reset
+  option noopiter
   alter vd0 = $&b0*$vdd
   alter vd1 = $&b1*$vdd
   alter vd2 = $&b2*$vdd
@@ -80,7 +82,30 @@ while done = 0
     let bad = 1
   end
   if bad = 1
+    reset
+    alter vd0 = $&b0*$vdd
+    alter vd1 = $&b1*$vdd
+    alter vd2 = $&b2*$vdd
+    alter vd3 = $&b3*$vdd
+    alter vd4 = $&b4*$vdd
+    op
+    let idd = -i(vdd)*1e9
+    let bad = 0
+    if idd < 1
+      let bad = 1
+    end
+    if idd > 2000
+      let bad = 1
+    end
+  end
+  if bad = 1
+    reset
     option gminsteps=0
+    alter vd0 = $&b0*$vdd
+    alter vd1 = $&b1*$vdd
+    alter vd2 = $&b2*$vdd
+    alter vd3 = $&b3*$vdd
+    alter vd4 = $&b4*$vdd
     op
     let idd = -i(vdd)*1e9
     let bad = 0
