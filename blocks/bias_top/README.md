@@ -73,21 +73,30 @@ routes its VSS and 16 tap pins; LVS must then fail (and does). With no ladder sc
 ladder is left out. When the script writes a whole `ladder_n1.mag`, it is placed and every pin
 routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 
-## Measured (04:50 UTC, only what was run)
+## Measured (05:45 UTC, only what was run; ladder netlist of the working tree at that time)
 | figure | value | where |
 |---|---|---|
-| idd_typ | 103.1 nA (code 31; 85.7/89.2/92.3 nA at codes 0/16/31 with the earlier ladder input) | sch, tt_27_1v80 |
-| idd_max | 153.1 nA ff-ll_85_1v98, 141.2 ff_85_1v98, 72.2 ss-hh_m40_1v62 (limit 300) | sch, short set |
-| ratio_sys (top, N=1, through the real reference) | -0.21 % (code 14) tt_27_1v80, -0.63 % (code 18) ss_m40_1v62, +0.52 % (code 12) ff_85_1v98 | sch |
-| ratio_sys, exhaustive, three spacings (earlier ladder netlist, before the input-mirror change) | n1 -0.56 %, n2 -0.38 %, n3 +0.25 % (all code 17) | sch, tt_27_1v80 |
+| idd_typ | 103.1 nA (96.1 / 99.8 / 103.1 nA at codes 0 / 16 / 31) | sch, tt_27_1v80 |
+| idd_max | full set (135 corners): 72.2 nA (ss-hh_m40_1v62) .. **170.1 nA (fs-ll_85_1v98)**, limit 300. From the full run of 05:20-05:40 (bench with reset + gmin/source stepping) whose 14 corners with no physical .op were re-run with the final three-attempt bench (72.9..158.5 nA) | sch |
+| ratio_sys (top, N=1, through the real reference) | -0.21 % (code 14) tt_27_1v80, -0.63 % (code 18) ss_m40_1v62, +0.52 % (code 12) ff_85_1v98; the descent's code 14 at tt is the exhaustive minimum (0.211 %, next 1.13 % / 1.20 % at 15 / 13) | sch |
+| ratio_sys, exhaustive, three spacings (earlier ladder netlist, before its input-mirror change) | n1 -0.56 %, n2 -0.38 %, n3 +0.25 % (all code 17) | sch, tt_27_1v80 |
 | area | **0.1948 mm2** (412.8 x 471.9 um, ring and pins included) against 0.04 mm2: FAILS; the ladder core alone is 0.113 mm2 (366 x 308 um), iref 0.037, latch 0.0014 | layout (ladder core only) |
 | Magic drc(full) / KLayout sky130A_mr | 0 / 0 | layout with the ladder core |
 | structure | 54 rings, 146 dummies PASS | layout |
 | LVS | FAIL (ladder DAC/decoder/input not drawn); iref, latch_bank, bias_decap match uniquely inside the top | layout |
-| pex | extraction runs (10150 R, 7723 C) but is not the block while LVS fails; idd/ratio on it not counted | - |
+| pex | extraction runs (10150 R, 7723 C) but is not the block while LVS fails; the suite does not count benches on it | - |
 | planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
 
-CI suite (`make test SUITES=top`): 345 s with `taskset -c 0,1` NPROC=2 on a loaded machine.
+Operating-point pitfall: ngspice 45 returns non-physical states it reports as converged (iref
+node s at -0.95 V, supply current -1.7 mA or tens of uA) from direct Newton and from its
+"transient op" fall-back, at a different set of corners for each option set, and a failed
+attempt poisons the next .op. The benches therefore `reset` before every .op and try noopiter,
+the default, then source stepping, keeping the first with 1 nA < idd < 2 uA (else 1e6, a loud
+FAIL). Before this, 3 (noopiter only) resp. 14 (gmin then source stepping) of the 135 corners
+gave garbage.
+
+CI suite (`make test SUITES=top`): 345 s with `taskset -c 0,1` NPROC=2 on a loaded machine
+(load average 15-28 from the other helpers).
 
 ## Commands
     tclsh blocks/bias_top/gen_top.tcl
