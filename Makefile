@@ -14,9 +14,9 @@ SUITES   ?=
 # Corner sets for rows that are defined over process corners at one temperature and supply
 # (the temperature / supply sweep happens inside the bench), and for the latch pattern row.
 PROC27   = tt_27_1v80,ss_27_1v80,ff_27_1v80,sf_27_1v80,fs_27_1v80,tt-ll_27_1v80,tt-hh_27_1v80
-# start-up: every process corner at 27 C 1.80 V and cold at 1.62 V (the 85 C 10 ms-ramp transients
-# ran over 15 minutes each in ngspice and are not in the set yet)
-STARTSET = $(PROC27),tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt-ll_m40_1v62,tt-hh_m40_1v62
+# start-up: every process corner at 27 C 1.80 V, cold at 1.62 V, and the hot corners at 1.98 V (the 10 ms
+# ramp starts from the 0.2 V DC state: blocks/iref/bench_startup.spice)
+STARTSET = $(PROC27),tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt-ll_m40_1v62,tt-hh_m40_1v62,ff_85_1v98,fs_85_1v98,sf_85_1v98,tt-ll_85_1v98
 LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
 SIM      = build/sim
 

@@ -35,12 +35,14 @@ if {!$ok} {
     foreach c {bench_op bench_op_post bench_temp bench_line bench_startup check} {::t::record $c FAIL "no extracted netlist"}
     return
 }
+# bench_startup runs on the transient copy (wire R < 10 kohm shorted, blocks/iref/layout_pex.tcl)
 foreach b {op temp line startup} {
+    set dut [expr {$b eq "startup" ? "[file rootname $rcx]_tran.spice" : $rcx}]
     ::t::case bench_$b [format {
         lassign [::t::run tclsh flow/corners.tcl -bench blocks/iref/bench_%1$s.spice -set short -view pex -dut %3$s -out %2$s] rc text
         set ok [expr {$rc == 0 && [file exists %2$s/bench_%1$s.pex.meas]}]
         list $ok [lindex [split [string trim $text] \n] end]
-    } $b $out $rcx]
+    } $b $out $dut]
     if {$b eq "op"} {
         ::t::case bench_op_post [format {
             lassign [::t::run tclsh blocks/iref/post.tcl -dir %1$s -view pex] rc text
