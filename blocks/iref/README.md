@@ -150,8 +150,8 @@ The line sensitivity rose from 0.45-0.53 %/V (R2 111, I_C/4) to 0.63-0.73 %/V wi
 
 CI (`make test`): iref_sch (short sets, 20-die MC), iref_layout (sign-off + extraction), iref_pex (short sets
 of op/temp/line/startup on view pex + checker: rows iref_typ, iref_process, iref_drift, iref_line, startup).
-iref_pex measured 721 s wall (377 s CPU) with `taskset -c 0,1` NPROC=2 on a machine loaded ~20, before the
-start-up netlist reduction; the three pex start-up corners then took 10.5 of those minutes, ~1 min each after it.
+iref_pex: 208 s wall with `taskset -c 0,1` NPROC=2 (machine load ~20), its own layout + extraction included
+(budget 5 min); before the start-up netlist reduction it took 721 s, 10.5 min of it in the three start-up corners.
 The 10 ms ramp now starts from the DC state at VDD = 0.2 V (bench_startup header): from 0 V, ngspice crawled
 through the first tens of us at ns steps at 85 C (40 us of 13 ms after 8 min at ff 85 C); from the 0.2 V state
 (every device off: a, b < 20 mV, st = VDD) one 85 C corner takes about a minute, so the four hot corners are in
