@@ -30,7 +30,7 @@ docs/plots/ from what is under build/), `make setup`, `make clean`.
 | spec table, checker, hand analysis | `spec/spec.tsv`, `spec/check.tcl`, `docs/hand-analysis.md` | milestone 1 |
 | corner and Monte Carlo runners, demo bench | `flow/corners.tcl`, `flow/mc.tcl`, `flow/demo/` | milestone 1 |
 | kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv` |
-| current reference | `blocks/iref/` | schematic, benches, layout (DRC/LVS/structure clean, extracted); see its README for the measured rows |
+| current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; extracted view in CI: iref_pex); see its README for the measured rows |
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
 | planted faults | `flow/faults.tcl`, `tests/faults/` | iref faults; distributor faults not yet |
 | ladder distributor | `blocks/ladder/` | schematic generator and benches, not yet passing end to end (its suite is parked in tests/cases/ladder) |
