@@ -14,9 +14,10 @@
 * and source stepping) return non-physical states they call converged: iref node s at -0.95 V, idd
 * 18-45 uA or -1.7 mA / -6.5 uA (seen at tt_m40_1v80, ss_85_1v62, ss-hh_27_1v98, sf-hh_m40_1v62, ...),
 * and a failed attempt poisons the next .op's starting point. So per code, each attempt after
-* `reset` (fresh state): noopiter (straight to gmin stepping), then the default (direct Newton
-* first), then source stepping only (gminsteps=0); the first with the supply current inside
-* 1 nA .. 2 uA counts; none -> 1e6 (fails loudly).
+* `reset` (fresh state): dynamic gmin stepping (gminsteps=1, the default), then source stepping
+* only (gminsteps=0), then noopiter (last: `reset` does not clear it); the first with the supply current inside
+* 1 nA .. 2 uA and the latch outputs q0..q4 at the code (a state with the code ignored, plausible
+* current, was seen at ss_m40_1v62) counts; none -> 1e6 (fails loudly).
 .temp {{TEMP}}
 .param vdd={{VDD}}
 VDD vdd 0 {vdd}
@@ -31,6 +32,9 @@ X1 vdd 0 d0 d1 d2 d3 d4 we o o o o o o o o o o o o o o o o bias_top
 * initial guess for the reference (bench_op of blocks/iref: without it the .op can land on a spurious state)
 .nodeset v(x1.xref.a)=0.43 v(x1.xref.b)=0.84 v(x1.xref.vcp)=0.77 v(x1.xref.vcn)=0.6 v(x1.xref.st)=0
 .nodeset v(x1.xref.s)=0.063 v(x1.xref.x2)=0.17 v(x1.xref.g)=1.2 v(x1.xref.e)=0.62 v(x1.xref.r2)=0.61 v(x1.xref.pg)=0.95
+* and for the ladder (typical state at tt_27_1v80: with it .op found the physical state at tt_m40 / ss_m40)
+.nodeset v(x1.iptat)=0.42 v(x1.xlad.pg)=1.06 v(x1.xlad.pc)=0.67 v(x1.xlad.no)=0.14 v(x1.xlad.a_s)=1.05 v(x1.xlad.b_s)=1.05
+.nodeset v(x1.xlad.a_g0)=0.22 v(x1.xlad.a_g7)=0.37 v(x1.xlad.b_g0)=0.22 v(x1.xlad.b_g7)=0.37
 .control
 set vdd = {{VDD}}
 let nbad = 0
@@ -41,18 +45,18 @@ let codes[2] = 31
 let k = 0
 while k < 3
   let c = codes[k]
-  let b0 = c % 2
-  let b1 = floor(c/2) % 2
-  let b2 = floor(c/4) % 2
-  let b3 = floor(c/8) % 2
-  let b4 = floor(c/16) % 2
+  let kb0 = c % 2
+  let kb1 = floor(c/2) % 2
+  let kb2 = floor(c/4) % 2
+  let kb3 = floor(c/8) % 2
+  let kb4 = floor(c/16) % 2
   reset
-  option noopiter
-  alter vd0 = $&b0*$vdd
-  alter vd1 = $&b1*$vdd
-  alter vd2 = $&b2*$vdd
-  alter vd3 = $&b3*$vdd
-  alter vd4 = $&b4*$vdd
+  option gminsteps=1
+  alter vd0 = $&kb0*$vdd
+  alter vd1 = $&kb1*$vdd
+  alter vd2 = $&kb2*$vdd
+  alter vd3 = $&kb3*$vdd
+  alter vd4 = $&kb4*$vdd
   op
   let idd = -i(vdd)*1e9
   let bad = 0
@@ -62,13 +66,18 @@ while k < 3
   if idd > 2000
     let bad = 1
   end
+  let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+  if qerr > 0.5
+    let bad = 1
+  end
   if bad = 1
     reset
-    alter vd0 = $&b0*$vdd
-    alter vd1 = $&b1*$vdd
-    alter vd2 = $&b2*$vdd
-    alter vd3 = $&b3*$vdd
-    alter vd4 = $&b4*$vdd
+    option gminsteps=0
+    alter vd0 = $&kb0*$vdd
+    alter vd1 = $&kb1*$vdd
+    alter vd2 = $&kb2*$vdd
+    alter vd3 = $&kb3*$vdd
+    alter vd4 = $&kb4*$vdd
     op
     let idd = -i(vdd)*1e9
     let bad = 0
@@ -76,17 +85,22 @@ while k < 3
       let bad = 1
     end
     if idd > 2000
+      let bad = 1
+    end
+    let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+    if qerr > 0.5
       let bad = 1
     end
   end
   if bad = 1
     reset
-    option gminsteps=0
-    alter vd0 = $&b0*$vdd
-    alter vd1 = $&b1*$vdd
-    alter vd2 = $&b2*$vdd
-    alter vd3 = $&b3*$vdd
-    alter vd4 = $&b4*$vdd
+    option gminsteps=1
+    option noopiter
+    alter vd0 = $&kb0*$vdd
+    alter vd1 = $&kb1*$vdd
+    alter vd2 = $&kb2*$vdd
+    alter vd3 = $&kb3*$vdd
+    alter vd4 = $&kb4*$vdd
     op
     let idd = -i(vdd)*1e9
     let bad = 0
@@ -94,6 +108,10 @@ while k < 3
       let bad = 1
     end
     if idd > 2000
+      let bad = 1
+    end
+    let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+    if qerr > 0.5
       let bad = 1
     end
   end

@@ -13,9 +13,10 @@
 * and source stepping) return non-physical states they call converged: iref node s at -0.95 V, idd
 * 18-45 uA or -1.7 mA / -6.5 uA (seen at tt_m40_1v80, ss_85_1v62, ss-hh_27_1v98, sf-hh_m40_1v62, ...),
 * and a failed attempt poisons the next .op's starting point. So per code, each attempt after
-* `reset` (fresh state): noopiter (straight to gmin stepping), then the default (direct Newton
-* first), then source stepping only (gminsteps=0); the first with the supply current inside
-* 1 nA .. 2 uA counts; none -> 1e6 (fails loudly).
+* `reset` (fresh state): dynamic gmin stepping (gminsteps=1, the default), then source stepping
+* only (gminsteps=0), then noopiter (last: `reset` does not clear it); the first with the supply current inside
+* 1 nA .. 2 uA and the latch outputs q0..q4 at the code (a state with the code ignored, plausible
+* current, was seen at ss_m40_1v62) counts; none -> 1e6 (fails loudly).
 .temp {{TEMP}}
 .param vdd={{VDD}}
 VDD vdd 0 {vdd}
@@ -46,6 +47,9 @@ X1 vdd 0 d0 d1 d2 d3 d4 we a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 bias_
 * initial guess for the reference (see blocks/iref/bench_op.spice)
 .nodeset v(x1.xref.a)=0.43 v(x1.xref.b)=0.84 v(x1.xref.vcp)=0.77 v(x1.xref.vcn)=0.6 v(x1.xref.st)=0
 .nodeset v(x1.xref.s)=0.063 v(x1.xref.x2)=0.17 v(x1.xref.g)=1.2 v(x1.xref.e)=0.62 v(x1.xref.r2)=0.61 v(x1.xref.pg)=0.95
+* and for the ladder (typical state at tt_27_1v80: with it .op found the physical state at tt_m40 / ss_m40)
+.nodeset v(x1.iptat)=0.42 v(x1.xlad.pg)=1.06 v(x1.xlad.pc)=0.67 v(x1.xlad.no)=0.14 v(x1.xlad.a_s)=1.05 v(x1.xlad.b_s)=1.05
+.nodeset v(x1.xlad.a_g0)=0.22 v(x1.xlad.a_g7)=0.37 v(x1.xlad.b_g0)=0.22 v(x1.xlad.b_g7)=0.37
 .control
 set vdd = {{VDD}}
 let nbad = 0
@@ -60,18 +64,18 @@ let dir = 0
 let nops = 0
 let done = 0
 while done = 0
-  let b0 = c % 2
-  let b1 = floor(c/2) % 2
-  let b2 = floor(c/4) % 2
-  let b3 = floor(c/8) % 2
-  let b4 = floor(c/16) % 2
+  let kb0 = c % 2
+  let kb1 = floor(c/2) % 2
+  let kb2 = floor(c/4) % 2
+  let kb3 = floor(c/8) % 2
+  let kb4 = floor(c/16) % 2
   reset
-  option noopiter
-  alter vd0 = $&b0*$vdd
-  alter vd1 = $&b1*$vdd
-  alter vd2 = $&b2*$vdd
-  alter vd3 = $&b3*$vdd
-  alter vd4 = $&b4*$vdd
+  option gminsteps=1
+  alter vd0 = $&kb0*$vdd
+  alter vd1 = $&kb1*$vdd
+  alter vd2 = $&kb2*$vdd
+  alter vd3 = $&kb3*$vdd
+  alter vd4 = $&kb4*$vdd
   op
   let idd = -i(vdd)*1e9
   let bad = 0
@@ -81,13 +85,18 @@ while done = 0
   if idd > 2000
     let bad = 1
   end
+  let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+  if qerr > 0.5
+    let bad = 1
+  end
   if bad = 1
     reset
-    alter vd0 = $&b0*$vdd
-    alter vd1 = $&b1*$vdd
-    alter vd2 = $&b2*$vdd
-    alter vd3 = $&b3*$vdd
-    alter vd4 = $&b4*$vdd
+    option gminsteps=0
+    alter vd0 = $&kb0*$vdd
+    alter vd1 = $&kb1*$vdd
+    alter vd2 = $&kb2*$vdd
+    alter vd3 = $&kb3*$vdd
+    alter vd4 = $&kb4*$vdd
     op
     let idd = -i(vdd)*1e9
     let bad = 0
@@ -95,17 +104,22 @@ while done = 0
       let bad = 1
     end
     if idd > 2000
+      let bad = 1
+    end
+    let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+    if qerr > 0.5
       let bad = 1
     end
   end
   if bad = 1
     reset
-    option gminsteps=0
-    alter vd0 = $&b0*$vdd
-    alter vd1 = $&b1*$vdd
-    alter vd2 = $&b2*$vdd
-    alter vd3 = $&b3*$vdd
-    alter vd4 = $&b4*$vdd
+    option gminsteps=1
+    option noopiter
+    alter vd0 = $&kb0*$vdd
+    alter vd1 = $&kb1*$vdd
+    alter vd2 = $&kb2*$vdd
+    alter vd3 = $&kb3*$vdd
+    alter vd4 = $&kb4*$vdd
     op
     let idd = -i(vdd)*1e9
     let bad = 0
@@ -113,6 +127,10 @@ while done = 0
       let bad = 1
     end
     if idd > 2000
+      let bad = 1
+    end
+    let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+    if qerr > 0.5
       let bad = 1
     end
   end
