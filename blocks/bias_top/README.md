@@ -88,12 +88,15 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
 
 Operating-point pitfall: ngspice 45 returns non-physical states it reports as converged (iref
-node s at -0.95 V, supply current -1.7 mA or tens of uA) from direct Newton and from its
-"transient op" fall-back, at a different set of corners for each option set, and a failed
-attempt poisons the next .op. The benches therefore `reset` before every .op and try noopiter,
-the default, then source stepping, keeping the first with 1 nA < idd < 2 uA (else 1e6, a loud
-FAIL). Before this, 3 (noopiter only) resp. 14 (gmin then source stepping) of the 135 corners
-gave garbage.
+node s at -0.95 V, supply current -1.7 mA or tens of uA, or a plausible current with the latch
+outputs ignoring the code) from direct Newton, gmin or source stepping and its "transient op"
+fall-back, at a different set of corners for each option set, and a failed attempt poisons the
+next .op. The benches therefore carry nodesets for the reference and the ladder, `reset` before
+every .op and try dynamic gmin stepping, source stepping, then noopiter, keeping the first with
+1 nA < idd < 2 uA and q0..q4 at the code (else 1e6, a loud FAIL). Before this, 3 (noopiter only)
+resp. 14 (gmin then source stepping) of the 135 corners gave garbage; with it the 13 corners that
+had failed one scheme or the other gave 72.9 .. 158.5 nA, ratio_sys unchanged on the short set.
+Also: in the ratio bench the code-bit vectors must not be called b0..b4 (tap nodes of the bench).
 
 CI suite (`make test SUITES=top`): 345 s with `taskset -c 0,1` NPROC=2 on a loaded machine
 (load average 15-28 from the other helpers).
