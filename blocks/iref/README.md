@@ -136,7 +136,7 @@ start-up: STARTSET = the 7 process corners at 27 C 1.80 V + the same 7 at -40 C 
 | iref_drift, 7 process corners (+-2 %) | +1.12 (sf) .. **+1.53 (fs, at -40 C)**, margin 0.47 % | +1.31 (tt-ll) .. **+1.62 (sf, at 85 C)**, margin 0.38 % |
 | iref_line, end-point 1.62..1.98 V, 7 corners (+-1 %/V) | 0.63 .. 0.73 (fs) %/V | 0.63 .. 0.73 (fs) %/V |
 | iref_mc, tt_mm 27 C 1.80 V, seed 1 (4 %) | 2.32 % (200 dies) | 2.43 % (40 dies; not in make) |
-| startup, 1 us and 10 ms ramps, 27 C + -40 C 1.62 V corners of STARTSET (1 ms) | 0.039 (tt-ll 27 C) .. 0.050 ms (tt-hh -40 C 1.62 V); 10 ms ramp: 0. Run on the netlist before the m= expansion and with the 10 ms ramp from 0 V (electrically identical; 6 corners rerun after both changes: same values to 4 digits) | 0.042 (tt-ll 27 C) .. 0.056 ms (fs -40 C 1.62 V); 10 ms ramp: 0 (already settled at ramp end); 10 ms ramp from 0 V (before the change below) |
+| startup, 1 us and 10 ms ramps, 27 C + -40 C 1.62 V corners of STARTSET (1 ms) | 0.039 (tt-ll 27 C) .. 0.050 ms (tt-hh -40 C 1.62 V); 10 ms ramp: 0 (already settled at ramp end) | 0.042 (tt-ll 27 C) .. 0.056 ms (fs -40 C 1.62 V); 10 ms ramp: 0 |
 | startup, hot corners ff/fs/sf/tt-ll 85 C 1.98 V (now in STARTSET) | 0.035 (tt-ll) .. 0.040 ms (fs) (1 us ramp); 10 ms ramp: 0 | 0.024 (tt-ll) .. 0.026 ms (ff); 10 ms ramp: 0 |
 
 Drift on both views, per corner (worst end, %): sch tt 1.26, ss 1.34, ff 1.13, sf 1.12, fs 1.53, tt-ll 1.27,
@@ -155,7 +155,6 @@ iref_pex: 208 s wall with `taskset -c 0,1` NPROC=2 (machine load ~20), its own l
 The 10 ms ramp now starts from the DC state at VDD = 0.2 V (bench_startup header): from 0 V, ngspice crawled
 through the first tens of us at ns steps at 85 C (40 us of 13 ms after 8 min at ff 85 C); from the 0.2 V state
 (every device off: a, b < 20 mV, st = VDD) one 85 C corner takes about a minute, so the four hot corners are in
-STARTSET. The 27 C / -40 C corners of the table above were run with the 10 ms ramp from 0 V; rerun with the new
-bench at tt 27 C and ss -40 C 1.62 V: the same 0 ms.
-Not done: a pex Monte Carlo in `make` (40 dies by hand: 2.43 %); STARTSET rerun in full on both views with the
-new bench (only the 6 corners named above).
+STARTSET. All 18 STARTSET corners were run with the final bench on both views (figures above); with the 10 ms
+ramp from 0 V the 14 cold / 27 C corners had given the same values.
+Not done: a pex Monte Carlo in `make` (40 dies by hand: 2.43 %).
