@@ -95,7 +95,8 @@ while the 4400-resistor network made one pex start-up corner take 3-4 min; the r
   largest deviation of I/T from its 27 C value (%). A uA or dead point gives 1e6 (fails loudly).
 - `bench_line`: .op at 1.62 1.71 1.80 1.89 1.98 V; MEAS iref_line = **end-point** slope (%/V);
   DATA line_local_max = largest slope over one 0.09 V step.
-- `bench_startup`: transient from all nodes at 0 V, VDD ramp 1 us and 10 ms (+3 ms); MEAS startup (ms) =
+- `bench_startup`: VDD ramp 1 us (transient from all nodes at 0 V) and 10 ms (from the DC state at 0.2 V, same
+  slope), each +3 ms; MEAS startup (ms) =
   larger over the two ramps of the time from the end of the ramp until I_REF stays within +-10 % of its final
   value (0 when already there at ramp end); 1e6 when I_REF ends below 1 nA (stuck).
 - `bench_mc`: DATA iref per die; `* mcstat: iref_mc sigma_over_mean_pct iref`.
