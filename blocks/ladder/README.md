@@ -85,7 +85,7 @@ Nominal-die figures are identical with and without the `mult` change (mult enter
 | tap_compliance | -0.38 % (n1, n2, n3) | tt_27_1v80 |
 | ratio_mc_untrimmed | 3 sigma n1 9.36 %, n2 5.84 %, n3 4.67 % (PASS, n1 with 0.6 % margin) | 100 dies, seed 1, tt_mm, 27 C 1.80 V |
 | **ratio_mc_trimmed** | **3 sigma n1 3.39 %, n2 3.22 %, n3 3.29 % - FAIL (limit 3 %)**; sigma 1.13 / 1.07 / 1.10 % | same 100 dies |
-| (bench_iref, DATA) | see `build/test/ladder/bench_iref.sch.data.tsv` after the suite; numbers below | tt_27_1v80 |
+| (bench_iref, DATA) | real reference into IIN: best codes 14 / 14 / 13, worst error there n1 -0.21 %, n2 +0.55 %, n3 -0.23 %; I_IN 10.33 nA, V(IIN) 0.423 V; supply of iref + ladder_nN 109.5 nA, of which the iref pin 85.7 nA (its IREF output, 0.9 V load, included) | tt_27_1v80 |
 
 The 200-die run of `make ladder` was not completed here (it was stopped to stay within 3 simulation
 jobs on the shared machine); the 100 dies above are dies 1..100 of the same seeded sequence.
@@ -107,7 +107,8 @@ Run times (one corner, single job, loaded machine ~3x slower): bench_taps 67 s u
 loaded), bench_trim 18 s, drift/line/compliance 10-11 s, bench_iref 150 s, one MC die ~35 s.
 CI (`make test SUITES=ladder_sch`, NPROC=2): estimate from the unloaded single-job times
 2 x 67 + 2 x 18 + 2 x 10 + 2 x 11 + 11 + 150 + 3 x 35 = ~480 s (8 min); measured on the loaded
-machine: see the suite line below.
+machine (load ~24 on 8 cores, NPROC=2, not pinned): 630 s, bench_taps 347 s of it. The suite's
+checker case is red: ratio_mc_trimmed n1 3.16 %, n3 3.14 % over the 5 CI dies (n2 2.66 %).
 
 ## Commands
     tclsh blocks/ladder/gen_ladder_netlist.tcl    # build/ladder/ladder_n{1,2,3}.spice, ladder_all.spice, ladder_iref.spice
