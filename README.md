@@ -32,8 +32,8 @@ docs/plots/ from what is under build/), `make setup`, `make clean`.
 | kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv` |
 | current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; extracted view in CI: iref_pex); see its README for the measured rows |
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
-| planted faults | `flow/faults.tcl`, `tests/faults/` | iref faults; distributor faults not yet |
-| ladder distributor | `blocks/ladder/` | schematic generator and benches, not yet passing end to end (its suite is parked in tests/cases/ladder) |
+| planted faults | `flow/faults.tcl`, `tests/faults/` | iref faults; distributor schematic faults (ladder_sch_tap_n1, ladder_sch_tap_n3) |
+| ladder distributor | `blocks/ladder/` | schematic generator, benches, suite tests/suites/ladder_sch.tcl, `make ladder`; every row within limits except ratio_mc_trimmed (3.2-3.4 % vs 3 %, tap mismatch; see its README); layout not yet |
 | top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean; LVS fails until the ladder's DAC/decoder are drawn; 0.195 mm2 against 0.04); `make top`, see its README |
 | datasheet, symbols | `flow/datasheet.tcl`, `flow/mksym.tcl`, `flow/figs/`, `blocks/*/*.sym`, `docs/datasheet.md` | `make datasheet`: spec table per view (worst condition, margin), pins, plots; rows not measured say so |
 
