@@ -73,11 +73,11 @@ routes its VSS and 16 tap pins; LVS must then fail (and does). With no ladder sc
 ladder is left out. When the script writes a whole `ladder_n1.mag`, it is placed and every pin
 routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 
-## Measured (05:45 UTC, only what was run; ladder netlist of the working tree at that time)
+## Measured (06:10 UTC, only what was run; ladder netlist of the working tree at that time)
 | figure | value | where |
 |---|---|---|
 | idd_typ | 103.1 nA (96.1 / 99.8 / 103.1 nA at codes 0 / 16 / 31) | sch, tt_27_1v80 |
-| idd_max | full set (135 corners): 72.2 nA (ss-hh_m40_1v62) .. **170.1 nA (fs-ll_85_1v98)**, limit 300. From the full run of 05:20-05:40 (bench with reset + gmin/source stepping) whose 14 corners with no physical .op were re-run with the final three-attempt bench (72.9..158.5 nA) | sch |
+| idd_max | full set, final bench (06:00-06:10 run): 134 of 135 corners 72.2 nA (fs-hh_m40_1v62) .. **170.1 nA (fs-ll_85_1v98)**, limit 300; **ss-ll_m40_1v62: no physical .op in any of the three attempts -> 1e6, FAIL** (open) | sch |
 | ratio_sys (top, N=1, through the real reference) | -0.21 % (code 14) tt_27_1v80, -0.63 % (code 18) ss_m40_1v62, +0.52 % (code 12) ff_85_1v98; the descent's code 14 at tt is the exhaustive minimum (0.211 %, next 1.13 % / 1.20 % at 15 / 13) | sch |
 | ratio_sys, exhaustive, three spacings (earlier ladder netlist, before its input-mirror change) | n1 -0.56 %, n2 -0.38 %, n3 +0.25 % (all code 17) | sch, tt_27_1v80 |
 | area | **0.1948 mm2** (412.8 x 471.9 um, ring and pins included) against 0.04 mm2: FAILS; the ladder core alone is 0.113 mm2 (366 x 308 um), iref 0.037, latch 0.0014 | layout (ladder core only) |
@@ -98,8 +98,8 @@ resp. 14 (gmin then source stepping) of the 135 corners gave garbage; with it th
 had failed one scheme or the other gave 72.9 .. 158.5 nA, ratio_sys unchanged on the short set.
 Also: in the ratio bench the code-bit vectors must not be called b0..b4 (tap nodes of the bench).
 
-CI suite (`make test SUITES=top`): 345 s with `taskset -c 0,1` NPROC=2 on a loaded machine
-(load average 15-28 from the other helpers).
+CI suite (`make test SUITES=top`): 170 s on one core (`taskset -c 2`, NPROC=1) with LVS failing
+(the pex benches are skipped then); 208-345 s on two cores under load 15-28 from other helpers.
 
 ## Commands
     tclsh blocks/bias_top/gen_top.tcl
