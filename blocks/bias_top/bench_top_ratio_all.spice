@@ -14,7 +14,8 @@
 * 18-45 uA or -1.7 mA / -6.5 uA (seen at tt_m40_1v80, ss_85_1v62, ss-hh_27_1v98, sf-hh_m40_1v62, ...),
 * and a failed attempt poisons the next .op's starting point. So per code, each attempt after
 * `reset` (fresh state): dynamic gmin stepping (gminsteps=1, the default), then source stepping
-* only (gminsteps=0), then noopiter (last: `reset` does not clear it); the first with the supply current inside
+* only (gminsteps=0), then noopiter (`reset` does not clear it), then continuation: .op at code 0, the
+* code applied, .op from there; the first with the supply current inside
 * 1 nA .. 2 uA and the latch outputs q0..q4 at the code (a state with the code ignored, plausible
 * current, was seen at ss_m40_1v62) counts; none -> 1e6 (fails loudly).
 .temp {{TEMP}}
@@ -127,6 +128,34 @@ while c < 32
     reset
     option gminsteps=1
     option noopiter
+    alter vd0 = $&kb0*$vdd
+    alter vd1 = $&kb1*$vdd
+    alter vd2 = $&kb2*$vdd
+    alter vd3 = $&kb3*$vdd
+    alter vd4 = $&kb4*$vdd
+    op
+    let idd = -i(vdd)*1e9
+    let bad = 0
+    if idd < 1
+      let bad = 1
+    end
+    if idd > 2000
+      let bad = 1
+    end
+    let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd) + abs(v(x2.q0) - kb0*$vdd) + abs(v(x2.q1) - kb1*$vdd) + abs(v(x2.q2) - kb2*$vdd) + abs(v(x2.q3) - kb3*$vdd) + abs(v(x2.q4) - kb4*$vdd) + abs(v(x3.q0) - kb0*$vdd) + abs(v(x3.q1) - kb1*$vdd) + abs(v(x3.q2) - kb2*$vdd) + abs(v(x3.q3) - kb3*$vdd) + abs(v(x3.q4) - kb4*$vdd)
+    if qerr > 0.5
+      let bad = 1
+    end
+  end
+  if bad = 1
+    reset
+    option gminsteps=0
+    alter vd0 = 0
+    alter vd1 = 0
+    alter vd2 = 0
+    alter vd3 = 0
+    alter vd4 = 0
+    op
     alter vd0 = $&kb0*$vdd
     alter vd1 = $&kb1*$vdd
     alter vd2 = $&kb2*$vdd

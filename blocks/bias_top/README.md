@@ -77,7 +77,7 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | figure | value | where |
 |---|---|---|
 | idd_typ | 103.1 nA (96.1 / 99.8 / 103.1 nA at codes 0 / 16 / 31) | sch, tt_27_1v80 |
-| idd_max | full set, final bench (06:00-06:10 run): 134 of 135 corners 72.2 nA (fs-hh_m40_1v62) .. **170.1 nA (fs-ll_85_1v98)**, limit 300; **ss-ll_m40_1v62: no physical .op in any of the three attempts -> 1e6, FAIL** (open) | sch |
+| idd_max | full set: 72.2 nA (fs-hh_m40_1v62) .. **170.1 nA (fs-ll_85_1v98)**, limit 300. 134 corners from the 06:00-06:10 full run; ss-ll_m40_1v62 had no physical .op there at codes 16/31 and gives 87.6 nA with the fourth (continuation) attempt added after it (re-checked: tt_27_1v80 103.1, tt_m40_1v80 79.6, ratio short set unchanged); the full set was not re-run with that last bench change | sch |
 | ratio_sys (top, N=1, through the real reference) | -0.21 % (code 14) tt_27_1v80, -0.63 % (code 18) ss_m40_1v62, +0.52 % (code 12) ff_85_1v98; the descent's code 14 at tt is the exhaustive minimum (0.211 %, next 1.13 % / 1.20 % at 15 / 13) | sch |
 | ratio_sys, exhaustive, three spacings (earlier ladder netlist, before its input-mirror change) | n1 -0.56 %, n2 -0.38 %, n3 +0.25 % (all code 17) | sch, tt_27_1v80 |
 | area | **0.1948 mm2** (412.8 x 471.9 um, ring and pins included) against 0.04 mm2: FAILS; the ladder core alone is 0.113 mm2 (366 x 308 um), iref 0.037, latch 0.0014 | layout (ladder core only) |
@@ -92,7 +92,8 @@ node s at -0.95 V, supply current -1.7 mA or tens of uA, or a plausible current 
 outputs ignoring the code) from direct Newton, gmin or source stepping and its "transient op"
 fall-back, at a different set of corners for each option set, and a failed attempt poisons the
 next .op. The benches therefore carry nodesets for the reference and the ladder, `reset` before
-every .op and try dynamic gmin stepping, source stepping, then noopiter, keeping the first with
+every .op and try dynamic gmin stepping, source stepping, noopiter, then continuation (.op at
+code 0, code applied, .op from there), keeping the first with
 1 nA < idd < 2 uA and q0..q4 at the code (else 1e6, a loud FAIL). Before this, 3 (noopiter only)
 resp. 14 (gmin then source stepping) of the 135 corners gave garbage; with it the 13 corners that
 had failed one scheme or the other gave 72.9 .. 158.5 nA, ratio_sys unchanged on the short set.
