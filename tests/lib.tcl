@@ -7,8 +7,35 @@ namespace eval ::t {
     file mkdir [file dirname $results]
 }
 
+# Known open cases: tests/cases/known_open.tsv lists suite/case names whose failure is a measured,
+# documented design gap of an open issue (columns: suite/case, issue, reason). Such a case that fails
+# is recorded OPEN (reported, not counted as failed); one that passes is recorded FAIL, so the list
+# cannot go stale. Everything else is unchanged.
+proc ::t::known_open {} {
+    variable root; variable suite; variable known
+    if {[info exists known]} {return $known}
+    set known {}
+    set f [file join $root tests cases known_open.tsv]
+    if {![file exists $f]} {return $known}
+    set fh [open $f]
+    foreach l [split [read $fh] \n] {
+        if {$l eq "" || [string match #* $l]} continue
+        lassign [split $l \t] sc issue reason
+        if {[string match $suite/* $sc]} {dict set known [string range $sc [string length $suite/] end] "issue $issue: $reason"}
+    }
+    close $fh
+    return $known
+}
 proc ::t::record {name status msg} {
     variable results; variable suite
+    set ko [::t::known_open]
+    if {[dict exists $ko $name]} {
+        if {$status eq "FAIL"} {
+            set status OPEN; set msg "KNOWN OPEN ([dict get $ko $name]): $msg"
+        } else {
+            set status FAIL; set msg "listed in tests/cases/known_open.tsv but passes now: remove the line. $msg"
+        }
+    }
     set msg [string map {"\n" " | " "\t" " "} $msg]
     if {[string length $msg] > 400} {set msg "[string range $msg 0 396]..."}
     set fh [open $results a]
