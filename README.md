@@ -39,6 +39,13 @@ docs/plots/ from what is under build/), `make setup`, `make clean`.
 
 `make` says which of these it could not run.
 
+**Known open cases.** A CI case whose failure is a measured design gap of an open issue is listed in
+`tests/cases/known_open.tsv` (suite/case, issue, the measured gap): it is printed `OPEN` with that gap,
+counted as neither passed nor failed, and turns `FAIL` as soon as it passes (remove the line then).
+Listed today: the top block's LVS, area and extracted-view cases (issue 6). The ladder's checker case
+accepts a FAIL only on `ratio_mc_trimmed` (tests/cases/ladder/known_open.tsv, issue 5). The spec
+report and the datasheet show these rows as FAIL.
+
 ## The harness in one page
 - **Corners** are named `<fet>[-<res>]_<temp>_<vdd>`: FET corner tt ss ff sf fs, resistor corner
   tt ll hh (omitted = tt), temperature m40 27 85, supply 1v62 1v80 1v98; e.g. `tt_27_1v80`,
