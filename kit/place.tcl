@@ -633,3 +633,45 @@ proc bk::pl_lvsref {sch cell instmap} {
     lappend out {*}[lrange $lines $end end]
     return [join $out \n]
 }
+
+# Channel bookkeeping shared by the block layout drivers (blocks/iref, blocks/ladder): checks that
+# every plan cell stands in exactly one row or in SIDE and every row entry is a plan cell, pads ROWS
+# to an even count (two rows face each channel), and returns a dict with
+#   rows    the padded row list
+#   nch     number of channels
+#   chof    instance -> channel (side cells: channel 0)
+#   chnets  per channel, {net {inst port} ...} of the ports in it (a net with a single port overall
+#           and not in PINS stays unrouted)
+#   sz      instance -> {width height} of its cell (um)
+# WHO names the caller in error messages.
+proc bk::pl_channels {who cells rows side nets pins} {
+    set inrows [concat {*}$rows]
+    set byinst {}
+    foreach c $cells {
+        set i [dict get $c inst]
+        dict set byinst $i $c
+        if {$i ni $inrows && $i ni $side} {error "$who: cell $i is in no row of the plan's rows"}
+    }
+    foreach i $inrows {if {![dict exists $byinst $i]} {error "$who: row entry $i is not a cell of the plan"}}
+    if {[llength $rows] % 2} {lappend rows {}}
+    set nch [expr {[llength $rows]/2}]
+    set chof {}
+    for {set r 0} {$r < [llength $rows]} {incr r} {foreach i [lindex $rows $r] {dict set chof $i [expr {$r/2}]}}
+    foreach i $side {dict set chof $i 0}
+    set chnets {}
+    for {set c 0} {$c < $nch} {incr c} {
+        set l {}
+        dict for {net taps} $nets {
+            if {$net ni $pins && [llength $taps] < 2} continue
+            set tt [lmap t $taps {if {[dict get $chof [lindex $t 0]] == $c} {set t} else continue}]
+            if {[llength $tt]} {lappend l [list $net {*}$tt]}
+        }
+        lappend chnets $l
+    }
+    set sz {}
+    foreach c $cells {
+        set cb [bk::_pl_cellbbox [dict get $c cell]]
+        dict set sz [dict get $c inst] [list [expr {[lindex $cb 2]-[lindex $cb 0]}] [expr {[lindex $cb 3]-[lindex $cb 1]}]]
+    }
+    dict create rows $rows nch $nch chof $chof chnets $chnets sz $sz
+}

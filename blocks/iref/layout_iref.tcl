@@ -79,34 +79,9 @@ set _rc [catch {
     foreach p $iref::pins {if {![dict exists $nets $p]} {error "layout_iref: pin $p has no port in the plan"}}
     # every plan cell in exactly one row or the ladder column
     set side [lmap c $iref::cells {if {[dict get $c gen] eq "ladder"} {dict get $c inst} else continue}]
-    set inrows [concat {*}$iref::rows]
-    foreach c $iref::cells {
-        set i [dict get $c inst]
-        if {$i ni $inrows && $i ni $side} {error "layout_iref: cell $i is in no row of iref::rows"}
-    }
-    foreach i $inrows {if {![dict exists $byinst $i]} {error "layout_iref: row entry $i is not a cell of the plan"}}
-    if {[llength $iref::rows] % 2} {lappend iref::rows {}}
-    set nch [expr {[llength $iref::rows]/2}]
-    # channel of each instance
-    set chof {}
-    for {set r 0} {$r < [llength $iref::rows]} {incr r} {foreach i [lindex $iref::rows $r] {dict set chof $i [expr {$r/2}]}}
-    foreach i $side {dict set chof $i 0}
-    # nets of each channel (a net with a single port overall stays unrouted)
-    set chnets {}
-    for {set c 0} {$c < $nch} {incr c} {
-        set l {}
-        dict for {net taps} $nets {
-            if {$net ni $iref::pins && [llength $taps] < 2} continue
-            set tt [lmap t $taps {if {[dict get $chof [lindex $t 0]] == $c} {set t} else continue}]
-            if {[llength $tt]} {lappend l [list $net {*}$tt]}
-        }
-        lappend chnets $l
-    }
-    set sz {}
-    foreach c $iref::cells {
-        set cb [bk::_pl_cellbbox [dict get $c cell]]
-        dict set sz [dict get $c inst] [list [expr {[lindex $cb 2]-[lindex $cb 0]}] [expr {[lindex $cb 3]-[lindex $cb 1]}]]
-    }
+    set ch [bk::pl_channels layout_iref $iref::cells $iref::rows $side $nets $iref::pins]
+    set iref::rows [dict get $ch rows]
+    foreach k {nch chof chnets sz} {set $k [dict get $ch $k]}
     # 3. placement and channels, bottom to top
     bk::pl_reset
     bk::begin iref block {}

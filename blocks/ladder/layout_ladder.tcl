@@ -104,33 +104,9 @@ set _rc [catch {
     set inrows [concat {*}$lad::rows]
     # a ladder cell not in a row stands in a side column (below the rows, right of the first two)
     set side [lmap c $lad::cells {if {[dict get $c gen] eq "ladder" && [dict get $c inst] ni $inrows} {dict get $c inst} else continue}]
-    foreach c $lad::cells {
-        set i [dict get $c inst]
-        if {$i ni $inrows && $i ni $side} {error "layout_ladder: cell $i is in no row of lad::rows"}
-    }
-    foreach i $inrows {if {![dict exists $byinst $i]} {error "layout_ladder: row entry $i is not a cell of the plan"}}
-    if {[llength $lad::rows] % 2} {lappend lad::rows {}}
-    set nch [expr {[llength $lad::rows]/2}]
-    # channel of each instance
-    set chof {}
-    for {set r 0} {$r < [llength $lad::rows]} {incr r} {foreach i [lindex $lad::rows $r] {dict set chof $i [expr {$r/2}]}}
-    foreach i $side {dict set chof $i 0}
-    # nets of each channel (a net with a single port overall stays unrouted)
-    set chnets {}
-    for {set c 0} {$c < $nch} {incr c} {
-        set l {}
-        dict for {net taps} $nets {
-            if {$net ni $lad::pins && [llength $taps] < 2} continue
-            set tt [lmap t $taps {if {[dict get $chof [lindex $t 0]] == $c} {set t} else continue}]
-            if {[llength $tt]} {lappend l [list $net {*}$tt]}
-        }
-        lappend chnets $l
-    }
-    set sz {}
-    foreach c $lad::cells {
-        set cb [bk::_pl_cellbbox [dict get $c cell]]
-        dict set sz [dict get $c inst] [list [expr {[lindex $cb 2]-[lindex $cb 0]}] [expr {[lindex $cb 3]-[lindex $cb 1]}]]
-    }
+    set ch [bk::pl_channels layout_ladder $lad::cells $lad::rows $side $nets $lad::pins]
+    set lad::rows [dict get $ch rows]
+    foreach k {nch chof chnets sz} {set $k [dict get $ch $k]}
     # 3. placement and channels, bottom to top
     bk::pl_reset
     bk::begin $CELL block {}
