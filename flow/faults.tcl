@@ -18,15 +18,19 @@ proc writef {f d} {set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; fi
 proc die {msg} {puts stderr "faults: $msg"; exit 2}
 proc oneline {s} {string trim [string map {"\n" " | " "\t" " "} $s]}
 
-set usage "tclsh flow/faults.tcl ?-out DIR? ?-only NAME,..? ?FILE.fault ...?"
+set usage "tclsh flow/faults.tcl ?-out DIR? ?-only NAME,..? ?-jobs N? ?FILE.fault ...?"
 set out [file join $root build faults]
 set only {}
 set files {}
+set task ""
+set jobs [expr {[info exists env(NPROC)] && [string is integer -strict $env(NPROC)] && $env(NPROC) > 0 ? $env(NPROC) : [exec nproc]}]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         -out  {set out [file normalize [lindex $argv [incr i]]]}
         -only {set only [split [lindex $argv [incr i]] ,]}
+        -jobs {set jobs [lindex $argv [incr i]]; if {![string is integer -strict $jobs] || $jobs < 1} {die "parameter -jobs=$jobs out of range: legal an integer >= 1"}}
+        -task {set task [lrange $argv [incr i] end]; break}
         default {
             if {[string match -* $a]} {die "unknown option $a; usage: $usage"}
             lappend files $a
@@ -90,20 +94,38 @@ proc sh {args} {
 }
 proc q {s} {return "'[string map {' '\\''} $s]'"}
 
+# Results shared by the faults of one run (a block's layout base, a check's result on the unfaulted
+# copy) are computed once, by whichever task needs them first, and kept in OUT/_base/memo/<key>.tcl
+# as {ok VALUE} or {error MESSAGE}; the scheduler runs those tasks before the faults that use them,
+# so parallel fault tasks only read them.
+proc memo_file {key} {
+    global out
+    return [file join $out _base memo [regsub -all {[^A-Za-z0-9_.-]+} $key _].tcl]
+}
+proc memo {key script} {
+    set f [memo_file $key]
+    if {![file exists $f]} {
+        set rc [catch {uplevel 1 $script} v]
+        file mkdir [file dirname $f]
+        writef $f [list [expr {$rc ? "error" : "ok"}] $v]
+    }
+    lassign [readf $f] st v
+    if {$st ne "ok"} {error $v}
+    return $v
+}
 # Layout base of a block: generated once per run into OUT/_base/<block>.
-array set base {}
 proc layout_base {bname} {
-    global base out root
-    if {[info exists base($bname)]} {return $base($bname)}
-    set b [read_block $bname]
-    if {![dict exists $b layout]} {error "block $bname has no layout command"}
-    set dir [file join $out _base $bname]
-    file delete -force $dir
-    set cmd [string map [list @OUT@ [q $dir]] [dict get $b layout]]
-    lassign [sh $cmd] rc o
-    if {$rc || ![file exists [file join $dir [dict get $b cell].mag]]} {error "layout of block $bname failed: [oneline $o]"}
-    set base($bname) $dir
-    return $dir
+    global out root
+    memo base/$bname {
+        set b [read_block $bname]
+        if {![dict exists $b layout]} {error "block $bname has no layout command"}
+        set dir [file join $out _base $bname]
+        file delete -force $dir
+        set cmd [string map [list @OUT@ [q $dir]] [dict get $b layout]]
+        lassign [sh $cmd] rc o
+        if {$rc || ![file exists [file join $dir [dict get $b cell].mag]]} {error "layout of block $bname failed: [oneline $o]"}
+        set dir
+    }
 }
 
 # Run one check on a layout copy: {red? message}. red = the check reports a failure.
@@ -498,18 +520,46 @@ if {[lindex [box values] 2] != @I@} {error "internal units per um [lindex [box v
     if {![string match *FAULTOK* $o]} {error "magic ended without applying the edit (see $dir/_fault.log)"}
 }
 
-# ---------------- main loop ----------------
-array set baseline {}
-set results {}
-set ncaught 0; set nmissed 0; set nerr 0
-set T0 [clock milliseconds]
-file mkdir $out
-foreach file $files {
-    set t0 [clock milliseconds]
-    set name [file rootname [file tail $file]]
+# ---------------- one fault ----------------
+# The baseline keys a fault needs: {key check} per check (layout checks are shared per block, spec
+# checks per block/benches/corners/rows).
+proc baseline_keys {f} {
+    set keys {}
+    foreach c [dict get $f check] {
+        if {$c eq "spec"} {
+            set v [expr {[dict get $f view] eq "layout" ? "pexspec" : "spec"}]
+            lappend keys [list baseline/[dict get $f block]/$v/[dict get $f benches]/[dict get $f corners]/[dict get $f require] $c]
+        } else {
+            lappend keys [list baseline/[dict get $f block]/$c $c]
+        }
+    }
+    return $keys
+}
+# The unfaulted result {red msg} of check C for fault F (memoized per key).
+proc baseline {f c} {
+    global out
+    set b [read_block [dict get $f block]]
+    set cell [dict get $b cell]
+    foreach kc [baseline_keys $f] {
+        lassign $kc key kcheck
+        if {$kcheck ne $c} continue
+        set sdir [file join $out _base [regsub -all {[^A-Za-z0-9_.-]+} [string range $key 9 end] _]]
+        if {[dict get $f view] eq "schematic"} {
+            return [memo $key {run_spec $f [file join $::root [dict get $b schematic]] $sdir}]
+        }
+        set bdir [layout_base [dict get $f block]]
+        if {$c eq "spec"} {return [memo $key {run_spec $f [run_pex $b $bdir] $sdir pex}]}
+        return [memo $key {run_check $c $bdir $cell}]
+    }
+    error "baseline: fault [dict get $f name] has no check $c"
+}
+# Plant and check one fault: {status check message}.
+proc run_fault {file} {
+    global out root
     set status ERROR; set chk "-"; set msg ""
     set rc [catch {
         set f [read_fault $file]
+        set name [dict get $f name]
         set b [read_block [dict get $f block]]
         set cell [dict get $b cell]
         set fdir [file join $out $name]
@@ -520,15 +570,9 @@ foreach file $files {
             set bdir [layout_base [dict get $f block]]
             # unfaulted copy must pass every check this fault uses
             foreach c [dict get $f check] {
-                if {$c eq "spec"} {
-                    set key [dict get $f block]/pexspec/[dict get $f benches]/[dict get $f corners]/[dict get $f require]
-                    if {![info exists baseline($key)]} {set baseline($key) [run_spec $f [run_pex $b $bdir] [file join $out _base [dict get $f block]_spec_[llength [array names baseline]]] pex]}
-                    spec_baseline_ok $f {*}$baseline($key)
-                    continue
-                }
-                set key [dict get $f block]/$c
-                if {![info exists baseline($key)]} {set baseline($key) [run_check $c $bdir $cell]}
-                if {[lindex $baseline($key) 0]} {error "check $c already fails on the unfaulted layout: [lindex $baseline($key) 1]"}
+                lassign [baseline $f $c] bred bmsg
+                if {$c eq "spec"} {spec_baseline_ok $f $bred $bmsg; continue}
+                if {$bred} {error "check $c already fails on the unfaulted layout: $bmsg"}
             }
             set cdir [file join $fdir layout]
             file mkdir $fdir
@@ -552,9 +596,7 @@ foreach file $files {
             }
         } else {
             set sch [file join $root [dict get $b schematic]]
-            set key [dict get $f block]/spec/[dict get $f benches]/[dict get $f corners]/[dict get $f require]
-            if {![info exists baseline($key)]} {set baseline($key) [run_spec $f $sch [file join $out _base [dict get $f block]_spec_[llength [array names baseline]]]]}
-            spec_baseline_ok $f {*}$baseline($key)
+            spec_baseline_ok $f {*}[baseline $f spec]
             file mkdir $fdir
             set fx::netlist [file join $fdir [file tail $sch]]
             file copy $sch $fx::netlist
@@ -567,14 +609,101 @@ foreach file $files {
         set msg "[expr {$what ne "" ? "($what) " : ""}][join $msgs { ; }]"
     } err]
     if {$rc} {set status ERROR; set msg "fault not applied / not checked: $err"}
-    switch $status {CAUGHT {incr ncaught} MISSED {incr nmissed} ERROR {incr nerr}}
-    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-    set msg [oneline $msg]
-    puts [format "%-6s %-28s %-10s %s (%.1f s)" $status $name $chk $msg $dt]
-    flush stdout
-    lappend results [join [list $name $status $chk $msg] \t]
+    return [list $status $chk [oneline $msg]]
+}
+
+# ---------------- task mode (a child of the scheduler below) ----------------
+#   -task base BLOCK | -task baseline FAULTFILE CHECK | -task fault FAULTFILE
+if {$task ne ""} {
+    lassign $task kind a1 a2
+    switch -- $kind {
+        base     {catch {layout_base $a1}}
+        baseline {catch {baseline [read_fault $a1] $a2}}
+        fault {
+            set t0 [clock milliseconds]
+            set name [file rootname [file tail $a1]]
+            lassign [run_fault $a1] status chk msg
+            set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+            file mkdir [file join $out $name]
+            writef [file join $out $name result.tsv] "[join [list $name $status $chk $msg] \t]\n"
+            puts [format "%-6s %-28s %-10s %s (%.1f s)" $status $name $chk $msg $dt]
+        }
+        default {die "unknown task $kind"}
+    }
+    exit 0
+}
+
+# ---------------- scheduler ----------------
+# Tasks: the layout base of each block a layout fault uses, the unfaulted result of each distinct
+# check (after its base), then every fault (after its baselines); up to -jobs tasks at once
+# (default $NPROC, else nproc), each a child process "tclsh flow/faults.tcl -task ...".
+file delete -force $out
+file mkdir $out
+set T0 [clock milliseconds]
+set tasks {}   ;# id -> {cmd deps}
+set order {}
+foreach file $files {
+    set name [file rootname [file tail $file]]
+    set deps {}
+    if {![catch {read_fault $file} f] && ![catch {read_block [dict get $f block]}]} {
+        set bid ""
+        if {[dict get $f view] eq "layout"} {
+            set bid base/[dict get $f block]
+            if {![dict exists $tasks $bid]} {dict set tasks $bid [list [list base [dict get $f block]] {}]}
+        }
+        foreach kc [baseline_keys $f] {
+            lassign $kc key c
+            if {![dict exists $tasks $key]} {dict set tasks $key [list [list baseline $file $c] [expr {$bid eq "" ? {} : [list $bid]}]]}
+            lappend deps $key
+        }
+    }
+    dict set tasks fault/$name [list [list fault $file] $deps]
+    lappend order $name
+}
+set state {}    ;# id -> done
+array set tout {}
+set running 0
+set pending [dict keys $tasks]
+proc task_done {id ch} {
+    global running state tout
+    append tout($id) [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        catch {close $ch}
+        if {[string match fault/* $id]} {puts -nonewline $tout($id); flush stdout}
+        dict set state $id 1
+        incr running -1
+    }
+}
+while {[llength $pending] || $running} {
+    set still {}
+    foreach id $pending {
+        set ready [expr {$running < $jobs}]
+        foreach d [lindex [dict get $tasks $id] 1] {if {![dict exists $state $d]} {set ready 0}}
+        if {!$ready} {lappend still $id; continue}
+        set cmd [list [info nameofexecutable] [file join $root flow faults.tcl] -out $out -task {*}[lindex [dict get $tasks $id] 0]]
+        set ch [open |[list {*}$cmd 2>@1] r]
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list task_done $id $ch]
+        incr running
+    }
+    set pending $still
+    if {$running} {vwait running}
+}
+set results {}
+set ncaught 0; set nmissed 0; set nerr 0
+foreach name $order {
+    set rf [file join $out $name result.tsv]
+    if {[file exists $rf]} {
+        set line [string trimright [readf $rf] \n]
+    } else {
+        set line [join [list $name ERROR - "fault task wrote no result"] \t]
+        puts [format "%-6s %-28s %-10s %s" ERROR $name - "fault task wrote no result"]
+    }
+    switch [lindex [split $line \t] 1] {CAUGHT {incr ncaught} MISSED {incr nmissed} default {incr nerr}}
+    lappend results $line
 }
 writef [file join $out results.tsv] "[join $results \n]\n"
 set dt [expr {([clock milliseconds]-$T0)/1000.0}]
-puts "faults: [llength $files] planted, $ncaught caught, $nmissed missed, $nerr error(s) ([format %.1f $dt] s)"
+puts "faults: [llength $files] planted, $ncaught caught, $nmissed missed, $nerr error(s) ([format %.1f $dt] s, $jobs jobs)"
 exit [expr {$ncaught == [llength $files] ? 0 : 1}]

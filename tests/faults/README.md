@@ -7,6 +7,13 @@ must go red for it. The runner is `flow/faults.tcl`; `tests/suites/faults.tcl` r
     tclsh flow/faults.tcl                          # every tests/faults/*.fault
     tclsh flow/faults.tcl -only iref_open_iref     # some, by name (comma-separated)
     tclsh flow/faults.tcl -out build/faults tests/faults/x.fault ...
+    tclsh flow/faults.tcl -jobs 2                  # parallel tasks (default $NPROC, else nproc)
+
+The runner schedules three kinds of task, each a child process, up to `-jobs` at once: the layout
+base of every block a layout fault uses, the check on the unfaulted copy (one per block and check,
+or per block/benches/corners/rows for `spec`; after its base), and every fault (after the
+baselines it needs). Shared results are kept in `build/faults/_base/memo/` for the run (the whole
+`-out` directory is cleared at the start of a run).
 
 Output: one line per fault, `CAUGHT|MISSED|ERROR name check (what was planted) check: message`,
 then `faults: N planted, C caught, M missed, E error(s) (T s)`; `build/faults/results.tsv`; the
