@@ -1,6 +1,6 @@
 # Corner runner: run one bench over a corner set, in parallel, and write measurement lines.
 #   tclsh flow/corners.tcl -bench DECK ?-set short|full|c1,c2,...? ?-view sch|pex? ?-dut NETLIST?
-#                          ?-out DIR? ?-jobs N?
+#                          ?-out DIR? ?-jobs N? ?-param k=v,k=v?
 # The bench is an ngspice deck with placeholders {{MODELS}} {{DUT}} {{TEMP}} {{VDD}} {{COND}}; it prints
 # "MEAS <spec-id> <value> ?<condition>?" for spec figures and "DATA <name> <value>" for other values.
 # The condition defaults to the corner name; given, "%c" in it stands for the corner, e.g.
@@ -11,11 +11,18 @@
 # Output: DIR/<bench>/<view>/<corner>/{deck.spice,ngspice.log}, DIR/<bench>.<view>.meas (spec figures)
 #         and DIR/<bench>.<view>.data.tsv (all values, per corner).
 source [file join [file dirname [info script]] simlib.tcl]
-set usage "tclsh flow/corners.tcl -bench DECK ?-set short|full|c1,c2,..? ?-view sch|pex? ?-dut NETLIST? ?-out DIR? ?-jobs N?"
-set o [::sim::options $argv [dict create bench "" set short view sch dut "" out build/sim jobs [::sim::njobs]] $usage]
+set usage "tclsh flow/corners.tcl -bench DECK ?-set short|full|c1,c2,..? ?-view sch|pex? ?-dut NETLIST? ?-out DIR? ?-jobs N? ?-param k=v,k=v?"
+set o [::sim::options $argv [dict create bench "" set short view sch dut "" out build/sim jobs [::sim::njobs] param ""] $usage]
 dict with o {}
 set jobs_n $jobs
 if {$bench eq ""} {::sim::die "corners.tcl: -bench is required; usage: $usage"}
+# bench parameters {{P:name=default}} (e.g. a trim code window of a bench that searches codes)
+set params {}
+foreach kv [split $param ,] {
+    if {$kv eq ""} continue
+    if {![regexp {^([A-Za-z0-9_]+)=(-?[0-9.eE+-]+)$} $kv -> k v]} {::sim::die "corners.tcl: parameter -param=$kv out of range: legal name=number"}
+    dict set params $k $v
+}
 if {$view ni {sch pex}} {::sim::die "corners.tcl: -view '$view' not one of: sch pex"}
 if {[catch {::sim::read_bench $bench} b]} {::sim::die "corners.tcl: $b"}
 switch -- $set {
@@ -37,7 +44,7 @@ file delete -force $base
 set jobs {}
 foreach c $corners {
     set rd [file join $base $c]
-    if {[catch {::sim::prepare $b $rd $c $view $dut} err]} {::sim::die "corners.tcl: corner $c: $err"}
+    if {[catch {::sim::prepare $b $rd $c $view $dut 0 0 $params} err]} {::sim::die "corners.tcl: corner $c: $err"}
     lappend jobs [list $c $rd]
 }
 puts "corners.tcl: $bname ($view) over [llength $corners] corners on $jobs_n parallel jobs"

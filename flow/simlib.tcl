@@ -126,7 +126,8 @@ proc ::sim::read_bench {file} {
 # Make a run directory for one simulation and write its deck.  Substitutions in the bench:
 #   {{MODELS}} -> .include of the corner's model file    {{DUT}} -> .include of the DUT netlist
 #   {{TEMP}} {{VDD}} {{COND}} {{SEED}} -> values
-proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0}} {
+#   {{P:name=default}} -> the value of bench parameter name (dict params, corners.tcl -param), else default
+proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0} {params {}}} {
     variable root
     set c [parse_corner $corner]
     file mkdir $rundir
@@ -145,6 +146,14 @@ proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0}} {
         {{{SEED}}} $seed {{{VIEW}}} $view] [dict get $bench text]]
     if {![string match *models.spice* $text]} {
         error "bench [dict get $bench file] has no {{MODELS}} placeholder"
+    }
+    set known {}
+    foreach {- k -} [regexp -all -inline {\{\{P:([A-Za-z0-9_]+)=([^\}]*)\}\}} $text] {lappend known $k}
+    dict for {k v} $params {
+        if {$k ni $known} {error "parameter $k out of range: bench [dict get $bench file] has the parameters: [join [lsort -unique $known] {, }]"}
+    }
+    while {[regexp {\{\{P:([A-Za-z0-9_]+)=([^\}]*)\}\}} $text all k def]} {
+        set text [string map [list $all [expr {[dict exists $params $k] ? [dict get $params $k] : $def}]] $text]
     }
     set fh [open [file join $rundir deck.spice] w]; puts -nonewline $fh $text; close $fh
 }
@@ -173,31 +182,61 @@ proc ::sim::parse_meas {log what {key MEAS} {optional 0}} {
 
 # Run jobs in parallel.  jobs: list of {label rundir}.  Each runs "ngspice -b deck.spice" in rundir,
 # log in rundir/ngspice.log.  Calls done_cmd label rundir rc for each finished job; prints progress.
+# Shared slots: when SIM_SLOTS=DIR:N is set, every simulation of every runner that sees it (corner and
+# Monte Carlo runs started side by side, e.g. by a test suite) first takes one of N slot files
+# DIR/slot<i> (created exclusively, holding the runner's pid; a slot of a dead runner is taken over),
+# so at most N ngspice run at once over all runners, while each runner keeps its own njobs limit.
+proc ::sim::slots {} {
+    if {![info exists ::env(SIM_SLOTS)] || ![regexp {^(.+):(\d+)$} $::env(SIM_SLOTS) -> dir n] || $n < 1} {return {}}
+    return [list $dir $n]
+}
+proc ::sim::slot_take {} {
+    lassign [slots] dir n
+    if {$dir eq ""} {return ""}
+    file mkdir $dir
+    for {set i 0} {$i < $n} {incr i} {
+        set f [file join $dir slot$i]
+        if {![catch {open $f {WRONLY CREAT EXCL}} fh]} {puts $fh [pid]; close $fh; return $f}
+        # a slot left by a runner that no longer exists
+        if {![catch {set g [open $f]; set p [string trim [read $g]]; close $g}] && [string is integer -strict $p] && $p != [pid] && ![file exists /proc/$p]} {
+            file delete $f
+            if {![catch {open $f {WRONLY CREAT EXCL}} fh]} {puts $fh [pid]; close $fh; return $f}
+        }
+    }
+    return ""
+}
 proc ::sim::run_pool {jobs njobs done_cmd {tag sim}} {
     variable pool
     set pool(queue) $jobs; set pool(running) 0; set pool(done) 0
     set pool(total) [llength $jobs]; set pool(cb) $done_cmd; set pool(tag) $tag
     set pool(t0) [clock milliseconds]
     while {[llength $pool(queue)] || $pool(running)} {
+        set waiting 0
         while {$pool(running) < $njobs && [llength $pool(queue)]} {
+            set slot ""
+            if {[llength [slots]] && [set slot [slot_take]] eq ""} {set waiting 1; break}
             set pool(queue) [lassign $pool(queue) job]
             lassign $job label rundir
             set cmd [list sh -c "cd '$rundir' && ngspice -b deck.spice > ngspice.log 2>&1; echo \$?"]
             set ch [open |$cmd r]
             fconfigure $ch -blocking 0
-            fileevent $ch readable [list ::sim::pool_done $ch $label $rundir]
+            fileevent $ch readable [list ::sim::pool_done $ch $label $rundir $slot]
             incr pool(running)
         }
+        # no free shared slot: look again in 0.5 s (or when one of ours ends)
+        if {$waiting} {set pool(poll) [after 500 {incr ::sim::pool(running) 0}]}
         vwait ::sim::pool(running)
+        if {[info exists pool(poll)]} {after cancel $pool(poll); unset pool(poll)}
     }
 }
 
-proc ::sim::pool_done {ch label rundir} {
+proc ::sim::pool_done {ch label rundir {slot ""}} {
     variable pool
     set out [read $ch]
     if {![eof $ch]} {append pool(buf,$ch) $out; return}
     if {[info exists pool(buf,$ch)]} {set out "$pool(buf,$ch)$out"; unset pool(buf,$ch)}
     catch {close $ch}
+    if {$slot ne ""} {file delete $slot}
     set rc [lindex [split [string trim $out] \n] end]
     if {![string is integer -strict $rc]} {set rc 99}
     incr pool(done)

@@ -1,6 +1,8 @@
 * Ladder bench: tap currents and adjacent-ratio errors vs 2^(1/N), N = 1, 2, 3, with the trim code
 * searched per corner (nominal die): for every code 0..31 the worst |I(k+1)/I(k) / 2^(1/N) - 1| over
 * both ladders; MEAS ratio_sys <the signed worst error at the best code> n<N>:<corner>.
+* Bench parameters (corners.tcl -param): code_lo, code_hi limit the searched codes (default 0..31; a
+* planted-fault check may search a window around the nominal best codes, tests/faults/ladder_sch_*).
 * Bench-only sources: the PTAT input (an ideal V ~ T across a res_xhigh_po R1, copied by F sources,
 * so I_IN = U_T-like / R like the reference's I_P), the code bits and the 0.9 V tap outputs.
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
@@ -68,8 +70,8 @@ let beste = vector(3)
 let best[0] = 1e9
 let best[1] = 1e9
 let best[2] = 1e9
-let c = 0
-while c < 32
+let c = {{P:code_lo=0}}
+while c <= {{P:code_hi=31}}
   let b0 = c % 2
   let b1 = floor(c/2) % 2
   let b2 = floor(c/4) % 2
