@@ -6,7 +6,7 @@ cd $::t::root
 set out build/test/latch
 file delete -force $out
 file mkdir $out
-set J [expr {[info exists env(NPROC)] && [string is integer -strict $env(NPROC)] && $env(NPROC) > 0 ? $env(NPROC) : 3}]
+set J [expr {[info exists env(NPROC)] && [string is integer -strict $env(NPROC)] && $env(NPROC) > 0 ? $env(NPROC) : [exec nproc]}]
 
 ::t::case layout-generate {
     lassign [::t::run magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl < /dev/null] rc o
