@@ -57,7 +57,7 @@ proc read_kv {file legal required} {
 set checks_legal {drc kdrc lvs structure spec}
 proc read_fault {file} {
     global checks_legal
-    set f [read_kv $file {block view edit check expect note benches corners require partial} {block view edit check expect}]
+    set f [read_kv $file {block view edit check expect note benches corners require partial params} {block view edit check expect}]
     dict set f name [file rootname [file tail $file]]
     if {[dict get $f view] ni {layout schematic}} {error "$file: parameter view=[dict get $f view] out of range: legal layout|schematic"}
     foreach c [dict get $f check] {
@@ -68,6 +68,7 @@ proc read_fault {file} {
     if {"spec" in [dict get $f check]} {
         if {[dict get $f view] eq "layout" && [llength [dict get $f check]] != 1} {error "$file: a layout fault checked by spec has no other check"}
         foreach k {benches corners require} {if {![dict exists $f $k]} {error "$file: check spec needs key '$k'"}}
+        if {[dict exists $f params] && [catch {dict size [dict get $f params]}]} {error "$file: params is not a name/value list"}
     }
     if {[dict get $f view] eq "schematic" && [dict get $f check] ne "spec"} {error "$file: a schematic fault is checked by 'spec' only"}
     return $f
@@ -155,13 +156,17 @@ proc run_check {check dir cell} {
 }
 
 # Spec check: benches on NETLIST over CORNERS, then spec/check.tcl -require ROWS. {red? message}
-proc run_spec {f netlist dir {view sch}} {
+proc run_spec {f netlist dir {view sch} {faulted 0}} {
     global root
     file delete -force $dir
     file mkdir $dir
     set corners [join [dict get $f corners] ,]
+    set par {}
+    if {[dict exists $f params] && [dict size [dict get $f params]]} {
+        set par [list -param [join [lmap {k v} [dict get $f params] {string cat $k = $v}] ,]]
+    }
     foreach b [dict get $f benches] {
-        lassign [sh tclsh [q $root/flow/corners.tcl] -bench [q $root/$b] -set $corners -view $view -dut [q $netlist] -out [q $dir/sim]] rc o
+        lassign [sh tclsh [q $root/flow/corners.tcl] -bench [q $root/$b] -set $corners -view $view -dut [q $netlist] -out [q $dir/sim] {*}$par] rc o
         if {$rc} {return [list 1 "bench [file tail $b] failed on the netlist: [oneline [lindex [split [string trim $o] \n] end]]"]}
     }
     lassign [sh tclsh [q $root/spec/check.tcl] -meas [q $dir/sim] -require [join [dict get $f require] ,] -out [q $dir/spec]] rc o
@@ -169,7 +174,22 @@ proc run_spec {f netlist dir {view sch}} {
     set rows [regexp -all -inline -line {^\S+[ \t]+\S+[ \t].*[ \t](?:PASS|FAIL)(?:[ \t].*)?$} $o]
     set bad [regexp -all -inline -line {^FAIL .*$} $o]
     set msg [join [concat [lmap r $rows {regsub -all {\s+} $r " "}] $bad] " / "]
-    return [list [expr {$rc != 0}] $msg]
+    set red [expr {$rc != 0}]
+    # a trim code window (params code_lo/code_hi): on the faulted copy every best code (DATA code_*)
+    # must lie strictly inside it (or on 0/31), else a code outside might do better: not caught
+    if {$faulted && [dict exists $f params code_lo] && [dict exists $f params code_hi]} {
+        set lo [dict get $f params code_lo]; set hi [dict get $f params code_hi]
+        foreach t [glob -nocomplain -directory $dir/sim *.data.tsv] {
+            foreach line [split [readf $t] \n] {
+                lassign [split $line \t] k cond v
+                if {[string match code_* $k] && [string is double -strict $v] && (($v <= $lo && $lo > 0) || ($v >= $hi && $hi < 31))} {
+                    set red 0
+                    append msg " / WINDOW: best $k [expr {int($v)}] at $cond on the edge of the searched codes $lo..$hi"
+                }
+            }
+        }
+    }
+    return [list $red $msg]
 }
 
 # Extracted netlist of a layout directory, by the block's pex command: path of <cell>_rcx.spice.
@@ -528,7 +548,8 @@ proc baseline_keys {f} {
     foreach c [dict get $f check] {
         if {$c eq "spec"} {
             set v [expr {[dict get $f view] eq "layout" ? "pexspec" : "spec"}]
-            lappend keys [list baseline/[dict get $f block]/$v/[dict get $f benches]/[dict get $f corners]/[dict get $f require] $c]
+            set p [expr {[dict exists $f params] ? [dict get $f params] : ""}]
+            lappend keys [list baseline/[dict get $f block]/$v/[dict get $f benches]/[dict get $f corners]/[dict get $f require]/$p $c]
         } else {
             lappend keys [list baseline/[dict get $f block]/$c $c]
         }
@@ -585,7 +606,7 @@ proc run_fault {file} {
             set red 1; set msgs {}
             foreach c [dict get $f check] {
                 if {$c eq "spec"} {
-                    lassign [run_spec $f [run_pex $b $cdir] [file join $fdir spec] pex] r m
+                    lassign [run_spec $f [run_pex $b $cdir] [file join $fdir spec] pex 1] r m
                     set ok [expr {$r && [line_match [dict get $f expect $c] $m]}]
                 } else {
                     lassign [run_check $c $cdir $cell] r m
@@ -601,7 +622,7 @@ proc run_fault {file} {
             set fx::netlist [file join $fdir [file tail $sch]]
             file copy $sch $fx::netlist
             set what [namespace eval fx [dict get $f edit]]
-            lassign [run_spec $f $fx::netlist [file join $fdir spec]] r m
+            lassign [run_spec $f $fx::netlist [file join $fdir spec] sch 1] r m
             set red [expr {$r && [line_match [dict get $f expect spec] $m]}]
             set msgs [list "spec: $m"]
         }
