@@ -684,7 +684,9 @@ foreach file $files {
 set state {}    ;# id -> done
 array set tout {}
 set running 0
-set pending [dict keys $tasks]
+# start order: every layout base first (the longest tasks, others wait for them), then the
+# baselines, then the faults
+set pending [concat [lsearch -all -inline [dict keys $tasks] base/*] [lsearch -all -inline [dict keys $tasks] baseline/*] [lsearch -all -inline [dict keys $tasks] fault/*]]
 proc task_done {id ch} {
     global running state tout
     append tout($id) [read $ch]
