@@ -186,21 +186,41 @@ proc ::sim::parse_meas {log what {key MEAS} {optional 0}} {
 # Monte Carlo runs started side by side, e.g. by a test suite) first takes one of N slot files
 # DIR/slot<i> (created exclusively, holding the runner's pid; a slot of a dead runner is taken over),
 # so at most N ngspice run at once over all runners, while each runner keeps its own njobs limit.
+# A runner waiting for a slot queues behind older and lower-SIM_PRIO waiters (see slot_take).
 proc ::sim::slots {} {
     if {![info exists ::env(SIM_SLOTS)] || ![regexp {^(.+):(\d+)$} $::env(SIM_SLOTS) -> dir n] || $n < 1} {return {}}
     return [list $dir $n]
 }
 proc ::sim::slot_take {} {
+    variable ticket
     lassign [slots] dir n
     if {$dir eq ""} {return ""}
     file mkdir $dir
+    # waiting runners queue by ticket (DIR/q<prio>_<ms>_<pid>, prio = SIM_PRIO 0..9, default 5): a slot
+    # goes to the oldest ticket of the lowest prio whose runner is alive
+    if {![info exists ticket]} {
+        set pr [expr {[info exists ::env(SIM_PRIO)] && [regexp {^[0-9]$} $::env(SIM_PRIO)] ? $::env(SIM_PRIO) : 5}]
+        set ticket [file join $dir [format "q%s_%015d_%d" $pr [clock milliseconds] [pid]]]
+        close [open $ticket w]
+    }
+    foreach t [lsort [glob -nocomplain -tails -directory $dir q*]] {
+        set t [file join $dir $t]
+        if {$t eq $ticket} break
+        if {[regexp {_(\d+)$} $t -> p] && [file exists /proc/$p]} {return ""}
+        file delete $t
+    }
     for {set i 0} {$i < $n} {incr i} {
         set f [file join $dir slot$i]
-        if {![catch {open $f {WRONLY CREAT EXCL}} fh]} {puts $fh [pid]; close $fh; return $f}
+        set got [expr {![catch {open $f {WRONLY CREAT EXCL}} fh]}]
         # a slot left by a runner that no longer exists
-        if {![catch {set g [open $f]; set p [string trim [read $g]]; close $g}] && [string is integer -strict $p] && $p != [pid] && ![file exists /proc/$p]} {
+        if {!$got && ![catch {set g [open $f]; set p [string trim [read $g]]; close $g}] && [string is integer -strict $p] && $p != [pid] && ![file exists /proc/$p]} {
             file delete $f
-            if {![catch {open $f {WRONLY CREAT EXCL}} fh]} {puts $fh [pid]; close $fh; return $f}
+            set got [expr {![catch {open $f {WRONLY CREAT EXCL}} fh]}]
+        }
+        if {$got} {
+            puts $fh [pid]; close $fh
+            file delete $ticket; unset ticket
+            return $f
         }
     }
     return ""

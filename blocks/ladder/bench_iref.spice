@@ -5,6 +5,7 @@
 * ratio_sys rows come from bench_taps), the code, I_IN (nA), V(IIN) (V), and at that code the supply
 * current of iref + ladder_nN with the tap currents excluded (taps are fed from the 0.9 V source).
 * DATA err_n<N>, code_n<N>, iin_n<N>, viin_n<N>, idd_n<N> (nA), idd_iref_n<N> (nA, reference alone).
+* Bench parameters (corners.tcl -param): code_lo, code_hi limit the searched codes (default 0..31).
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
 * dut: build/ladder/ladder_iref.spice
 {{MODELS}}
@@ -81,8 +82,8 @@ let beste = vector(3)
 let best[0] = 1e9
 let best[1] = 1e9
 let best[2] = 1e9
-let c = 0
-while c < 32
+let c = {{P:code_lo=0}}
+while c <= {{P:code_hi=31}}
   let b0 = c % 2
   let b1 = floor(c/2) % 2
   let b2 = floor(c/4) % 2
