@@ -8,7 +8,7 @@ source flow/simlib.tcl
 set out build/test/ladder
 file delete -force $out
 file mkdir $out
-set jobs [expr {[info exists ::env(NPROC)] && [string is integer -strict $::env(NPROC)] ? $::env(NPROC) : 2}]
+set jobs [::sim::njobs]
 proc rd {f} {set fh [open $f]; set t [read $fh]; close $fh; return $t}
 proc data {f} {
     set d [dict create]
@@ -53,19 +53,82 @@ proc data {f} {
     list [expr {[dict get $r code] == [dict get $x code] && [dict get $r code] == 20 && $bad && [string match *N=4* $e]}] \
         "descent code [dict get $r code] (worst [format %.2f [dict get $r err]] %, [llength [dict get $r evals]] evals), exhaustive [dict get $x code]; bad N: $e"
 }
+# The benches and the short Monte Carlo run side by side (background processes), their simulations
+# sharing $jobs slots (SIM_SLOTS, flow/simlib.tcl): no core idles while one long corner (bench_iref,
+# bench_compliance) runs alone, and no more than $jobs simulations run at once. Each case waits for its
+# own process; times are from the common start.
+set ::env(SIM_SLOTS) [file normalize $out/slots]:$jobs
+array set bg {}
+proc bg_start {name cmd} {
+    global bg
+    set ch [open |[list sh -c "$cmd 2>&1; echo __rc=\$?"] r]
+    fconfigure $ch -blocking 0
+    set bg($name,out) ""
+    fileevent $ch readable [list bg_read $name $ch]
+}
+proc bg_read {name ch} {
+    global bg
+    append bg($name,out) [read $ch]
+    if {[eof $ch]} {catch {close $ch}; set bg($name,done) 1}
+}
+# {exit-code output} of a background command, once it has ended
+proc bg_wait {name} {
+    global bg
+    if {![info exists bg($name,done)]} {vwait bg($name,done)}
+    set o [string trimright $bg($name,out)]
+    set rc 99
+    if {[regexp {\n?__rc=(\d+)$} $o all rc]} {set o [string range $o 0 end-[string length $all]]}
+    return [list $rc $o]
+}
+# Trim code window of the two benches that search the best code (bench_taps: ratio_sys per short corner;
+# bench_iref: the error at the best code with the real reference): codes 11..21 around the best codes of
+# the short corners (tt 16/15/15, ss_m40_1v62 19/18/18, ff_85_1v98 15/14/14 for n1/n2/n3) instead of all
+# 32. A best error over fewer codes can only be larger, so a pass on the window is a pass of the full
+# search; when any best code lands on the window edge (the optimum may lie outside) the bench is rerun
+# over all 32 codes (make ladder always searches all 32).
+set win {11 21}
+set winpar "-param code_lo=[lindex $win 0],code_hi=[lindex $win 1]"
+# corners whose best code is on the window edge: list of "name=code@corner"
+proc on_edge {file} {
+    global win
+    set e {}
+    foreach line [split [rd $file] \n] {
+        lassign [split $line \t] k c v
+        if {[string match code_* $k] && [string is double -strict $v] && ($v <= [lindex $win 0] || $v >= [lindex $win 1])} {lappend e "$k=[expr {int($v)}]@$c"}
+    }
+    return $e
+}
+# {rc text how}: the windowed run, rerun over all codes when a best code is on the edge
+proc windowed {b set rc text} {
+    global out jobs win
+    set how "codes [join $win ..]"
+    if {$rc == 0 && [llength [set e [on_edge $out/bench_$b.sch.data.tsv]]]} {
+        lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_$b.spice -set $set -out $out -jobs $jobs] rc text
+        set how "best code on the window edge ([join $e {, }]): rerun over codes 0..31"
+    }
+    list $rc $text $how
+}
+set t0 [clock seconds]
+# longest simulations first (SIM_PRIO: a lower number takes a free slot first)
+bg_start iref "SIM_PRIO=1 tclsh flow/corners.tcl -bench blocks/ladder/bench_iref.spice -set tt_27_1v80 -out $out -jobs $jobs $winpar"
+foreach b {taps trim drift line compliance} {
+    bg_start $b "SIM_PRIO=[expr {$b eq "taps" ? 1 : 2}] tclsh flow/corners.tcl -bench blocks/ladder/bench_$b.spice -set short -out $out -jobs $jobs [expr {$b eq "taps" ? $winpar : ""}]"
+}
+bg_start mc "SIM_PRIO=3 tclsh blocks/ladder/mc_trim.tcl -n 5 -seed 1 -jobs $jobs -out $out"
 foreach b {taps trim drift line compliance} {
     ::t::case bench_${b}_short [string map [list @B@ $b] {
-        set t0 [clock seconds]
-        lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_@B@.spice -set short -out $out -jobs $jobs] rc text
-        list [expr {$rc == 0 && [file exists $out/bench_@B@.sch.meas]}] "[lindex [split $text \n] end] ([expr {[clock seconds]-$t0}] s)"
+        lassign [bg_wait @B@] rc text
+        set how ""
+        if {"@B@" eq "taps"} {lassign [windowed taps short $rc $text] rc text how; set how " ($how)"}
+        list [expr {$rc == 0 && [file exists $out/bench_@B@.sch.meas]}] "[lindex [split $text \n] end]$how ([expr {[clock seconds]-$t0}] s)"
     }]
 }
 # the real reference (blocks/iref/iref.spice) drives IIN directly: the best code must bring every
 # adjacent ratio within the ratio_sys limit, and the IIN pin must leave the reference's pfet output
 # its head-room (pin at most VDD - 0.4 V)
 ::t::case bench_iref_tt {
-    set t0 [clock seconds]
-    lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_iref.spice -set tt_27_1v80 -out $out -jobs $jobs] rc text
+    lassign [bg_wait iref] rc text
+    lassign [windowed iref tt_27_1v80 $rc $text] rc text how
     if {$rc} {return [list 0 [lindex [split $text \n] end]]}
     set d [data $out/bench_iref.sch.data.tsv]
     set ok 1; set msg {}
@@ -75,7 +138,7 @@ foreach b {taps trim drift line compliance} {
         lappend msg [format "n%d: err %+.3f %% at code %d, I_IN %.2f nA, V(IIN) %.3f V, idd %.1f nA (iref %.1f)" $N $e \
             [expr {int([dict get $d code_n$N tt_27_1v80])}] $i $v [dict get $d idd_n$N tt_27_1v80] [dict get $d idd_iref_n$N tt_27_1v80]]
     }
-    list $ok "[join $msg {; }] ([expr {[clock seconds]-$t0}] s)"
+    list $ok "[join $msg {; }] ($how, [expr {[clock seconds]-$t0}] s)"
 }
 ::t::case datasheet_tables {
     lassign [::t::run tclsh blocks/ladder/post.tcl -dir $out] rc text
@@ -88,8 +151,7 @@ foreach b {taps trim drift line compliance} {
     list [expr {$nt == $cd*3*16*3 && $ns == $ct*32}] "ladder_taps.tsv $nt rows, ladder_span.tsv $ns rows"
 }
 ::t::case mc_trim_short {
-    set t0 [clock seconds]
-    lassign [::t::run tclsh blocks/ladder/mc_trim.tcl -n 5 -seed 1 -jobs $jobs -out $out] rc text
+    lassign [bg_wait mc] rc text
     list [expr {$rc == 0 && [file exists $out/ladder_mc.sch.mc.meas] && [file exists $out/ladder_mc_dies.tsv]}] "[join [lsearch -all -inline [split $text \n] *trimmed*] { | }] ([expr {[clock seconds]-$t0}] s)"
 }
 ::t::case checker_ladder_rows {
