@@ -22,6 +22,10 @@ sign-off and its benches over the full corner set / Monte Carlo), `make faults` 
 `make top` (the whole block: layout, sign-off, idd and tap ratio over the full set), `make spec` (the checker over everything measured under build/sim), `make datasheet` (docs/datasheet.md and
 docs/plots/ from what is under build/), `make setup`, `make clean`.
 `make test SUITES="spec_check flow_harness"` runs selected test suites (tests/suites/NAME.tcl).
+`make test` uses `NPROC` parallel jobs (default `nproc`, so `taskset` limits it too): corner and
+Monte Carlo simulations, the planted faults (`flow/faults.tcl -jobs`), and the ladder_sch benches, which
+run side by side on `NPROC` shared simulation slots (`SIM_SLOTS`, flow/simlib.tcl). Per-suite times are
+printed before the closing line.
 
 ## What exists and what does not yet
 
