@@ -45,6 +45,7 @@ foreach {gen cell args ring dummy} {
     ladder  sk_lad    {N 4 w 0.35 l 1 interleave 1 ndummy 2 dummy_between 1 dummynet DUM subnet VSS} gr R1
     mimarray sk_mim   {rows 2 cols 2 w 3 l 3 dummy 1}                                 {} D0_1
     pnparray sk_pnp   {size 0.68 N 8 dummy 1}                                         {} D2
+    fetrows sk_fr     {rows 'nfet 0.42 0.5 A Y X;nfet 0.42 0.5 B X VSS|pfet 0.84 0.5 A VDD Y;pfet 0.84 0.5 B Y VDD'} ring1 DUM1
 } {
     set dir [file join $base $cell]
     ::t::case $cell/generate-pass {

@@ -201,3 +201,20 @@ Model range (notes): 3.4x3.4 wants >= ~116 nA, 0.68x0.68 >= ~4.6 nA per device.
 
 Example: `tclsh kit/generate.tcl pnparray q1to8 build/kit/q1to8 size 0.68 N 8 dummy 1`
 Picture: docs/kit_pnp.png (`pnp_dummy`).
+
+## bk::fetrows — rows of individually wired MOS fingers (kit/gen_fetrows.tcl)
+
+`bk::fetrows CELL rows ROWS ?vdd NET? ?vss NET? ?ports all|N1,N2,..?` draws rows (bottom to top) of
+nf=1 gencell fingers, each with its own gate / source / drain nets, in the order given: the trim
+DAC units with their switches and our own INV / NAND2 / NOR2 logic (blocks/ladder) are drawn with
+it. ROWS is `ROW|ROW|...`, a ROW is fingers separated by `;`, a finger `DEV W L G S D`
+(DEV nfet, nfet_lvt, pfet, pfet_lvt; sizes as bk::mirror; one polarity per row, sizes may differ
+along a row). A dummy finger (g/s/d on the rail) closes both row ends. Sources and drains go to
+metal2 tracks below the row, gates to metal2 tracks above it; a net's track spans only its own
+fingers, packed left-edge so short local nets share a track height. Each row has its own ring
+(psub on `vss` for nfet rows, n-well on `vdd` for pfet rows), the rail track tied to it at both
+sides. A net on more than one track (a drain that is also a gate, or a net in several rows) is
+joined by one metal3 column. Ports: a metal2 label on one track of each port net. The reference
+lists every finger (dummies included, body = the row's rail).
+
+    tclsh kit/generate.tcl fetrows nand build/kit/nand rows 'nfet 0.42 0.5 A Y X;nfet 0.42 0.5 B X VSS|pfet 0.84 0.5 A VDD Y;pfet 0.84 0.5 B Y VDD' ports A,B,Y,VDD,VSS
