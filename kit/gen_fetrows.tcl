@@ -7,6 +7,8 @@
 #     vdd    net                 body and dummy rail of the pfet rows (default VDD)
 #     vss    net                 body and dummy rail of the nfet rows (default VSS)
 #     ports  all|N1,N2,..        nets labelled as ports (default all)
+#     portext UM                 every track of a port net at least this long (0..100 um, default 0):
+#                                room on the track for a parent router's column
 # For trim DACs (unit + switch pairs) and small logic (INV / NAND2 / NOR2 from single fingers).
 # Each finger is its own nf=1 gencell device in the order given, with a dummy finger (g/s/d on the
 # row's rail) at both row ends. Sources / drains reach metal2 tracks below the row, gates metal2
@@ -17,7 +19,7 @@
 # Ports: one metal2 label per port net on one of its tracks.
 
 namespace eval bk {
-    variable fetrows_defaults [dict create rows {nfet 0.42 0.5 A VSS Y} vdd VDD vss VSS ports all]
+    variable fetrows_defaults [dict create rows {nfet 0.42 0.5 A VSS Y} vdd VDD vss VSS ports all portext 0]
 }
 
 # Parse the rows parameter into a list of rows of finger dicts.
@@ -84,6 +86,7 @@ proc bk::fetrows {cell args} {
     foreach {k n} [list vdd $vdd vss $vss] {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $n]} {error "bk::$gen: parameter $k=$n out of range: legal \[A-Za-z_\]\[A-Za-z0-9_\]*"}
     }
+    bk::check_range $gen portext $portext 0 100
     if {$vdd eq $vss} {error "bk::$gen: parameter vdd=$vdd out of range: legal a net other than vss"}
     set R [bk::_fr_parse $gen $rows]
     set allnets {}
@@ -197,6 +200,11 @@ proc bk::fetrows {cell args} {
                 if {[dict exists $cols $net]} {lappend xs [dict get $cols $net]}
                 set lo [expr {[tcl::mathfunc::min {*}$xs] - 50}]
                 set hi [expr {[tcl::mathfunc::max {*}$xs] + 50}]
+                set pe [expr {int(round($portext * 200))}]
+                if {$net in $plist && $hi - $lo < $pe} {
+                    set m [expr {($lo + $hi) / 2}]
+                    set lo [expr {$m - $pe/2}]; set hi [expr {$lo + $pe}]
+                }
                 if {$kind eq "sd"} {lappend sdiv [list $net $lo $hi]} else {lappend giv [list $net $lo $hi]}
             }
         }

@@ -28,12 +28,12 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
             default {puts stderr "layout_ladder: unknown option [lindex $argv 0]: legal -N, -part"; exit 2}
         }
     }
-    if {$part ni {core inp}} {puts stderr "layout_ladder: parameter part=$part out of range: legal core, inp"; exit 1}
+    if {$part ni {core inp trim full}} {puts stderr "layout_ladder: parameter part=$part out of range: legal core, inp, trim, full"; exit 1}
     if {![string is integer -strict $N] || $N < 1 || $N > 3} {
         puts stderr "layout_ladder: parameter N=$N out of range: legal 1..3"; exit 1
     }
     if {[llength $argv] > 1} {puts stderr "usage: tclsh blocks/ladder/layout_ladder.tcl ?-N 1|2|3? ?OUTDIR?"; exit 2}
-    set cell ladder_n${N}_$part
+    set cell [expr {$part eq "full" ? "ladder_n$N" : "ladder_n${N}_$part"}]
     set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $_root build ladder_lay $cell]}]]
     if {[string first [file join $_root build]/ $out/] != 0} {
         puts stderr "layout_ladder: parameter OUTDIR=$out out of range: legal a directory under [file join $_root build]"

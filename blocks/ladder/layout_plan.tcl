@@ -30,8 +30,8 @@ namespace eval lad {
     # cascodes XNIC/XNOC at IIN; first piece of the trim cell, see lad::inp below)
     variable part core
     if {[info exists ::env(LADDER_PART)]} {set part $::env(LADDER_PART)}
-    if {$part ni {core inp}} {error "layout_plan: parameter part=$part out of range: legal core, inp"}
-    variable cell ladder_n${N}_$part
+    if {$part ni {core inp trim full}} {error "layout_plan: parameter part=$part out of range: legal core, inp, trim, full"}
+    variable cell [expr {$part eq "full" ? "ladder_n$N" : "ladder_n${N}_$part"}]
     variable sch [file join $bk::root build ladder ladder_n$N.spice]
     if {[info exists ::env(LADDER_SCH)]} {set sch [file normalize $::env(LADDER_SCH)]}
     variable full ladder_n$N
@@ -208,8 +208,8 @@ namespace eval lad {
     # XNI / XNO (same W/L, gate and source shared): one bk::mirror 1:1 (ABBA, no diode: the gate is
     # IIN, not the drain; two fingers of W/2 per device). XNIC / XNOC (lvt cascodes, different sources): one bk::mirror each, the
     # device in four fingers of W/4 on one drain (netgen merges them), like the core cascodes.
-    if {$part eq "inp"} {
-        set cells {}; set coredevs {}
+    if {$part in {inp trim full}} {
+        if {$part ne "full"} {set cells {}; set coredevs {}; set rows {}}
         set a [dev $S XNI]; set b [dev $S XNO]
         foreach key {w l} {if {[prop $a $key] != [prop $b $key]} {error "layout_plan: XNI / XNO differ in $key"}}
         lassign [dict get $a nodes] dA gA sA bA
@@ -242,7 +242,9 @@ namespace eval lad {
                 map [list D0 $d D1 $d G $g S $s B $bb] note "pfet cascode $n"]
             lappend coredevs $n
         }
-        set rows [list {Xni XcI XcO} {XpD XpA XpB}]
+        lappend rows {Xni XcI XcO} {XpD XpA XpB}
     }
+    # --- parts trim / full: the trim DAC (bk::fetrows cell Xdac) and the decoder (bk::fetrows Xdec) ---
+    if {$part in {trim full}} {source [file join [file dirname [info script]] layout_trim.tcl]}
     variable pins {}
 }
