@@ -6,7 +6,7 @@
 # 2. the sub-block layouts, each rebuilt now by its own script into OUTDIR.tmp/sub/<block>:
 #      iref        tclsh blocks/iref/layout_iref.tcl DIR
 #      latch_bank  magic ... blocks/latch/layout_latch.tcl   (env LATCH_OUTDIR=DIR)
-#      ladder_n1   blocks/ladder/layout_ladder.tcl, when it exists (see LADDER below)
+#      ladder_n1   tclsh blocks/ladder/layout_ladder.tcl -N 1 -part full DIR
 #    and every .mag of them copied into one directory (a name clash with different content stops)
 # 3. in batch magic: the decap array (bk::mimarray bias_decap, VDD top plate, VSS bottom), the
 #    blocks placed around one routing channel (iref and latch above it, ladder and decap below),
@@ -53,9 +53,9 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     set ladder_script [file join $_root blocks ladder layout_ladder.tcl]
     set have_ladder 0
     if {[file exists $ladder_script]} {
-        # the ladder generator: tclsh SCRIPT ?-N 1|2|3? ?OUTDIR?; it writes ladder_n1.mag (the whole
-        # distributor) or, while only its analog core is drawn, ladder_n1_core.mag
-        if {[catch {exec tclsh $ladder_script -N 1 [file join $sub ladder] 2>@1} m]} {die "ladder layout: $m"}
+        # the ladder generator: tclsh SCRIPT -N 1 -part full OUTDIR writes ladder_n1.mag (the whole
+        # distributor: core, input stage, trim DAC, decoder)
+        if {[catch {exec tclsh $ladder_script -N 1 -part full [file join $sub ladder] 2>@1} m]} {die "ladder layout: $m"}
         if {[file exists [file join $sub ladder ladder_n1.mag]]} {
             set have_ladder 1
         } elseif {[file exists [file join $sub ladder ladder_n1_core.mag]]} {

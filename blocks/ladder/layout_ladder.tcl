@@ -1,7 +1,10 @@
-# Layout of the ladder distributor (blocks/ladder) from kit primitives: this revision draws the
-# analog core, cell ladder_n<N>_core (see blocks/ladder/layout_plan.tcl for the scope).
+# Layout of the ladder distributor (blocks/ladder) from kit primitives: the whole distributor,
+# cell ladder_n<N> (-part full), or one part of it (see blocks/ladder/layout_plan.tcl):
+# core (ladder_n<N>_core, the default: ladders, taps, cascodes, masters; read by layout_pex.tcl), inp (ladder_n<N>_inp: input mirror and
+# lvt cascodes), trim (ladder_n<N>_trim: inp + trim DAC + decoder, blocks/ladder/layout_trim.tcl).
 #
-#   tclsh blocks/ladder/layout_ladder.tcl ?-N 1|2|3? ?OUTDIR?   (default build/ladder_lay/ladder_n<N>_core)
+#   tclsh blocks/ladder/layout_ladder.tcl ?-N 1|2|3? ?-part full|core|inp|trim? ?OUTDIR?
+#       (default OUTDIR build/ladder_lay/CELL)
 #       runs itself in batch magic (kit/magicrc) on OUTDIR.tmpPID and renames it to OUTDIR only
 #       on success; on failure prints the error and leaves OUTDIR untouched (exit 1).
 #   inside magic: env LADDER_OUTDIR, LADDER_N (draws directly into LADDER_OUTDIR).
@@ -9,8 +12,9 @@
 # Device groups, kit parameters and net map come from blocks/ladder/layout_plan.tcl, which reads
 # them out of build/ladder/ladder_n<N>.spice. Output in OUTDIR:
 #   CELL.mag + kit cells (CELL_*.mag, their .ref.spice/.rec.tcl) + gencell subcells
-#   CELL.sch.spice   the core's devices cut out of the schematic (pins: nets shared with the
-#                    rest of the distributor)
+#   CELL.sch.spice   the part's devices cut out of the schematic (pins: the subckt pins it
+#                    touches and the nets shared with the rest of the distributor; part full:
+#                    every device, the subckt pins)
 #   CELL.ref.spice   LVS reference: CELL.sch.spice plus the dummies the kit cells add
 #   CELL.rec.tcl     structure record: every ring and dummy of the kit cells in CELL coordinates
 #   CELL_area.data   `area<TAB>layout<TAB>mm2<TAB>pex` and the bounding box
@@ -167,6 +171,16 @@ set _rc [catch {
         }
         set ys [lsort -real $ys]
         bk::pl_wire m4 0.3 $xs [lindex $ys 0] $xs [lindex $ys end]
+    }
+    # pin tracks run out left of the spines (room for the parent's columns on them: a pin met by a
+    # single port inside the block would otherwise have a 2 um stub only)
+    set xpl [bk::gsnap [expr {-3.0 - $k*1.0 - 2.0}]]
+    dict for {net tl} $tracks {
+        if {$net ni $lad::pins} continue
+        foreach t $tl {
+            lassign $t yt x0
+            bk::pl_wire m3 0.3 $xpl $yt $x0 $yt
+        }
     }
     # unrouted one-port nets still get their name in the block (a label on a copy of the port's metal)
     dict for {net taps} $nets {

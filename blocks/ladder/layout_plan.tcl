@@ -9,8 +9,10 @@
 # LVS reference is the core's devices cut out of the schematic (lad::core_sch).
 # Part inp (env LADDER_PART=inp, cell ladder_n<N>_inp): the first piece of the trim cell: input nfet
 # mirror XNI/XNO, its lvt cascodes XNIC/XNOC and the pfet lvt cascodes XPDC/XPCA/XPCB (see the
-# end of this file). Still not drawn: the DAC units (XPD, XPBA/B, XPUA/Bk), the switches XPSA/Bk and
-# the decoder (the kit has no 2-D unit array nor logic cells yet), so no ladder_n<N>_trim / ladder_n<N>.
+# end of this file). Part trim (cell ladder_n<N>_trim): inp plus the DAC units (XPD, XPBA/B,
+# XPUA/Bk), the switches XPSA/Bk and the decoder (blocks/ladder/layout_trim.tcl, bk::fetrows).
+# Part full (cell ladder_n<N>, layout_ladder.tcl -part full): core + trim, every device of the
+# schematic; its LVS reference is the schematic's ladder_n<N> subckt plus the kit dummies.
 #
 # Kit cells (one per matched group):
 #   ladder  one bk::ladder cell, A and B interleaved ABBA in serpentine rows, the segment unit

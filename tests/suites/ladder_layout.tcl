@@ -1,18 +1,19 @@
-# Layout of the ladder distributor core (blocks/ladder/layout_ladder.tcl, N=1, cell ladder_n1_core:
-# ladders A/B, 16 taps, cascodes, masters): generate from build/ladder/ladder_n1.spice, sign off
-# (Magic DRC, KLayout DRC, strict netgen LVS against the core cut out of the schematic + kit
-# dummies, structure check of every kit ring and dummy, a planted ring deletion that must be
-# caught), area. Then the trim cell's input stage and cascodes (cases inp-*); the DAC units,
-# XPD, switches and decoder are not drawn yet (see layout_plan.tcl).
+# Layout of the whole ladder distributor (blocks/ladder/layout_ladder.tcl -part full, N=1, cell ladder_n1:
+# ladders A/B, 16 taps, cascodes, masters, input stage, trim DAC (units + switches) and the 5-to-31
+# decoder): generate from build/ladder/ladder_n1.spice, every schematic device in the LVS reference,
+# sign off (Magic DRC, KLayout DRC, strict netgen LVS against the schematic's ladder_n1 subckt + the
+# kit dummies, structure check of every ring and dummy), planted faults that LVS (a tap device W) and
+# the structure check (the ladder cell's ring deleted) must catch, area.
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
 set N 1
-set cell ladder_n${N}_core
+set cell ladder_n$N
 set dir build/ladder_lay/$cell
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
-proc step {s} {
+proc step {s {d ""}} {
     global dir cell
-    lassign [::t::run tclsh flow/signoff/signoff.tcl $dir $cell -steps $s] rc out
+    if {$d eq ""} {set d $dir}
+    lassign [::t::run tclsh flow/signoff/signoff.tcl $d $cell -steps $s] rc out
     set line [lindex [split [string trim $out] \n] end]
     return [list [expr {$rc == 0 && [string match "$s *PASS*" $line]}] $line]
 }
@@ -21,86 +22,50 @@ proc step {s} {
     lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl] rc out
     list [expr {$rc == 0 && [file exists build/ladder/ladder_n$N.spice]}] [lindex [split [string trim $out] \n] end]
 }
-# ---- input stage of the trim cell (layout_ladder.tcl -part inp: XNI/XNO mirror, XNIC/XNOC lvt cascodes,
-# pfet lvt cascodes XPDC/XPCA/XPCB;
-# the DAC units, XPD, switches and decoder are not drawn yet): generate, DRC, KLayout DRC, strict LVS,
-# structure, and a planted reference fault (XNO drawn W=4, reference says W=5) that LVS must catch.
-set icell ladder_n${N}_inp
-set idir build/ladder_lay/$icell
-proc istep {s {d ""} {c ""}} {
-    global idir icell
-    if {$d eq ""} {set d $idir; set c $icell}
-    lassign [::t::run tclsh flow/signoff/signoff.tcl $d $c -steps $s] rc out
-    set line [lindex [split [string trim $out] \n] end]
-    return [list [expr {$rc == 0 && [string match "$s *PASS*" $line]}] $line]
-}
-set igen [::t::case inp-generate {
-    lassign [::t::run tclsh blocks/ladder/layout_ladder.tcl -N $N -part inp $idir] rc out
-    list [expr {$rc == 0 && [file exists $idir/$icell.mag]}] [lindex [split [string trim $out] \n] end]
-}]
-if {$igen} {
-    ::t::case inp-cut {
-        set ref [readf $idir/$icell.ref.spice]
-        set s [string map {"\n+" " "} [readf build/ladder/ladder_n$N.spice]]
-        set miss {}
-        foreach d {XNI XNO XNIC XNOC XPDC XPCA XPCB} {
-            set l [string trim [lindex [regexp -inline -line "^$d\\s.*$" $s] 0]]
-            if {$l eq "" || [string first $l $ref] < 0} {lappend miss $d}
-        }
-        list [expr {![llength $miss]}] "input devices missing from the reference: [llength $miss] $miss"
-    }
-    ::t::case inp-drc  {istep drc}
-    ::t::case inp-kdrc {istep kdrc}
-    ::t::case inp-lvs  {istep lvs}
-    ::t::case inp-structure {
-        lassign [::t::run tclsh kit/structure.tcl $idir $icell] rc out
-        list [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
-    }
-    ::t::case inp-lvs-fault {
-        set fd build/ladder_lay/fault_inp
-        file delete -force $fd; file copy $idir $fd
-        set r [readf $fd/$icell.ref.spice]
-        set r2 [regsub -line {^(XNO\s.*\sW=)4(\s)} $r {\15\2}]
-        if {$r2 eq $r} {return [list 0 "could not plant the fault (no XNO W=4 line)"]}
-        set fh [open $fd/$icell.ref.spice w]; puts -nonewline $fh $r2; close $fh
-        lassign [istep lvs $fd $icell] ok line
-        file delete -force $fd
-        list [expr {!$ok}] "XNO W=4 -> 5 in the reference: $line"
-    }
-    ::t::case inp-area {
-        set d [readf $idir/${icell}_area.data]
-        set f [split [lindex [split $d \n] 0] \t]
-        list [expr {[lindex $f 0] eq "area" && [lindex $f 2] > 0}] "[lindex $f 2] mm2 ([string trim [lindex [split $d \n] 1]])"
-    }
-} else {
-    foreach c {inp-cut inp-drc inp-kdrc inp-lvs inp-structure inp-lvs-fault inp-area} {::t::record $c FAIL "no layout (inp generate failed)"}
-}
 set gen [::t::case generate {
-    lassign [::t::run tclsh blocks/ladder/layout_ladder.tcl -N $N $dir] rc out
+    lassign [::t::run tclsh blocks/ladder/layout_ladder.tcl -N $N -part full $dir] rc out
     list [expr {$rc == 0 && [file exists $dir/$cell.mag]}] [lindex [split [string trim $out] \n] end]
 }]
 if {!$gen} {
-    foreach c {core-cut drc kdrc lvs structure structure-ring-fault area} {::t::record $c FAIL "no layout (generate failed)"}
+    foreach c {full-cut drc kdrc lvs lvs-fault structure structure-ring-fault area} {::t::record $c FAIL "no layout (generate failed)"}
     return
 }
-# Every ladder, tap, cascode and master device of the schematic is in the core reference, with
-# its nodes and sizes (the resistor model renamed to the width-specific one only).
-::t::case core-cut {
+# Every device of the schematic's ladder_n1 is in the reference, with its nodes and sizes (the
+# resistor model renamed to the width-specific one only), and the reference subckt has the
+# schematic's pins in order.
+::t::case full-cut {
     set s [string map {"\n+" " "} [readf build/ladder/ladder_n$N.spice]]
     set ref [readf $dir/$cell.ref.spice]
     set n 0; set miss {}
+    set in 0
     foreach l [split $s \n] {
         set l [string trim $l]
-        if {![regexp {^(XR[AB]\d+|XMT[AB]\d+|XMC[AB]\d+|XMM[AB])\s} $l]} continue
+        if {[regexp "^\\.subckt $cell\\s" $l]} {set in 1; set spins $l; continue}
+        if {$in && [string match .ends* $l]} break
+        if {!$in || ![string match X* $l]} continue
         incr n
         set l2 [regsub {sky130_fd_pr__res_xhigh_po\s+w=0\.35} $l sky130_fd_pr__res_xhigh_po_0p35]
         if {[string first $l2 $ref] < 0} {lappend miss [lindex $l 0]}
     }
-    list [expr {$n >= 48 && ![llength $miss]}] "$n core devices in the schematic, missing from the reference: [llength $miss] [lrange $miss 0 4]"
+    set pinok [expr {[string first $spins\n $ref] >= 0}]
+    list [expr {$n >= 500 && ![llength $miss] && $pinok}] "$n schematic devices, missing from the reference: [llength $miss] [lrange $miss 0 4]; pins as the schematic: $pinok"
 }
 ::t::case drc  {step drc}
 ::t::case kdrc {step kdrc}
 ::t::case lvs  {step lvs}
+# Planted fault: the reference says tap A3's output device is 1 um wider than drawn; LVS must fail.
+::t::case lvs-fault {
+    set fd build/ladder_lay/fault_full
+    file delete -force $fd; file copy $dir $fd
+    set r [readf $fd/$cell.ref.spice]
+    set r2 [regsub -line {^(XMTA3\s.*\sW=)([0-9.]+)(\s)} $r "\\1@W@\\3"]
+    if {$r2 eq $r || ![regexp -line {^XMTA3\s.*\sW=([0-9.]+)\s} $r - w]} {return [list 0 "could not plant the fault (no XMTA3 W= line)"]}
+    set r2 [string map [list @W@ [expr {$w + 1}]] $r2]
+    set fh [open $fd/$cell.ref.spice w]; puts -nonewline $fh $r2; close $fh
+    lassign [step lvs $fd] ok line
+    file delete -force $fd
+    list [expr {!$ok}] "XMTA3 W=$w -> [expr {$w + 1}] in the reference: $line"
+}
 ::t::case structure {
     lassign [::t::run tclsh kit/structure.tcl $dir $cell] rc out
     set rec [readf $dir/$cell.rec.tcl]
@@ -124,5 +89,5 @@ if {!$gen} {
     set d [readf $dir/${cell}_area.data]
     set f [split [lindex [split $d \n] 0] \t]
     puts "  [string trim [lindex [split $d \n] 1]]"
-    list [expr {[lindex $f 0] eq "area" && [lindex $f 1] eq "layout" && [lindex $f 2] > 0}] "[lindex $f 2] mm2 (core only; target 0.018 mm2 for the whole distributor)"
+    list [expr {[lindex $f 0] eq "area" && [lindex $f 1] eq "layout" && [lindex $f 2] > 0}] "[lindex $f 2] mm2 (whole distributor; brief target 0.018 mm2)"
 }
