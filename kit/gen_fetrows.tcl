@@ -14,7 +14,8 @@
 # row's rail) at both row ends. Sources / drains reach metal2 tracks below the row, gates metal2
 # tracks above it; a net's track spans only its own fingers (left-edge packing, so nets local to
 # a few fingers share one track height). Every row has its own guard ring (psub for nfet rows on
-# vss, nwell for pfet rows on vdd, the rail track tied to it at both sides). A net on more than one
+# vss, nwell for pfet rows on vdd, the rail track tied to it at both sides); two adjacent rows of one
+# polarity share the band between them (1.4 um between rings of different kinds). A net on more than one
 # track (drain and gate, or several rows) is joined by a metal3 column crossing the rows.
 # Ports: one metal2 label per port net on one of its tracks.
 
@@ -177,6 +178,7 @@ proc bk::fetrows {cell args} {
     }
     # ---- per row: tracks (left-edge), vertical layout
     set ybase 0
+    set prevkind ""
     set gapr 280   ;# 1.4 um between ring outer edges of adjacent rows
     set sp [dict get $cc_geo ringspace]
     set rowsdone {}
@@ -236,8 +238,16 @@ proc bk::fetrows {cell args} {
         # ring band (internal): space + band
         set band [expr {int(round(([bk::_gr_band [expr {$isp ? "nwell" : "psub"}]] + $sp) * 200))}]
         # row offset: ring outer bottom at ybase
-        set oy [expr {$ybase + $band - $ybot}]
-        set oy [expr {($oy + 1) / 2 * 2}]
+        set kind [expr {$isp ? "nwell" : "psub"}]
+        if {$ri > 0 && $kind eq $prevkind} {
+            # same ring kind and net as the row below: the two rings share their facing band
+            # (this ring's bottom band drawn exactly on the lower ring's top band)
+            set oy [expr {$prevtop - [bk::um2i [bk::_gr_band $kind]] + $band - $ybot}]
+        } else {
+            set oy [expr {$ybase + $band - $ybot}]
+            set oy [expr {($oy + 1) / 2 * 2}]
+        }
+        set prevkind $kind
         # ---- fingers
         set i 0
         foreach f $fl {
@@ -311,7 +321,8 @@ proc bk::fetrows {cell args} {
         foreach xc [list $xl $xr] {
             bk::_cc_rect via1 [expr {$xc - $vsz/2}] [expr {$yr - $vsz/2}] [expr {$xc + $vsz/2}] [expr {$yr + $vsz/2}]
         }
-        set ybase [expr {[bk::um2i [lindex $out 3]] + $gapr}]
+        set prevtop [bk::um2i [lindex $out 3]]
+        set ybase [expr {$prevtop + $gapr}]
         incr ri
     }
     # ---- metal3 columns
