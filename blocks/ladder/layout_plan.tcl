@@ -17,9 +17,10 @@
 # Kit cells (one per matched group):
 #   ladder  one bk::ladder cell, A and B interleaved ABBA in serpentine rows, the segment unit
 #           counts = schematic segment length / unit length (header "ladder unit ... l=<lu>").
-#   tap k   bk::pair 2x2 common centroid of XMTAk / XMTBk (fingers of w 7.5: nf 8 at W 60).
+#   tap k   bk::pair 2x2 common centroid of XMTAk / XMTBk (W*m from the schematic in an even
+#           number of fingers of <= 7.5 um: nf 8 of 7.5 at W 60; see lad::fit).
 #   casc    bk::mirror nfet_lvt per cascode (two branches on the one drain: netgen merges them).
-#   master  bk::pair interdigitated XMMA / XMMB (W*m in fingers of w 15: nf 16 at 60 x 4).
+#   master  bk::pair interdigitated XMMA / XMMB (W*m in fingers of <= 15 um: nf 16 at 60 x 4).
 namespace eval lad {
     variable gap 3.0
     variable pitch 0.8
@@ -118,42 +119,49 @@ namespace eval lad {
         params [list units [dict get $segs A] w [dict get $S uw] l [dict get $S ul] interleave 1 rows $rowsR tapext 1.5 ndummy 1 subnet VSS dummynet VSS] \
         map $map note "ladders A, B: [dict get $segs A] units of l=[dict get $S ul]"]
     # --- tap devices and cascodes ---------------------------------------------------------------
-    proc fingers {W {fingerw ""}} {
-        if {$fingerw eq ""} {set fingerw $::lad::fingerw}
-        set nf [expr {$W / $fingerw}]
-        if {![isint $nf] || $nf < 1} {error "layout_plan: W=$W is not a multiple of the finger width $fingerw"}
-        return [expr {int(round($nf))}]
+    # fit W into nf fingers of width <= WMAX (nf a multiple of STEP, finger width on the 0.005 um
+    # grid): the device sizes come from the schematic generator only, so a changed tap W (e.g. for
+    # mismatch) needs no edit here. Returns {nf fw}.
+    proc fit {W wmax {step 1}} {
+        set nf [expr {int(ceil($W / $wmax - 1e-9))}]
+        if {$nf < 1} {set nf 1}
+        if {$nf % $step} {set nf [expr {$nf + $step - $nf % $step}]}
+        for {} {$nf <= 64} {incr nf $step} {
+            set fw [expr {$W / $nf}]
+            if {abs($fw*200 - round($fw*200)) < 1e-6 && $fw >= 0.42} {return [list $nf [bk::gsnap $fw]]}
+        }
+        error "layout_plan: W=$W cannot be cut into <= 64 fingers of <= $wmax um on the 0.005 um grid"
     }
     for {set k 0} {$k < $ntap} {incr k} {
         set a [dev $S XMTA$k]; set b [dev $S XMTB$k]
         foreach key {w l} {if {[prop $a $key] != [prop $b $key]} {error "layout_plan: XMTA$k / XMTB$k differ in $key"}}
-        set nf [fingers [expr {[prop $a w] * [prop $a m 1]}] $tapw]
+        lassign [fit [expr {[prop $a w] * [prop $a m 1]}] $tapw 2] nf tfw
+        if {$nf > 16} {error "layout_plan: tap $k: W*m=[expr {[prop $a w] * [prop $a m 1]}] needs $nf fingers of <= $tapw um, bk::pair takes 16"}
         lassign [dict get $a nodes] dA gA sA bA
         lassign [dict get $b nodes] dB gB sB bB
         if {$sA ne $sB || $bA ne $bB} {error "layout_plan: XMTA$k / XMTB$k have different source or bulk"}
         lappend cells [list inst Xt$k cell ${cell}_t$k gen pair \
-            params [list dev nfet w $tapw l [prop $a l] nf $nf pattern [expr {$nf % 2 ? "inter" : "cc"}]] \
+            params [list dev nfet w $tfw l [prop $a l] nf $nf pattern cc] \
             map [list DA $dA DB $dB GA $gA GB $gB S $sA B $bA] note "tap $k: XMTA$k / XMTB$k"]
         lappend coredevs XMTA$k XMTB$k
         foreach L {A B} {
             set c [dev $S XMC$L$k]
             if {![string match *nfet_01v8_lvt [dict get $c model]]} {error "layout_plan: XMC$L$k is not an nfet_01v8_lvt"}
-            set nfc [fingers [expr {[prop $c w] * [prop $c m 1]}]]
-            if {$nfc % 2} {error "layout_plan: XMC$L$k: odd finger count $nfc"}
+            lassign [fit [expr {[prop $c w] * [prop $c m 1]}] $fingerw 2] nfc cfw
             lassign [dict get $c nodes] d g s bb
             lappend cells [list inst Xc$L$k cell ${cell}_c$L$k gen mirror \
-                params [list dev nfet_lvt w $fingerw l [prop $c l] nf 1 mult [expr {$nfc/2}],[expr {$nfc/2}] diode 0] \
+                params [list dev nfet_lvt w $cfw l [prop $c l] nf 1 mult [expr {$nfc/2}],[expr {$nfc/2}] diode 0] \
                 map [list D0 $d D1 $d G $g S $s B $bb] note "cascode XMC$L$k"]
             lappend coredevs XMC$L$k
         }
     }
     # --- bottom masters ---------------------------------------------------------------------------
     set a [dev $S XMMA]; set b [dev $S XMMB]
-    set nf [fingers [expr {[prop $a w] * [prop $a m 1]}]]
+    lassign [fit [expr {[prop $a w] * [prop $a m 1]}] $fingerw] nf mfw
     lassign [dict get $a nodes] dA gA sA bA
     lassign [dict get $b nodes] dB gB sB bB
     lappend cells [list inst Xm cell ${cell}_m gen pair \
-        params [list dev nfet w $fingerw l [prop $a l] nf $nf pattern inter] \
+        params [list dev nfet w $mfw l [prop $a l] nf $nf pattern inter] \
         map [list DA $dA DB $dB GA $gA GB $gB S $sA B $bA] note "masters XMMA / XMMB"]
     lappend coredevs XMMA XMMB
 
