@@ -127,7 +127,7 @@ namespace eval lad {
         if {$nf < 1} {set nf 1}
         if {$nf % $step} {set nf [expr {$nf + $step - $nf % $step}]}
         for {} {$nf <= 64} {incr nf $step} {
-            set fw [expr {$W / $nf}]
+            set fw [expr {double($W) / $nf}]
             if {abs($fw*200 - round($fw*200)) < 1e-6 && $fw >= 0.42} {return [list $nf [bk::gsnap $fw]]}
         }
         error "layout_plan: W=$W cannot be cut into <= 64 fingers of <= $wmax um on the 0.005 um grid"
