@@ -121,3 +121,35 @@ checker case is red: ratio_mc_trimmed n1 3.16 %, n3 3.14 % over the 5 CI dies (n
 Planted faults (tests/faults/ladder_sch_tap_n1.fault, ladder_sch_tap_n3.fault): a tap output device
 mis-sized in the generated netlist (A3 of n1 W 60 -> 63; B5 of n3 L 15 -> 16), bench_taps at tt;
 both CAUGHT (ratio_sys n1 +5.26 %, n3 FAIL), 470 s for the pair on the loaded machine.
+
+## Layout (issues 5/6: the whole distributor drawn, `layout_ladder.tcl -part full`)
+    tclsh blocks/ladder/layout_ladder.tcl -N 1|2|3 -part full ?OUTDIR?   # cell ladder_n<N>, default OUTDIR build/ladder_lay/ladder_n<N>
+    tclsh flow/signoff/signoff.tcl build/ladder_lay/ladder_n1 ladder_n1 -steps drc,kdrc,lvs
+    tclsh kit/structure.tcl build/ladder_lay/ladder_n1 ladder_n1
+Parts (`-part`, default `core` for the faults and layout_pex.tcl): `core` (ladder_n<N>_core: ladders,
+taps, cascodes, masters), `inp` (input mirror and lvt cascodes), `trim` (inp + DAC + decoder),
+`full` (everything, cell ladder_n<N>; its LVS reference is the schematic's `ladder_n<N>` subckt, all
+556 devices, plus the kit dummies). Every size and net is read from build/ladder/ladder_n<N>.spice:
+the tap, cascode and master finger counts are fitted to the schematic's W*m (`lad::fit`; checked with
+the taps at W/L 70/12: DRC 0, strict LVS), so a tap size change in gen_ladder_netlist.tcl needs no
+layout edit. The trim cell (blocks/ladder/layout_trim.tcl) uses the kit's `bk::fetrows` (own drawn
+nf=1 gencell fingers, no library cells):
+- **DAC** (cell `<cell>_dac`): pfet rows of ~330 um; XPD (71 units), XPBA/XPBB (55 each) and the 31
+  switched slices per ladder (slice = unit A_j, switch A_j, switch B_j, unit B_j: the unit drain /
+  switch source is a local track, both switch gates tb_j share one local gate track) spread evenly
+  over one sequence (group item k at key (k+0.5)/count), so each group spans the array; a dummy
+  unit at both ends of every row, one n-well ring per row (adjacent rows share their band).
+- **Decoder** (cell `<cell>_dec`): the schematic's 187 nfets and 187 pfets (NAND2/NOR2/INV, netlist
+  unchanged) in one nfet and one pfet row, in schematic order; nets joined by metal3 columns.
+
+Measured (this working tree; Magic drc(full) / KLayout sky130A_mr feol+beol+offgrid / netgen strict / structure):
+| cell | bbox | area | DRC | KLayout | LVS | structure |
+|---|---|---|---|---|---|---|
+| ladder_n1 | 405.5 x 563.2 um | 0.228 mm2 | 0 | 0 | unique match, no property errors, pins equal | 51 rings, 134 dummies PASS |
+| ladder_n2 | 405.5 x 513.9 um | 0.208 mm2 | 0 | 0 | unique match | 51 rings, 126 dummies PASS |
+| ladder_n3 | 405.5 x 498.6 um | 0.202 mm2 | 0 | 0 | unique match | 51 rings, 124 dummies PASS |
+| ladder_n1_trim | 370.6 x 288.4 um (before the shared DAC ring bands) | 0.107 mm2 | 0 | 0 | unique match | 25 rings, 50 dummies PASS |
+Area: the core is 0.113 mm2 and the DAC is 243 unit pfets of W/L 1/20 (20.9 um pitch, 17 rows of ~8 um);
+far above the brief's 0.018 mm2 for the distributor (not addressed here).
+Suite `ladder_layout` (whole ladder_n1: generate, full-cut, drc, kdrc, lvs, lvs-fault, structure,
+structure-ring-fault, area): 10 passed in 388 s (NPROC=2, load ~7 on 8 cores).
