@@ -33,8 +33,8 @@ docs/plots/ from what is under build/), `make setup`, `make clean`.
 | current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; extracted view in CI: iref_pex); see its README for the measured rows |
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
 | planted faults | `flow/faults.tcl`, `tests/faults/` | iref faults; distributor schematic faults (ladder_sch_tap_n1, ladder_sch_tap_n3) |
-| ladder distributor | `blocks/ladder/` | schematic generator, benches, suite tests/suites/ladder_sch.tcl, `make ladder`; every row within limits except ratio_mc_trimmed (3.2-3.4 % vs 3 %, tap mismatch; see its README); layout not yet |
-| top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean; LVS fails until the ladder's DAC/decoder are drawn; 0.195 mm2 against 0.04); `make top`, see its README |
+| ladder distributor | `blocks/ladder/` | schematic generator, benches, suite tests/suites/ladder_sch.tcl, `make ladder`; every row within limits except ratio_mc_trimmed (3.2-3.4 % vs 3 %, tap mismatch; see its README); layout of the whole distributor (`layout_ladder.tcl -part full`, N=1/2/3: DRC/KLayout/strict LVS/structure clean, 0.228 / 0.208 / 0.202 mm2; suite ladder_layout) |
+| top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean, strict LVS unique match; 0.329 mm2 against 0.04; R+C view: idd 103.1 nA, ratio_sys -1.08 % at tt, limit 1 %); `make top`, see its README |
 | datasheet, symbols | `flow/datasheet.tcl`, `flow/mksym.tcl`, `flow/figs/`, `blocks/*/*.sym`, `docs/datasheet.md` | `make datasheet`: spec table per view (worst condition, margin), pins, plots; rows not measured say so |
 
 `make` says which of these it could not run.
@@ -42,7 +42,7 @@ docs/plots/ from what is under build/), `make setup`, `make clean`.
 **Known open cases.** A CI case whose failure is a measured design gap of an open issue is listed in
 `tests/cases/known_open.tsv` (suite/case, issue, the measured gap): it is printed `OPEN` with that gap,
 counted as neither passed nor failed, and turns `FAIL` as soon as it passes (remove the line then).
-Listed today: the top block's LVS, area and extracted-view cases (issue 6). The ladder's checker case
+Listed today: the top block's area and its tap ratio on the extracted view (issue 6). The ladder's checker case
 accepts a FAIL only on `ratio_mc_trimmed` (tests/cases/ladder/known_open.tsv, issue 5). The spec
 report and the datasheet show these rows as FAIL.
 
