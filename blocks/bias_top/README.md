@@ -80,11 +80,13 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | idd_max | full set: 72.2 nA (fs-hh_m40_1v62) .. **170.1 nA (fs-ll_85_1v98)**, limit 300. 134 corners from the 06:00-06:10 full run; ss-ll_m40_1v62 had no physical .op there at codes 16/31 and gives 87.6 nA with the fourth (continuation) attempt added after it (re-checked: tt_27_1v80 103.1, tt_m40_1v80 79.6, ratio short set unchanged); the full set was not re-run with that last bench change | sch |
 | ratio_sys (top, N=1, through the real reference) | -0.21 % (code 14) tt_27_1v80, -0.63 % (code 18) ss_m40_1v62, +0.52 % (code 12) ff_85_1v98; the descent's code 14 at tt is the exhaustive minimum (0.211 %, next 1.13 % / 1.20 % at 15 / 13) | sch |
 | ratio_sys, exhaustive, three spacings (earlier ladder netlist, before its input-mirror change) | n1 -0.56 %, n2 -0.38 %, n3 +0.25 % (all code 17) | sch, tt_27_1v80 |
-| area | **0.1948 mm2** (412.8 x 471.9 um, ring and pins included) against 0.04 mm2: FAILS; the ladder core alone is 0.113 mm2 (366 x 308 um), iref 0.037, latch 0.0014 | layout (ladder core only) |
-| Magic drc(full) / KLayout sky130A_mr | 0 / 0 | layout with the ladder core |
-| structure | 54 rings, 146 dummies PASS | layout |
-| LVS | FAIL (ladder DAC/decoder/input not drawn); iref, latch_bank, bias_decap match uniquely inside the top | layout |
-| pex | extraction runs (10150 R, 7723 C) but is not the block while LVS fails; the suite does not count benches on it | - |
+| area | **0.3290 mm2** (451.9 x 728.0 um, ring and pins included) against 0.04 mm2: FAILS; the whole ladder_n1 is 0.228 mm2 (405.5 x 563.2 um: core 0.113, trim DAC 243 pfet units of W/L 1/20), iref 0.037, latch 0.0014 | layout (08:30 UTC, whole ladder) |
+| Magic drc(full) / KLayout sky130A_mr | 0 / 0 | layout with the whole ladder_n1 |
+| structure | 79 rings, 196 dummies PASS | layout |
+| LVS | strict PASS: unique match, no property errors, pins equal, against the top schematic with the blocks' references (ladder_n1: its schematic subckt + kit dummies) | layout |
+| pex | R+C flat extraction: 2997 devices, 16192 R, 16869 C (63 s) | layout |
+| idd on the R+C view | idd_typ 103.1 nA (tt_27_1v80; schematic 103.1) | pex |
+| ratio_sys on the R+C view | **-1.08 % at code 31** (tt_27_1v80; schematic -0.21 % at code 14): the descent runs to the edge of the trim range, FAILS the 1 % limit; cause not traced (listed in tests/cases/known_open.tsv) | pex |
 | planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
 
 Operating-point pitfall: ngspice 45 returns non-physical states it reports as converged (iref
