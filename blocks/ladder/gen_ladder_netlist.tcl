@@ -19,7 +19,7 @@ namespace eval lad {
         2 {57 57 57 57 57 57 57} \
         3 {38 38 38 38 38 38 38}]
     # tap device, cascode, bottom master (nfet_01v8); W L m
-    variable tap    {60 15 1}
+    variable tap    {90 17.5 1}
     variable casc   {60 1 1}  ;# nfet_01v8_lvt
     variable master {60 3 4}
     # DAC: pfet_01v8 unit W/L, input diode units, base units, 31 switched units
@@ -31,7 +31,7 @@ namespace eval lad {
     # (pfet_01v8 there: body effect, source ~0.7 V under VDD, puts the cascode gate at ~0 V at 1.62 V and
     #  leaves no head-room for the nfet input copy XNO/XNOC; the lvt pair keeps node pc at ~0.5 V)
     # input nfet diode / copy (nfet_01v8, W L) and the copy's lvt cascode (W L)
-    variable nin    {4 8}
+    variable nin    {8 16}
     variable ninc   {8 1}
     # digital gates
     variable dn {0.42 0.5}
