@@ -86,7 +86,8 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | LVS | strict PASS: unique match, no property errors, pins equal, against the top schematic with the blocks' references (ladder_n1: its schematic subckt + kit dummies) | layout |
 | pex | R+C flat extraction: 2997 devices, 16192 R, 16869 C (63 s) | layout |
 | idd on the R+C view | idd_typ 103.1 nA (tt_27_1v80; schematic 103.1) | pex |
-| ratio_sys on the R+C view | **-1.08 % at code 31** (tt_27_1v80; schematic -0.21 % at code 14): the descent runs to the edge of the trim range, FAILS the 1 % limit; cause not traced (listed in tests/cases/known_open.tsv) | pex |
+| suite top | 30 min on a loaded machine (load 10-13 on 8 cores, NPROC=2): layout 138 s, sign-off ~1.5 min, structure 52 s, pex 63 s, idd-pex ~3 min, ratio-pex ~11-13 min (it now runs: LVS passes) | CI |
+| ratio_sys on the R+C view | **-1.08 % at code 31** (tt_27_1v80; schematic -0.21 % at code 14): the descent runs to the edge of the trim range, FAILS the 1 % limit: the extracted ladder units (res_xhigh_po_0p35) are 21 % lower than the schematic's generic res_xhigh_po w=0.35 (ladder span 0.148 vs 0.186 V at code 14; see blocks/ladder/README.md); listed in tests/cases/known_open.tsv | pex |
 | planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
 
 Operating-point pitfall: ngspice 45 returns non-physical states it reports as converged (iref

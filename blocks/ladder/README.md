@@ -152,4 +152,8 @@ Measured (this working tree; Magic drc(full) / KLayout sky130A_mr feol+beol+offg
 Area: the core is 0.113 mm2 and the DAC is 243 unit pfets of W/L 1/20 (20.9 um pitch, 17 rows of ~8 um);
 far above the brief's 0.018 mm2 for the distributor (not addressed here).
 Suite `ladder_layout` (whole ladder_n1: generate, full-cut, drc, kdrc, lvs, lvs-fault, structure,
-structure-ring-fault, area): 10 passed in 388 s (NPROC=2, load ~7 on 8 cores).
+structure-ring-fault, area): 10 passed, 0 failed in 372 s (final code, NPROC=2, load ~10 on 8 cores).
+The R+C view of the top shows the ladder span 20 % low (0.148 V vs 0.186 V at code 14): the extracted
+units are `sky130_fd_pr__res_xhigh_po_0p35 l=4` (46.3 kohm for l=8 in ngspice, tt) while the schematic's
+`sky130_fd_pr__res_xhigh_po w=0.35 l=8` gives 58.8 kohm; the trim centre then moves past code 31
+(top ratio-pex -1.08 %). The schematic should use the width-specific model the layout extracts.
