@@ -1,26 +1,49 @@
 #!/usr/bin/env tclsh
 # Extracted view of the ladder distributor for the benches' pex view:
-#   tclsh blocks/ladder/layout_pex.tcl ?-view c|rc? ?CELLDIR? ?OUT?
-#       -view c (default): the C-only extraction (hierarchical, devices as drawn + wiring C);
-#       -view rc: the R+C extraction of a flat copy (about 4900 R: a DC operating point of the
-#       benches did not converge within 15 min on it, gmin stepping)
+#   tclsh blocks/ladder/layout_pex.tcl ?-view rc|c? ?-rmodel sch|kit? ?-nodeset 1|0? ?CELLDIR? ?OUT?
+#       -view rc (default): the R+C extraction of a flat copy (~4900 wire R, ~5500 C, 6020 nodes);
+#       -view c: the C-only extraction (hierarchical, devices as drawn + wiring C).
+#       -rmodel sch (default): the extracted res_xhigh_po units (Magic names them
+#       sky130_fd_pr__res_xhigh_po_0p35 l=4) are written as sky130_fd_pr__res_xhigh_po w=0.35 l=4,
+#       the model card the schematic (gen_ladder_netlist.tcl) and the benches' input resistor use.
+#       In libs.tech/ngspice the _0p35 name selects a different card (res_xhigh_po__base: 2000/0.35
+#       ohm per um + 588 ohm per head) than the generic one (2000/(w_eff) = 7380 ohm per um at w 0.35):
+#       the same drawn ladder is 20.6 % lower there, which alone moved the adjacent tap ratios from
+#       2.00 to 1.74 (-13 %) at code 16, outside the trim range. libs.tech/combined maps _0p35 to the
+#       generic card (as -rmodel sch does). -rmodel kit keeps Magic's name (for that comparison).
+#       -nodeset 1 (default): .nodeset lines inside .subckt ladder_n1 (ladder_n1-level nodes, i.e. the
+#       schematic DAC/input nodes and the core's pins) from an op of the schematic ladder_n1 at
+#       tt 27 C 1.80 V, code 16, in the bench_taps_pex circuit. Start values only: the solution does not
+#       depend on them (checked: same tap currents to 1e-5 as gmin stepping); Newton from there takes
+#       ~20 iterations instead of ~400-500 of gmin stepping (the cause of the "does not converge":
+#       one op took 100-150 s with the sparse solver, 32 codes x 3 corners of bench_taps never ended).
 #       (defaults build/ladder_lay/ladder_n1_core, build/ladder_lay/ladder_all_pex.spice)
 # 1. flow/signoff/signoff.tcl CELLDIR ladder_n1_core -steps pex (C-only and R+C on a flat copy),
-#    the R+C subckt renamed ladder_n1_core with the pins of CELLDIR/ladder_n1_core.sch.spice
+#    the extracted subckt renamed ladder_n1_core with the pins of CELLDIR/ladder_n1_core.sch.spice
 #    (the core cut out of the schematic); fails when the pin sets differ.
 # 2. OUT = build/ladder/ladder_all.spice with, inside .subckt ladder_n1, the core's devices
 #    (ladders, taps, cascodes, masters) replaced by one instance of that extracted subckt.
 #    PARTIAL VIEW: only the core of N=1 is extracted; the trim DAC, decoder and input pfets of
 #    ladder_n1 and the whole ladder_n2 / ladder_n3 stay schematic (they have no layout yet), so
-#    only the n1 rows of a bench run on OUT describe layout parasitics.
+#    only the n1 rows of a bench run on OUT describe layout parasitics (bench_taps_pex runs n1 only).
+#    OUT may be CELLDIR/ladder_n1_core_rcx.spice itself (the fault runner's pex contract): it is then
+#    replaced by the self-contained hybrid netlist.
 # Writes to temporary files, renamed on success.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; file rename -force $f.tmp $f}
 proc die {m} {puts stderr "layout_pex: $m"; exit 1}
-set view c
-if {[lindex $argv 0] eq "-view"} {set argv [lassign $argv - view]}
+set view rc; set rmodel sch; set nodeset 1
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv k v]
+    switch -- $k {
+        -view {set view $v} -rmodel {set rmodel $v} -nodeset {set nodeset $v}
+        default {die "unknown option $k: legal -view, -rmodel, -nodeset"}
+    }
+}
 if {$view ni {c rc}} {die "parameter -view=$view out of range: legal c|rc"}
+if {$rmodel ni {sch kit}} {die "parameter -rmodel=$rmodel out of range: legal sch|kit"}
+if {$nodeset ni {0 1}} {die "parameter -nodeset=$nodeset out of range: legal 0|1"}
 lassign $argv celldir out
 set cell ladder_n1_core
 if {$celldir eq ""} {set celldir [file join $root build ladder_lay $cell]}
@@ -47,7 +70,8 @@ set d [string map [list $line ".subckt $cell [join $cpins { }]"] $d]
 set d [regsub -all -line "^\\.ends\\s+$name\\s*$" $d ".ends"]
 # Capacitors on nodes that nothing but capacitors touch (ext2spice -hierarchy writes parent-level
 # coupling caps to ladder-cell internal nodes it does not export as subckt pins): those nodes float,
-# and a DC operating point is singular. Dropped and counted.
+# and a DC operating point is singular. Dropped and counted. Nodes joined by a wire R count as
+# connected (the flat R+C netlist has none floating; before, its 1224 wire-node caps were dropped).
 proc floating_caps {d} {
     set cur ""; set x {}; set out {}; set nd 0
     set lines [split $d \n]
@@ -55,6 +79,7 @@ proc floating_caps {d} {
         if {[regexp {^\.subckt (\S+) (.*)} $l - cur p]} {foreach n $p {dict set x $cur,$n 1}; continue}
         if {[string match .ends* $l]} {set cur ""; continue}
         if {$cur ne "" && [string match X* $l]} {foreach n [lrange $l 1 end-1] {dict set x $cur,$n 1}}
+        if {$cur ne "" && [string match R* $l]} {foreach n [lrange $l 1 2] {dict set x $cur,$n 1}}
     }
     set cur ""
     foreach l $lines {
@@ -70,6 +95,10 @@ proc floating_caps {d} {
     return [list [join $out \n] $nd]
 }
 lassign [floating_caps $d] d ndrop
+set nmap 0
+if {$rmodel eq "sch"} {
+    set nmap [regsub -all -line {^(X\S+ .*) sky130_fd_pr__res_xhigh_po_0p35 } $d {\1 sky130_fd_pr__res_xhigh_po w=0.35 } d]
+}
 writef $rc $d
 
 # hybrid ladder_all: core devices of ladder_n1 -> Xcore
@@ -87,10 +116,55 @@ foreach l $lines {
     lappend o $l
 }
 if {$nrem != [llength $cdevs]} {die "removed $nrem of [llength $cdevs] core devices from ladder_n1 in $all"}
-set txt "* ladder_all with the extracted core of ladder_n1 (partial pex view, see blocks/ladder/layout_pex.tcl)\n"
+if {$nodeset} {
+    # op of the schematic ladder_n1 in the bench_taps_pex circuit at tt 27 C 1.80 V, code 16
+    source [file join $root flow simlib.tcl]
+    set nd [file join [file dirname $out] [file rootname [file tail $out]]_nodeset]
+    file delete -force $nd; file mkdir $nd
+    ::sim::write_models [file join $nd models.spice] tt tt
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $nd .spiceinit]
+    set b [readf [file join $root blocks ladder bench_taps_pex.spice]]
+    set b [string range $b 0 [string first .control $b]-1]
+    set b [string map [list {{{MODELS}}} ".include models.spice" {{{DUT}}} ".include $all" {{{TEMP}}} 27 {{{VDD}}} 1.8 {{{COND}}} tt_27_1v80 "V14 c14 0 0" "V14 c14 0 1.8"] $b]
+    append b ".option noopiter\n.control\nop\nprint all > allv.txt\n.endc\n.end\n"
+    set fh [open [file join $nd deck.spice] w]; puts -nonewline $fh $b; close $fh
+    catch {exec sh -c "cd '$nd' && ngspice -b deck.spice > ngspice.log 2>&1"}
+    if {![file exists [file join $nd allv.txt]]} {die "nodeset op wrote no allv.txt (see $nd/ngspice.log)"}
+    array set vs {}
+    foreach l [split [readf [file join $nd allv.txt]] \n] {
+        if {[regexp {^x1\.([^ .#]+) = (\S+)$} $l - n v]} {set vs($n) $v}
+    }
+    # ladder_n1-level nodes of the hybrid
+    set nodes {}
+    set in 0
+    foreach l $o {
+        if {[regexp {^\.subckt ladder_n1 } $l]} {set in 1; continue}
+        if {$in && [string match -nocase .ends* $l]} break
+        if {!$in || ![regexp {^[XMRC]} $l]} continue
+        foreach t [lrange $l 1 end] {
+            if {[string match *=* $t] || [string match sky130* $t] || $t eq $cell} break
+            lappend nodes [string tolower $t]
+        }
+    }
+    set nsl {}
+    foreach n [lsort -unique $nodes] {if {[info exists vs($n)]} {lappend nsl ".nodeset v($n)=$vs($n)"}}
+    if {[llength $nsl] < 16} {die "only [llength $nsl] nodeset values found (see $nd)"}
+    set o2 {}; set in 0
+    foreach l $o {
+        if {[regexp {^\.subckt ladder_n1 } $l]} {set in 1}
+        if {$in && [string match -nocase .ends* $l]} {
+            lappend o2 "* start values for the op (schematic op tt 27 C 1.80 V code 16, blocks/ladder/layout_pex.tcl -nodeset 1)"
+            lappend o2 {*}$nsl
+            set in 0
+        }
+        lappend o2 $l
+    }
+    set o $o2
+}
+set txt "* ladder_all with the extracted core of ladder_n1 (partial pex view, see blocks/ladder/layout_pex.tcl; -view $view -rmodel $rmodel -nodeset $nodeset)\n"
 append txt [join $o \n] \n
 append txt "* ---- R+C extraction of $cell (flow/signoff/signoff.tcl -steps pex)\n"
 append txt $d
 writef $out $txt
 set nr [regexp -all -line {^R} $d]; set nc [regexp -all -line {^C} $d]
-puts "layout_pex: $out (ladder_n1 core extracted: $nr R, $nc C, $ndrop C on floating nodes dropped; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
+puts "layout_pex: $out (ladder_n1 core extracted ($view): $nr R, $nc C, $ndrop C on floating nodes dropped, $nmap res_xhigh_po units on the [expr {$rmodel eq "sch" ? "schematic's generic card" : "kit _0p35 card"}], [expr {$nodeset ? [llength $nsl] : 0}] nodesets; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
