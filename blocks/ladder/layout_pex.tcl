@@ -11,8 +11,8 @@
 #       the same drawn ladder is 20.6 % lower there, which alone moved the adjacent tap ratios from
 #       2.00 to 1.74 (-13 %) at code 16, outside the trim range. libs.tech/combined maps _0p35 to the
 #       generic card (as -rmodel sch does). -rmodel kit keeps Magic's name (for that comparison).
-#       -nodeset 1 (default): .nodeset lines inside .subckt ladder_n1 (ladder_n1-level nodes, i.e. the
-#       schematic DAC/input nodes and the core's pins) from an op of the schematic ladder_n1 at
+#       -nodeset 1 (default): .nodeset lines inside .subckt ladder_n1 (ladder_n1-level analog nodes, i.e.
+#       the schematic DAC/input nodes off the rails and the core's pins) from an op of the schematic ladder_n1 at
 #       tt 27 C 1.80 V, code 16, in the bench_taps_pex circuit. Start values only: the solution does not
 #       depend on them (checked: same tap currents to 1e-5 as gmin stepping); Newton from there takes
 #       ~20 iterations instead of ~400-500 of gmin stepping (the cause of the "does not converge":
@@ -62,11 +62,38 @@ set t0 [clock milliseconds]
 catch {exec tclsh [file join $root flow signoff signoff.tcl] $celldir $cell -steps pex 2>@1} so
 puts [string trim $so]
 set rc [file join $celldir [expr {$view eq "rc" ? "${cell}_rcx.spice" : "${cell}_pex.spice"}]]
-if {![regexp {pex\s+PASS} $so] || ![file exists $rc]} {die "PEX failed"}
+# Ports shorted in the layout (a fault, or a drawing error): Magic 8.3's extresist crashes
+# (segfault) on a net that carries two port labels, so the R+C netlist is not written. Then the R+C
+# extraction is repeated here with the same recipe (signoff.tcl step_pex) on a flat copy in which
+# the second port label of each shorted pair is erased; the lost pin is the same net as the kept
+# one, so ladder_n1's node of that name is renamed to the kept name in the hybrid netlist.
+set alias {}
+if {$view eq "rc" && ![file exists $rc]} {
+    set lg [file join $celldir $cell.rcx.log]
+    set pairs [expr {[file exists $lg] ? [regexp -all -inline {Ports "(\S+)" and "(\S+)" are electrically shorted} [readf $lg]] : {}}]
+    if {![llength $pairs]} {die "PEX failed"}
+    set er ""
+    foreach {- a b} $pairs {
+        if {[dict exists $alias $b] || $b eq $a} continue
+        dict set alias $b $a
+        append er "findlabel $b\nerase labels\n"
+    }
+    puts "layout_pex: R+C extraction crashed on shorted ports ([join [lmap {k v} $alias {string cat $k=$v}] {, }]): repeated with the label(s) [join [dict keys $alias] {, }] erased"
+    set sd [file join $celldir rcx]; file mkdir $sd
+    set scr [file join $celldir _lp_rcx.tcl]
+    set fh [open $scr w]
+    puts $fh "cd [list $celldir]\nload $cell -silent\nselect top cell\nflatten ${cell}_rcflat\nload ${cell}_rcflat -silent\nselect top cell\n${er}select top cell\ncd [list $sd]"
+    puts $fh "extract do resistance\nextract all\next2sim labels on\next2sim\nextresist tolerance 10\nextresist all\next2spice lvs\next2spice cthresh 0\next2spice extresist on\next2spice -o [list $rc]\nquit -noprompt"
+    close $fh
+    catch {exec magic -dnull -noconsole -rcfile [file join $root kit magicrc] $scr < /dev/null > [file join $celldir $cell.rcx2.log] 2>@1}
+    file delete $scr
+    if {![file exists $rc]} {die "PEX failed (also with the shorted port labels erased; see $celldir/$cell.rcx2.log)"}
+} elseif {![regexp {pex\s+PASS} $so] || ![file exists $rc]} {die "PEX failed"}
 set d [string map {"\n+" " "} [readf $rc]]
 if {![regexp -line "^\\.subckt\\s+(${cell}_rcflat|$cell)\\s+(.*)\$" $d line name lpins]} {die "no .subckt $cell in $rc"}
-if {[lsort $lpins] ne [lsort $cpins]} {die "pins differ: layout {$lpins} core reference {$cpins}"}
-set d [string map [list $line ".subckt $cell [join $cpins { }]"] $d]
+set cpins_l [lmap p $cpins {expr {[dict exists $alias $p] ? [continue] : $p}}]
+if {[lsort $lpins] ne [lsort $cpins_l]} {die "pins differ: layout {$lpins} core reference {$cpins_l}"}
+set d [string map [list $line ".subckt $cell [join $cpins_l { }]"] $d]
 set d [regsub -all -line "^\\.ends\\s+$name\\s*$" $d ".ends"]
 # Capacitors on nodes that nothing but capacitors touch (ext2spice -hierarchy writes parent-level
 # coupling caps to ladder-cell internal nodes it does not export as subckt pins): those nodes float,
@@ -109,10 +136,13 @@ foreach l $lines {
     if {$w eq ".subckt" && [lindex $l 1] eq "ladder_n1"} {set in 1; lappend o $l; continue}
     if {$in && $w eq ".ends"} {
         lappend o "* extracted core (blocks/ladder/layout_pex.tcl): ladders, taps, cascodes, masters"
-        lappend o "Xcore [join $cpins { }] $cell"
+        lappend o "Xcore [join $cpins_l { }] $cell"
         lappend o $l; set in 0; continue
     }
     if {$in && [lindex $l 0] in $cdevs} {incr nrem; continue}
+    if {$in && [dict size $alias] && [regexp {^[A-Za-z]} $l]} {
+        set l [join [lmap t [split $l " "] {expr {[dict exists $alias $t] ? [dict get $alias $t] : $t}}] " "]
+    }
     lappend o $l
 }
 if {$nrem != [llength $cdevs]} {die "removed $nrem of [llength $cdevs] core devices from ladder_n1 in $all"}
@@ -147,7 +177,11 @@ if {$nodeset} {
         }
     }
     set nsl {}
-    foreach n [lsort -unique $nodes] {if {[info exists vs($n)]} {lappend nsl ".nodeset v($n)=$vs($n)"}}
+    # analog nodes only: a node within 20 mV of a rail is a decoder/switch node whose state the
+    # code sets (a code-16 value there made Newton fail at codes 15 and 17 and fall back to gmin stepping)
+    foreach n [lsort -unique $nodes] {
+        if {[info exists vs($n)] && $vs($n) > 0.02 && $vs($n) < 1.78} {lappend nsl ".nodeset v($n)=$vs($n)"}
+    }
     if {[llength $nsl] < 16} {die "only [llength $nsl] nodeset values found (see $nd)"}
     set o2 {}; set in 0
     foreach l $o {
