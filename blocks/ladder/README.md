@@ -121,3 +121,53 @@ checker case is red: ratio_mc_trimmed n1 3.16 %, n3 3.14 % over the 5 CI dies (n
 Planted faults (tests/faults/ladder_sch_tap_n1.fault, ladder_sch_tap_n3.fault): a tap output device
 mis-sized in the generated netlist (A3 of n1 W 60 -> 63; B5 of n3 L 15 -> 16), bench_taps at tt;
 both CAUGHT (ratio_sys n1 +5.26 %, n3 FAIL), 470 s for the pair on the loaded machine.
+
+## Extracted view of the analog core (issue 5, R+C; `layout_pex.tcl`, `bench_taps_pex.spice`, suite `ladder_pex`)
+**What is extracted:** only the analog core of N=1 (`ladder_n1_core`: ladders A/B, 16 taps, cascodes, masters),
+R+C on a flat copy (4910 wire R, 5473 C, 1640 res_xhigh_po units, 6020 nodes). The trim DAC, its switches,
+the decoder and the input stage of ladder_n1, and all of ladder_n2/n3, stay schematic (not drawn yet).
+`tclsh blocks/ladder/layout_pex.tcl` writes `build/ladder_lay/ladder_all_pex.spice` (ladder_all with the core
+devices of ladder_n1 replaced by the extracted subckt).
+
+**Why the R+C view "did not converge" (measured, tt 27 C 1.80 V, code 16, one op):** it converged, but
+slowly and to a wrong-looking answer:
+- one op = 422 gmin-stepping iterations (`.option noopiter`) or 523 (plain Newton fails first), with the
+  default sparse solver 100-150 s (matrix factor 76 s, netlist load 30-60 s); bench_taps asks 32 codes x 3
+  spacings per corner, i.e. hours. No floating node, no tiny-R singularity (211 R below 0.1 ohm, all on
+  connected nets); the 144 R above 1 kohm (37-55 kohm) are parallel paths in the VSS net.
+- the extracted resistor units are named `sky130_fd_pr__res_xhigh_po_0p35 l=4`; in libs.tech/ngspice that
+  name selects the `res_xhigh_po__base` card (2000/0.35 ohm per um + 588 ohm per head), 20.6 % lower per
+  unit than the generic card the schematic uses (`res_xhigh_po w=0.35`: 2000/w_eff = 7380 ohm per um;
+  libs.tech/combined maps _0p35 to that generic card). Tap ratios came out 1.74 instead of 2.00 at code 16
+  (C-only and R+C alike). The bench's input resistor is the generic card, so the trim cannot take it back.
+  The iref uses the _0p35 name in schematic and layout, the ladder the generic one: **the two blocks use
+  different cards for the same film** (owner of the schematic to decide; the ladder LVS maps one to the other).
+
+**Fix (no element added to the extracted netlist):** `-rmodel sch` writes the extracted units on the
+schematic's card (w=0.35, same l); `-nodeset 1` puts `.nodeset` start values for ladder_n1's analog nodes
+(DAC/input nodes off the rails, the 16 tap gates) from a schematic op (tt, code 16) into `.subckt ladder_n1`;
+`bench_taps_pex` uses `.option klu` and no noopiter. Measured: 23 iterations instead of 422, op 5 s instead of
+108 s (KLU alone: 24 s), tap currents identical to the gmin-stepped solution to 1e-5. At other corners the
+tt nodeset does not hold and ngspice falls back to gmin stepping by itself (~22 s per op with KLU).
+Shorting the wire R below 10 ohm changes nothing (1e-4) and is not done; shorting below 100 ohm moves
+the ratios by -0.17 % (VSS net), so the full R network is kept.
+
+**Side by side, ratio_sys n1 (signed worst adjacent error at the best code):**
+| corner | schematic, bench_taps (32 codes) | schematic, bench_taps_pex (descent) | extracted core, bench_taps_pex |
+|---|---|---|---|
+| tt_27_1v80 | +0.363 % (code 16) | +0.363 % (16) | **-0.785 % (16)** PASS |
+| ss_m40_1v62 | -0.659 % | -0.659 % (19) | **+0.712 % (20)** PASS |
+| ff_85_1v98 | +0.580 % | +0.580 % (15) | **+3.613 % (19) FAIL** |
+
+ff_85_1v98 fails on the extracted core: the lowest ratio drops (A0->A1 1.947 vs 2.083 schematic at code 19)
+because the extracted taps carry their drain junctions (ad/pd 4.35 um2 / 30.6 um per finger), which the
+schematic devices do not (no ad/as): at 85 C ff their leakage adds ~0.1 nA to the 0.65 nA bottom tap.
+Giving the schematic taps junction areas reproduces most of it (1.972). A trim code cannot correct it
+(bottom ratio low, top ratios high). Open: the schematic should carry ad/as/pd/ps, and the bottom tap's
+junction leakage at 85 C needs a design answer (smaller drain junctions, a larger bottom tap current).
+Runs: `tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set short -view pex` (141 s on
+2 jobs for the three corners, machine load ~10).
+
+**Fault (issue 7 item 2):** `tests/faults/ladder_segment_short_pex.fault` (metal4 short across segment
+A_g3-A_g4, extracted, bench_taps_pex at tt). Magic 8.3's extresist segfaults on two shorted port labels;
+layout_pex.tcl then re-extracts with the second label erased and aliases that node in the hybrid.
