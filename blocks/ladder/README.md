@@ -171,3 +171,10 @@ Runs: `tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set sho
 **Fault (issue 7 item 2):** `tests/faults/ladder_segment_short_pex.fault` (metal4 short across segment
 A_g3-A_g4, extracted, bench_taps_pex at tt). Magic 8.3's extresist segfaults on two shorted port labels;
 layout_pex.tcl then re-extracts with the second label erased and aliases that node in the hybrid.
+CAUGHT: `ratio_sys n1:tt_27_1v80 -50 % pex FAIL` (A3/A4 ratio 1.0); unfaulted extracted row -0.78 % PASS.
+Runtime 374 s standalone (layout 66 s, two extractions ~45 s each, two bench runs 70-90 s each, of which
+ngspice's netlist load ~30-40 s: 1640 parameterised resistor subckts), machine load ~13: over the 3 min
+target; in the faults suite the layout base is shared with the other ladder layout faults (~5 min less 66 s).
+
+**CI:** `make test SUITES=ladder_pex` (NPROC=2): netlist (layout reused or generated, extraction), taps_pex,
+taps_sch, ratio_tt: 4 PASS, 168 s with the layout generated in the suite, 169 s with it reused (load ~10-13).
