@@ -361,7 +361,10 @@ DAC base); it cannot correct the per-tap device and segment errors, which theref
 devices. Check (`tapmm_*.sp`, 40 devices W/L 60/15 at 0.54 nA): sigma of ln I = 0.59 % (ngspice
 library) / 0.33 % (combined), i.e. 0.84 % / 0.46 % per adjacent ratio against the 0.93 % budgeted;
 trimmed 3 sigma = 3 x sqrt(0.84^2 + 0.21^2 + 0.28^2) = 2.7 % with the ngspice library.
-**Kept at 3 %** (brief).
+**Kept at 3 %** (brief). Issue 5 (measured, full circuit): the tap part was 1.08 % per ratio at
+900 um2 and 3 sigma trimmed 3.2-3.4 %; taps resized to 90/17.5 (1575 um2) and the input copy
+XNI/XNO to 8/16: 2.64 / 2.49 / 2.51 % trimmed, 5.17 / 3.46 / 2.95 % untrimmed (100 dies, seed 1;
+blocks/ladder/README.md, "Tap resize").
 
 **ratio_mc_untrimmed** (3 sigma <= 10 %, mid-code): sqrt(0.93^2 + 0.21^2 + 3.16^2) = 3.30 % at
 N = 1: 3 sigma = 9.9 %, at the limit; N = 2: 1.85 % (5.6 %); N = 3: 1.42 % (4.3 %). N = 1
