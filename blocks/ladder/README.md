@@ -44,9 +44,9 @@ scaling; no effect on the nominal netlist or on LVS topology). Subckt names and 
 |---|---|---|---|---|
 | bench_taps | ratio_sys (n1/n2/n3:corner) | best of 32 codes per corner, signed worst adjacent error there | tt_27_1v80 ss_m40_1v62 ff_85_1v98 | full (135) |
 | bench_trim | trim_step, trim_dnl, trim_range (code0/code31, tt only) | 32 codes, span = v(g7)-v(g0) of A and B, N=1; DATA span per code | tt/ss/ff 27 C | PROC27 |
-| bench_drift | ratio_drift | per-spacing tt codes (16, 15, 15), option temp 27 / -40 / 85 in one run, PTAT input follows `temper`; DATA every tap current at the 3 temperatures | tt/ss/ff 27 C | PROC27 |
-| bench_line | ratio_line | same codes, VDD 1.62 / 1.98 V | tt/sf/fs 27 C | PROC27 |
-| bench_compliance | tap_compliance | all outputs 0.3..1.5 V vs 0.9 V | tt | tt |
+| bench_drift | ratio_drift | taps 90/17.5, CI set: worst n1 -1.01 % (ff), n2 -0.10 %, n3 -0.04 %; tt n1 -0.95 %. 60/15 over PROC27: worst n1 -1.07 % (sf_27_1v80) | tt/ss/ff_27_1v80 (-40/27/85 C) |
+| bench_line | ratio_line | taps 90/17.5, CI set: worst n1 0.30, n2 0.15, n3 0.10 %/V (sf_27_1v80) (60/15 over PROC27: the same worst) | tt/sf/fs_27_1v80 |
+| bench_compliance | tap_compliance | -0.40 % (n1, n2, n3; taps 90/17.5; 60/15: -0.38 %) | tt_27_1v80 |
 | bench_iref | DATA only | the real reference (blocks/iref/iref.spice) drives IIN of each spacing; best code, error, I_IN, V(IIN), idd of iref + ladder | tt in CI (150 s) | tt, ss_m40_1v62, ff_85_1v98 |
 | bench_mc + mc_trim.tcl | ratio_mc_untrimmed, ratio_mc_trimmed (n<N>:mc) | flow/mc.tcl dies (tt_mm, seed 1 + i); the deck simulates the codes a descent from 16 needs; per-die `::ladtrim::search` | 5 dies | 200 dies |
 
@@ -79,9 +79,9 @@ Nominal-die figures are identical with and without the `mult` change (mult enter
 | row | value | corners run |
 |---|---|---|
 | ratio_sys | taps 90/17.5 (this netlist), CI set: tt_27_1v80 n1 +0.37, n2 -0.59, n3 -0.15 % (best codes 16, 15, 15, unchanged, so the drift/line/compliance codes stay); ss_m40_1v62 -0.61 / -0.50 / +0.26 % (codes 19, 18, 18); ff_85_1v98 +0.59 / -0.51 / +0.18 % (codes 15, 14, 14). Before the resize (60/15): worst n1 +0.81 % (sf_m40_1v62), n2 -0.62 % (ff-ll_85_1v98), n3 +0.31 % (tt-ll_m40_1v62) over 13 corners (not rerun) | 3 (bench_taps short) |
-| trim_step | 1.4097..1.4104 % (monotonic) | PROC27 (7) |
-| trim_dnl | <= 0.0004 LSB | PROC27 |
-| trim_range | -22.56 % (code 0), +21.14 % (code 31) | tt_27_1v80 |
+| trim_step | 1.4099..1.4102 % (taps 90/17.5, tt/ss/ff 27 C CI set); 60/15: 1.4097..1.4104 % over PROC27 | tt/ss/ff_27_1v80 |
+| trim_dnl | <= 0.0004 LSB (taps 90/17.5, CI set; 60/15 PROC27 the same) | tt/ss/ff_27_1v80 |
+| trim_range | -22.56 % (code 0), +21.14 % (code 31) (taps 90/17.5) | tt_27_1v80 |
 | ratio_drift | worst n1 -1.07 %, n2 -0.13 %, n3 -0.06 % (all sf_27_1v80); tt: n1 -0.93 % | PROC27 |
 | ratio_line | worst n1 0.30, n2 0.15, n3 0.10 %/V (sf_27_1v80) | PROC27 |
 | tap_compliance | -0.38 % (n1, n2, n3) | tt_27_1v80 |
