@@ -37,7 +37,8 @@ scaling; no effect on the nominal netlist or on LVS topology). Subckt names and 
   57; N=3 uniform 38. NOTE: `bk::ladder` takes a per-segment `units` list of 1..128 units now.
 - **Taps**: nfet_01v8 W/L 90/17.5 (1575 um2; was 60/15, 900 um2, see "Tap resize" below) at gate g_k, cascode nfet_01v8_lvt W/L 60/1 with its gate on
   the *same* tap node g_k (self-biased). Outputs A0..A7 / B0..B7 (A0 smallest, ratio 2^(1/N) per step).
-  Tap currents, tt 27 C, N=1 at its tt code 16: 0.505, 1.010, 2.025, 4.06, 8.13, 16.3, 32.8, 65.6 nA.
+  Tap currents, tt 27 C, N=1 at its tt code 16 (bench_drift DATA, taps 90/17.5): 0.653, 1.306, 2.618, 5.25,
+  10.52, 21.12, 42.38, 84.82 nA (1.29x the 60/15 figures 0.505 .. 65.6 nA: tap W/L 5.14 vs 4 over the same master).
 
 ## Benches (`* short:` is the CI set; `make ladder` runs the sets named in the Makefile)
 | bench | rows | what | CI set (`* short:`) | make set |
@@ -87,7 +88,7 @@ Nominal-die figures are identical with and without the `mult` change (mult enter
 | tap_compliance | -0.38 % (n1, n2, n3) | tt_27_1v80 |
 | ratio_mc_untrimmed | 3 sigma n1 5.17 %, n2 3.46 %, n3 2.95 % (PASS; was 9.36 / 5.84 / 4.67 % with taps 60/15, XNI/XNO 4/8) | 100 dies, seed 1, tt_mm, 27 C 1.80 V (bench_mc + mc_trim.tcl) |
 | ratio_mc_trimmed | 3 sigma n1 2.64 %, n2 2.49 %, n3 2.51 % (PASS, limit 3 %; was 3.39 / 3.22 / 3.29 %); sigma 0.88 / 0.83 / 0.84 % | same 100 dies |
-| (bench_iref, DATA) | real reference into IIN: best codes 14 / 14 / 13, worst error there n1 -0.21 %, n2 +0.55 %, n3 -0.23 %; I_IN 10.33 nA, V(IIN) 0.423 V; supply of iref + ladder_nN 109.5 nA, of which the iref pin 85.7 nA (its IREF output, 0.9 V load, included) | tt_27_1v80 |
+| (bench_iref, DATA) | taps 90/17.5, XNI/XNO 8/16: best codes 14 / 14 / 13, error there n1 +0.21 %, n2 +0.57 %, n3 -0.22 %; I_IN 10.33 nA, V(IIN) 0.418 V; supply of iref + ladder_nN 109.5 nA (iref pin 85.7 nA) | tt_27_1v80 |
 
 The 200-die run of `make ladder` was not completed here (it was stopped to stay within 3 simulation
 jobs on the shared machine); the 100 dies above are dies 1..100 of the same seeded sequence.
@@ -120,7 +121,8 @@ loaded), bench_trim 18 s, drift/line/compliance 10-11 s, bench_iref 150 s, one M
 CI (`make test SUITES=ladder_sch`, NPROC=2): estimate from the unloaded single-job times
 2 x 67 + 2 x 18 + 2 x 10 + 2 x 11 + 11 + 150 + 3 x 35 = ~480 s (8 min); measured on the loaded
 machine (load ~24 on 8 cores, NPROC=2, not pinned): 630 s, bench_taps 347 s of it. The suite's
-checker case is red: ratio_mc_trimmed n1 3.16 %, n3 3.14 % over the 5 CI dies (n2 2.66 %).
+checker case was red then (ratio_mc_trimmed n1 3.16 %, n3 3.14 % over the 5 CI dies). After the tap resize:
+12 of 12 cases pass, 829 s (NPROC=3, shared machine; bench_iref 431 s, bench_taps 233 s), 5-die trimmed n1 2.47 %.
 
 ## Commands
     tclsh blocks/ladder/gen_ladder_netlist.tcl    # build/ladder/ladder_n{1,2,3}.spice, ladder_all.spice, ladder_iref.spice
