@@ -84,6 +84,10 @@ ladder: check-tools
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_iref.spice -set short -out $(SIM)
 	tclsh blocks/ladder/post.tcl -dir $(SIM)
 	nice tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs $(NPROC) -out $(SIM)
+	# extracted (R+C) analog core of N=1: layout, extraction, bench_taps_pex over its short set (tt and the two extremes)
+	tclsh blocks/ladder/layout_ladder.tcl -N 1 -part core
+	tclsh blocks/ladder/layout_pex.tcl
+	tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set short -view pex -out $(SIM)
 
 # The whole bias block (issue 6, blocks/bias_top): the top suite (schematic generator, CI idd / ratio
 # sets, layout assembled from the blocks' own generators, sign-off, area row, extraction, pex benches;

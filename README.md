@@ -36,9 +36,9 @@ printed before the closing line.
 | kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv` |
 | current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; extracted view in CI: iref_pex); see its README for the measured rows |
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
-| planted faults | `flow/faults.tcl`, `tests/faults/` | iref faults; distributor schematic faults (ladder_sch_tap_n1, ladder_sch_tap_n3) |
-| ladder distributor | `blocks/ladder/` | schematic generator, benches, suite tests/suites/ladder_sch.tcl, `make ladder`; every row within limits except ratio_mc_trimmed (3.2-3.4 % vs 3 %, tap mismatch; see its README); layout of the whole distributor (`layout_ladder.tcl -part full`, N=1/2/3: DRC/KLayout/strict LVS/structure clean, 0.228 / 0.208 / 0.202 mm2; suite ladder_layout) |
-| top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean, strict LVS unique match; 0.329 mm2 against 0.04; R+C view: idd 103.1 nA, ratio_sys -1.08 % at tt, limit 1 %); `make top`, see its README |
+| planted faults | `flow/faults.tcl`, `tests/faults/` | 21 faults run in parallel (`-jobs`): iref, ladder (schematic taps, layout short/open/mis-size/ring, segment short on the extracted core: ladder_segment_short_pex), latch, top |
+| ladder distributor | `blocks/ladder/` | schematic generator, benches, suite tests/suites/ladder_sch.tcl, `make ladder`; taps nfet 90/17.5: every schematic row within limits on the CI sets (ratio_mc_trimmed 2.64/2.49/2.51 %, 100 dies seed 1); layout of the whole distributor (`layout_ladder.tcl -part full`, N=1/2/3: DRC/KLayout/strict LVS/structure clean; suite ladder_layout); R+C extracted core of N=1 (suite ladder_pex: tt passes, ff_85_1v98 fails +3.6 % from tap drain-junction leakage, see its README) |
+| top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean, strict LVS unique match; 0.450 mm2 against 0.04); R+C view: idd 103.1 nA; ratio_sys fails on the extracted view (res_xhigh_po card mismatch, see known open); `make top`, see its README |
 | datasheet, symbols | `flow/datasheet.tcl`, `flow/mksym.tcl`, `flow/figs/`, `blocks/*/*.sym`, `docs/datasheet.md` | `make datasheet`: spec table per view (worst condition, margin), pins, plots; rows not measured say so |
 
 `make` says which of these it could not run.
@@ -47,7 +47,7 @@ printed before the closing line.
 `tests/cases/known_open.tsv` (suite/case, issue, the measured gap): it is printed `OPEN` with that gap,
 counted as neither passed nor failed, and turns `FAIL` as soon as it passes (remove the line then).
 Listed today: the top block's area and its tap ratio on the extracted view (issue 6). The ladder's checker case
-accepts a FAIL only on `ratio_mc_trimmed` (tests/cases/ladder/known_open.tsv, issue 5). The spec
+accepts a FAIL only on rows listed in tests/cases/ladder/known_open.tsv (none today). The spec
 report and the datasheet show these rows as FAIL.
 
 ## The harness in one page
