@@ -38,7 +38,7 @@ printed before the closing line.
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
 | planted faults | `flow/faults.tcl`, `tests/faults/` | 21 faults run in parallel (`-jobs`): iref, ladder (schematic taps, layout short/open/mis-size/ring, segment short on the extracted core: ladder_segment_short_pex), latch, top |
 | ladder distributor | `blocks/ladder/` | schematic generator, benches, suite tests/suites/ladder_sch.tcl, `make ladder`; taps nfet 90/17.5: every schematic row within limits on the CI sets (ratio_mc_trimmed 2.64/2.49/2.51 %, 100 dies seed 1); layout of the whole distributor (`layout_ladder.tcl -part full`, N=1/2/3: DRC/KLayout/strict LVS/structure clean; suite ladder_layout); R+C extracted core of N=1 (suite ladder_pex: tt passes, ff_85_1v98 fails +3.6 % from tap drain-junction leakage, see its README) |
-| top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean, strict LVS unique match; 0.450 mm2 against 0.04); R+C view: idd 103.1 nA; ratio_sys fails on the extracted view (res_xhigh_po card mismatch, see known open); `make top`, see its README |
+| top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean, strict LVS unique match; 0.450 mm2 against 0.04); R+C view at tt: idd 103.1 nA, ratio_sys -0.998 % (limit 1 %: margin 0.002 %); `make top`, see its README |
 | datasheet, symbols | `flow/datasheet.tcl`, `flow/mksym.tcl`, `flow/figs/`, `blocks/*/*.sym`, `docs/datasheet.md` | `make datasheet`: spec table per view (worst condition, margin), pins, plots; rows not measured say so |
 
 `make` says which of these it could not run.
@@ -46,7 +46,7 @@ printed before the closing line.
 **Known open cases.** A CI case whose failure is a measured design gap of an open issue is listed in
 `tests/cases/known_open.tsv` (suite/case, issue, the measured gap): it is printed `OPEN` with that gap,
 counted as neither passed nor failed, and turns `FAIL` as soon as it passes (remove the line then).
-Listed today: the top block's area and its tap ratio on the extracted view (issue 6). The ladder's checker case
+Listed today: the top block's area (issue 6). The ladder's checker case
 accepts a FAIL only on rows listed in tests/cases/ladder/known_open.tsv (none today). The spec
 report and the datasheet show these rows as FAIL.
 

@@ -87,7 +87,7 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | pex | R+C flat extraction: 2997 devices, 16192 R, 16869 C (63 s) | layout |
 | idd on the R+C view | idd_typ 103.1 nA (tt_27_1v80; schematic 103.1) | pex |
 | suite top | 30 min on a loaded machine (load 10-13 on 8 cores, NPROC=2): layout 138 s, sign-off ~1.5 min, structure 52 s, pex 63 s, idd-pex ~3 min, ratio-pex ~11-13 min (it now runs: LVS passes) | CI |
-| ratio_sys on the R+C view | **-1.08 % at code 31** (tt_27_1v80; schematic -0.21 % at code 14): the descent runs to the edge of the trim range, FAILS the 1 % limit: the extracted ladder units (res_xhigh_po_0p35) are 21 % lower than the schematic's generic res_xhigh_po w=0.35 (ladder span 0.148 vs 0.186 V at code 14; see blocks/ladder/README.md); listed in tests/cases/known_open.tsv | pex |
+| ratio_sys on the R+C view | **-0.998 % at code 31** (tt_27_1v80, taps 90/17.5, top suite 2026-12-16; with the 60/15 taps -1.08 % at code 31): inside the 1 % limit by 0.002 %, but at the edge of the trim range - no trim headroom left. Cause: the extracted ladder units (res_xhigh_po_0p35, ngspice __base card) are 21 % lower than the schematic's generic res_xhigh_po w=0.35 (see blocks/ladder/README.md). Moving the ladder schematic and its bench input to the _0p35 card (tried 2026-12-16, not kept) centres bench_taps at 16/16/15 but puts the real reference at code >= 21 (bench_iref -9.8 % at the window edge) and the top schematic at code 31 (-2.6 %): the bench's ideal PTAT input and the real reference disagree by ~25 % in the I x R product; open | pex |
 | planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
 
 Operating-point pitfall: ngspice 45 returns non-physical states it reports as converged (iref
