@@ -77,3 +77,11 @@ proc ::t::run {args} {
     }
     return [list 0 $out]
 }
+
+# 1 when file F is missing or older than any of the files in SRCS (a generated view to rebuild).
+proc ::t::stale {f srcs} {
+    if {![file exists $f]} {return 1}
+    set t [file mtime $f]
+    foreach s $srcs {if {[file mtime $s] > $t} {return 1}}
+    return 0
+}

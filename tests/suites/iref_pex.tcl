@@ -12,14 +12,8 @@ file mkdir $out
 set rcx build/iref/iref_rcx.spice
 set srcs [list blocks/iref/iref.spice blocks/iref/layout_iref.tcl blocks/iref/layout_plan.tcl \
     blocks/iref/layout_pex.tcl kit/place.tcl {*}[glob kit/*.tcl]]
-proc stale {f srcs} {
-    if {![file exists $f]} {return 1}
-    set t [file mtime $f]
-    foreach s $srcs {if {[file mtime $s] > $t} {return 1}}
-    return 0
-}
 set ok [::t::case netlist {
-    if {[stale $rcx $srcs]} {
+    if {[::t::stale $rcx $srcs]} {
         set d $out/layout
         lassign [::t::run tclsh blocks/iref/layout_iref.tcl $d] rc text
         if {$rc} {return [list 0 "layout: $text"]}

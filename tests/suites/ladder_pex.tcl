@@ -17,18 +17,12 @@ set cell ladder_n1_core
 set lay build/ladder_lay/$cell
 set hyb $out/ladder_all_pex.spice
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
-proc stale {f srcs} {
-    if {![file exists $f]} {return 1}
-    set t [file mtime $f]
-    foreach s $srcs {if {[file mtime $s] > $t} {return 1}}
-    return 0
-}
 set ok [::t::case netlist {
     lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl] rc text
     if {$rc} {return [list 0 "schematic: $text"]}
     set srcs [list blocks/ladder/gen_ladder_netlist.tcl blocks/ladder/layout_ladder.tcl blocks/ladder/layout_plan.tcl \
         kit/place.tcl {*}[glob kit/*.tcl]]
-    if {[stale $lay/$cell.mag $srcs]} {
+    if {[::t::stale $lay/$cell.mag $srcs]} {
         set lay $out/layout
         lassign [::t::run tclsh blocks/ladder/layout_ladder.tcl -N 1 $lay] rc text
         if {$rc} {return [list 0 "layout: [lindex [split [string trim $text] \n] end]"]}
