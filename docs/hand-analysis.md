@@ -446,6 +446,35 @@ So the 0.04 mm2 limit is about what the mismatch-driven tap devices and the CTAT
 R2 is the lever if space is short: running the CTAT branch at 2x current with an 8:1 mirror halves
 R2 (-3,700 um2) for +9 nA. **area kept at 0.04 mm2** (brief).
 
+### Area after layout (issue 6, measured 2026-12-16; the limit stays 0.04 mm2)
+
+The milestone estimate above assumed 890 um2 per tap device and ~15 % layout overhead. Both were
+wrong, and the measured figures below show that no layout of this circuit can meet 0.04 mm2 while
+it also meets ratio_mc_trimmed. The limit is not revised (revisions closed at milestone 1); the area
+row stays FAIL, and this section gives the measured reason.
+
+- **Tap device area is set by ratio_mc_trimmed.** In the full circuit, 100 dies (seed 1), the tap
+  part of one adjacent ratio was 1.08 % sigma at WL = 900 um2, i.e. sigma x sqrt(WL) = 32.4 % um
+  with the ngspice library's mismatch (A_VT ~9.3 mV um, not the ~7.6 assumed). The 3 % / 3 sigma
+  budget, less the segment (0.21 %) and trim-quantisation (0.28 %) terms, leaves 0.937 %:
+  WL >= (32.4 / 0.937)^2 = **1,196 um2 per tap**, 16 taps = **19,100 um2 of gate** (48 % of the
+  limit). Built: 90/17.5 = 1,575 um2 (trimmed 3 sigma 2.49-2.64 %).
+- **Realised tap cells** (kit pair generator, 12 + 12 fingers of 7.5/17.5 common-centroid per A/B
+  pair, 4 dummies, ring): 262.65 x 25.23 um = 6,627 um2 per pair, 55 % gate utilisation (the
+  dummies alone are 14 %); eight pairs = **53,000 um2**, already 1.3 x the limit.
+- **The reference** (blocks/iref, its own sign-off): 263.9 x 124.8 um = **33,000 um2**, most of it
+  R1 and R2 (1,100 + 9,000 um of w 0.35 res_xhigh_po) and the ringed mirror groups.
+- Taps + reference = 86,000 um2 = 0.086 mm2, **2.15 x the limit before the ladder resistors, the
+  trim DAC (363 x 138 um), the decoder (269 x 47 um), cascodes, latch bank and routing**.
+- The whole block as drawn: 616.9 x 730.0 um = 0.450 mm2 (ladder_n1 570.5 x 565.2 um including
+  ~40 % channel and white space; iref; latch 101 x 18 um; decap 27.5 x 22.6 um). A denser floorplan
+  could remove most of the white space (an estimate, not drawn: ~0.2 mm2), still 5 x the limit.
+
+The two rows cannot both pass with this process's mismatch model: meeting area would need
+WL <= ~250 um2 per tap (the "combined library" A_VT of ~4 mV um), which the project's simulation
+library does not give. The product teams' choice is between the brief's matching and its area;
+this kit keeps the matching.
+
 ## Corner set
 
 The set (brief): FET tt ss ff sf fs with typical R, resistor ll hh with tt FETs; -40, 27, 85 C;
@@ -487,7 +516,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | ratio_line | +-0.5 %/V | +-0.5 %/V | kept | (ln 2 / N) x line of I_P (0.20-0.47 %/V measured): 0.14-0.33 %/V at N = 1 |
 | idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 87-104 nA (reference with cascodes measured 58 nA) |
 | idd_max | <= 400 nA | <= 300 nA | tightened | estimate 146 nA with L >= 0.5 um digital |
-| area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2 |
+| area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2; measured 0.450 mm2, and the taps + reference alone need 0.086 ([after layout](#area-after-layout-issue-6-measured-2026-12-16-the-limit-stays-004-mm2)) |
 | startup | <= 1 ms | <= 1 ms | kept | 0.09-0.22 ms measured where it starts; no cold (-40 C) start yet |
 | latch_pattern | 0 errors | 0 errors | kept | functional |
 | latch_idd | <= 1 nA | <= 0.25 nA | tightened | L >= 0.5 um: ~0.05-0.18 nA |
