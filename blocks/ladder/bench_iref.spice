@@ -4,7 +4,7 @@
 * For each N = 1, 2, 3: the worst adjacent-ratio error at the best of the 32 codes (DATA only, the
 * ratio_sys rows come from bench_taps), the code, I_IN (nA), V(IIN) (V), and at that code the supply
 * current of iref + ladder_nN with the tap currents excluded (taps are fed from the 0.9 V source).
-* DATA err_n<N>, code_n<N>, iin_n<N>, viin_n<N>, idd_n<N> (nA), idd_iref_n<N> (nA, reference alone).
+* DATA err_n<N>, code_n<N>, iin_n<N> (I_P out of IPTAT into IIN, nA), iref_n<N> (the IREF pin, nA), viin_n<N>, idd_n<N> (nA), idd_iref_n<N> (nA, reference alone).
 * Bench parameters (corners.tcl -param): code_lo, code_hi limit the searched codes (default 0..31).
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
 * dut: build/ladder/ladder_iref.spice
@@ -19,7 +19,9 @@ VDD3 vdd3 0 {vdd}
 Vo o 0 0.9
 * reference supply current sensed apart: iref VDD pin through a 0 V source from the same supply
 Vr1 vdd1 r1 0
-XI1 r1 0 ir1 i1 iref
+XI1 r1 0 ir1 ip1 iref
+* IPTAT -> IIN through a 0 V sense source (I_P, the ladder's input current)
+Vip1 ip1 i1 0
 Vir1 o ir1 0
 V10 c10 0 0
 V11 c11 0 0
@@ -31,7 +33,9 @@ XO1 n1a0 n1a1 n1a2 n1a3 n1a4 n1a5 n1a6 n1a7 n1b0 n1b1 n1b2 n1b3 n1b4 n1b5 n1b6 n
 .nodeset v(xi1.a)=0.43 v(xi1.b)=0.84 v(xi1.vcp)=0.77 v(xi1.vcn)=0.6 v(xi1.st)=0 v(xi1.s)=0.063 v(xi1.x2)=0.17
 .nodeset v(xi1.g)=1.2 v(xi1.e)=0.62 v(xi1.r2)=0.61 v(xi1.pg)=0.95
 Vr2 vdd2 r2 0
-XI2 r2 0 ir2 i2 iref
+XI2 r2 0 ir2 ip2 iref
+* IPTAT -> IIN through a 0 V sense source (I_P, the ladder's input current)
+Vip2 ip2 i2 0
 Vir2 o ir2 0
 V20 c20 0 0
 V21 c21 0 0
@@ -43,7 +47,9 @@ XO2 n2a0 n2a1 n2a2 n2a3 n2a4 n2a5 n2a6 n2a7 n2b0 n2b1 n2b2 n2b3 n2b4 n2b5 n2b6 n
 .nodeset v(xi2.a)=0.43 v(xi2.b)=0.84 v(xi2.vcp)=0.77 v(xi2.vcn)=0.6 v(xi2.st)=0 v(xi2.s)=0.063 v(xi2.x2)=0.17
 .nodeset v(xi2.g)=1.2 v(xi2.e)=0.62 v(xi2.r2)=0.61 v(xi2.pg)=0.95
 Vr3 vdd3 r3 0
-XI3 r3 0 ir3 i3 iref
+XI3 r3 0 ir3 ip3 iref
+* IPTAT -> IIN through a 0 V sense source (I_P, the ladder's input current)
+Vip3 ip3 i3 0
 Vir3 o ir3 0
 V30 c30 0 0
 V31 c31 0 0
@@ -140,11 +146,13 @@ foreach n 1 2 3
 end
 op
 foreach n 1 2 3
-  let iin = -i(vir{$n})*1e9
+  let iin = i(vip{$n})*1e9
+  let irf = -i(vir{$n})*1e9
   let viin = v(i{$n})
   let idd = -i(vdd{$n})*1e9
   let iddr = i(vr{$n})*1e9
   echo DATA iin_n{$n} $&iin
+  echo DATA iref_n{$n} $&irf
   echo DATA viin_n{$n} $&viin
   echo DATA idd_n{$n} $&idd
   echo DATA idd_iref_n{$n} $&iddr

@@ -9,7 +9,7 @@
 .param vp={62.9m*(273.15+{{TEMP}})/300.15}
 VDD vdd 0 {vdd}
 Vp p 0 {vp}
-XR1 p q 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1100
+XR1 p q 0 sky130_fd_pr__res_xhigh_po_0p35 l=1400
 Vs q 0 0
 Vo o 0 0.9
 F1 0 i1 Vs 1
@@ -61,9 +61,9 @@ XO3 n3a0 n3a1 n3a2 n3a3 n3a4 n3a5 n3a6 n3a7 n3b0 n3b1 n3b2 n3b3 n3b4 n3b5 n3b6 n
 set vdd = 1.62
 * trim code per spacing: the best codes of bench_taps at tt_27_1v80 (n1 n2 n3)
 let codes = vector(3)
-let codes[0] = 16
-let codes[1] = 15
-let codes[2] = 15
+let codes[0] = 17
+let codes[1] = 17
+let codes[2] = 16
 foreach n 1 2 3
   let code = codes[$n - 1]
   let b0 = code % 2

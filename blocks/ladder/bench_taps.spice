@@ -14,7 +14,7 @@
 .param vp={62.9m*(273.15+{{TEMP}})/300.15}
 VDD vdd 0 {vdd}
 Vp p 0 {vp}
-XR1 p q 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1100
+XR1 p q 0 sky130_fd_pr__res_xhigh_po_0p35 l=1400
 Vs q 0 0
 Vo o 0 0.9
 F1 0 i1 Vs 1

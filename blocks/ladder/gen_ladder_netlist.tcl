@@ -11,8 +11,14 @@
 
 namespace eval lad {
     # ---- one description ---------------------------------------------------------------------
-    variable unit_l 4.0      ;# kit ladder unit: res_xhigh_po w=0.35, l=4.0 um (one bk::ladder unit)
+    variable unit_l 5.0      ;# kit ladder unit: res_xhigh_po w=0.35, l=5.0 um (one bk::ladder unit)
     variable unit_w 0.35
+    # resistor card: the width-specific sky130_fd_pr__res_xhigh_po_0p35, the name Magic extracts for the
+    # drawn units and the card of the reference's R1 (blocks/iref), so the ladder step I_L x R_seg with
+    # I_L ~ U_T / R1 does not depend on the card (the generic res_xhigh_po w=0.35 is ~20 % higher per
+    # unit in libs.tech/ngspice). l 5.0 (was 4.0 on the generic card) keeps the I x R product of the
+    # centred design with the same unit counts (README "One resistor card").
+    variable rcard sky130_fd_pr__res_xhigh_po_0p35
     # ladder segment lengths in units, bottom segment (A0-A1) first.  N=1 tapered (see README).
     variable seg [dict create \
         1 {112 113 114 115 117 119 121} \
@@ -87,9 +93,12 @@ proc lad::ge {k v} {
 }
 
 proc lad::netlist {N} {
-    variable seg; variable unit_l; variable unit_w; variable tap; variable casc; variable master
+    variable seg; variable unit_l; variable unit_w; variable rcard; variable tap; variable casc; variable master
     variable dacu; variable ndiode; variable nbase; variable sw; variable dec; variable made
     if {![dict exists $seg $N]} {error "gen_ladder_netlist: parameter N=$N out of range: legal 1, 2, 3"}
+    if {$rcard ne "sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $unit_w]]"} {
+        error "gen_ladder_netlist: resistor card $rcard does not match the unit width $unit_w"
+    }
     set dec {}; array unset made
     set pins "VDD VSS IIN D0 D1 D2 D3 D4"
     foreach x {A B} {for {set k 0} {$k < 8} {incr k} {append pins " $x$k"}}
@@ -135,7 +144,7 @@ proc lad::netlist {N} {
         for {set k 0} {$k < 7} {incr k} {
             set n [lindex $segs $k]
             set len [format %.2f [expr {$n * $unit_l}]]
-            lappend L "XR$x$k ${x}_g[expr {$k+1}] ${x}_g$k VSS sky130_fd_pr__res_xhigh_po w=$unit_w l=$len"
+            lappend L "XR$x$k ${x}_g[expr {$k+1}] ${x}_g$k VSS $rcard l=$len"
         }
         lappend L "* bottom master: diode nfet carrying the whole ladder current I_L"
         lappend L "XMM$x ${x}_g0 ${x}_g0 VSS VSS sky130_fd_pr__nfet_01v8 W=$wm L=$lm nf=1 m=$mm"

@@ -1,16 +1,15 @@
 #!/usr/bin/env tclsh
 # Extracted view of the ladder distributor for the benches' pex view:
-#   tclsh blocks/ladder/layout_pex.tcl ?-view rc|c? ?-rmodel sch|kit? ?-nodeset 1|0? ?CELLDIR? ?OUT?
+#   tclsh blocks/ladder/layout_pex.tcl ?-view rc|c? ?-rmodel kit|generic? ?-nodeset 1|0? ?CELLDIR? ?OUT?
 #       -view rc (default): the R+C extraction of a flat copy (~4900 wire R, ~5500 C, 6020 nodes);
 #       -view c: the C-only extraction (hierarchical, devices as drawn + wiring C).
-#       -rmodel sch (default): the extracted res_xhigh_po units (Magic names them
-#       sky130_fd_pr__res_xhigh_po_0p35 l=4) are written as sky130_fd_pr__res_xhigh_po w=0.35 l=4,
-#       the model card the schematic (gen_ladder_netlist.tcl) and the benches' input resistor use.
-#       In libs.tech/ngspice the _0p35 name selects a different card (res_xhigh_po__base: 2000/0.35
-#       ohm per um + 588 ohm per head) than the generic one (2000/(w_eff) = 7380 ohm per um at w 0.35):
-#       the same drawn ladder is 20.6 % lower there, which alone moved the adjacent tap ratios from
-#       2.00 to 1.74 (-13 %) at code 16, outside the trim range. libs.tech/combined maps _0p35 to the
-#       generic card (as -rmodel sch does). -rmodel kit keeps Magic's name (for that comparison).
+#       -rmodel kit (default): the extracted res_xhigh_po units keep the name Magic gives them
+#       (sky130_fd_pr__res_xhigh_po_0p35 l=5), the card the schematic (gen_ladder_netlist.tcl), the
+#       reference's R1 and the benches' input resistor use: one card everywhere, no mapping.
+#       -rmodel generic writes them as sky130_fd_pr__res_xhigh_po w=0.35 (the generic card, ~20 % higher
+#       per unit in libs.tech/ngspice than the _0p35 card, whose units are res_xhigh_po__base: 2000/0.35
+#       ohm per um + 588 ohm per head); kept only to compare with the earlier mixed-card design
+#       (the schematic used the generic card until 2026-12-16, the default then mapped to it).
 #       -nodeset 1 (default): .nodeset lines inside .subckt ladder_n1 (ladder_n1-level analog nodes, i.e.
 #       the schematic DAC/input nodes off the rails and the core's pins) from an op of the schematic ladder_n1 at
 #       tt 27 C 1.80 V, code 16, in the bench_taps_pex circuit. Start values only: the solution does not
@@ -33,7 +32,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; file rename -force $f.tmp $f}
 proc die {m} {puts stderr "layout_pex: $m"; exit 1}
-set view rc; set rmodel sch; set nodeset 1
+set view rc; set rmodel kit; set nodeset 1
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv k v]
     switch -- $k {
@@ -42,7 +41,7 @@ while {[string match -* [lindex $argv 0]]} {
     }
 }
 if {$view ni {c rc}} {die "parameter -view=$view out of range: legal c|rc"}
-if {$rmodel ni {sch kit}} {die "parameter -rmodel=$rmodel out of range: legal sch|kit"}
+if {$rmodel ni {kit generic}} {die "parameter -rmodel=$rmodel out of range: legal kit|generic"}
 if {$nodeset ni {0 1}} {die "parameter -nodeset=$nodeset out of range: legal 0|1"}
 lassign $argv celldir out
 set cell ladder_n1_core
@@ -122,8 +121,8 @@ proc floating_caps {d} {
     return [list [join $out \n] $nd]
 }
 lassign [floating_caps $d] d ndrop
-set nmap 0
-if {$rmodel eq "sch"} {
+set nmap [regexp -all -line {^X\S+ .* sky130_fd_pr__res_xhigh_po_0p35 } $d]
+if {$rmodel eq "generic"} {
     set nmap [regsub -all -line {^(X\S+ .*) sky130_fd_pr__res_xhigh_po_0p35 } $d {\1 sky130_fd_pr__res_xhigh_po w=0.35 } d]
 }
 writef $rc $d
@@ -201,4 +200,4 @@ append txt "* ---- R+C extraction of $cell (flow/signoff/signoff.tcl -steps pex)
 append txt $d
 writef $out $txt
 set nr [regexp -all -line {^R} $d]; set nc [regexp -all -line {^C} $d]
-puts "layout_pex: $out (ladder_n1 core extracted ($view): $nr R, $nc C, $ndrop C on floating nodes dropped, $nmap res_xhigh_po units on the [expr {$rmodel eq "sch" ? "schematic's generic card" : "kit _0p35 card"}], [expr {$nodeset ? [llength $nsl] : 0}] nodesets; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
+puts "layout_pex: $out (ladder_n1 core extracted ($view): $nr R, $nc C, $ndrop C on floating nodes dropped, $nmap res_xhigh_po units on the [expr {$rmodel eq "generic" ? "generic card (mapped)" : "kit _0p35 card (as extracted)"}], [expr {$nodeset ? [llength $nsl] : 0}] nodesets; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"

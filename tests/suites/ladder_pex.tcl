@@ -35,9 +35,10 @@ set ok [::t::case netlist {
     lassign [::t::run tclsh blocks/ladder/layout_pex.tcl $d $hyb] rc text
     if {$rc} {return [list 0 "pex: [lindex [split [string trim $text] \n] end]"]}
     set h [readf $hyb]
-    set nr [regexp -all -line {^R} $h]; set nk [regexp -all {sky130_fd_pr__res_xhigh_po_0p35 } $h]
+    set nr [regexp -all -line {^R} $h]; set nk [regexp -all {sky130_fd_pr__res_xhigh_po_0p35 } $h]; set ng [regexp -all {sky130_fd_pr__res_xhigh_po w=} $h]
     set ns [regexp -all -line {^\.nodeset} $h]
-    list [expr {$nr > 1000 && $nk == 0 && $ns > 16 && [regexp -line {^Xcore } $h]}] "$how; [lindex [split [string trim $text] \n] end]"
+    # one card: the extracted units keep the kit's _0p35 name (the schematic's card), none on the generic card
+    list [expr {$nr > 1000 && $nk > 1000 && $ng == 0 && $ns > 16 && [regexp -line {^Xcore } $h]}] "$how; [lindex [split [string trim $text] \n] end]"
 }]
 if {!$ok} {
     foreach c {taps_pex taps_sch ratio_tt} {::t::record $c FAIL "no extracted netlist"}

@@ -81,12 +81,12 @@ proc bg_wait {name} {
     return [list $rc $o]
 }
 # Trim code window of the two benches that search the best code (bench_taps: ratio_sys per short corner;
-# bench_iref: the error at the best code with the real reference): codes 11..21 around the best codes of
-# the short corners (tt 16/15/15, ss_m40_1v62 19/18/18, ff_85_1v98 15/14/14 for n1/n2/n3) instead of all
+# bench_iref: the error at the best code with the real reference): codes 12..22 around the best codes of
+# the short corners (tt 17/17/16 since the one-card change; ss_m40_1v62, ff_85_1v98 see blocks/ladder/README.md) instead of all
 # 32. A best error over fewer codes can only be larger, so a pass on the window is a pass of the full
 # search; when any best code lands on the window edge (the optimum may lie outside) the bench is rerun
 # over all 32 codes (make ladder always searches all 32).
-set win {11 21}
+set win {12 22}
 set winpar "-param code_lo=[lindex $win 0],code_hi=[lindex $win 1]"
 # corners whose best code is on the window edge: list of "name=code@corner"
 proc on_edge {file} {
@@ -125,7 +125,9 @@ foreach b {taps trim drift line compliance} {
 }
 # the real reference (blocks/iref/iref.spice) drives IIN directly: the best code must bring every
 # adjacent ratio within the ratio_sys limit, and the IIN pin must leave the reference's pfet output
-# its head-room (pin at most VDD - 0.4 V)
+# its head-room (pin at most VDD - 0.4 V); the best code must leave trim head-room on both sides
+# (8..23 of 0..31: the reference, its R1 and the ladder segments are on one resistor card, so the
+# real reference centres the trim like the benches' ideal input)
 ::t::case bench_iref_tt {
     lassign [bg_wait iref] rc text
     lassign [windowed iref tt_27_1v80 $rc $text] rc text how
@@ -134,7 +136,8 @@ foreach b {taps trim drift line compliance} {
     set ok 1; set msg {}
     foreach N {1 2 3} {
         set e [dict get $d err_n$N tt_27_1v80]; set v [dict get $d viin_n$N tt_27_1v80]; set i [dict get $d iin_n$N tt_27_1v80]
-        if {abs($e) > 1.0 || $v > 1.4 || $i <= 1.0} {set ok 0}
+        set c [expr {int([dict get $d code_n$N tt_27_1v80])}]
+        if {abs($e) > 1.0 || $v > 1.4 || $i <= 1.0 || $c < 8 || $c > 23} {set ok 0}
         lappend msg [format "n%d: err %+.3f %% at code %d, I_IN %.2f nA, V(IIN) %.3f V, idd %.1f nA (iref %.1f)" $N $e \
             [expr {int([dict get $d code_n$N tt_27_1v80])}] $i $v [dict get $d idd_n$N tt_27_1v80] [dict get $d idd_iref_n$N tt_27_1v80]]
     }
