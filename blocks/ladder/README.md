@@ -190,6 +190,10 @@ checker case was red then (ratio_mc_trimmed n1 3.16 %, n3 3.14 % over the 5 CI d
 Planted faults (tests/faults/ladder_sch_tap_n1.fault, ladder_sch_tap_n3.fault): a tap output device
 mis-sized in the generated netlist (A3 of n1 W 60 -> 63; B5 of n3 L 15 -> 16), bench_taps at tt;
 both CAUGHT (ratio_sys n1 +5.26 %, n3 FAIL), 470 s for the pair on the loaded machine.
+One-card design (2026-12-16; windows moved to codes 13..21 around the new tt codes 17/17/16):
+`tclsh flow/faults.tcl -jobs 2 -only ladder_sch_tap_n1,ladder_sch_tap_n3,ladder_segment_short_pex`:
+3 planted, 3 caught, 565 s (n1 +4.95 % FAIL, n3 -5.24 % FAIL, unfaulted rows on the window -0.29 / +0.52 / -0.24 %;
+segment short on the extracted core -50 % FAIL, with the extracted units on the kit card).
 
 ## Layout (issues 5/6: the whole distributor drawn, `layout_ladder.tcl -part full`)
     tclsh blocks/ladder/layout_ladder.tcl -N 1|2|3 -part full ?OUTDIR?   # cell ladder_n<N>, default OUTDIR build/ladder_lay/ladder_n<N>
