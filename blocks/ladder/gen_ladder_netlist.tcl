@@ -86,6 +86,26 @@ proc lad::ge {k v} {
     return $node
 }
 
+# Drain/source junctions of the analog core devices as the layout draws them (ad/as/pd/ps), so the
+# schematic sees the junction leakage the extracted core has (at 85 C ~0.1 nA per tap output, against a
+# 0.65-0.85 nA bottom tap; blocks/ladder/README.md "Junction leakage"). Layout rules mirrored from
+# blocks/ladder/layout_plan.tcl (lad::fit): W*m cut into nf fingers of <= WMAX um (nf a multiple of STEP),
+# each finger its own nf=1 gencell with its own S and D diffusion (Magic extracts per finger side
+# area w x 0.29 um, perimeter 2 w + 0.58 um); NDUM dummy finger sides share the source net (the cascode
+# mirrors tie their dummies to the cascode source d_k). Values per device unit (ngspice multiplies by m).
+proc lad::junc {W m wmax step {ndum 0}} {
+    set Wt [expr {double($W) * $m}]
+    set nf [expr {int(ceil($Wt / $wmax - 1e-9))}]
+    if {$nf < 1} {set nf 1}
+    if {$nf % $step} {set nf [expr {$nf + $step - $nf % $step}]}
+    set wf [expr {$Wt / $nf}]
+    set a [expr {$Wt * 0.29 / $m}]
+    set p [expr {$nf * (2*$wf + 0.58) / $m}]
+    set as [expr {$a + $ndum * $wf * 0.29 / $m}]
+    set ps [expr {$p + $ndum * (2*$wf + 0.58) / $m}]
+    return [format "ad=%.4g pd=%.4g as=%.4g ps=%.4g" $a $p $as $ps]
+}
+
 proc lad::netlist {N} {
     variable seg; variable unit_l; variable unit_w; variable tap; variable casc; variable master
     variable dacu; variable ndiode; variable nbase; variable sw; variable dec; variable made
@@ -122,6 +142,10 @@ proc lad::netlist {N} {
     }
     lappend L {*}$dec
     lassign $tap wt lt mt; lassign $casc wc lc mc; lassign $master wm lm mm
+    # junctions as drawn (lad::junc): taps in fingers of <= 7.5 um (even count, dummies on VSS),
+    # cascodes in fingers of <= 15 um (even count, one dummy side on the source at each row end),
+    # masters in fingers of <= 15 um (dummies on VSS)
+    set jt [junc $wt $mt 7.5 2]; set jc [junc $wc $mc 15 2 2]; set jm [junc $wm $mm 15 1]
     set segs [dict get $seg $N]
     foreach x {A B} {
         lappend L "* ---- ladder $x: DAC (base $nbase units + 31 switched units) into ${x}_s, pfet cascode to the top node ${x}_g7"
@@ -138,10 +162,10 @@ proc lad::netlist {N} {
             lappend L "XR$x$k ${x}_g[expr {$k+1}] ${x}_g$k VSS sky130_fd_pr__res_xhigh_po w=$unit_w l=$len"
         }
         lappend L "* bottom master: diode nfet carrying the whole ladder current I_L"
-        lappend L "XMM$x ${x}_g0 ${x}_g0 VSS VSS sky130_fd_pr__nfet_01v8 W=$wm L=$lm nf=1 m=$mm"
+        lappend L "XMM$x ${x}_g0 ${x}_g0 VSS VSS sky130_fd_pr__nfet_01v8 W=$wm L=$lm nf=1 $jm m=$mm"
         for {set k 0} {$k < 8} {incr k} {
-            lappend L "XMT$x$k ${x}_d$k ${x}_g$k VSS VSS sky130_fd_pr__nfet_01v8 W=$wt L=$lt nf=1 m=$mt"
-            lappend L "XMC$x$k $x$k ${x}_g$k ${x}_d$k VSS sky130_fd_pr__nfet_01v8_lvt W=$wc L=$lc nf=1 m=$mc"
+            lappend L "XMT$x$k ${x}_d$k ${x}_g$k VSS VSS sky130_fd_pr__nfet_01v8 W=$wt L=$lt nf=1 $jt m=$mt"
+            lappend L "XMC$x$k $x$k ${x}_g$k ${x}_d$k VSS sky130_fd_pr__nfet_01v8_lvt W=$wc L=$lc nf=1 $jc m=$mc"
         }
     }
     # a device of m > 1 parallel units also gets mult = m: the sky130 models scale their mismatch

@@ -1,13 +1,14 @@
-# Ladder distributor, extracted view (issue 5): bench_taps_pex at tt_27_1v80 on ladder_n1 whose analog
-# core (ladders A/B, 16 taps, cascodes, masters) is the R+C extraction of the layout and whose trim
-# DAC, decoder and input stage stay schematic (not drawn yet); the same bench on the schematic for the
-# side-by-side figure; the ratio_sys n1:tt_27_1v80 row of view pex must pass the checker's limit.
+# Ladder distributor, extracted view (issue 5): bench_taps_pex over the short set (tt_27_1v80 and the
+# extremes ss_m40_1v62, ff_85_1v98) on ladder_n1 whose analog core (ladders A/B, 16 taps, cascodes,
+# masters) is the R+C extraction of the layout and whose trim DAC, decoder and input stage stay
+# schematic (not drawn yet); the same bench on the schematic at tt for the side-by-side figure. The
+# checker judges the pex ratio_sys row per corner (one case each) and its corner coverage (typical +
+# two extremes). ratio_ff_85_1v98 is known open (tests/cases/known_open.tsv, issue 5): junction leakage
+# of the tap outputs at 85 C, blocks/ladder/README.md "Junction leakage".
 # Netlist: the core layout of the ladder_layout suite (build/ladder_lay/ladder_n1_core) when it is
 # newer than the schematic, the layout scripts and the kit; otherwise generated here under
 # build/test/ladder_pex/layout. Extraction (blocks/ladder/layout_pex.tcl) always runs here.
-# One corner only (CI time): the short set's extremes (ss_m40_1v62 +0.71 %, ff_85_1v98 +3.61 % FAIL,
-# junction leakage of the extracted taps) are in blocks/ladder/README.md, run by hand:
-#   tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set short -view pex
+# Simulations: the three pex corners and the sch tt run share $NPROC (default nproc) jobs.
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
 set out build/test/ladder_pex
@@ -39,27 +40,44 @@ set ok [::t::case netlist {
     set ns [regexp -all -line {^\.nodeset} $h]
     list [expr {$nr > 1000 && $nk == 0 && $ns > 16 && [regexp -line {^Xcore } $h]}] "$how; [lindex [split [string trim $text] \n] end]"
 }]
+set corners {tt_27_1v80 ss_m40_1v62 ff_85_1v98}
 if {!$ok} {
-    foreach c {taps_pex taps_sch ratio_tt} {::t::record $c FAIL "no extracted netlist"}
+    foreach c [list taps_pex taps_sch {*}[lmap c $corners {string cat ratio_ $c}] coverage] {::t::record $c FAIL "no extracted netlist"}
     return
 }
+source flow/simlib.tcl
+set jobs [::sim::njobs]
+set t0 [clock seconds]
 ::t::case taps_pex [format {
-    lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set tt_27_1v80 -view pex -dut %1$s -out %2$s/sim -jobs 1] rc text
-    list [expr {$rc == 0 && [file exists %2$s/sim/bench_taps_pex.pex.meas]}] [lindex [split [string trim $text] \n] end]
-} $hyb $out]
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set %3$s -view pex -dut %1$s -out %2$s/sim -jobs %4$s] rc text
+    list [expr {$rc == 0 && [file exists %2$s/sim/bench_taps_pex.pex.meas]}] "[lindex [split [string trim $text] \n] end] ([expr {[clock seconds] - $::t0}] s, %4$s jobs)"
+} $hyb $out [join $corners ,] [expr {min($jobs, [llength $corners])}]]
 ::t::case taps_sch [format {
     lassign [::t::run tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set tt_27_1v80 -view sch -out %1$s/sim -jobs 1] rc text
     list [expr {$rc == 0 && [file exists %1$s/sim/bench_taps_pex.sch.meas]}] [lindex [split [string trim $text] \n] end]
 } $out]
-# the checker on the pex row (its corner-coverage rule needs three corners; only the row is judged here)
-::t::case ratio_tt [format {
-    lassign [::t::run tclsh spec/check.tcl -meas %1$s/sim -out %1$s/spec -require ratio_sys] rc text
-    set row [lsearch -inline -regexp [split $text \n] {^ratio_sys\s+n1:tt_27_1v80\s.*\spex\s+(PASS|FAIL)}]
-    set srow [lsearch -inline -regexp [split $text \n] {^ratio_sys\s+n1:tt_27_1v80\s.*\ssch\s+(PASS|FAIL)}]
-    set code {}
-    foreach v {pex sch} {
-        set f %1$s/sim/bench_taps_pex.$v.data.tsv
-        if {[file exists $f] && [regexp -line {^code_n1\t\S+\t(\S+)} [readf $f] - c]} {lappend code "$v code [expr {int($c)}]"}
-    }
-    list [expr {[string match *PASS $row]}] "pex: [regsub -all {\s+} $row { }] | sch: [regsub -all {\s+} $srow { }] | [join $code {, }]"
-} $out]
+# the checker on the pex rows: one case per corner, and the row's corner coverage (typical + 2 extremes)
+lassign [::t::run tclsh spec/check.tcl -meas $out/sim -out $out/spec -require ratio_sys] crc ctext
+set clines [split $ctext \n]
+proc code_of {v c} {
+    global out
+    set f $out/sim/bench_taps_pex.$v.data.tsv
+    if {[file exists $f] && [regexp -line "^code_n1\t$c\t(\\S+)" [readf $f] - x]} {return "code [expr {int($x)}]"}
+    return "no code"
+}
+foreach c $corners {
+    ::t::case ratio_$c [format {
+        set row [lsearch -inline -regexp $clines {^ratio_sys\s+n1:%1$s\s.*\spex\s+(PASS|FAIL)}]
+        set msg "pex: [regsub -all {\s+} $row { }] ([code_of pex %1$s])"
+        if {"%1$s" eq "tt_27_1v80"} {
+            set srow [lsearch -inline -regexp $clines {^ratio_sys\s+n1:tt_27_1v80\s.*\ssch\s+(PASS|FAIL)}]
+            append msg " | sch: [regsub -all {\s+} $srow { }] ([code_of sch tt_27_1v80])"
+        }
+        list [expr {[string match *PASS $row]}] $msg
+    } $c]
+}
+::t::case coverage {
+    set bad [lsearch -inline -regexp $clines {^ratio_sys\s+coverage\s.*\spex\s}]
+    set n [llength [lsearch -all -regexp $clines {^ratio_sys\s+n1:\S+\s.*\spex\s+(PASS|FAIL)}]]
+    list [expr {$bad eq "" && $n == 3}] "pex ratio_sys rows: $n (tt + 2 extremes)[expr {$bad ne "" ? " | $bad" : ""}]"
+}

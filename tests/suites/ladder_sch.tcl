@@ -158,7 +158,9 @@ foreach b {taps trim drift line compliance} {
     set ids trim_range,trim_step,trim_dnl,ratio_sys,ratio_mc_untrimmed,ratio_mc_trimmed,ratio_drift,ratio_line,tap_compliance
     lassign [::t::run tclsh spec/check.tcl -meas $out -require $ids -out $out/spec] rc text
     # A FAIL is accepted only on a row listed in tests/cases/ladder/known_open.tsv (known design gap,
-    # issue 5 open); any other FAIL line, or a non-zero exit without a FAIL line, fails the case.
+    # issue 5 open): an entry "id" covers every condition of the row, "id@GLOB" only the conditions
+    # matching GLOB (e.g. ratio_sys@*:ff_85_1v98); any other FAIL line, or a non-zero exit without a
+    # FAIL line, fails the case.
     set known {}
     foreach l [split [rd tests/cases/ladder/known_open.tsv] \n] {
         if {$l ne "" && ![string match #* $l]} {lappend known [lindex [split $l \t] 0]}
@@ -166,7 +168,13 @@ foreach b {taps trim drift line compliance} {
     set fails [lsearch -all -inline -regexp [split $text \n] {^FAIL }]
     set other {}; set open {}
     foreach f $fails {
-        if {[regexp {^FAIL (\S+) at } $f -> id] && $id in $known} {lappend open $f} else {lappend other $f}
+        set hit 0
+        if {[regexp {^FAIL (\S+) at (\S+) } $f -> id cond]} {
+            foreach k $known {
+                if {$k eq $id || ([regexp {^([^@]+)@(.+)$} $k -> kid kglob] && $kid eq $id && [string match $kglob $cond])} {set hit 1}
+            }
+        }
+        if {$hit} {lappend open $f} else {lappend other $f}
     }
     set ok [expr {$rc == 0 || ([llength $fails] && ![llength $other])}]
     list $ok "exit $rc; unexpected: [join $other { | }]; KNOWN OPEN (still FAIL in the report): [join $open { | }]"
