@@ -35,7 +35,8 @@ scaling; no effect on the nominal netlist or on LVS topology). Subckt names and 
   g0..g7, I_L flows from g7 to g0 into the bottom master, a diode nfet W/L 60/3 m=4 carrying I_L.
   Segment lengths (units, bottom segment first): N=1 tapered 112 113 114 115 117 119 121; N=2 uniform
   57; N=3 uniform 38. NOTE: `bk::ladder` takes a per-segment `units` list of 1..128 units now.
-- **Taps**: nfet_01v8 W/L 90/17.5 (1575 um2; was 60/15, 900 um2, see "Tap resize" below) at gate g_k, cascode nfet_01v8_lvt W/L 60/1 with its gate on
+- **Taps**: nfet_01v8 W/L 90/17.5 (1575 um2; was 60/15, 900 um2, see "Tap resize" below; since issue 5 / h5 every core device
+  carries the drain/source junctions the layout draws, ad/as/pd/ps, see "Junction leakage") at gate g_k, cascode nfet_01v8_lvt W/L 60/1 with its gate on
   the *same* tap node g_k (self-biased). Outputs A0..A7 / B0..B7 (A0 smallest, ratio 2^(1/N) per step).
   Tap currents, tt 27 C, N=1 at its tt code 16 (bench_drift DATA, taps 90/17.5): 0.653, 1.306, 2.618, 5.25,
   10.52, 21.12, 42.38, 84.82 nA (1.29x the 60/15 figures 0.505 .. 65.6 nA: tap W/L 5.14 vs 4 over the same master).
@@ -79,11 +80,11 @@ before that resize and not all rerun.
 Nominal-die figures are identical with and without the `mult` change (mult enters only the mismatch terms).
 | row | value | corners run |
 |---|---|---|
-| ratio_sys | taps 90/17.5 (this netlist), CI set: tt_27_1v80 n1 +0.37, n2 -0.59, n3 -0.15 % (best codes 16, 15, 15, unchanged, so the drift/line/compliance codes stay); ss_m40_1v62 -0.61 / -0.50 / +0.26 % (codes 19, 18, 18); ff_85_1v98 +0.59 / -0.51 / +0.18 % (codes 15, 14, 14). Before the resize (60/15): worst n1 +0.81 % (sf_m40_1v62), n2 -0.62 % (ff-ll_85_1v98), n3 +0.31 % (tt-ll_m40_1v62) over 13 corners (not rerun) | 3 (bench_taps short) |
+| ratio_sys | **with the drawn junctions (ad/as/pd/ps, this netlist)**, CI set: tt_27_1v80 n1 +0.366, n2 -0.591, n3 -0.156 %; ss_m40_1v62 -0.613 / -0.495 / +0.259 %; ff_85_1v98 **+3.091 / -1.214 FAIL** / +0.919 % (known open, junction leakage at 85 C; `tests/cases/ladder/known_open.tsv` `ratio_sys@*:ff_85_1v98`). Without junctions (before h5): tt_27_1v80 n1 +0.37, n2 -0.59, n3 -0.15 % (best codes 16, 15, 15, unchanged, so the drift/line/compliance codes stay); ss_m40_1v62 -0.61 / -0.50 / +0.26 % (codes 19, 18, 18); ff_85_1v98 +0.59 / -0.51 / +0.18 % (codes 15, 14, 14). Before the resize (60/15): worst n1 +0.81 % (sf_m40_1v62), n2 -0.62 % (ff-ll_85_1v98), n3 +0.31 % (tt-ll_m40_1v62) over 13 corners (not rerun) | 3 (bench_taps short) |
 | trim_step | 1.4099..1.4102 % (taps 90/17.5, tt/ss/ff 27 C CI set); 60/15: 1.4097..1.4104 % over PROC27 | tt/ss/ff_27_1v80 |
 | trim_dnl | <= 0.0004 LSB (taps 90/17.5, CI set; 60/15 PROC27 the same) | tt/ss/ff_27_1v80 |
 | trim_range | -22.56 % (code 0), +21.14 % (code 31) (taps 90/17.5) | tt_27_1v80 |
-| ratio_drift | worst n1 -1.07 %, n2 -0.13 %, n3 -0.06 % (all sf_27_1v80); tt: n1 -0.93 % | PROC27 |
+| ratio_drift | **with the drawn junctions, CI set (tt/ss/ff_27_1v80): n1 -5.65 / -5.51 / -5.78 %, n2 -3.35 / -3.26 / -3.44 %, n3 -2.36 / -2.29 / -2.42 % FAIL** (at 85 C, bottom pair; known open, `ratio_drift`). Without junctions: worst n1 -1.07 %, n2 -0.13 %, n3 -0.06 % (all sf_27_1v80, PROC27); tt: n1 -0.93 % | CI set / PROC27 |
 | ratio_line | worst n1 0.30, n2 0.15, n3 0.10 %/V (sf_27_1v80) | PROC27 |
 | tap_compliance | -0.38 % (n1, n2, n3) | tt_27_1v80 |
 | ratio_mc_untrimmed | 3 sigma n1 5.17 %, n2 3.46 %, n3 2.95 % (PASS; was 9.36 / 5.84 / 4.67 % with taps 60/15, XNI/XNO 4/8) | 100 dies, seed 1, tt_mm, 27 C 1.80 V (bench_mc + mc_trim.tcl) |
@@ -171,6 +172,26 @@ The R+C view of the top shows the ladder span 20 % low (0.148 V vs 0.186 V at co
 units are `sky130_fd_pr__res_xhigh_po_0p35 l=4` (46.3 kohm for l=8 in ngspice, tt) while the schematic's
 `sky130_fd_pr__res_xhigh_po w=0.35 l=8` gives 58.8 kohm; the trim centre then moves past code 31
 (top ratio-pex -1.08 %). The schematic should use the width-specific model the layout extracts.
+**Resistor card, one card everywhere (h5, measured, not landed).** Cards in libs.tech/ngspice, tt 27 C, one op:
+generic `res_xhigh_po w=0.35` l=4 29.29 kohm, `res_xhigh_po_0p35` l=4 23.44 kohm (0.800); l=448 (one schematic
+segment) 3.304 Mohm vs 2.560 Mohm (0.775; the _0p35 card is 2000/0.35 ohm/um + one 588 ohm head, the generic one
+2000/0.294 ohm/um + two 110 ohm heads). The ladder span is I_L x R_L with I_L a copy of U_T ln K / R_iref, and the iref
+uses _0p35 in schematic and layout while the ladder schematic uses the generic card: the segment lengths were sized
+against that mixed pair, i.e. they contain the card ratio 1/0.775 = 1.29. Putting the ladder on _0p35 makes the
+card ratio cancel in R_L / R_iref, but with the same lengths the span drops 22.5 %, more than the trim can add
+(I_L = (55 + c)/71 I_IN would need c = 34 at the tt point where code 14 is best today): that is why the earlier trial
+moved the real-reference best codes to 21-31. Measured (bench_iref, tt_27_1v80, ladder_iref.spice edited):
+| ladder resistors | best code n1 / n2 / n3 | error there |
+|---|---|---|
+| generic w=0.35 (this netlist) | 14 / 14 / 13 | +0.21 / +0.56 / -0.22 % |
+| _0p35, same lengths | 31 / 31 / 31 (range edge) | -2.60 / -1.45 / -0.72 % |
+| _0p35, every segment length x 1/0.7748 (+29 %) | 14 / 14 / 13 | +0.20 / +0.57 / -0.21 % |
+So with one card and the lengths rescaled the result is the same as today's to 0.01 %: the card ratio does cancel;
+the trial failed only on the absolute length. A switch would need the segment units x 1.29 (N=1 112..121 -> ~145..156,
++29 % ladder area), the benches' PTAT input resistor (bench_taps & co, generic l=1100) on _0p35 as well, and
+`layout_pex.tcl -rmodel kit`; not landed (ladder_sch, top and the layout would all have to be rerun; per-unit vs
+per-segment head resistance differs by 2.5 % between schematic segments and drawn units, to be checked at -40/85 C and
+the ll/hh corners, where the two cards' tc and corner terms differ).
 ## Extracted view of the analog core (issue 5, R+C; `layout_pex.tcl`, `bench_taps_pex.spice`, suite `ladder_pex`)
 **What is extracted:** only the analog core of N=1 (`ladder_n1_core`: ladders A/B, 16 taps, cascodes, masters),
 R+C on a flat copy (4910 wire R, 5473 C, 1640 res_xhigh_po units, 6020 nodes). The trim DAC, its switches,
@@ -202,20 +223,65 @@ Shorting the wire R below 10 ohm changes nothing (1e-4) and is not done; shortin
 the ratios by -0.17 % (VSS net), so the full R network is kept.
 
 **Side by side, ratio_sys n1 (signed worst adjacent error at the best code):**
-| corner | schematic, bench_taps (32 codes) | schematic, bench_taps_pex (descent) | extracted core, bench_taps_pex |
-|---|---|---|---|
-| tt_27_1v80 | +0.363 % (code 16) | +0.363 % (16) | **-0.785 % (16)** PASS |
-| ss_m40_1v62 | -0.659 % | -0.659 % (19) | **+0.712 % (20)** PASS |
-| ff_85_1v98 | +0.580 % | +0.580 % (15) | **+3.613 % (19) FAIL** |
+| corner | schematic, bench_taps (32 codes) | schematic, bench_taps_pex (descent) | extracted core, taps 60/15 | extracted core, taps 90/17.5 (h5) |
+|---|---|---|---|---|
+| tt_27_1v80 | +0.363 % (code 16) | +0.363 % (16) | -0.785 % (16) | **-0.677 % (16)** PASS |
+| ss_m40_1v62 | -0.659 % | -0.659 % (19) | +0.712 % (20) | **+0.822 % (20)** PASS |
+| ff_85_1v98 | +0.580 % | +0.580 % (15) | +3.613 % (19) FAIL | **-2.842 % (18) FAIL** |
+(schematic columns: before the junction parameters; with them the schematic gives ff_85_1v98 +3.09 % at code 18, bench_taps_pex.)
+Command (h5, 3 jobs, 137 s): `tclsh blocks/ladder/gen_ladder_netlist.tcl; tclsh blocks/ladder/layout_ladder.tcl -N 1 -part core;
+tclsh blocks/ladder/layout_pex.tcl; tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set short -view pex -out build/sim -jobs 3`.
+Extracted ff_85_1v98 errors per code (descent): c16 -4.75, c17 -3.80, c18 -2.84, c19 +3.64 %; the adjacent ratios at code 18,
+A0->A7: -2.84 +0.10 +1.58 +2.11 +2.64 +2.74 +2.60 % (bottom low, top high: no code brings both inside 1 %).
 
-ff_85_1v98 fails on the extracted core: the lowest ratio drops (A0->A1 1.947 vs 2.083 schematic at code 19)
-because the extracted taps carry their drain junctions (ad/pd 4.35 um2 / 30.6 um per finger), which the
-schematic devices do not (no ad/as): at 85 C ff their leakage adds ~0.1 nA to the 0.65 nA bottom tap.
-Giving the schematic taps junction areas reproduces most of it (1.972). A trim code cannot correct it
-(bottom ratio low, top ratios high). Open: the schematic should carry ad/as/pd/ps, and the bottom tap's
-junction leakage at 85 C needs a design answer (smaller drain junctions, a larger bottom tap current).
-Runs: `tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set short -view pex` (141 s on
-2 jobs for the three corners, machine load ~10).
+### Junction leakage (issue 5, h5): the ff_85_1v98 failure, measured
+**Mechanism, verified on the extracted netlist** (ff_85_1v98, code 18, one op per variant, tap currents A0..A7 in nA;
+`build/ladder_lay/ladder_all_pex.spice` with the ad/as/pd/ps of the named devices set to 0):
+| variant | A0 | A1 | A7 | errors A0->A1 .. A6->A7 (%) |
+|---|---|---|---|---|
+| extracted as drawn | 0.9403 | 1.8271 | 131.34 | -2.84 +0.10 +1.58 +2.11 +2.64 +2.74 +2.60 |
+| tap junctions 0 | 0.9044 | 1.7909 | 131.30 | -0.99 +1.10 +2.09 +2.36 +2.77 +2.80 +2.63 |
+| cascode junctions 0 | 0.8789 | 1.7654 | 131.28 | +0.43 +1.84 +2.46 +2.55 +2.86 +2.85 +2.65 |
+| all nfet junctions 0 | 0.8510 | 1.7456 | 132.39 | +2.56 +2.91 +2.99 +2.80 +2.97 +2.89 +2.66 |
+| schematic (no ad/as) | 0.8212 | 1.6948 | 131.54 | +3.19 +3.40 +3.41 +3.18 +3.34 +3.25 +3.02 |
+So each tap output carries ~0.09 nA of reverse junction current at 85 C (tap drain 0.036 nA, cascode 0.061 nA),
+10.5 % of the 0.85 nA bottom tap and 0.07 % of the top one: the bottom ratio drops ~5.4 %, the next 2.8 %, 1.4 % ...
+With the junctions removed the extracted core is flat (+2.6..+3.0 % at code 18, i.e. trimmable) like the schematic.
+Per tap output (extraction, every finger its own nf=1 gencell with its own S/D diffusion: per finger side area
+w x 0.29 um, perimeter 2w + 0.58 um): internal node d_k 52.2 um2 / 370 um (tap drains 12 x 7.5 um: 26.1 um2; cascode
+sources 17.4 um2; the two cascode dummies, tied to the cascode source d_k by the mirror cell, 8.7 um2) and output A_k
+17.4 um2 / 122 um (cascode drains). Model (nfet_01v8 and _lvt, all corners): jss 2.75e-3 A/m2, jsws 6e-10 A/m, njs 1.29,
+xtis 2, jswgs not set; the current grows ~200x from 30 C to 85 C, so at 27 C it is 0.0004 nA (MC and 27 C rows unaffected).
+
+**Schematic now carries the junctions** (`lad::junc` in gen_ladder_netlist.tcl: the layout's finger rules, taps
+<= 7.5 um fingers, cascodes and masters <= 15 um, cascode dummies on the source): XMTA0 ad=as=26.1 pd=ps=187,
+XMCA0 ad=17.4 pd=122.3 as=26.1 ps=183.5, XMMA (per m unit) 17.4 / 122.3. This reproduces the extracted failure in the
+schematic (ff_85_1v98 n1 +3.09 % at code 18, pex -2.84 %; the sign is the quantization side) and shows what the schematic
+hid: **ratio_drift fails at 85 C on every process corner** (n1 -5.65 % tt, bottom pair; tt profile at code 16, 27 -> 85 C:
+-5.66 -2.84 -1.35 -0.73 -0.11 +0.11 +0.09 % per pair) and top ratio-sch ff_85_1v98 +3.15 % (bench_top_ratio short,
+schematic; tt +0.21, ss_m40 +0.60). Netgen ignores ad/as/pd/ps (sky130A_setup.tcl), LVS is unchanged.
+ladder_sch: 12 passed with `ratio_sys@*:ff_85_1v98` and `ratio_drift` in tests/cases/ladder/known_open.tsv (an entry
+`id@GLOB` covers only the matching conditions, so ratio_sys stays judged at tt and ss); 348 s, NPROC=3.
+
+**Design options measured** (schematic with junctions, var. of ladder_n1; ff85 = bench_taps_pex descent at ff_85_1v98;
+drift = change of each ratio from 27 C at code 16, tt, worst pair; junctions of the changed devices from the same rules):
+| variant | ff_85_1v98 ratio_sys | drift 85 C | drift -40 C | note |
+|---|---|---|---|---|
+| this design (taps 90/17.5, casc lvt 60/1, master 60/3 x4) | +3.09 % FAIL | -5.65 % | -0.95 % | |
+| cascode lvt 21/0.35 (same W/L, 0.35x junction) | +2.31 % FAIL | -3.66 % | -0.93 % | |
+| cascode 21/0.35 + master x2 (2x tap current, same taps) | -1.12 % FAIL | -1.94 % | -1.30 % | 27 C shape -0.38..-1.25 % (taper off) |
+| cascode 21/0.35 + master x1 (4x tap current) | +0.60 % PASS | -1.05 % | **-1.72 %** | top tap 290 nA (56 nA/sq): moderate inversion, 27 C shape -0.90..-2.59 % |
+| extracted, cascode junction x0.4 / x0 / x0.4 + tap perimeter shared (pex what-ifs) | +1.94 / -1.54 / -1.19 % FAIL | | | |
+Ratio of leakage to the bottom tap current is what counts: the drift limit (+-1.5 %, with -0.9..-1.0 % used by the
+design itself) leaves ~1 % of I(A0) for the junctions at 85 C, 10x below today. Sizing alone is caught between
+85 C (leakage, wants more current per um of junction) and -40 C (moderate inversion at the top tap, wants less
+current per square). Not fixed here. Candidate design answers, not tried: (1) shared/stacked diffusion in the layout
+engine (`bk::_cc_array` draws every finger as its own island: drains shared between fingers cut the sidewall ~10x,
+stacking tap and cascode on one uncontacted strip removes the cascode-source junction and the dummies on d_k); (2)
+a cascode biased from a common gate voltage (~0.55-0.6 V, docs/hand-analysis.md "Tap compliance") instead of g_k,
+so it can be a W ~1-2 um device (today W/L 60 only to keep the tap at Vds 0.10-0.13 V, 3.4 U_T at 85 C);
+(3) a shorter tap at the same area (more W/L, more current per um of drain; needs W > 100 um split into m, the
+bk::pair 16-finger limit, and the cascode grows with the current), combined with (1)/(2) and a re-taper.
 
 **Fault (issue 7 item 2):** `tests/faults/ladder_segment_short_pex.fault` (metal4 short across segment
 A_g3-A_g4, extracted, bench_taps_pex at tt). Magic 8.3's extresist segfaults on two shorted port labels;
@@ -225,5 +291,8 @@ Runtime 374 s standalone (layout 66 s, two extractions ~45 s each, two bench run
 ngspice's netlist load ~30-40 s: 1640 parameterised resistor subckts), machine load ~13: over the 3 min
 target; in the faults suite the layout base is shared with the other ladder layout faults (~5 min less 66 s).
 
-**CI:** `make test SUITES=ladder_pex` (NPROC=2): netlist (layout reused or generated, extraction), taps_pex,
-taps_sch, ratio_tt: 4 PASS, 168 s with the layout generated in the suite, 169 s with it reused (load ~10-13).
+**CI:** `make test SUITES=ladder_pex`: netlist (layout reused or generated, extraction), taps_pex (tt_27_1v80,
+ss_m40_1v62, ff_85_1v98 on min(NPROC, 3) jobs), taps_sch (tt), ratio_tt_27_1v80, ratio_ss_m40_1v62, ratio_ff_85_1v98
+(one checker case per corner) and coverage (the checker's typical + 2 extremes rule on the pex row). h5, NPROC=3,
+layout generated in the suite: 6 passed, ratio_ff_85_1v98 OPEN (tests/cases/known_open.tsv, issue 5, -2.84 %),
+297 s (netlist 45 s extraction + ~50 s layout, taps_pex 177 s). Before (tt only): 168 s.
