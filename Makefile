@@ -21,7 +21,7 @@ LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v6
 SIM      = build/sim
 
 all: setup kit demo iref latch ladder top faults spec datasheet
-	@echo "make: OPEN: area (bias_top 0.329 mm2 vs 0.04) and the top tap ratio on the R+C extracted view (-1.08 % at tt, issue 6); the datasheet lists every row not measured"
+	@echo "make: OPEN: area (bias_top 0.329 mm2 vs 0.04) and the top tap ratio on the R+C extracted view (-1.08 % at tt, issue 6); ladder ratio_sys at ff_85_1v98 and ratio_drift at 85 C (tap-output junction leakage, issue 5, blocks/ladder/README.md); the datasheet lists every row not measured"
 
 help:
 	@sed -n '2,4p' Makefile

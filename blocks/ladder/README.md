@@ -260,6 +260,9 @@ schematic (ff_85_1v98 n1 +3.09 % at code 18, pex -2.84 %; the sign is the quanti
 hid: **ratio_drift fails at 85 C on every process corner** (n1 -5.65 % tt, bottom pair; tt profile at code 16, 27 -> 85 C:
 -5.66 -2.84 -1.35 -0.73 -0.11 +0.11 +0.09 % per pair) and top ratio-sch ff_85_1v98 +3.15 % (bench_top_ratio short,
 schematic; tt +0.21, ss_m40 +0.60). Netgen ignores ad/as/pd/ps (sky130A_setup.tcl), LVS is unchanged.
+Other suites on this netlist (h5, NPROC=3): ladder_layout 10 passed (LVS unique match, the junction parameters are
+not compared), 277 s; top 11 passed, **1 failed: top/ratio-sch ff_85_1v98 +3.15 %** (same leakage; tt +0.21, ss_m40 +0.60;
+top/ratio-pex tt -0.997 %, as before), 1217 s; no known-open line added for top (another block's list).
 ladder_sch: 12 passed with `ratio_sys@*:ff_85_1v98` and `ratio_drift` in tests/cases/ladder/known_open.tsv (an entry
 `id@GLOB` covers only the matching conditions, so ratio_sys stays judged at tt and ss); 348 s, NPROC=3.
 
@@ -295,4 +298,4 @@ target; in the faults suite the layout base is shared with the other ladder layo
 ss_m40_1v62, ff_85_1v98 on min(NPROC, 3) jobs), taps_sch (tt), ratio_tt_27_1v80, ratio_ss_m40_1v62, ratio_ff_85_1v98
 (one checker case per corner) and coverage (the checker's typical + 2 extremes rule on the pex row). h5, NPROC=3,
 layout generated in the suite: 6 passed, ratio_ff_85_1v98 OPEN (tests/cases/known_open.tsv, issue 5, -2.84 %),
-297 s (netlist 45 s extraction + ~50 s layout, taps_pex 177 s). Before (tt only): 168 s.
+297 s (netlist 45 s extraction + ~50 s layout, taps_pex 177 s); rerun with the layout of the ladder_layout suite reused: 240 s. Before (tt only): 168 s.
