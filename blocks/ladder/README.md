@@ -298,4 +298,4 @@ target; in the faults suite the layout base is shared with the other ladder layo
 ss_m40_1v62, ff_85_1v98 on min(NPROC, 3) jobs), taps_sch (tt), ratio_tt_27_1v80, ratio_ss_m40_1v62, ratio_ff_85_1v98
 (one checker case per corner) and coverage (the checker's typical + 2 extremes rule on the pex row). h5, NPROC=3,
 layout generated in the suite: 6 passed, ratio_ff_85_1v98 OPEN (tests/cases/known_open.tsv, issue 5, -2.84 %),
-297 s (netlist 45 s extraction + ~50 s layout, taps_pex 177 s); rerun with the layout of the ladder_layout suite reused: 240 s. Before (tt only): 168 s.
+297 s (netlist 45 s extraction + ~50 s layout, taps_pex 177 s); a rerun (layout again generated in the suite, less machine load): 240 s, taps_pex 123 s. Before (tt only): 168 s.
