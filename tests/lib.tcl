@@ -48,7 +48,9 @@ proc ::t::record {name status msg} {
 # Run BODY in the caller's scope. Pass when it returns a true value; fail on false or on error.
 # A body may return {1 "message"} or {0 "message"} to attach a message.
 proc ::t::case {name body} {
+    set t0 [clock milliseconds]
     set rc [catch {uplevel 1 $body} res]
+    ::t::timed $name [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {$rc == 1} {
         ::t::record $name FAIL "error: $res"
         return 0
@@ -63,6 +65,15 @@ proc ::t::case {name body} {
     }
     ::t::record $name [expr {$ok ? "PASS" : "FAIL"}] $msg
     return [expr {$ok ? 1 : 0}]
+}
+
+# Wall time of one case: appended to build/test/times.tsv (suite<TAB>case<TAB>seconds), which
+# tests/run.tcl sorts into the slowest-case list after the suite times.
+proc ::t::timed {name dt} {
+    variable root; variable suite
+    set fh [open [file join $root build test times.tsv] a]
+    puts $fh [join [list $suite $name $dt] \t]
+    close $fh
 }
 
 # Run a shell command; return list {exitcode combined-output}.

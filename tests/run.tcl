@@ -5,6 +5,8 @@ cd $root
 set results [file join build test results.tsv]
 file mkdir [file dirname $results]
 file delete -force $results
+set ctimes [file join build test times.tsv]
+file delete -force $ctimes
 set suites {}
 if {[llength $argv]} {
     foreach pat $argv {
@@ -34,5 +36,13 @@ foreach s $suites {
 }
 puts "=== suite times (s)"
 foreach t [lsort -real -decreasing -index 1 $times] {puts [format "  %-28s %8.1f" {*}$t]}
+# the slowest cases (wall time of each ::t::case body, tests/lib.tcl ::t::timed)
+if {[file exists $ctimes]} {
+    set fh [open $ctimes]; set ct {}
+    foreach l [split [read $fh] \n] {if {[llength [split $l \t]] == 3} {lappend ct [split $l \t]}}
+    close $fh
+    puts "=== slowest cases (s)"
+    foreach t [lrange [lsort -real -decreasing -index 2 $ct] 0 14] {puts [format "  %-40s %8.1f" [lindex $t 0]/[lindex $t 1] [lindex $t 2]]}
+}
 set rc [catch {exec tclsh tests/summary.tcl >@ stdout 2>@ stderr}]
 exit $rc
