@@ -94,6 +94,7 @@ proc sh {args} {
     return [list 0 $o]
 }
 proc q {s} {return "'[string map {' '\\''} $s]'"}
+source [file join $root flow buildcache.tcl]
 
 # Results shared by the faults of one run (a block's layout base, a check's result on the unfaulted
 # copy) are computed once, by whichever task needs them first, and kept in OUT/_base/memo/<key>.tcl
@@ -122,8 +123,9 @@ proc layout_base {bname} {
         if {![dict exists $b layout]} {error "block $bname has no layout command"}
         set dir [file join $out _base $bname]
         file delete -force $dir
-        set cmd [string map [list @OUT@ [q $dir]] [dict get $b layout]]
-        lassign [sh $cmd] rc o
+        # through the build cache (flow/buildcache.tcl): the same generator command on the same sources
+        # is built once per run and shared with the suites; the faults still edit copies of this base
+        lassign [::bc::build [dict get $b layout] $dir [dict get $b cell].mag] rc o
         if {$rc || ![file exists [file join $dir [dict get $b cell].mag]]} {error "layout of block $bname failed: [oneline $o]"}
         set dir
     }
@@ -685,8 +687,29 @@ set state {}    ;# id -> done
 array set tout {}
 set running 0
 # start order: every layout base first (the longest tasks, others wait for them), then the
-# baselines, then the faults
-set pending [concat [lsearch -all -inline [dict keys $tasks] base/*] [lsearch -all -inline [dict keys $tasks] baseline/*] [lsearch -all -inline [dict keys $tasks] fault/*]]
+# baselines, then the faults; within each kind the longest chains first: spec checks on an extracted
+# layout (extraction + benches, minutes), then spec checks on a schematic, then the signoff checks
+# (seconds), so the long ones do not start last and run alone at the end
+proc rank {id} {
+    global tasks pexblocks
+    switch -glob -- $id {
+        base/*     {return [expr {[string range $id 5 end] in $pexblocks ? 0 : 1}]}
+        baseline/* {return [expr {[string match */pexspec/* $id] ? 0 : [string match */spec/* $id] ? 1 : 2}]}
+        default    {
+            lassign [lindex [dict get $tasks $id] 0] - file
+            if {[catch {read_fault $file} f] || "spec" ni [dict get $f check]} {return 2}
+            return [expr {[dict get $f view] eq "layout" ? 0 : 1}]
+        }
+    }
+}
+set pexblocks {}
+foreach file $files {
+    if {![catch {read_fault $file} f] && [dict get $f view] eq "layout" && "spec" in [dict get $f check]} {lappend pexblocks [dict get $f block]}
+}
+set pending {}
+foreach kind {base/* baseline/* fault/*} {
+    lappend pending {*}[lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} [lsearch -all -inline [dict keys $tasks] $kind]]
+}
 proc task_done {id ch} {
     global running state tout
     append tout($id) [read $ch]

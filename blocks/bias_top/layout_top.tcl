@@ -44,18 +44,23 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     # 1. schematic
     if {[catch {exec tclsh blocks/bias_top/gen_top.tcl -N 1 -out build/bias_top 2>@1} m]} {die "gen_top: $m"}
     # 2. sub-blocks
+    # each through the build cache (flow/buildcache.tcl): a generator command already run on the same
+    # sources in this CI run (by a suite or the fault runner) is copied, not rebuilt; the commands are
+    # those of tests/faults/<block>.block and the block suites
+    source [file join $_root flow buildcache.tcl]
     set sub [file join $tmp sub]
-    if {[catch {exec tclsh blocks/iref/layout_iref.tcl [file join $sub iref] 2>@1} m]} {die "iref layout: $m"}
-    set env(LATCH_OUTDIR) [file join $sub latch]
-    catch {exec magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl < /dev/null > [file join $tmp latch.log] 2>@1}
-    unset env(LATCH_OUTDIR)
+    lassign [::bc::build {tclsh blocks/iref/layout_iref.tcl @OUT@} [file join $sub iref] iref.mag] rc m
+    if {$rc} {die "iref layout: $m"}
+    lassign [::bc::build {LATCH_OUTDIR=@OUT@ magic -dnull -noconsole -rcfile kit/magicrc blocks/latch/layout_latch.tcl < /dev/null} [file join $sub latch] latch_bank.mag] rc m
+    set fh [open [file join $tmp latch.log] w]; puts $fh $m; close $fh
     if {![file exists [file join $sub latch latch_bank.mag]]} {die "latch layout failed (see [file join $tmp latch.log]): [string trim [exec tail -3 [file join $tmp latch.log]]]"}
     set ladder_script [file join $_root blocks ladder layout_ladder.tcl]
     set have_ladder 0
     if {[file exists $ladder_script]} {
         # the ladder generator: tclsh SCRIPT -N 1 -part full OUTDIR writes ladder_n1.mag (the whole
         # distributor: core, input stage, trim DAC, decoder)
-        if {[catch {exec tclsh $ladder_script -N 1 -part full [file join $sub ladder] 2>@1} m]} {die "ladder layout: $m"}
+        lassign [::bc::build {tclsh blocks/ladder/layout_ladder.tcl -N 1 -part full @OUT@} [file join $sub ladder] ladder_n1.mag] rc m
+        if {$rc} {die "ladder layout: $m"}
         if {[file exists [file join $sub ladder ladder_n1.mag]]} {
             set have_ladder 1
         } elseif {[file exists [file join $sub ladder ladder_n1_core.mag]]} {

@@ -6,6 +6,7 @@
 # the structure check (the ladder cell's ring deleted) must catch, area.
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
+source flow/buildcache.tcl
 set N 1
 set cell ladder_n$N
 set dir build/ladder_lay/$cell
@@ -23,9 +24,17 @@ proc step {s {d ""}} {
     list [expr {$rc == 0 && [file exists build/ladder/ladder_n$N.spice]}] [lindex [split [string trim $out] \n] end]
 }
 set gen [::t::case generate {
-    lassign [::t::run tclsh blocks/ladder/layout_ladder.tcl -N $N -part full $dir] rc out
+    # through the build cache (flow/buildcache.tcl): the top assembly builds this same command
+    lassign [::bc::build "tclsh blocks/ladder/layout_ladder.tcl -N $N -part full @OUT@" $dir $cell.mag] rc out
     list [expr {$rc == 0 && [file exists $dir/$cell.mag]}] [lindex [split [string trim $out] \n] end]
 }]
+# The analog core alone (cell ladder_n1_core, the fault runner's ladder base and what the ladder_pex suite
+# extracts from build/ladder_lay/ladder_n1_core when it is up to date): through the build cache, so the
+# core is drawn once per run.
+::t::case core-generate {
+    lassign [::bc::build {tclsh blocks/ladder/layout_ladder.tcl -N 1 @OUT@} build/ladder_lay/ladder_n1_core ladder_n1_core.mag] rc out
+    list [expr {$rc == 0 && [file exists build/ladder_lay/ladder_n1_core/ladder_n1_core.mag]}] [lindex [split [string trim $out] \n] end]
+}
 if {!$gen} {
     foreach c {full-cut drc kdrc lvs lvs-fault structure structure-ring-fault area} {::t::record $c FAIL "no layout (generate failed)"}
     return

@@ -5,6 +5,7 @@
 # benches on the extracted view at tt_27_1v80.  Budget 12 min on 2 cores.
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
+source flow/buildcache.tcl
 set out build/test/top
 file delete -force $out
 file mkdir $out
@@ -76,7 +77,9 @@ proc check_ratio {f ncorners} {
 
 # ---- layout ---------------------------------------------------------------------------------
 set gen [::t::case layout-generate {
-    lassign [::t::run tclsh blocks/bias_top/layout_top.tcl $lay] rc o
+    # through the build cache (flow/buildcache.tcl): the fault runner's base of block top is this same
+    # command on the same sources; every check below still runs on this directory
+    lassign [::bc::build {tclsh blocks/bias_top/layout_top.tcl @OUT@} $lay bias_top.mag] rc o
     set l [lsearch -inline -all -regexp [split $o \n] {layout_top:}]
     list [expr {$rc == 0 && [file exists $lay/bias_top.mag]}] [join $l "; "]
 }]
