@@ -54,68 +54,34 @@ X1 vdd 0 d0 d1 d2 d3 d4 we a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 bias_
 .control
 set vdd = {{VDD}}
 let nbad = 0
-* descent from mid-code (the worst error is convex in the code, blocks/ladder/README.md): 16, then 17
-* or 15, then on in the better direction while the worst error falls
+* search (the worst error is convex in the code, blocks/ladder/README.md): codes 16 and 17, then a
+* jump to the code where the signed worst error, linear between those two (about 1.8 %/code), crosses
+* zero, then descent from there: up while the worst error falls, else down while it falls. The result
+* is the convex minimum, as the plain descent from 16 finds it, in fewer .op runs when the best code is
+* far from mid-code (the R+C view: code 31, 4 runs instead of 17). Each code is simulated at most once
+* (evw / evs: worst |error| and signed worst error per code, -1 = not yet).
 let best = 1e9
 let bestc = 16
 let beste = 0
-let c = 16
+let cst = 16
+let c = cst
+let cur = cst
 let phase = 0
-let dir = 0
+let moved = 0
 let nops = 0
 let done = 0
+let evw = vector(32)*0 - 1
+let evs = vector(32)*0
 while done = 0
-  let kb0 = c % 2
-  let kb1 = floor(c/2) % 2
-  let kb2 = floor(c/4) % 2
-  let kb3 = floor(c/8) % 2
-  let kb4 = floor(c/16) % 2
-  reset
-  option gminsteps=1
-  alter vd0 = $&kb0*$vdd
-  alter vd1 = $&kb1*$vdd
-  alter vd2 = $&kb2*$vdd
-  alter vd3 = $&kb3*$vdd
-  alter vd4 = $&kb4*$vdd
-  op
-  let idd = -i(vdd)*1e9
-  let bad = 0
-  if idd < 1
-    let bad = 1
-  end
-  if idd > 2000
-    let bad = 1
-  end
-  let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
-  if qerr > 0.5
-    let bad = 1
-  end
-  if bad = 1
-    reset
-    option gminsteps=0
-    alter vd0 = $&kb0*$vdd
-    alter vd1 = $&kb1*$vdd
-    alter vd2 = $&kb2*$vdd
-    alter vd3 = $&kb3*$vdd
-    alter vd4 = $&kb4*$vdd
-    op
-    let idd = -i(vdd)*1e9
-    let bad = 0
-    if idd < 1
-      let bad = 1
-    end
-    if idd > 2000
-      let bad = 1
-    end
-    let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
-    if qerr > 0.5
-      let bad = 1
-    end
-  end
-  if bad = 1
+  let fw = evw[$&c]
+  if fw < 0
+    let kb0 = c % 2
+    let kb1 = floor(c/2) % 2
+    let kb2 = floor(c/4) % 2
+    let kb3 = floor(c/8) % 2
+    let kb4 = floor(c/16) % 2
     reset
     option gminsteps=1
-    option noopiter
     alter vd0 = $&kb0*$vdd
     alter vd1 = $&kb1*$vdd
     alter vd2 = $&kb2*$vdd
@@ -134,91 +100,174 @@ while done = 0
     if qerr > 0.5
       let bad = 1
     end
+    if bad = 1
+      reset
+      option gminsteps=0
+      alter vd0 = $&kb0*$vdd
+      alter vd1 = $&kb1*$vdd
+      alter vd2 = $&kb2*$vdd
+      alter vd3 = $&kb3*$vdd
+      alter vd4 = $&kb4*$vdd
+      op
+      let idd = -i(vdd)*1e9
+      let bad = 0
+      if idd < 1
+        let bad = 1
+      end
+      if idd > 2000
+        let bad = 1
+      end
+      let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+      if qerr > 0.5
+        let bad = 1
+      end
+    end
+    if bad = 1
+      reset
+      option gminsteps=1
+      option noopiter
+      alter vd0 = $&kb0*$vdd
+      alter vd1 = $&kb1*$vdd
+      alter vd2 = $&kb2*$vdd
+      alter vd3 = $&kb3*$vdd
+      alter vd4 = $&kb4*$vdd
+      op
+      let idd = -i(vdd)*1e9
+      let bad = 0
+      if idd < 1
+        let bad = 1
+      end
+      if idd > 2000
+        let bad = 1
+      end
+      let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+      if qerr > 0.5
+        let bad = 1
+      end
+    end
+    if bad = 1
+      reset
+      option gminsteps=0
+      alter vd0 = 0
+      alter vd1 = 0
+      alter vd2 = 0
+      alter vd3 = 0
+      alter vd4 = 0
+      op
+      alter vd0 = $&kb0*$vdd
+      alter vd1 = $&kb1*$vdd
+      alter vd2 = $&kb2*$vdd
+      alter vd3 = $&kb3*$vdd
+      alter vd4 = $&kb4*$vdd
+      op
+      let idd = -i(vdd)*1e9
+      let bad = 0
+      if idd < 1
+        let bad = 1
+      end
+      if idd > 2000
+        let bad = 1
+      end
+      let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
+      if qerr > 0.5
+        let bad = 1
+      end
+    end
+    let nbad = nbad + bad
+    let nops = nops + 1
+    let wa = 0
+    let ws = 0
+    foreach l a b
+      foreach k 0 1 2 3 4 5 6
+        let kk = $k + 1
+        let e = 100*(i(v{$l}{$&kk})/i(v{$l}{$k})/2 - 1)
+        if abs(e) > wa
+          let wa = abs(e)
+          let ws = e
+        end
+      end
+    end
+    let evw[$&c] = wa
+    let evs[$&c] = ws
+    if wa < best
+      let best = wa
+      let beste = ws
+      let bestc = c
+    end
   end
-  if bad = 1
-    reset
-    option gminsteps=0
-    alter vd0 = 0
-    alter vd1 = 0
-    alter vd2 = 0
-    alter vd3 = 0
-    alter vd4 = 0
-    op
-    alter vd0 = $&kb0*$vdd
-    alter vd1 = $&kb1*$vdd
-    alter vd2 = $&kb2*$vdd
-    alter vd3 = $&kb3*$vdd
-    alter vd4 = $&kb4*$vdd
-    op
-    let idd = -i(vdd)*1e9
-    let bad = 0
-    if idd < 1
-      let bad = 1
-    end
-    if idd > 2000
-      let bad = 1
-    end
-    let qerr = abs(v(x1.q0) - kb0*$vdd) + abs(v(x1.q1) - kb1*$vdd) + abs(v(x1.q2) - kb2*$vdd) + abs(v(x1.q3) - kb3*$vdd) + abs(v(x1.q4) - kb4*$vdd)
-    if qerr > 0.5
-      let bad = 1
+  let ph = phase
+  if ph = 0
+    let phase = 1
+    let c = cst + 1
+    if cst > 30
+      let c = cst - 1
     end
   end
-  let nbad = nbad + bad
-  let nops = nops + 1
-  let wa = 0
-  let ws = 0
-  foreach l a b
-    foreach k 0 1 2 3 4 5 6
-      let kk = $k + 1
-      let e = 100*(i(v{$l}{$&kk})/i(v{$l}{$k})/2 - 1)
-      if abs(e) > wa
-        let wa = abs(e)
-        let ws = e
+  if ph = 1
+    let wlo = evw[$&cst]
+    let whi = evw[$&c]
+    let slo = evs[$&cst]
+    let shi = evs[$&c]
+    let cur = cst
+    if whi < wlo
+      let cur = c
+    end
+    let slp = (shi - slo)/(c - cst)
+    if abs(slp) > 0.1
+      let cur = floor(c - shi/slp + 0.5)
+    end
+    if cur < 0
+      let cur = 0
+    end
+    if cur > 31
+      let cur = 31
+    end
+    let phase = 2
+    let c = cur
+  end
+  if ph = 2
+    if cur < 31
+      let c = cur + 1
+      let phase = 3
+    else
+      let c = cur - 1
+      let phase = 4
+    end
+  end
+  if ph = 3
+    let wc = evw[$&c]
+    let wu = evw[$&cur]
+    if wc < wu
+      let cur = c
+      let moved = 1
+      let c = cur + 1
+      if cur > 30
+        let done = 1
+      end
+    else
+      if moved = 1
+        let done = 1
+      else
+        let c = cur - 1
+        let phase = 4
+        if cur < 1
+          let done = 1
+        end
       end
     end
   end
-  let better = 0
-  if wa < best
-    let better = 1
-    let best = wa
-    let beste = ws
-    let bestc = c
-  end
-  if phase = 3
-    if better = 1
-      let c = c + dir
+  if ph = 4
+    let wc = evw[$&c]
+    let wu = evw[$&cur]
+    if wc < wu
+      let cur = c
+      let c = cur - 1
+      if cur < 1
+        let done = 1
+      end
     else
       let done = 1
     end
-  end
-  if phase = 2
-    if better = 1
-      let dir = -1
-      let phase = 3
-      let c = c - 1
-    else
-      let done = 1
-    end
-  end
-  if phase = 1
-    if better = 1
-      let dir = 1
-      let phase = 3
-      let c = c + 1
-    else
-      let phase = 2
-      let c = 15
-    end
-  end
-  if phase = 0
-    let phase = 1
-    let c = 17
-  end
-  if c < 0
-    let done = 1
-  end
-  if c > 31
-    let done = 1
   end
 end
 if nbad > 0
