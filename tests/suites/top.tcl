@@ -22,9 +22,34 @@ proc meas_of {file id} {
     }
     return $d
 }
+# The benches run as background processes side by side (the two schematic benches while the layout is
+# signed off and extracted, the two extracted-view benches together), their simulations sharing $J slots
+# (SIM_SLOTS, flow/simlib.tcl): no core idles while a one-corner bench or a single-threaded signoff step
+# runs alone. bench_start starts one; the case calling bench waits for it.
+set ::env(SIM_SLOTS) [file normalize $out/slots]:$J
+array set bg {}
+proc bench_start {name set view} {
+    global J out bg
+    # the ratio bench (the longer one) takes a free slot first
+    set cmd [list env SIM_PRIO=[expr {$name eq "bench_top_ratio" ? 1 : 2}] tclsh flow/corners.tcl -bench blocks/bias_top/$name.spice -set $set -view $view -jobs $J -out $out/$view]
+    set ch [open |[list sh -c "[join $cmd { }] 2>&1; echo __rc=\$?"] r]
+    fconfigure $ch -blocking 0
+    set bg($name.$view,out) ""
+    fileevent $ch readable [list bench_read $name.$view $ch]
+}
+proc bench_read {id ch} {
+    global bg
+    append bg($id,out) [read $ch]
+    if {[eof $ch]} {catch {close $ch}; set bg($id,done) 1}
+}
 proc bench {name set view} {
-    global J out
-    lassign [::t::run tclsh flow/corners.tcl -bench blocks/bias_top/$name.spice -set $set -view $view -jobs $J -out $out/$view] rc o
+    global out bg
+    set id $name.$view
+    if {![info exists bg($id,out)]} {bench_start $name $set $view}
+    if {![info exists bg($id,done)]} {vwait bg($id,done)}
+    set o [string trimright $bg($id,out)]
+    set rc 99
+    if {[regexp {\n?__rc=(\d+)$} $o all rc]} {set o [string range $o 0 end-[string length $all]]}
     if {$rc} {error "corners.tcl exit $rc: [string range $o end-400 end]"}
     return $out/$view/$name.$view.meas
 }
@@ -72,8 +97,9 @@ proc check_ratio {f ncorners} {
                   && [readf $f] eq $s0}]
     list $ok "$o | $o2"
 }
-::t::case idd-sch   {check_idd [bench bench_top_idd short sch] 4}
-::t::case ratio-sch {check_ratio [bench bench_top_ratio short sch] 3}
+# the schematic benches start now and are collected after the layout cases
+bench_start bench_top_ratio short sch
+bench_start bench_top_idd short sch
 
 # ---- layout ---------------------------------------------------------------------------------
 set gen [::t::case layout-generate {
@@ -84,6 +110,8 @@ set gen [::t::case layout-generate {
     list [expr {$rc == 0 && [file exists $lay/bias_top.mag]}] [join $l "; "]
 }]
 if {!$gen} {
+    ::t::case idd-sch   {check_idd [bench bench_top_idd short sch] 4}
+    ::t::case ratio-sch {check_ratio [bench bench_top_ratio short sch] 3}
     foreach c {drc kdrc lvs structure area pex idd-pex ratio-pex} {::t::record $c FAIL "no layout (generate failed)"}
     return
 }
@@ -123,6 +151,12 @@ set pex [::t::case pex {
     if {!$lvs_ok} {set m "LVS fails, the extraction is not the block: $m"}
     list [expr {$lvs_ok && $rc == 0 && [regexp -all -line {^R} [readf $lay/bias_top_rcx.spice]] > 0}] $m
 }]
+if {$pex} {
+    bench_start bench_top_ratio tt_27_1v80 pex
+    bench_start bench_top_idd tt_27_1v80 pex
+}
+::t::case idd-sch   {check_idd [bench bench_top_idd short sch] 4}
+::t::case ratio-sch {check_ratio [bench bench_top_ratio short sch] 3}
 if {$pex} {
     ::t::case idd-pex   {check_idd [bench bench_top_idd tt_27_1v80 pex] 1}
     ::t::case ratio-pex {check_ratio [bench bench_top_ratio tt_27_1v80 pex] 1}
