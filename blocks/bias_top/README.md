@@ -41,9 +41,14 @@ Internal nets: `iptat` (iref's PTAT output, sourced into the ladder's IIN nfet d
 - `bench_top_idd`: VDD on the block's VDD only; the 16 taps held at 0.9 V by a separate source (not
   counted); WE high, D = code; .op at codes 0, 16, 31; idd = the largest. `MEAS idd_typ` at
   tt_27_1v80, `MEAS idd_max` at every corner. DATA per code: idd, tap current, v(iptat).
-- `bench_top_ratio`: the built top (N = 1) through the real reference; code searched by descent
-  from 16 (convex error, blocks/ladder/README.md), worst adjacent error over both ladders;
-  `MEAS ratio_sys <e> top_n1:<corner>`; DATA code_best, ops. Also on the extracted view.
+- `bench_top_ratio`: the built top (N = 1) through the real reference; worst adjacent error over
+  both ladders per code; codes 16 and 17, then a jump to the code where the signed worst error,
+  linear between them, crosses zero, then descent from there (up while the worst error falls, else
+  down), each code simulated once (convex error, blocks/ladder/README.md: the same minimum as the
+  plain descent from 16). `MEAS ratio_sys <e> top_n1:<corner>`; DATA code_best, ops. Also on the
+  extracted view, where the best code is 31: 4 .op runs instead of the plain descent's 17 (that
+  case took 722 s of a 74 min CI run on 2 cores). Schematic tt_27_1v80: code 14, +0.208 %, 5 runs
+  with either search.
 - `bench_top_ratio_all`: the three spacings (`bias_top_all.spice`), exhaustive 32 codes
   (`MEAS ratio_sys ... top_n<N>:<corner>`), schematic only, for `make top` (164 s per corner).
 
@@ -53,7 +58,8 @@ Internal nets: `iptat` (iref's PTAT output, sourced into the ladder's IIN nfet d
 
 1. regenerates the schematic (N = 1); 2. rebuilds each block with its own script into
 `OUTDIR.tmp/sub/<block>` (`layout_iref.tcl DIR`, `layout_latch.tcl` with `LATCH_OUTDIR`,
-`layout_ladder.tcl -N 1 DIR`) and copies their cells into one directory (a name used by two
+`layout_ladder.tcl -N 1 -part full DIR`; each through the build cache `flow/buildcache.tcl`, so a
+block already built from the same sources in this CI run is copied, not redrawn) and copies their cells into one directory (a name used by two
 blocks with different content stops the script); 3. in magic: `bk::mimarray bias_decap`, iref and
 latch above one horizontal channel, ladder and decap below it; every connection is a metal4 column
 from the block port to one metal3 track per net (like `bk::pl_channel`, plus a rule that keeps the
