@@ -60,11 +60,28 @@ proc check_idd {f ncorners} {
     dict for {c v} $m {if {$v <= 0 || $v > 300} {set ok 0}}
     list $ok "idd_typ (<= 150 nA) $t; idd_max (<= 300 nA) $m"
 }
-proc check_ratio {f ncorners} {
+proc check_ratio {f ncorners {only *}} {
+    # ncorners measured in all; only the corners matching one of the globs in `only` are judged (so a
+    # known-open corner can be its own case while the others stay judged)
     set r [meas_of $f ratio_sys]
     set ok [expr {[dict size $r] == $ncorners}]
-    dict for {c v} $r {if {abs($v) > 1.0} {set ok 0}}
-    list $ok "ratio_sys (|e| <= 1 %) $r"
+    set j {}
+    dict for {c v} $r {
+        set hit 0
+        foreach g $only {if {[string match $g $c]} {set hit 1}}
+        if {$hit} {dict set j $c $v; if {abs($v) > 1.0} {set ok 0}}
+    }
+    if {![dict size $j]} {set ok 0}
+    list $ok "ratio_sys (|e| <= 1 %) $j"
+}
+# the schematic tap ratio: ff_85_1v98 is its own case (known open, issue 5: tap junction leakage)
+proc ratio_sch_cases {} {
+    if {[catch {bench bench_top_ratio short sch} f]} {
+        foreach c {ratio-sch ratio-sch-ff_85} {::t::record $c FAIL "error: $f"}
+        return
+    }
+    ::t::case ratio-sch       [list check_ratio $f 3 {*:tt_27_1v80 *:ss_m40_1v62}]
+    ::t::case ratio-sch-ff_85 [list check_ratio $f 3 {*:ff_85_1v98}]
 }
 
 # ---- schematic ------------------------------------------------------------------------------
@@ -111,7 +128,7 @@ set gen [::t::case layout-generate {
 }]
 if {!$gen} {
     ::t::case idd-sch   {check_idd [bench bench_top_idd short sch] 4}
-    ::t::case ratio-sch {check_ratio [bench bench_top_ratio short sch] 3}
+    ratio_sch_cases
     foreach c {drc kdrc lvs structure area pex idd-pex ratio-pex} {::t::record $c FAIL "no layout (generate failed)"}
     return
 }
@@ -156,7 +173,7 @@ if {$pex} {
     bench_start bench_top_idd tt_27_1v80 pex
 }
 ::t::case idd-sch   {check_idd [bench bench_top_idd short sch] 4}
-::t::case ratio-sch {check_ratio [bench bench_top_ratio short sch] 3}
+ratio_sch_cases
 if {$pex} {
     ::t::case idd-pex   {check_idd [bench bench_top_idd tt_27_1v80 pex] 1}
     ::t::case ratio-pex {check_ratio [bench bench_top_ratio tt_27_1v80 pex] 1}
