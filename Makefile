@@ -8,6 +8,7 @@ export PDK_ROOT PDK
 NPROC    ?= $(shell nproc)
 export NPROC
 SUITES   ?=
+FIGS_NEED ?= all
 
 .PHONY: all test check-tools setup spec demo kit iref latch ladder top faults datasheet clean help
 
@@ -21,7 +22,10 @@ LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v6
 SIM      = build/sim
 
 all: setup kit demo iref latch ladder top faults spec datasheet
-	@echo "make: OPEN: area (bias_top 0.329 mm2 vs 0.04) and the top tap ratio on the R+C extracted view (-1.08 % at tt, issue 6); the datasheet lists every row not measured"
+	@awk -F'\t' 'NR > 1 && $$1 !~ /^#/ {n++; if ($$9 != "PASS") {bad[$$1 "/" $$8] = 1; nf++}} \
+	  END {s = ""; for (k in bad) s = s " " k; \
+	       printf "make: build/spec/report.tsv: %d conditions, %d not PASS%s\n", n, nf, (nf ? ": rows" s : ""); \
+	       print "make: rows not measured: see docs/datasheet.md (Summary line)"}' build/spec/report.tsv
 
 help:
 	@sed -n '2,4p' Makefile
@@ -123,6 +127,8 @@ spec: check-tools
 # The datasheet (docs/datasheet.md, docs/plots/): symbols from the subckt lines, the figure benches
 # (flow/figs/), the checker report over build/sim (a failing row is printed as FAIL, so the checker's exit
 # status does not stop it), then the generator. The ladder plots read the tables of `make ladder`.
+# A figure of a group in FIGS_NEED (all = iref and ladder) that cannot be drawn fails the target (the file
+# is still written); a gnuplot failure always does. `make datasheet FIGS_NEED=iref` after `make iref` alone.
 datasheet: check-tools setup
 	-tclsh blocks/ladder/gen_ladder_netlist.tcl
 	-tclsh blocks/bias_top/gen_top.tcl
@@ -131,7 +137,7 @@ datasheet: check-tools setup
 	tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs
 	@mkdir -p $(SIM) && rm -f build/spec/report.tsv
 	-tclsh spec/check.tcl -meas $(SIM) -require measured -out build/spec
-	tclsh flow/datasheet.tcl -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots
+	tclsh flow/datasheet.tcl -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots -need "$(FIGS_NEED)"
 
 clean:
 	rm -rf build

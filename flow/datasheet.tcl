@@ -2,12 +2,18 @@
 # the figure benches (flow/figs/) and the xschem symbols.
 #   tclsh flow/datasheet.tcl ?-report build/spec/report.tsv? ?-spec spec/spec.tsv? ?-brief ../shared/spec/brief.tsv?
 #                            ?-sim build/sim? ?-figs build/figs?
-#                            ?-out docs/datasheet.md? ?-plots docs/plots? ?-plot 1|0?
+#                            ?-out docs/datasheet.md? ?-plots docs/plots? ?-plot 1|0? ?-need all|iref|ladder|none?
 # Every spec row is printed for the sch and the pex view: worst condition (least margin), value, margin,
 # PASS/FAIL, number of conditions; a row/view without a measurement says "not measured".
-# A figure whose input is missing is skipped with a line naming the missing file (never drawn from
-# nothing). -plot 0 writes the text without running gnuplot (figures then say "not drawn (-plot 0)").
-# Exit status: 0 written; 2 bad option or unreadable spec/report (nothing written).
+# The reference (iref) has its own section: its rows for both views, temperature and start-up plots,
+# layout picture (copied from build/iref/iref_layout.png) and area (build/iref/iref_area.data).
+# A figure whose input is missing is never drawn from nothing: the text names the missing file.
+# -need names the figure groups that must be drawn (default all = iref and ladder): a needed figure
+# that is skipped (missing input) or whose plot fails makes the exit status 1 (the file is still written,
+# so the gap can be read). A plot that fails (gnuplot missing or erroring) is an error in any group.
+# -plot 0 writes the text without running gnuplot (figures then say "not drawn (-plot 0)"; exit 0).
+# Exit status: 0 written with every needed figure; 1 written, but a needed figure is missing or a plot
+# failed; 2 bad option or unreadable spec/report (nothing written).
 set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval ::mksym {variable library 1}
 source [file join $root flow mksym.tcl]
@@ -19,7 +25,7 @@ proc die {msg} {
 set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-out F.md? ?-plots DIR? ?-plot 1|0?"
 set o [dict create report build/spec/report.tsv spec spec/spec.tsv \
     brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs \
-    out docs/datasheet.md plots docs/plots plot 1]
+    out docs/datasheet.md plots docs/plots plot 1 need all]
 if {[llength $argv] % 2} {die "usage: $usage"}
 foreach {k v} $argv {
     set k [string trimleft $k -]
@@ -27,10 +33,20 @@ foreach {k v} $argv {
     dict set o $k $v
 }
 if {[dict get $o plot] ni {0 1}} {die "parameter -plot=[dict get $o plot] out of range: legal 0 or 1"}
+foreach g [dict get $o need] {
+    if {$g ni {all iref ladder none}} {die "parameter -need='[dict get $o need]' out of range: legal all, iref, ladder, none (a list)"}
+}
+if {"all" in [dict get $o need]} {dict set o need {iref ladder}}
 cd $root
 dict with o {}
 set plotdir $plots
 set doplot $plot
+# figure errors that decide the exit status (needed group skipped, or any plot failed)
+set figerr {}
+proc figerror {group msg} {
+    global need figerr
+    if {$group eq "" || $group in $need} {lappend figerr $msg}
+}
 set tmpdir [file join build datasheet [pid]]
 file delete -force $tmpdir
 file mkdir $tmpdir
@@ -253,6 +269,244 @@ if {[llength $failrows]} {
     p ""
 }
 
+set figgroup iref
+set figlog {}
+proc missing {name files} {
+    global md figlog
+    set m {}
+    foreach f $files {if {![file readable $f]} {lappend m $f}}
+    if {[llength $m]} {
+        p "**$name: skipped**, missing input: [join [lmap f $m {string cat "`" $f "`"}] {, }]"
+        p ""
+        lappend figlog "skipped $name: missing [join $m { }]"
+        figerror $::figgroup "$name: missing [join $m { }]"
+    } else {
+        p "Data: [join [lmap f $files {string cat "`" $f "` (" [clock format [file mtime $f] -format {%Y-%m-%d %H:%M} -gmt 1] " UTC)"}] {, }]."
+        p ""
+    }
+    return [llength $m]
+}
+# DATA file rows (name condition value) -> dict cond -> name -> value
+proc data_dict {file} {
+    set d {}
+    foreach r [read_tsv $file] {
+        lassign $r nm cond val
+        dict set d $cond $nm $val
+    }
+    return $d
+}
+# run flow/plot.tcl; returns 1 if the PNG was written
+proc plot {png args} {
+    global doplot md figlog plotdir root
+    set out [file join $plotdir $png]
+    if {!$doplot} {
+        p "(not drawn: -plot 0)"; p ""
+        lappend figlog "not drawn $png (-plot 0)"
+        return 0
+    }
+    if {[catch {exec tclsh [file join $root flow plot.tcl] -out $out {*}$args} err]} {
+        p "**$png: plot failed**: [string map {\n " "} $err]"; p ""
+        lappend figlog "plot failed $png: $err"
+        figerror "" "$png: plot failed: $err"
+        return 0
+    }
+    p "!\[$png\]([relpath $out])"
+    p ""
+    lappend figlog "wrote $out"
+    return 1
+}
+# path of F relative to the directory of the markdown file (absolute when not below it)
+proc relpath {f} {
+    set base [file normalize [file dirname $::out]]
+    set f [file normalize $f]
+    if {[string first $base/ $f] == 0} {return [string range $f [expr {[string length $base] + 1}] end]}
+    return $f
+}
+proc wcols {file rows} {
+    set fh [open $file w]
+    foreach r $rows {puts $fh [join $r " "]}
+    close $fh
+}
+proc cmd {text} {p "Reproduce:"; p ""; p "    $text"; p ""}
+
+# ---- the current reference (issue 4): its rows on both views, its own figures, layout and area
+p "## Current reference `iref` (issue 4)"
+p ""
+p "The reference's spec rows on the schematic (`sch`) and the extracted R+C layout (`pex`): worst condition"
+p "(least margin) and its value. The project limit is `spec/spec.tsv`; the brief's figure beside it."
+p "Margin = distance to the nearer project limit in the row's unit (negative: out of limit)."
+p ""
+set irefrows {iref_typ iref_process iref_mc iref_drift iref_line startup}
+p "| id | parameter | brief | limit | unit | sch worst condition | sch measured | sch margin | pex worst condition | pex measured | pex margin | result |"
+p "|---|---|---|---|---|---|---|---|---|---|---|---|"
+proc worst_of {id view} {
+    # {cond value margin n result} of the least-margin condition, or {} when not measured
+    global reprows
+    set rows [lsearch -all -inline -index 7 -exact [lsearch -all -inline -index 0 -exact $reprows $id] $view]
+    if {![llength $rows]} {return {}}
+    set worst {}; set wm Inf; set res PASS
+    foreach r $rows {
+        lassign $r - cond - - meas margin - - result
+        if {$result ne "PASS"} {set res FAIL}
+        if {![string is double -strict $margin]} {
+            if {$result ne "PASS" && $wm ne "-"} {set worst $r; set wm "-"}
+            continue
+        }
+        if {$wm ne "-" && $margin < $wm} {set worst $r; set wm $margin}
+    }
+    set n [llength [lsearch -all -not -index 1 -exact $rows coverage]]
+    list [lindex $worst 1] [lindex $worst 4] [lindex $worst 5] $n $res
+}
+set iref_nm {}
+foreach id $irefrows {
+    set s [lsearch -inline -index 0 -exact [lmap x $specrows {list [dict get $x id] $x}] $id]
+    if {![llength $s]} {p "| $id | not in spec/spec.tsv | | | | | | | | | | |"; continue}
+    set s [lindex $s 1]
+    set par [expr {[dict exists $bparam $id] ? [dict get $bparam $id] : [dict get $s cond]}]
+    set lim [limit_text [dict get $s min] [dict get $s max]]
+    set bl [expr {[dict exists $blim $id] ? [limit_text {*}[dict get $blim $id]] : "-"}]
+    set cells {}; set res {}
+    foreach view {sch pex} {
+        set w [worst_of $id $view]
+        if {![llength $w]} {
+            lappend cells - "not measured" -
+            lappend res "$view not measured"; lappend iref_nm "$id/$view"
+            continue
+        }
+        lassign $w wc wv wmg n r
+        lappend cells "$wc (of $n)" [fmt $wv] [fmt $wmg]
+        lappend res [expr {$r eq "PASS" ? "$view PASS" : "$view **FAIL**"}]
+    }
+    p "| $id | $par | $bl | $lim | [dict get $s unit] | [join $cells { | }] | [join $res {, }] |"
+}
+p ""
+if {[llength $iref_nm]} {
+    p "Not measured: [join $iref_nm {, }]."
+    p ""
+}
+# the reference alone (bench_op DATA over its corner set): informative, the spec's idd rows are the whole block's
+p "The reference alone, from `bench_op` (every corner it ran; informative - the spec's `idd_typ` / `idd_max`"
+p "rows are for the whole block and come from `bias_top`):"
+p ""
+p "| view | corners | I_REF tt 27 C 1.80 V | I_REF min .. max (corner) | I_PTAT tt | supply current tt | supply current max (corner) |"
+p "|---|---|---|---|---|---|---|"
+foreach view {sch pex} {
+    set f [file join $sim bench_op.$view.data.tsv]
+    if {![file readable $f]} {p "| $view | not measured (`$f` missing) | | | | | |"; continue}
+    set d [data_dict $f]
+    set conds [dict keys $d]
+    set get {{c nm} {upvar d d; expr {[dict exists $d $c $nm] ? [dict get $d $c $nm] : "-"}}}
+    set ir [lsort -real -index 1 [lmap c $conds {if {![dict exists $d $c iref]} continue; list $c [dict get $d $c iref]}]]
+    set id [lsort -real -index 1 [lmap c $conds {if {![dict exists $d $c idd]} continue; list $c [dict get $d $c idd]}]]
+    set cells [list $view [llength $conds] "[fmt [apply $get tt_27_1v80 iref]] nA"]
+    if {[llength $ir]} {
+        lappend cells "[fmt [lindex $ir 0 1]] ([lindex $ir 0 0]) .. [fmt [lindex $ir end 1]] ([lindex $ir end 0]) nA"
+    } else {lappend cells -}
+    lappend cells "[fmt [apply $get tt_27_1v80 iptat]] nA" "[fmt [apply $get tt_27_1v80 idd]] nA"
+    if {[llength $id]} {lappend cells "[fmt [lindex $id end 1]] nA ([lindex $id end 0])"} else {lappend cells -}
+    p "| [join $cells { | }] |"
+}
+p ""
+cmd "NPROC=2 make iref && make spec   # every row above: layout sign-off, full corner sets and the 200-die MC on both views"
+
+# area and layout picture
+p "### Layout and area"
+p ""
+set af build/iref/iref_area.data
+if {[file readable $af]} {
+    set fh [open $af]; set al [split [string trim [read $fh]] \n]; close $fh
+    set a [lindex [split [lindex $al 0] \t] 2]
+    set bb [string trim [string trimleft [lindex $al 1] #]]
+    p "Reference alone: **[format %.4f $a] mm2** ($bb, layout bounding box, guard rings included; `$af`)."
+    p "The spec's `area` row (<= 0.04 mm2) is for the whole bias block (`bias_top`), which contains this cell."
+} else {
+    p "**Area: not measured**, `$af` missing."
+    lappend figlog "skipped iref area: missing $af"
+    figerror iref "iref area: missing $af"
+}
+p ""
+set lsrc build/iref/iref_layout.png
+set ldst docs/iref_layout.png
+if {[file readable $lsrc] && [file size $lsrc] > 1000} {
+    file copy -force $lsrc $ldst
+    lappend figlog "copied $lsrc to $ldst"
+    p "!\[iref layout\]([relpath $ldst])"
+    p ""
+    p "Picture from the layout of this run (`$lsrc`, [clock format [file mtime $lsrc] -format {%Y-%m-%d %H:%M} -gmt 1] UTC)."
+} else {
+    p "**Layout picture: skipped**, `$lsrc` missing (written by the iref_layout suite)."
+    lappend figlog "skipped iref layout picture: missing $lsrc"
+    figerror iref "iref layout picture: missing $lsrc"
+}
+p ""
+cmd "tclsh tests/run.tcl iref_layout && make datasheet   # layout, sign-off, area, picture (build/iref/)"
+p "### Figures"
+p ""
+# 1. I_REF vs temperature per process corner
+p "#### I_REF vs temperature, every process corner (1.80 V)"
+p ""
+set f1 [file join $figs fig_iref_temp.sch.data.tsv]
+if {![missing "I_REF vs temperature" [list $f1]]} {
+    set d [data_dict $f1]
+    set series {}
+    foreach c [lsort [dict keys $d]] {
+        set pts {}
+        dict for {nm v} [dict get $d $c] {
+            if {[regexp {^iref_T(-?[0-9.]+)$} $nm -> t]} {lappend pts [list $t $v]}
+        }
+        if {![llength $pts]} continue
+        set pts [lsort -real -index 0 $pts]
+        set df [file join $::tmpdir iref_temp_$c.dat]
+        wcols $df $pts
+        lappend series -series [list [regsub {_27_1v80$} $c ""] $df 1 2]
+    }
+    if {![llength $series]} {
+        p "**I_REF vs temperature: skipped**, `$f1` has no iref_T<t> rows"; p ""
+        lappend figlog "skipped I_REF vs temperature: no iref_T rows in $f1"
+        figerror iref "I_REF vs temperature: no iref_T rows in $f1"
+    } else {
+        plot iref_temp.png -title "I_REF vs temperature" -xlabel "T (C)" -ylabel "I_REF (nA)" -style linespoints {*}$series
+        # the spec's law: I_REF/T relative to its 27 C value (iref_drift)
+        set series {}
+        foreach c [lsort [dict keys $d]] {
+            if {![dict exists $d $c iref_T27]} continue
+            set q27 [expr {[dict get $d $c iref_T27] / 300.15}]
+            set pts {}
+            dict for {nm v} [dict get $d $c] {
+                if {[regexp {^iref_T(-?[0-9.]+)$} $nm -> t]} {lappend pts [list $t [expr {100.0 * ($v / ($t + 273.15) / $q27 - 1)}]]}
+            }
+            set df [file join $::tmpdir drift_$c.dat]
+            wcols $df [lsort -real -index 0 $pts]
+            lappend series -series [list [regsub {_27_1v80$} $c ""] $df 1 2]
+        }
+        if {[llength $series]} {
+            p "I_REF/T relative to its 27 C value (the `iref_drift` figure, limit +-2 %):"
+            p ""
+            plot iref_drift.png -title "I_REF/T vs its 27 C value" -xlabel "T (C)" -ylabel "deviation (%)" -style linespoints {*}$series
+        }
+    }
+}
+cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_temp.spice -set short -out build/figs && make datasheet"
+
+# 2. start-up waveform
+p "#### Start-up: VDD ramp 0 -> supply in 1 us, all nodes from 0 V"
+p ""
+set sc {tt_27_1v80 ss_m40_1v62}
+set f2 [lmap c $sc {file join $figs fig_iref_startup sch $c startup.txt}]
+if {![missing "start-up waveform" $f2]} {
+    set series {}
+    foreach c $sc f $f2 {lappend series -series [list "I_REF $c" $f {($1*1e3)} 4]}
+    # y range from the final currents (the uic start has a short capacitive spike of uA)
+    set yr {}
+    set fd [file join $figs fig_iref_startup.sch.data.tsv]
+    if {[file readable $fd]} {
+        set fin [lmap r [read_tsv $fd] {if {[lindex $r 0] ne "ifinal"} continue; lindex $r 2}]
+        if {[llength $fin]} {set yr [list -yrange "-1:[format %.3g [expr {1.6 * [tcl::mathfunc::max {*}$fin]}]]"]}
+    }
+    plot startup.png -xrange 0:0.3 {*}$yr -title "I_REF start-up (1 us VDD ramp)" -xlabel "t (ms)" -ylabel "I_REF (nA)" {*}$series
+}
+cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs && make datasheet"
+
 # ---- corners and Monte Carlo
 p "## Corners and Monte Carlo"
 p ""
@@ -316,133 +570,16 @@ p ""
 # ---- figures
 p "## Figures"
 p ""
-set figlog {}
-proc missing {name files} {
-    global md figlog
-    set m {}
-    foreach f $files {if {![file readable $f]} {lappend m $f}}
-    if {[llength $m]} {
-        p "**$name: skipped**, missing input: [join [lmap f $m {string cat "`" $f "`"}] {, }]"
-        p ""
-        lappend figlog "skipped $name: missing [join $m { }]"
-    } else {
-        p "Data: [join [lmap f $files {string cat "`" $f "` (" [clock format [file mtime $f] -format {%Y-%m-%d %H:%M} -gmt 1] " UTC)"}] {, }]."
-        p ""
-    }
-    return [llength $m]
-}
-# DATA file rows (name condition value) -> dict cond -> name -> value
-proc data_dict {file} {
-    set d {}
-    foreach r [read_tsv $file] {
-        lassign $r nm cond val
-        dict set d $cond $nm $val
-    }
-    return $d
-}
-# run flow/plot.tcl; returns 1 if the PNG was written
-proc plot {png args} {
-    global doplot md figlog plotdir root
-    set out [file join $plotdir $png]
-    if {!$doplot} {
-        p "(not drawn: -plot 0)"; p ""
-        lappend figlog "not drawn $png (-plot 0)"
-        return 0
-    }
-    if {[catch {exec tclsh [file join $root flow plot.tcl] -out $out {*}$args} err]} {
-        p "**$png: plot failed**: [string map {\n " "} $err]"; p ""
-        lappend figlog "plot failed $png: $err"
-        return 0
-    }
-    p "!\[$png\]([relpath $out])"
-    p ""
-    lappend figlog "wrote $out"
-    return 1
-}
-# path of F relative to the directory of the markdown file (absolute when not below it)
-proc relpath {f} {
-    set base [file normalize [file dirname $::out]]
-    set f [file normalize $f]
-    if {[string first $base/ $f] == 0} {return [string range $f [expr {[string length $base] + 1}] end]}
-    return $f
-}
-proc wcols {file rows} {
-    set fh [open $file w]
-    foreach r $rows {puts $fh [join $r " "]}
-    close $fh
-}
-proc cmd {text} {p "Reproduce:"; p ""; p "    $text"; p ""}
-
-# 1. I_REF vs temperature per process corner
-p "### I_REF vs temperature, every process corner (1.80 V)"
+p "The reference's figures (temperature, start-up) are in its section above."
 p ""
-set f1 [file join $figs fig_iref_temp.sch.data.tsv]
-if {![missing "I_REF vs temperature" [list $f1]]} {
-    set d [data_dict $f1]
-    set series {}
-    foreach c [lsort [dict keys $d]] {
-        set pts {}
-        dict for {nm v} [dict get $d $c] {
-            if {[regexp {^iref_T(-?[0-9.]+)$} $nm -> t]} {lappend pts [list $t $v]}
-        }
-        if {![llength $pts]} continue
-        set pts [lsort -real -index 0 $pts]
-        set df [file join $::tmpdir iref_temp_$c.dat]
-        wcols $df $pts
-        lappend series -series [list [regsub {_27_1v80$} $c ""] $df 1 2]
-    }
-    if {![llength $series]} {
-        p "**I_REF vs temperature: skipped**, `$f1` has no iref_T<t> rows"; p ""
-        lappend figlog "skipped I_REF vs temperature: no iref_T rows in $f1"
-    } else {
-        plot iref_temp.png -title "I_REF vs temperature" -xlabel "T (C)" -ylabel "I_REF (nA)" -style linespoints {*}$series
-        # the spec's law: I_REF/T relative to its 27 C value (iref_drift)
-        set series {}
-        foreach c [lsort [dict keys $d]] {
-            if {![dict exists $d $c iref_T27]} continue
-            set q27 [expr {[dict get $d $c iref_T27] / 300.15}]
-            set pts {}
-            dict for {nm v} [dict get $d $c] {
-                if {[regexp {^iref_T(-?[0-9.]+)$} $nm -> t]} {lappend pts [list $t [expr {100.0 * ($v / ($t + 273.15) / $q27 - 1)}]]}
-            }
-            set df [file join $::tmpdir drift_$c.dat]
-            wcols $df [lsort -real -index 0 $pts]
-            lappend series -series [list [regsub {_27_1v80$} $c ""] $df 1 2]
-        }
-        if {[llength $series]} {
-            p "I_REF/T relative to its 27 C value (the `iref_drift` figure, limit +-2 %):"
-            p ""
-            plot iref_drift.png -title "I_REF/T vs its 27 C value" -xlabel "T (C)" -ylabel "deviation (%)" -style linespoints {*}$series
-        }
-    }
-}
-cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_temp.spice -set short -out build/figs && make datasheet"
-
-# 2. start-up waveform
-p "### Start-up: VDD ramp 0 -> supply in 1 us, all nodes from 0 V"
-p ""
-set sc {tt_27_1v80 ss_m40_1v62}
-set f2 [lmap c $sc {file join $figs fig_iref_startup sch $c startup.txt}]
-if {![missing "start-up waveform" $f2]} {
-    set series {}
-    foreach c $sc f $f2 {lappend series -series [list "I_REF $c" $f {($1*1e3)} 4]}
-    # y range from the final currents (the uic start has a short capacitive spike of uA)
-    set yr {}
-    set fd [file join $figs fig_iref_startup.sch.data.tsv]
-    if {[file readable $fd]} {
-        set fin [lmap r [read_tsv $fd] {if {[lindex $r 0] ne "ifinal"} continue; lindex $r 2}]
-        if {[llength $fin]} {set yr [list -yrange "-1:[format %.3g [expr {1.6 * [tcl::mathfunc::max {*}$fin]}]]"]}
-    }
-    plot startup.png -xrange 0:0.3 {*}$yr -title "I_REF start-up (1 us VDD ramp)" -xlabel "t (ms)" -ylabel "I_REF (nA)" {*}$series
-}
-cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs && make datasheet"
-
+set figgroup ladder
 # 3.-5. ladder figures from the ladder's datasheet tables (blocks/ladder/post.tcl, blocks/ladder/mc_trim.tcl)
 proc check_header {f want} {
     set h [lindex [read_tsv $f] 0]
     if {$h ne $want} {
         p "**[file tail $f]: skipped**, header `[join $h { }]` is not `[join $want { }]`"; p ""
         lappend ::figlog "skipped $f: header [join $h { }]"
+        figerror $::figgroup "skipped $f: header [join $h { }]"
         return 0
     }
     return 1
@@ -471,6 +608,7 @@ if {![missing "tap currents vs tap" [list $f3]] && [check_header $f3 {corner spa
     if {![llength $series]} {
         p "**tap currents vs tap: skipped**, `$f3` has no complete set of 8 taps at $c, 27 C"; p ""
         lappend figlog "skipped tap currents: no complete tap set in $f3"
+        figerror $::figgroup "skipped tap currents: no complete tap set in $f3"
     } else {
         p "Corner $c, 27 C."
         p ""
@@ -497,6 +635,7 @@ if {![missing "span vs trim code" [list $f4]] && [check_header $f4 {corner code 
     if {![llength $series]} {
         p "**span vs trim code: skipped**, `$f4` has no corner with all 32 codes"; p ""
         lappend figlog "skipped span vs code: no corner with 32 codes in $f4"
+        figerror $::figgroup "skipped span vs code: no corner with 32 codes in $f4"
     } else {
         plot span.png -title "Ladder span vs trim code (relative to code 16)" -xlabel "trim code" -ylabel "span change (%)" -style linespoints {*}$series
         foreach l $spanlines {p "- $l"}
@@ -515,6 +654,7 @@ if {![missing "ratio-error histograms" [list $f5]] && [check_header $f5 {die see
         if {![llength $sel]} {
             p "**N = $N: skipped**, no n$N rows in `$f5`"; p ""
             lappend figlog "skipped histogram N=$N: no rows in $f5"
+            figerror $::figgroup "skipped histogram N=$N: no rows in $f5"
             continue
         }
         set eu [lmap r $sel {lindex $r 6}]; set et [lmap r $sel {lindex $r 7}]
@@ -548,6 +688,7 @@ if {![llength $lp]} {
     p "No layout picture (`docs/*_layout.png`) yet."
 } else {
     foreach f $lp {
+        if {[file tail $f] eq "iref_layout.png"} {p "### iref"; p ""; p "In the reference's section above."; p ""; continue}
         p "### [regsub {_layout\.png$} [file tail $f] ""]"
         p ""
         p "!\[[file tail $f]\]([relpath $f])"
@@ -567,3 +708,8 @@ file rename -force $out.tmp $out
 file delete -force $tmpdir
 foreach l $figlog {puts "datasheet.tcl: $l"}
 puts "datasheet.tcl: wrote $out ($npass PASS, $nfail FAIL, $nnm not measured)"
+if {[llength $figerr]} {
+    foreach e $figerr {puts stderr "datasheet.tcl: ERROR: figure not drawn: $e"}
+    puts stderr "datasheet.tcl: [llength $figerr] needed figure(s) missing (needed groups: $need)"
+    exit 1
+}
