@@ -45,8 +45,8 @@ test: check-tools
 kit: check-tools
 	tclsh tests/run.tcl kit_signoff kit_structure kit_errors
 
-# The current reference: layout, sign-off and structure (the iref_layout suite), then every bench on
-# the schematic over its full corner set, and the 200-die fixed-seed Monte Carlo.
+# The current reference: layout, sign-off and structure (the iref_layout suite), then every bench over its
+# full corner set and the 200-die fixed-seed Monte Carlo, on the schematic and on the extracted (R+C) view.
 iref: check-tools
 	tclsh tests/run.tcl iref_layout
 	tclsh flow/corners.tcl -bench blocks/iref/bench_op.spice -set full -out $(SIM)
@@ -60,6 +60,7 @@ iref: check-tools
 	tclsh flow/corners.tcl -bench blocks/iref/bench_temp.spice -set $(PROC27) -view pex -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set $(PROC27) -view pex -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set $(STARTSET) -view pex -out $(SIM)
+	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -view pex -out $(SIM)
 
 # The latch bank: layout sign-off and the short pattern tests (the latch suite), then the
 # write-and-read pattern (with the over-rail D disturb) over every process corner at -40 and 85 C,

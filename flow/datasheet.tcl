@@ -443,7 +443,7 @@ cmd "tclsh tests/run.tcl iref_layout && make datasheet   # layout, sign-off, are
 p "### Figures"
 p ""
 # 1. I_REF vs temperature per process corner
-p "#### I_REF vs temperature, every process corner (1.80 V)"
+p "#### I_REF vs temperature, every process corner (1.80 V, schematic view)"
 p ""
 set f1 [file join $figs fig_iref_temp.sch.data.tsv]
 if {![missing "I_REF vs temperature" [list $f1]]} {
@@ -489,7 +489,7 @@ if {![missing "I_REF vs temperature" [list $f1]]} {
 cmd "tclsh flow/corners.tcl -bench flow/figs/fig_iref_temp.spice -set short -out build/figs && make datasheet"
 
 # 2. start-up waveform
-p "#### Start-up: VDD ramp 0 -> supply in 1 us, all nodes from 0 V"
+p "#### Start-up: VDD ramp 0 -> supply in 1 us, all nodes from 0 V (schematic view)"
 p ""
 set sc {tt_27_1v80 ss_m40_1v62}
 set f2 [lmap c $sc {file join $figs fig_iref_startup sch $c startup.txt}]

@@ -136,7 +136,7 @@ start-up: STARTSET = the 7 process corners at 27 C 1.80 V + the same 7 at -40 C 
 | supply current, worst of 135 | 144.8 nA (fs-ll 85 C 1.98 V) | 145.3 nA |
 | iref_drift, 7 process corners (+-2 %) | +1.12 (sf) .. **+1.53 (fs, at -40 C)**, margin 0.47 % | +1.31 (tt-ll) .. **+1.62 (sf, at 85 C)**, margin 0.38 % |
 | iref_line, end-point 1.62..1.98 V, 7 corners (+-1 %/V) | 0.63 .. 0.73 (fs) %/V | 0.63 .. 0.73 (fs) %/V |
-| iref_mc, tt_mm 27 C 1.80 V, seed 1 (4 %) | 2.32 % (200 dies) | 2.43 % (40 dies; not in make) |
+| iref_mc, tt_mm 27 C 1.80 V, seed 1 (4 %) | 2.32 % (200 dies) | 2.72 % (200 dies; 2.43 % on the first 40 by hand earlier) |
 | startup, 1 us and 10 ms ramps, 27 C + -40 C 1.62 V corners of STARTSET (1 ms) | 0.039 (tt-ll 27 C) .. 0.050 ms (tt-hh -40 C 1.62 V); 10 ms ramp: 0 (already settled at ramp end) | 0.042 (tt-ll 27 C) .. 0.056 ms (fs -40 C 1.62 V); 10 ms ramp: 0 |
 | startup, hot corners ff/fs/sf/tt-ll 85 C 1.98 V (now in STARTSET) | 0.035 (tt-ll) .. 0.040 ms (fs) (1 us ramp); 10 ms ramp: 0 | 0.024 (tt-ll) .. 0.026 ms (ff); 10 ms ramp: 0 |
 
@@ -158,4 +158,16 @@ through the first tens of us at ns steps at 85 C (40 us of 13 ms after 8 min at 
 (every device off: a, b < 20 mV, st = VDD) one 85 C corner takes about a minute, so the four hot corners are in
 STARTSET. All 18 STARTSET corners were run with the final bench on both views (figures above); with the 10 ms
 ramp from 0 V the 14 cold / 27 C corners had given the same values.
-Not done: a pex Monte Carlo in `make` (40 dies by hand: 2.43 %).
+`make iref` also runs the 200-die fixed-seed Monte Carlo on the extracted view (2.72 %, margin 1.28 % to the 4 % limit).
+
+## Full run and datasheet (issue 4)
+`NPROC=2 make iref` on this machine (2 parallel ngspice jobs): 2927 s for layout sign-off plus every set above on
+both views; the 200-die pex Monte Carlo, added to the target afterwards, ran separately with the same command
+in 1170 s (about 68 min together). The figures of the table above are from that run (all 12 row/view PASS,
+nothing changed in the design). `make datasheet FIGS_NEED=iref` then writes the reference's section of
+docs/datasheet.md: its rows on both views with worst condition and margin, the bench_op summary (I_REF
+range, the reference's own supply current), area (0.0329 mm2 from build/iref/iref_area.data), layout picture
+(copied from build/iref/iref_layout.png to docs/iref_layout.png), the temperature / drift and start-up plots
+(docs/plots/iref_temp.png, iref_drift.png, startup.png; schematic view, flow/figs/) and the commands for each.
+Smallest margins, worst first: iref_line 0.27 %/V (fs, both views), iref_drift 0.38 % (pex sf) / 0.47 % (sch fs),
+iref_typ 0.67 nA, iref_mc 1.28 % (pex) / 1.68 % (sch), iref_process 9.06 % (sf-ll), startup 0.94 ms.
