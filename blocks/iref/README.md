@@ -169,5 +169,7 @@ docs/datasheet.md: its rows on both views with worst condition and margin, the b
 range, the reference's own supply current), area (0.0329 mm2 from build/iref/iref_area.data), layout picture
 (copied from build/iref/iref_layout.png to docs/iref_layout.png), the temperature / drift and start-up plots
 (docs/plots/iref_temp.png, iref_drift.png, startup.png; schematic view, flow/figs/) and the commands for each.
-Smallest margins, worst first: iref_line 0.27 %/V (fs, both views), iref_drift 0.38 % (pex sf) / 0.47 % (sch fs),
-iref_typ 0.67 nA, iref_mc 1.28 % (pex) / 1.68 % (sch), iref_process 9.06 % (sf-ll), startup 0.94 ms.
+Margins, worst first (ordered by margin as a fraction of the limit): iref_drift 0.38 % of 2 (pex sf, 19 %) /
+0.47 % (sch fs, 24 %), iref_line 0.27 %/V of 1 (fs, both views, 27 %), iref_mc 1.28 % of 4 (pex, 32 %) / 1.68 %
+(sch, 42 %), iref_process 9.06 % of 20 (sf-ll, 45 %), iref_typ 0.67 nA to 11 nA (67 % of the 1 nA half-band),
+startup 0.94 ms of 1 ms (94 %).
