@@ -8,6 +8,7 @@ export PDK_ROOT PDK
 NPROC    ?= $(shell nproc)
 export NPROC
 SUITES   ?=
+FIGS_NEED ?= all
 
 .PHONY: all test check-tools setup spec demo kit iref latch ladder top faults datasheet clean help
 
@@ -21,7 +22,10 @@ LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v6
 SIM      = build/sim
 
 all: setup kit demo iref latch ladder top faults spec datasheet
-	@echo "make: OPEN: area (bias_top 0.329 mm2 vs 0.04) and the top tap ratio on the R+C extracted view (-1.08 % at tt, issue 6); ladder ratio_sys at ff_85_1v98 and ratio_drift at 85 C (tap-output junction leakage, issue 5, blocks/ladder/README.md); the datasheet lists every row not measured"
+	@awk -F'\t' 'NR > 1 && $$1 !~ /^#/ {n++; if ($$9 != "PASS") {bad[$$1 "/" $$8] = 1; nf++}} \
+	  END {s = ""; for (k in bad) s = s " " k; \
+	       printf "make: build/spec/report.tsv: %d conditions, %d not PASS%s\n", n, nf, (nf ? ": rows" s : ""); \
+	       print "make: rows not measured: see docs/datasheet.md (Summary line)"}' build/spec/report.tsv
 
 help:
 	@sed -n '2,4p' Makefile
@@ -41,8 +45,8 @@ test: check-tools
 kit: check-tools
 	tclsh tests/run.tcl kit_signoff kit_structure kit_errors
 
-# The current reference: layout, sign-off and structure (the iref_layout suite), then every bench on
-# the schematic over its full corner set, and the 200-die fixed-seed Monte Carlo.
+# The current reference: layout, sign-off and structure (the iref_layout suite), then every bench over its
+# full corner set and the 200-die fixed-seed Monte Carlo, on the schematic and on the extracted (R+C) view.
 iref: check-tools
 	tclsh tests/run.tcl iref_layout
 	tclsh flow/corners.tcl -bench blocks/iref/bench_op.spice -set full -out $(SIM)
@@ -56,6 +60,7 @@ iref: check-tools
 	tclsh flow/corners.tcl -bench blocks/iref/bench_temp.spice -set $(PROC27) -view pex -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set $(PROC27) -view pex -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set $(STARTSET) -view pex -out $(SIM)
+	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -view pex -out $(SIM)
 
 # The latch bank: layout sign-off and the short pattern tests (the latch suite), then the
 # write-and-read pattern (with the over-rail D disturb) over every process corner at -40 and 85 C,
@@ -123,6 +128,8 @@ spec: check-tools
 # The datasheet (docs/datasheet.md, docs/plots/): symbols from the subckt lines, the figure benches
 # (flow/figs/), the checker report over build/sim (a failing row is printed as FAIL, so the checker's exit
 # status does not stop it), then the generator. The ladder plots read the tables of `make ladder`.
+# A figure of a group in FIGS_NEED (all = iref and ladder) that cannot be drawn fails the target (the file
+# is still written); a gnuplot failure always does. `make datasheet FIGS_NEED=iref` after `make iref` alone.
 datasheet: check-tools setup
 	-tclsh blocks/ladder/gen_ladder_netlist.tcl
 	-tclsh blocks/bias_top/gen_top.tcl
@@ -131,7 +138,7 @@ datasheet: check-tools setup
 	tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs
 	@mkdir -p $(SIM) && rm -f build/spec/report.tsv
 	-tclsh spec/check.tcl -meas $(SIM) -require measured -out build/spec
-	tclsh flow/datasheet.tcl -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots
+	tclsh flow/datasheet.tcl -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots -need "$(FIGS_NEED)"
 
 clean:
 	rm -rf build
