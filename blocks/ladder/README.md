@@ -126,7 +126,8 @@ therefore stops with "code c was not simulated".
 | tap_compliance | -0.39 % (n1, n2, n3) | tt_27_1v80 |
 | (bench_iref, DATA) | best codes 16 / 16 / 15 (window 12..22), error there n1 -0.42 %, n2 +0.46 %, n3 -0.28 %; I_P (IPTAT into IIN) 7.96 nA, IREF pin 10.33 nA, V(IIN) 0.418 V; iref + ladder supply 110.1 / 110.1 / 109.8 nA | tt_27_1v80 |
 | ratio_mc (5 CI dies, seed 1) | untrimmed 3 sigma n1 6.16 % (mean -1.92 %: code 16 is one below the bench's centre), n2 3.02, n3 2.65 %; trimmed n1 2.51, n2 2.39, n3 2.44 % | tt_mm 27 C 1.80 V |
-RESULT_MC100
+| ratio_mc_untrimmed (100 dies, seed 1) | 3 sigma n1 **5.13 %** (mean -0.96 %), n2 3.34 %, n3 2.98 % (limit 10 %) | `tclsh blocks/ladder/mc_trim.tcl -n 100 -seed 1 -jobs 2 -out build/sim`, 1885 s |
+| ratio_mc_trimmed (same dies) | 3 sigma n1 **2.51 %**, n2 2.54 %, n3 2.41 % (limit 3 %); sigma 0.84 / 0.85 / 0.80 %; worst -2.31 / -2.39 / +2.55 %; trimmed codes 13..22 (n1), 13..21 (n2), 11..23 (n3) | tt_mm 27 C 1.80 V |
 
 Before the one-card change (generic card, bench R1 generic l=1100):
 Rows ratio_sys (CI set), ratio_mc_* are for taps 90/17.5 and XNI/XNO 8/16; rows marked "60/15" were run
