@@ -290,5 +290,11 @@ Runtime 374 s standalone (layout 66 s, two extractions ~45 s each, two bench run
 ngspice's netlist load ~30-40 s: 1640 parameterised resistor subckts), machine load ~13: over the 3 min
 target; in the faults suite the layout base is shared with the other ladder layout faults (~5 min less 66 s).
 
+**One-card design (2026-12-16, branch hcard; default `-rmodel kit`, no mapping):** `NPROC=2 tclsh tests/run.tcl ladder_pex`
+4 passed, 0 failed, 181 s: extraction 5303 R, 5873 C, 1640 units kept as `sky130_fd_pr__res_xhigh_po_0p35`;
+ratio_sys n1 tt_27_1v80 extracted core **+0.54 % (code 16)**, schematic -0.29 % (code 17) (the extracted best code is
+one lower: one head per drawn unit, see "One resistor card"). The suite's netlist case now asserts the units keep the
+kit name and none is on the generic card. ss/ff on the extracted core were not rerun.
+
 **CI:** `make test SUITES=ladder_pex` (NPROC=2): netlist (layout reused or generated, extraction), taps_pex,
 taps_sch, ratio_tt: 4 PASS, 168 s with the layout generated in the suite, 169 s with it reused (load ~10-13).
