@@ -686,8 +686,7 @@ foreach file $files {
 set state {}    ;# id -> done
 array set tout {}
 set running 0
-# start order: every layout base first (the longest tasks, others wait for them), then the
-# baselines, then the faults; within each kind the longest chains first: spec checks on an extracted
+# start order: the longest chains first: spec checks on an extracted
 # layout (extraction + benches, minutes), then spec checks on a schematic, then the signoff checks
 # (seconds), so the long ones do not start last and run alone at the end
 proc rank {id} {
@@ -706,9 +705,13 @@ set pexblocks {}
 foreach file $files {
     if {![catch {read_fault $file} f] && [dict get $f view] eq "layout" && "spec" in [dict get $f check]} {lappend pexblocks [dict get $f block]}
 }
-set pending {}
-foreach kind {base/* baseline/* fault/*} {
-    lappend pending {*}[lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} [lsearch -all -inline [dict keys $tasks] $kind]]
+# bases first (everything waits for them), then by rank: the rank-0 baselines and faults before any
+# rank-1 task, so a long fault starts as soon as its baseline is done instead of after every baseline
+set pending [lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} [lsearch -all -inline [dict keys $tasks] base/*]]
+foreach r {0 1 2} {
+    foreach kind {baseline/* fault/*} {
+        foreach id [lsearch -all -inline [dict keys $tasks] $kind] {if {[rank $id] == $r} {lappend pending $id}}
+    }
 }
 proc task_done {id ch} {
     global running state tout
