@@ -37,7 +37,7 @@ check-tools:
 setup: check-tools
 	@./flow/setup.sh
 
-test: check-tools
+test: check-tools setup
 	@tclsh tests/run.tcl $(SUITES)
 
 # Every kit primitive of kit/sweep/*.tsv generated and signed off (DRC, KLayout DRC, LVS, structure),

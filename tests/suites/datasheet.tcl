@@ -12,7 +12,7 @@ file mkdir $W
 proc gen {args} {
     global D W
     ::t::run tclsh flow/datasheet.tcl -report $D/report.tsv -spec $D/spec.tsv -brief $D/brief.tsv \
-        -sim $D/figs -figs $D/figs {*}$args
+        -sim $D/figs -figs $D/figs -need none {*}$args
 }
 proc slurp {f} {set fh [open $f]; set t [read $fh]; close $fh; return $t}
 # the markdown table row of ID in the section of VIEW
@@ -28,6 +28,12 @@ set md [expr {[file exists $W/ds.md] ? [slurp $W/ds.md] : ""}]
 
 ::t::case generator_runs {
     list [expr {$rc == 0 && $md ne ""}] "exit $rc: $log"
+}
+# the main job's mode: a needed figure group whose inputs are missing (here the iref area and layout
+# picture) makes the generator exit 1, while it still writes the markdown
+::t::case needed_figure_missing_fails {
+    lassign [gen -out $W/ds_need.md -plots $W/plots_need -plot 0 -need iref] rcn logn
+    list [expr {$rcn == 1 && [file exists $W/ds_need.md] && [string match "*needed figure(s) missing*" $logn]}] "exit $rcn: [string range $logn end-200 end]"
 }
 ::t::case fail_row_shows_fail {
     set r [row $md sch r_fail]
