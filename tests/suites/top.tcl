@@ -106,7 +106,7 @@ set gen [::t::case layout-generate {
     # through the build cache (flow/buildcache.tcl): the fault runner's base of block top is this same
     # command on the same sources; every check below still runs on this directory
     lassign [::bc::build {tclsh blocks/bias_top/layout_top.tcl @OUT@} $lay bias_top.mag] rc o
-    set l [lsearch -inline -all -regexp [split $o \n] {layout_top:}]
+    set l [lsearch -inline -all -regexp [split $o \n] {^(layout_top|buildcache):}]
     list [expr {$rc == 0 && [file exists $lay/bias_top.mag]}] [join $l "; "]
 }]
 if {!$gen} {
