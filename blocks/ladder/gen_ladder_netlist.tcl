@@ -28,6 +28,14 @@ namespace eval lad {
     variable tap    {90 17.5 1}
     variable casc   {60 1 1}  ;# nfet_01v8_lvt
     variable master {60 3 4}
+    # junction-leakage compensation (README "Junction leakage compensation"): a replica of one tap
+    # output's n+/p-sub junctions (nfet_01v8_lvt, drain = gate = source = node lkr, in the cascode's
+    # 15 um fingers with two dummy sides: 7 x 15 um gives 69.6 um2 / 489 um against the tap output's
+    # 69.6 um2 / 492 um) feeds a pfet diode XLD; a pfet copy XL<x><k> of it (1:1) sources the same
+    # current into every tap output. W L of the replica; W L of the pfet diode and of each copy.
+    variable lcomp 1
+    variable lrep  {15 1 7}   ;# W L m (m units of one 15 um finger: the model bins stop below W 105)
+    variable lpf   {4 4}
     # DAC: pfet_01v8 unit W/L, input diode units, base units, 31 switched units
     variable dacu   {1 20}
     variable ndiode 71
@@ -151,6 +159,14 @@ proc lad::netlist {N} {
     }
     lappend L {*}$dec
     lassign $tap wt lt mt; lassign $casc wc lc mc; lassign $master wm lm mm
+    variable lcomp; variable lrep; variable lpf
+    if {$lcomp} {
+        lassign $lrep wr lr mr; lassign $lpf wl ll
+        lappend L "* junction-leakage compensation: replica junction XLR (one tap output's drain/source area and"
+        lappend L "* perimeter) at node lkr, pfet diode XLD, one pfet copy per tap output (XLA<k>, XLB<k>)"
+        lappend L "XLR lkr lkr lkr VSS sky130_fd_pr__nfet_01v8_lvt W=$wr L=$lr nf=1 [junc $wr $mr 15 1 2] m=$mr"
+        lappend L "XLD lkr lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wl L=$ll nf=1 [junc $wl 1 1 1]"
+    }
     # junctions as drawn (lad::junc): taps in fingers of <= 7.5 um (even count, dummies on VSS),
     # cascodes in fingers of <= 15 um (even count, one dummy side on the source at each row end),
     # masters in fingers of <= 15 um (dummies on VSS)
@@ -175,6 +191,7 @@ proc lad::netlist {N} {
         for {set k 0} {$k < 8} {incr k} {
             lappend L "XMT$x$k ${x}_d$k ${x}_g$k VSS VSS sky130_fd_pr__nfet_01v8 W=$wt L=$lt nf=1 $jt m=$mt"
             lappend L "XMC$x$k $x$k ${x}_g$k ${x}_d$k VSS sky130_fd_pr__nfet_01v8_lvt W=$wc L=$lc nf=1 $jc m=$mc"
+            if {$lcomp} {lappend L "XL$x$k $x$k lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wl L=$ll nf=1 [junc $wl 1 1 1]"}
         }
     }
     # a device of m > 1 parallel units also gets mult = m: the sky130 models scale their mismatch
@@ -191,6 +208,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         switch -- $k {
             -out {set out $v}
             -N {set Ns $v}
+            -lcomp {set lad::lcomp $v}
             default {lad::die "gen_ladder_netlist: unknown option $k; usage: tclsh blocks/ladder/gen_ladder_netlist.tcl ?-out DIR? ?-N 1|2|3|all?"}
         }
     }

@@ -155,6 +155,51 @@ namespace eval lad {
             lappend coredevs XMC$L$k
         }
     }
+    # --- junction-leakage compensation (schematic XLR, XLD, XLA<k>, XLB<k>; optional) ------------
+    # replica XLR: bk::mirror nfet_lvt, its m units of one finger split over two branches on the one
+    # node (drain = gate = source; dummies on it too, as the schematic's junctions count them);
+    # pfet diode XLD: bk::mirror pfet, four fingers of W/4 in two branches (diode); copies XLA0..7 / XLB0..7: one
+    # bk::mirror pfet per ladder, eight branches (no diode), each copy in fingers of the diode's width.
+    variable lcomp [dict exists $S devs XLR]
+    if {$lcomp} {
+        set r [dev $S XLR]
+        if {![string match *nfet_01v8_lvt [dict get $r model]]} {error "layout_plan: XLR is not an nfet_01v8_lvt"}
+        lassign [dict get $r nodes] d g s bb
+        if {$d ne $g || $d ne $s} {error "layout_plan: XLR is not tied drain = gate = source"}
+        set mr [prop $r m 1]
+        set m0 [expr {($mr + 1) / 2}]; set m1 [expr {$mr - $m0}]
+        if {$m1 < 1} {error "layout_plan: XLR needs m >= 2"}
+        lappend cells [list inst Xlr cell ${cell}_lr gen mirror \
+            params [list dev nfet_lvt w [prop $r w] l [prop $r l] nf 1 mult $m0,$m1 diode 0] \
+            map [list D0 $d D1 $d G $g S $s B $bb] note "leakage replica XLR"]
+        lappend coredevs XLR
+        set dd [dev $S XLD]
+        lassign [dict get $dd nodes] d g s bb
+        if {$d ne $g} {error "layout_plan: XLD is not diode-connected"}
+        set pw [expr {[prop $dd w] / 4.0}]
+        lappend cells [list inst Xld cell ${cell}_ld gen mirror \
+            params [list dev pfet w $pw l [prop $dd l] nf 1 mult 2,2 diode 1] \
+            map [list D1 $d G $g S $s B $bb] note "leakage pfet diode XLD"]
+        lappend coredevs XLD
+        set lk $d; set ls $s; set lb $bb
+        foreach L {A B} {
+            set map [list G $lk S $ls B $lb]
+            set mu {}
+            for {set k 0} {$k < $ntap} {incr k} {
+                set c [dev $S XL$L$k]
+                lassign [dict get $c nodes] d g s bb
+                if {$g ne $lk || $s ne $ls || $bb ne $lb || [prop $c l] != [prop $dd l]} {error "layout_plan: XL$L$k does not match the diode XLD"}
+                set n [expr {[prop $c w] / $pw}]
+                if {![isint $n]} {error "layout_plan: XL$L$k W is not a multiple of $pw"}
+                lappend mu [expr {int(round($n))}]
+                lappend map D$k $d
+                lappend coredevs XL$L$k
+            }
+            lappend cells [list inst Xl$L cell ${cell}_l[string tolower $L] gen mirror \
+                params [list dev pfet w $pw l [prop $dd l] nf 1 mult [join $mu ,] diode 0] \
+                map $map note "leakage copies XL${L}0..7"]
+        }
+    }
     # --- bottom masters ---------------------------------------------------------------------------
     set a [dev $S XMMA]; set b [dev $S XMMB]
     lassign [fit [expr {[prop $a w] * [prop $a m 1]}] $fingerw] nf mfw
@@ -212,7 +257,8 @@ namespace eval lad {
     set cs {}; for {set k 0} {$k < $ntap} {incr k} {lappend cs XcA$k XcB$k}
     # channel 0: taps 0,1 below, 2,3 above; channel 1: taps 4,5 below, 6,7 above; channel 2:
     # the cascodes below, the masters and the ladder cell above (its ports route down into it)
-    lappend rows [lrange $tp 0 1] [lrange $tp 2 3] [lrange $tp 4 5] [lrange $tp 6 end] $cs [list Xm Xlad]
+    set xl [expr {$lcomp ? {Xlr Xld XlA XlB} : {}}]
+    lappend rows [lrange $tp 0 1] [lrange $tp 2 3] [lrange $tp 4 5] [lrange $tp 6 end] $cs [list Xm {*}$xl Xlad]
 
     # --- part inp: input nfet mirror and its lvt cascodes (replaces the core plan) ----------------
     # XNI / XNO (same W/L, gate and source shared): one bk::mirror 1:1 (ABBA, no diode: the gate is
