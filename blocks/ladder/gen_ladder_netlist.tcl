@@ -1,5 +1,5 @@
 # Generator of the ladder distributor netlists (hand SPICE from one description).
-#   tclsh blocks/ladder/gen_ladder_netlist.tcl ?-out DIR? ?-N 1|2|3|all?
+#   tclsh blocks/ladder/gen_ladder_netlist.tcl ?-out DIR? ?-N 1|2|3|all? ?-lcomp 1|0?  (-lcomp 0: without the leakage compensation, for comparison)
 # writes DIR/ladder_n<N>.spice (default DIR build/ladder), each holding .subckt ladder_n<N> with pins
 #   VDD VSS IIN D0 D1 D2 D3 D4 A0..A7 B0..B7
 # IIN : PTAT input current, sourced INTO the pin (the pin is the gate/drain of an nfet diode, ~0.3-0.5 V;
@@ -28,14 +28,16 @@ namespace eval lad {
     variable tap    {90 17.5 1}
     variable casc   {60 1 1}  ;# nfet_01v8_lvt
     variable master {60 3 4}
-    # junction-leakage compensation (README "Junction leakage compensation"): a replica of one tap
-    # output's n+/p-sub junctions (nfet_01v8_lvt, drain = gate = source = node lkr, in the cascode's
-    # 15 um fingers with two dummy sides: 7 x 15 um gives 69.6 um2 / 489 um against the tap output's
-    # 69.6 um2 / 492 um) feeds a pfet diode XLD; a pfet copy XL<x><k> of it (1:1) sources the same
-    # current into every tap output. W L of the replica; W L of the pfet diode and of each copy.
+    # junction-leakage compensation (README "Junction leakage compensation"): a replica of the tap
+    # outputs' n+/p-sub junctions (nfet_01v8_lvt, drain = gate = source = node lkr, in the cascode's
+    # 15 um fingers with two dummy sides, i.e. 2 m + 2 finger sides of 15 x 0.29 um2 / 30.58 um; one tap
+    # output carries 16 such sides, 69.6 um2 / 492 um: tap drain 6, cascode source 4 + 2 dummies, cascode
+    # drain 4) feeds a pfet diode XLD; a pfet copy XL<x><k> of it sources the same current into every tap
+    # output. The diode is kd copies wide and the replica has m = 8 kd - 1 fingers (kd = 2: the layout
+    # draws every pfet finger alike and the diode in two equal branches of whole fingers).
     variable lcomp 1
-    variable lrep  {15 1 7}   ;# W L m (m units of one 15 um finger: the model bins stop below W 105)
-    variable lpf   {4 4}
+    variable lrep  {15 1}     ;# replica finger W L (m units of one finger: the model bins stop below W 105)
+    variable lpf   {4 4 2}    ;# pfet copy W L, diode XLD = kd copies wide
     # DAC: pfet_01v8 unit W/L, input diode units, base units, 31 switched units
     variable dacu   {1 20}
     variable ndiode 71
@@ -161,11 +163,12 @@ proc lad::netlist {N} {
     lassign $tap wt lt mt; lassign $casc wc lc mc; lassign $master wm lm mm
     variable lcomp; variable lrep; variable lpf
     if {$lcomp} {
-        lassign $lrep wr lr mr; lassign $lpf wl ll
+        lassign $lrep wr lr; lassign $lpf wl ll kd
+        set mr [expr {8 * $kd - 1}]; set wd [expr {$wl * $kd}]
         lappend L "* junction-leakage compensation: replica junction XLR (one tap output's drain/source area and"
         lappend L "* perimeter) at node lkr, pfet diode XLD, one pfet copy per tap output (XLA<k>, XLB<k>)"
         lappend L "XLR lkr lkr lkr VSS sky130_fd_pr__nfet_01v8_lvt W=$wr L=$lr nf=1 [junc $wr $mr 15 1 2] m=$mr"
-        lappend L "XLD lkr lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wl L=$ll nf=1 [junc $wl 1 1 1]"
+        lappend L "XLD lkr lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wd L=$ll nf=1 [junc $wd 1 2 1]"
     }
     # junctions as drawn (lad::junc): taps in fingers of <= 7.5 um (even count, dummies on VSS),
     # cascodes in fingers of <= 15 um (even count, one dummy side on the source at each row end),
@@ -191,7 +194,7 @@ proc lad::netlist {N} {
         for {set k 0} {$k < 8} {incr k} {
             lappend L "XMT$x$k ${x}_d$k ${x}_g$k VSS VSS sky130_fd_pr__nfet_01v8 W=$wt L=$lt nf=1 $jt m=$mt"
             lappend L "XMC$x$k $x$k ${x}_g$k ${x}_d$k VSS sky130_fd_pr__nfet_01v8_lvt W=$wc L=$lc nf=1 $jc m=$mc"
-            if {$lcomp} {lappend L "XL$x$k $x$k lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wl L=$ll nf=1 [junc $wl 1 1 1]"}
+            if {$lcomp} {lappend L "XL$x$k $x$k lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wl L=$ll nf=1 [junc $wl 1 2 1]"}
         }
     }
     # a device of m > 1 parallel units also gets mult = m: the sky130 models scale their mismatch
@@ -209,7 +212,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             -out {set out $v}
             -N {set Ns $v}
             -lcomp {set lad::lcomp $v}
-            default {lad::die "gen_ladder_netlist: unknown option $k; usage: tclsh blocks/ladder/gen_ladder_netlist.tcl ?-out DIR? ?-N 1|2|3|all?"}
+            default {lad::die "gen_ladder_netlist: unknown option $k; usage: tclsh blocks/ladder/gen_ladder_netlist.tcl ?-out DIR? ?-N 1|2|3|all? ?-lcomp 1|0?"}
         }
     }
     if {$Ns eq "all"} {set Ns {1 2 3}}

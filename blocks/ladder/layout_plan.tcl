@@ -158,8 +158,8 @@ namespace eval lad {
     # --- junction-leakage compensation (schematic XLR, XLD, XLA<k>, XLB<k>; optional) ------------
     # replica XLR: bk::mirror nfet_lvt, its m units of one finger split over two branches on the one
     # node (drain = gate = source; dummies on it too, as the schematic's junctions count them);
-    # pfet diode XLD: bk::mirror pfet, four fingers of W/4 in two branches (diode); copies XLA0..7 / XLB0..7: one
-    # bk::mirror pfet per ladder, eight branches (no diode), each copy in fingers of the diode's width.
+    # copies XLA0..7 / XLB0..7: one bk::mirror pfet per ladder, eight branches (no diode), each copy in two
+    # fingers of W/2; pfet diode XLD: bk::mirror pfet, fingers of the copies' width in two equal branches (diode).
     variable lcomp [dict exists $S devs XLR]
     if {$lcomp} {
         set r [dev $S XLR]
@@ -176,9 +176,13 @@ namespace eval lad {
         set dd [dev $S XLD]
         lassign [dict get $dd nodes] d g s bb
         if {$d ne $g} {error "layout_plan: XLD is not diode-connected"}
-        set pw [expr {[prop $dd w] / 4.0}]
+        set c0 [dev $S XLA0]
+        set pw [expr {[prop $c0 w] / 2.0}]
+        set nd [expr {[prop $dd w] / $pw / 2.0}]
+        if {![isint $nd]} {error "layout_plan: XLD W=[prop $dd w] is not an even number of $pw um fingers"}
+        set nd [expr {int(round($nd))}]
         lappend cells [list inst Xld cell ${cell}_ld gen mirror \
-            params [list dev pfet w $pw l [prop $dd l] nf 1 mult 2,2 diode 1] \
+            params [list dev pfet w $pw l [prop $dd l] nf 1 mult $nd,$nd diode 1] \
             map [list D1 $d G $g S $s B $bb] note "leakage pfet diode XLD"]
         lappend coredevs XLD
         set lk $d; set ls $s; set lb $bb
@@ -257,8 +261,9 @@ namespace eval lad {
     set cs {}; for {set k 0} {$k < $ntap} {incr k} {lappend cs XcA$k XcB$k}
     # channel 0: taps 0,1 below, 2,3 above; channel 1: taps 4,5 below, 6,7 above; channel 2:
     # the cascodes below, the masters and the ladder cell above (its ports route down into it)
-    set xl [expr {$lcomp ? {Xlr Xld XlA XlB} : {}}]
-    lappend rows [lrange $tp 0 1] [lrange $tp 2 3] [lrange $tp 4 5] [lrange $tp 6 end] $cs [list Xm {*}$xl Xlad]
+    # the copies beside the cascodes (the tap outputs' channel), replica and diode beside the masters
+    set xl [expr {$lcomp ? {XlA XlB} : {}}]; set xr [expr {$lcomp ? {Xlr Xld} : {}}]
+    lappend rows [lrange $tp 0 1] [lrange $tp 2 3] [lrange $tp 4 5] [lrange $tp 6 end] [concat $cs $xl] [list Xm {*}$xr Xlad]
 
     # --- part inp: input nfet mirror and its lvt cascodes (replaces the core plan) ----------------
     # XNI / XNO (same W/L, gate and source shared): one bk::mirror 1:1 (ABBA, no diode: the gate is
