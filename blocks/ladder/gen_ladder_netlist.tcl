@@ -29,7 +29,8 @@ namespace eval lad {
     variable casc   {60 1 1}  ;# nfet_01v8_lvt
     variable master {60 3 4}
     # junction-leakage compensation (README "Junction leakage compensation"): a replica of the tap
-    # outputs' n+/p-sub junctions (nfet_01v8_lvt, drain = gate = source = node lkr, in the cascode's
+    # outputs' n+/p-sub junctions (nfet_01v8_lvt, drain = source = node lkr, gate on VSS: no channel current at Vds 0,
+    # no inversion; the model has no GIDL (agidl 0) and no gate current; in the cascode's
     # 15 um fingers with two dummy sides, i.e. 2 m + 2 finger sides of 15 x 0.29 um2 / 30.58 um; one tap
     # output carries 16 such sides, 69.6 um2 / 492 um: tap drain 6, cascode source 4 + 2 dummies, cascode
     # drain 4) feeds a pfet diode XLD; a pfet copy XL<x><k> of it sources the same current into every tap
@@ -167,7 +168,7 @@ proc lad::netlist {N} {
         set mr [expr {8 * $kd - 1}]; set wd [expr {$wl * $kd}]
         lappend L "* junction-leakage compensation: replica junction XLR (one tap output's drain/source area and"
         lappend L "* perimeter) at node lkr, pfet diode XLD, one pfet copy per tap output (XLA<k>, XLB<k>)"
-        lappend L "XLR lkr lkr lkr VSS sky130_fd_pr__nfet_01v8_lvt W=$wr L=$lr nf=1 [junc $wr $mr 15 1 2] m=$mr"
+        lappend L "XLR lkr VSS lkr VSS sky130_fd_pr__nfet_01v8_lvt W=$wr L=$lr nf=1 [junc $wr $mr 15 1 2] m=$mr"
         lappend L "XLD lkr lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wd L=$ll nf=1 [junc $wd 1 2 1]"
     }
     # junctions as drawn (lad::junc): taps in fingers of <= 7.5 um (even count, dummies on VSS),

@@ -157,7 +157,7 @@ namespace eval lad {
     }
     # --- junction-leakage compensation (schematic XLR, XLD, XLA<k>, XLB<k>; optional) ------------
     # replica XLR: bk::mirror nfet_lvt, its m units of one finger split over two branches on the one
-    # node (drain = gate = source; dummies on it too, as the schematic's junctions count them);
+    # node (drain = source, gate VSS; the dummies on it too, as the schematic's junctions count them);
     # copies XLA0..7 / XLB0..7: one bk::mirror pfet per ladder, eight branches (no diode), each copy in two
     # fingers of W/2; pfet diode XLD: bk::mirror pfet, fingers of the copies' width in two equal branches (diode).
     variable lcomp [dict exists $S devs XLR]
@@ -165,7 +165,7 @@ namespace eval lad {
         set r [dev $S XLR]
         if {![string match *nfet_01v8_lvt [dict get $r model]]} {error "layout_plan: XLR is not an nfet_01v8_lvt"}
         lassign [dict get $r nodes] d g s bb
-        if {$d ne $g || $d ne $s} {error "layout_plan: XLR is not tied drain = gate = source"}
+        if {$d ne $s} {error "layout_plan: XLR is not tied drain = source"}
         set mr [prop $r m 1]
         set m0 [expr {($mr + 1) / 2}]; set m1 [expr {$mr - $m0}]
         if {$m1 < 1} {error "layout_plan: XLR needs m >= 2"}
