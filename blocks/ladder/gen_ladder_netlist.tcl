@@ -37,7 +37,7 @@ namespace eval lad {
     # output. The diode is kd copies wide and the replica has m = 8 kd - 1 fingers (kd = 2: the layout
     # draws every pfet finger alike and the diode in two equal branches of whole fingers).
     variable lcomp 1
-    variable lrep  {15 1}     ;# replica finger W L (m units of one finger: the model bins stop below W 105)
+    variable lrep  {15 1}     ;# replica finger W L (the replica: one device of m such fingers, nf = m)
     variable lpf   {4 4 2}    ;# pfet copy W L, diode XLD = kd copies wide
     # DAC: pfet_01v8 unit W/L, input diode units, base units, 31 switched units
     variable dacu   {1 20}
@@ -168,8 +168,13 @@ proc lad::netlist {N} {
         set mr [expr {8 * $kd - 1}]; set wd [expr {$wl * $kd}]
         lappend L "* junction-leakage compensation: replica junction XLR (one tap output's drain/source area and"
         lappend L "* perimeter) at node lkr, pfet diode XLD, one pfet copy per tap output (XLA<k>, XLB<k>)"
-        lappend L "XLR lkr VSS lkr VSS sky130_fd_pr__nfet_01v8_lvt W=$wr L=$lr nf=1 [junc $wr $mr 15 1 2] m=$mr"
-        lappend L "XLD lkr lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wd L=$ll nf=1 [junc $wd 1 2 1]"
+        # one device of nf = m fingers, not m units: ngspice adds gmin (1e-12 S) across each junction of
+        # every unit, which with m = 15 sent 35 pA through the mirror at 27 C (0.65 nA bottom tap)
+        # the pfets as drawn, in fingers of W/2 (nf): the model bins by finger width, and a W=8 nf=1
+        # diode against W=4 nf=1 copies (other bins) copied 0.80x instead of 0.5x at 85 C
+        set wrt [expr {$wr * $mr}]
+        lappend L "XLR lkr VSS lkr VSS sky130_fd_pr__nfet_01v8_lvt W=$wrt L=$lr nf=$mr [junc $wrt 1 $wr 1 2]"
+        lappend L "XLD lkr lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wd L=$ll nf=[expr {2 * $kd}] [junc $wd 1 [expr {$wl / 2.0}] 1]"
     }
     # junctions as drawn (lad::junc): taps in fingers of <= 7.5 um (even count, dummies on VSS),
     # cascodes in fingers of <= 15 um (even count, one dummy side on the source at each row end),
@@ -195,7 +200,7 @@ proc lad::netlist {N} {
         for {set k 0} {$k < 8} {incr k} {
             lappend L "XMT$x$k ${x}_d$k ${x}_g$k VSS VSS sky130_fd_pr__nfet_01v8 W=$wt L=$lt nf=1 $jt m=$mt"
             lappend L "XMC$x$k $x$k ${x}_g$k ${x}_d$k VSS sky130_fd_pr__nfet_01v8_lvt W=$wc L=$lc nf=1 $jc m=$mc"
-            if {$lcomp} {lappend L "XL$x$k $x$k lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wl L=$ll nf=1 [junc $wl 1 2 1]"}
+            if {$lcomp} {lappend L "XL$x$k $x$k lkr VDD VDD sky130_fd_pr__pfet_01v8 W=$wl L=$ll nf=2 [junc $wl 1 [expr {$wl / 2.0}] 1]"}
         }
     }
     # a device of m > 1 parallel units also gets mult = m: the sky130 models scale their mismatch

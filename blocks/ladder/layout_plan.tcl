@@ -156,7 +156,7 @@ namespace eval lad {
         }
     }
     # --- junction-leakage compensation (schematic XLR, XLD, XLA<k>, XLB<k>; optional) ------------
-    # replica XLR: bk::mirror nfet_lvt, its m units of one finger split over two branches on the one
+    # replica XLR: bk::mirror nfet_lvt, its nf fingers (each an nf=1 gencell) split over two branches on the one
     # node (drain = source, gate VSS; the dummies on it too, as the schematic's junctions count them);
     # copies XLA0..7 / XLB0..7: one bk::mirror pfet per ladder, eight branches (no diode), each copy in two
     # fingers of W/2; pfet diode XLD: bk::mirror pfet, fingers of the copies' width in two equal branches (diode).
@@ -166,11 +166,11 @@ namespace eval lad {
         if {![string match *nfet_01v8_lvt [dict get $r model]]} {error "layout_plan: XLR is not an nfet_01v8_lvt"}
         lassign [dict get $r nodes] d g s bb
         if {$d ne $s} {error "layout_plan: XLR is not tied drain = source"}
-        set mr [prop $r m 1]
+        set mr [expr {[prop $r m 1] * [prop $r nf 1]}]
         set m0 [expr {($mr + 1) / 2}]; set m1 [expr {$mr - $m0}]
-        if {$m1 < 1} {error "layout_plan: XLR needs m >= 2"}
+        if {$m1 < 1} {error "layout_plan: XLR needs m * nf >= 2"}
         lappend cells [list inst Xlr cell ${cell}_lr gen mirror \
-            params [list dev nfet_lvt w [prop $r w] l [prop $r l] nf 1 mult $m0,$m1 diode 0] \
+            params [list dev nfet_lvt w [bk::gsnap [expr {[prop $r w] / [prop $r nf 1]}]] l [prop $r l] nf 1 mult $m0,$m1 diode 0] \
             map [list D0 $d D1 $d G $g S $s B $bb] note "leakage replica XLR"]
         lappend coredevs XLR
         set dd [dev $S XLD]
