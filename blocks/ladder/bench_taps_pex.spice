@@ -14,6 +14,10 @@
 * No noopiter here: the extracted netlist carries .nodeset values (schematic op, tt 27 C 1.80 V, code 16,
 * blocks/ladder/layout_pex.tcl) and Newton from there converges in ~20 iterations; where it does not
 * (other corners), ngspice falls back to gmin stepping by itself.
+* .option gmin=1e-15 (ngspice default 1e-12 S): ngspice puts gmin across every junction of every device;
+* the extracted leakage replica XLR is 15 + 2 dummy nf=1 devices at ~1.2 V, so at 1e-12 S it sent a
+* non-physical ~20 pA per tap output through the compensation mirror (n1 ss_m40_1v62 code 19: +1.32 %
+* at 1e-12, +0.07 % at 1e-15, one op each; blocks/ladder/README.md "Junction leakage compensation").
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
 * dut: build/ladder/ladder_all.spice
 * dut_pex: build/ladder_lay/ladder_all_pex.spice
@@ -51,6 +55,7 @@ Vb6 o n1b6 0
 Vb7 o n1b7 0
 X1 vdd 0 i1 c10 c11 c12 c13 c14 n1a0 n1a1 n1a2 n1a3 n1a4 n1a5 n1a6 n1a7 n1b0 n1b1 n1b2 n1b3 n1b4 n1b5 n1b6 n1b7 ladder_n1
 .option klu
+.option gmin=1e-15
 .control
 set vdd = {{VDD}}
 let nops = 0
