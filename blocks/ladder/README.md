@@ -78,6 +78,9 @@ that was the IREF pin current (bench_iref's iin sensed IREF); iref_n<N> now carr
   the *same* tap node g_k (self-biased). Outputs A0..A7 / B0..B7 (A0 smallest, ratio 2^(1/N) per step).
   Tap currents, tt 27 C, N=1 at its tt code 16 (bench_drift DATA, taps 90/17.5): 0.653, 1.306, 2.618, 5.25,
   10.52, 21.12, 42.38, 84.82 nA (1.29x the 60/15 figures 0.505 .. 65.6 nA: tap W/L 5.14 vs 4 over the same master).
+- **Junction-leakage compensation** (hleak): replica junction XLR (nfet_01v8_lvt W=225 nf=15 L=1, drain = source = `lkr`,
+  gate VSS) under pfet diode XLD (8/4, nf 4); pfet copies XLA0..7 / XLB0..7 (4/4, nf 2, gate `lkr`) source into each tap
+  output the leakage of its own n+ junctions (~0.1 nA at 85 C, ~0 at 27 C); see "Junction leakage compensation".
 
 ## Benches (`* short:` is the CI set; `make ladder` runs the sets named in the Makefile)
 | bench | rows | what | CI set (`* short:`) | make set |
@@ -342,13 +345,92 @@ drift = change of each ratio from 27 C at code 16, tt, worst pair; junctions of 
 Ratio of leakage to the bottom tap current is what counts: the drift limit (+-1.5 %, with -0.9..-1.0 % used by the
 design itself) leaves ~1 % of I(A0) for the junctions at 85 C, 10x below today. Sizing alone is caught between
 85 C (leakage, wants more current per um of junction) and -40 C (moderate inversion at the top tap, wants less
-current per square). Not fixed here. Candidate design answers, not tried: (1) shared/stacked diffusion in the layout
+current per square). Not fixed by sizing; fixed by compensation, see the next section (hleak). Candidate design answers not tried: (1) shared/stacked diffusion in the layout
 engine (`bk::_cc_array` draws every finger as its own island: drains shared between fingers cut the sidewall ~10x,
 stacking tap and cascode on one uncontacted strip removes the cascode-source junction and the dummies on d_k); (2)
 a cascode biased from a common gate voltage (~0.55-0.6 V, docs/hand-analysis.md "Tap compliance") instead of g_k,
 so it can be a W ~1-2 um device (today W/L 60 only to keep the tap at Vds 0.10-0.13 V, 3.4 U_T at 85 C);
 (3) a shorter tap at the same area (more W/L, more current per um of drain; needs W > 100 um split into m, the
 bk::pair 16-finger limit, and the cascode grows with the current), combined with (1)/(2) and a re-taper.
+
+### Junction leakage compensation (branch hleak): the fix, measured
+**Circuit** (`gen_ladder_netlist.tcl`, variables `lcomp lrep lpf`; `-lcomp 0` writes the design without it):
+a replica of the tap outputs' n+/p-sub junctions, XLR (nfet_01v8_lvt, drain = source = node `lkr`, gate on VSS:
+Vds 0, no channel current, no inversion; the model has agidl 0 and no gate current), drawn in the cascodes'
+15 um fingers so that its m fingers + 2 dummy sides hold 2m + 2 finger sides; one tap output holds 16 such sides
+(tap drain 6, cascode source 4 + 2 dummies, cascode drain 4: 69.6 um2 / 492 um), so m = 8 kd - 1 fingers stand
+for kd outputs. Its leakage is drawn from VDD through a pfet_01v8 diode XLD (W/L 8/4, nf 4) and copied by one
+pfet_01v8 XLA<k>/XLB<k> (W/L 4/4, nf 2, kd = 2) into every tap output. It tracks the junctions it cancels over
+process and temperature because it is the same junction model and geometry (only the bias differs: lkr ~1.2 V,
+the d_k nodes ~0.1 V, 1 - exp(-Vd / n U_T) = 0.92 at 85 C). Options (a) fixed-bias small cascode and (b) an
+off pfet (p+/n-well) were set aside by hand first, from the model cards and one junction op (tt/ff/ss, -40/27/85 C):
+(a) leaves the tap drain's 26.1 um2 / 187 um (~0.036 nA, ~4 % of the bottom tap, still failing ratio_drift);
+(b) pfet_01v8 has jss 2.1e-5 A/m2 (130x below the nfet's 2.75e-3) and jsws 8.04e-10 A/m, njs 1.36, xtis 5.2
+(nfet: 6e-10, 1.29, 2): measured 0.14 pA per um of p+ perimeter at 85 C, i.e. ~750 um of p+ perimeter per output.
+Pitfalls met (both measured, both fixed in the generator): (1) the replica as `m=15` units put ngspice's gmin
+(1e-12 S across each junction of each unit, at ~1.2 V) 15 times into the mirror: 35 pA per copy at 27 C and
+ratio_sys tt n1 +1.33 %, ss_m40 -1.67 %, ff_85 -3.84 %; as one device `W=225 nf=15` 2.8 pA. (2) the pfets
+written as W=8 / W=4 with nf=1 fall into different model bins: the copy carried 0.80x the diode instead of 0.50x
+(169 vs 106 pA at 85 C, tt) and over-compensated (ratio_drift n1 +4.3 %); written in fingers of W/2 (nf), as
+drawn, the copy is 0.503x.
+**Schematic, `tclsh flow/corners.tcl -bench blocks/ladder/bench_taps.spice -set short -jobs 3` and bench_drift
+`-set tt_27_1v80,ff_27_1v80,ss_27_1v80`** (final netlist):
+| row | with compensation | junctions, no compensation (h5) | no junctions (before h5) |
+|---|---|---|---|
+| ratio_sys ff_85_1v98 n1 / n2 / n3 | +0.43 / -0.60 / +0.32 % | +3.09 / -1.21 / +0.92 % FAIL | +0.59 / -0.51 / +0.18 % |
+| ratio_sys tt_27_1v80 | -0.22 / +0.61 / -0.22 % | +0.37 / -0.59 / -0.16 % | |
+| ratio_sys ss_m40_1v62 | -0.99 / -0.67 / +0.20 % | -0.61 / -0.50 / +0.26 % | |
+| ratio_drift tt / ff / ss, n1 | -0.95 / -1.02 / -0.91 % (worst pair at -40 C) | -5.65 / -5.78 / -5.51 % FAIL | -0.93 % (tt) |
+| ratio_drift n2 / n3 worst | +0.17 / +0.13 % | -3.44 / -2.42 % | |
+Per-pair change 27 -> 85 C (n1 A, tt, code 16): +0.26 -0.06 -0.02 -0.06 -0.06 -0.01 +0.11 % (h5 without compensation:
+-5.66 -2.84 -1.35 -0.73 -0.11 +0.11 +0.09 %); ff: +0.27 +0.07 -0.02 -0.05 -0.05 +0.01 +0.14 %. One op at 85 C tt
+(code 16): diode XLD 212.6 pA, copy XLA0 106.9 pA, V(lkr) 1.245 V. ss_m40_1v62 n1 -0.99 % is the same quantization
+case as before (compensation current ~0 at -40 C).
+**Suites on this design (NPROC=3, shared SIM_SLOTS=3):** `tclsh tests/run.tcl ladder_sch`: all ladder_sch cases
+PASS (checker_ladder_rows: no FAIL, known-open list for the ladder now empty of rows: `ratio_sys@*:ff_85_1v98`
+and `ratio_drift` removed), 490 s; bench_iref tt n1 -0.33 % (code 16), n2 +0.54, n3 -0.27 %, idd 110.1 nA;
+ratio_mc short (5 dies, seed 1, 70 ratios per spacing): trimmed 3 sigma n1 2.45, **n2 3.00 (2.996, limit 3)**, n3 2.76 %;
+untrimmed n1 6.32 % (mean -1.86 %). Before (hcard table above): trimmed 2.51 / 2.39 / 2.44 %. The compensation
+carries ~1 pA at 27 C, so the change is not its current; the likely cause (not verified) is that the 35 added devices
+shift which mismatch draws land on which tap in the seeded sequence, i.e. a different 5-die sample. A 100-die run was
+not done here; n2 has no margin on 5 dies.
+Layout: XLR = bk::mirror nfet_lvt 15/1, branches 8 + 7 fingers on lkr (dummies on lkr too); XLD = bk::mirror
+pfet 2/4, 2 + 2 fingers, diode; XLA / XLB = one bk::mirror pfet 2/4 per ladder, eight branches of 2 fingers (A0..A7),
+gate lkr, source/body VDD. Copies beside the cascodes (the outputs' channel), replica and diode beside the masters.
+Core 566.45 x 317.67 um (was 566.45 x 316.07), full ladder_n1 570.45 x 574.80 um = 0.3279 mm2 (was 573.2 um high).
+`tclsh tests/run.tcl ladder_layout` (alone, NPROC=3): 10 of 10 PASS, 271 s: magic DRC 0, KLayout 0, LVS unique match
+(574 schematic devices, none missing from the reference), lvs-fault caught, 55 rings / 142 dummies, area 0.327895 mm2.
+(A first run beside ladder_sch and ladder_pex failed its `schematic` case only: three suites wrote
+build/ladder/ladder_n*.spice.tmp at once; the rest passed.) Pitfall met: with the replica's gate on lkr as well
+(all terminals one net) `bk::pl_lvsref` took its fingers for kit dummies and LVS gave W 255 vs 480: gate on VSS.
+Extracted (`tclsh tests/run.tcl ladder_pex`, NPROC=3, 266 s; bench_taps_pex with gmin 1e-15): tt_27_1v80 **+0.28 %
+PASS** (code 16), ss_m40_1v62 **+1.09 % FAIL** (code 20; code 19 -1.20 %), ff_85_1v98 **+1.57 % FAIL** (code 16; 15: -1.92 %):
+16 passed, 2 failed; `ladder_pex/ratio_ff_85_1v98` stays in tests/cases/known_open.tsv with the new figure,
+**ss_m40_1v62 is red and not listed.** Per pair, one op each (A; B the same to 0.01 %):
+| extracted, gmin 1e-15 | A0/A1 .. A6/A7 (%) |
+|---|---|
+| ff_85_1v98 code 16 | -0.94 +0.42 +1.06 +1.18 +1.53 +1.57 +1.41 |
+| same, replica fingers' as=4.35 ps=30.58 restored (17 devices) | +2.42 +2.11 +1.90 +1.59 +1.74 +1.67 +1.46 |
+| ss_m40_1v62 code 19 | +0.07 +0.17 +0.09 -0.23 -0.24 -0.57 -1.19 |
+Two findings. (1) **The extraction halves the replica's junction:** each replica finger (its own nf=1 gencell, source
+and drain separate diffusion islands, both on lkr) and each dummy comes out as `ad=4.35 pd=30.58 as=0 ps=0`, i.e.
+74 um2 for the 34 drawn islands of 148 um2 (the tap outputs' fingers, on different nets, keep both sides:
+69.6 um2 per output as in the schematic; their two dummies on d_k, also source = drain, likewise come out at one side).
+The silicon has both islands, so the schematic (both sides) is what is drawn; in the extracted view the bottom tap is
+under-compensated (-0.94 %) and with the sides restored it is over-compensated by ~0.8 % at code 16 (flat within
+0.96 %, trimmable). Not resolved here: it needs either Magic's terminal attribution for source = drain devices
+checked against the drawn areas, or a replica whose islands are not source and drain of one device.
+(2) **ss_m40_1v62** is not leakage (compensation ~0 at -40 C): the top pair (72 nA, moderate inversion) at -1.19 %
+against the bottom at +0.07 % leaves no code inside 1 % (19: -1.20, 20: +1.09). The h5 figure passed with default gmin,
+whose junction currents (~1 pA per device per volt) lifted the bottom pairs; the schematic row is -0.99 %.
+**gmin in the extracted bench.** At ngspice's default gmin (1e-12 S, across every junction of every device) the
+extracted replica (15 + 2 dummy nf=1 devices at ~1.2 V) feeds ~20 pA per tap output of non-physical current through
+the mirror; the schematic replica (one device) 1.2 pA. Default gmin, pex: tt -0.60 % (code 15), ff_85 +0.91 %
+(code 15), **ss_m40 +1.33 % FAIL (code 19)**; one op at code 19, ss_m40: bottom errors +1.32 / +1.03 % at gmin 1e-12,
++0.07 / +0.17 % at 1e-15. bench_taps_pex now sets `.option gmin=1e-15` (schematic benches unchanged, default gmin).
+Commands: `tclsh blocks/ladder/gen_ladder_netlist.tcl [-lcomp 0]`, the two corners.tcl lines above (add
+`-dut build/ladder_chk/ladder_all.spice` after `gen_ladder_netlist.tcl -out build/ladder_chk` for a variant),
+`tclsh blocks/ladder/layout_ladder.tcl -N 1 -part core|full`, `tclsh tests/run.tcl ladder_layout|ladder_sch|ladder_pex|top`.
 
 **Fault (issue 7 item 2):** `tests/faults/ladder_segment_short_pex.fault` (metal4 short across segment
 A_g3-A_g4, extracted, bench_taps_pex at tt). Magic 8.3's extresist segfaults on two shorted port labels;
