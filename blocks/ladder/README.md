@@ -423,6 +423,10 @@ checked against the drawn areas, or a replica whose islands are not source and d
 (2) **ss_m40_1v62** is not leakage (compensation ~0 at -40 C): the top pair (72 nA, moderate inversion) at -1.19 %
 against the bottom at +0.07 % leaves no code inside 1 % (19: -1.20, 20: +1.09). The h5 figure passed with default gmin,
 whose junction currents (~1 pA per device per volt) lifted the bottom pairs; the schematic row is -0.99 %.
+`tclsh tests/run.tcl top` (NPROC=3, SIM_SLOTS 3 shared with the ladder suites, 883 s): 12 passed + top/area known
+open: **top/ratio-sch tt -0.33, ff_85_1v98 +0.45 % (was +3.15 %), ss_m40_1v62 -0.94 %**; idd-sch typ 103.2 nA, max 155.0 nA
+(ff-ll_85_1v98); layout DRC 0 / KLayout 0 / LVS unique match, area 0.456 mm2; ratio-pex tt -0.70 % (was -0.997 %),
+idd-pex 103.5 nA (the top benches keep the default gmin).
 **gmin in the extracted bench.** At ngspice's default gmin (1e-12 S, across every junction of every device) the
 extracted replica (15 + 2 dummy nf=1 devices at ~1.2 V) feeds ~20 pA per tap output of non-physical current through
 the mirror; the schematic replica (one device) 1.2 pA. Default gmin, pex: tt -0.60 % (code 15), ff_85 +0.91 %
