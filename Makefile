@@ -15,9 +15,8 @@ FIGS_NEED ?= all
 # Corner sets for rows that are defined over process corners at one temperature and supply
 # (the temperature / supply sweep happens inside the bench), and for the latch pattern row.
 PROC27   = tt_27_1v80,ss_27_1v80,ff_27_1v80,sf_27_1v80,fs_27_1v80,tt-ll_27_1v80,tt-hh_27_1v80
-# start-up: every process corner at 27 C 1.80 V, cold at 1.62 V, and the hot corners at 1.98 V (the 10 ms
-# ramp starts from the 0.2 V DC state: blocks/iref/bench_startup.spice)
-STARTSET = $(PROC27),tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt-ll_m40_1v62,tt-hh_m40_1v62,ff_85_1v98,fs_85_1v98,sf_85_1v98,tt-ll_85_1v98
+# start-up runs over the full set (135 corners; the 10 ms ramp starts from the 0.2 V DC state:
+# blocks/iref/bench_startup.spice): the 18-corner subset used before missed ss 85 C, where it stuck.
 LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
 SIM      = build/sim
 
@@ -53,13 +52,13 @@ iref: check-tools
 	tclsh blocks/iref/post.tcl -dir $(SIM) -view sch
 	tclsh flow/corners.tcl -bench blocks/iref/bench_temp.spice -set $(PROC27) -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set $(PROC27) -out $(SIM)
-	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set $(STARTSET) -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set full -out $(SIM)
 	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_op.spice -set full -view pex -out $(SIM)
 	tclsh blocks/iref/post.tcl -dir $(SIM) -view pex
 	tclsh flow/corners.tcl -bench blocks/iref/bench_temp.spice -set $(PROC27) -view pex -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/iref/bench_line.spice -set $(PROC27) -view pex -out $(SIM)
-	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set $(STARTSET) -view pex -out $(SIM)
+	tclsh flow/corners.tcl -bench blocks/iref/bench_startup.spice -set full -view pex -out $(SIM)
 	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -view pex -out $(SIM)
 
 # The latch bank: layout sign-off and the short pattern tests (the latch suite), then the

@@ -6,7 +6,7 @@
 * every device is then off (core nodes a, b < 20 mV, st = VDD at ff/fs 85 C), so that state is the
 * ramp's own, while a transient from 0 V crawled at ns steps through the first tens of us at 85 C (> 10 min
 * per corner; 40 us of 13 ms done after 8 min at ff 85 C). The 1 us ramp still starts from 0 V (uic).
-* short: tt_27_1v80 ss_m40_1v62 tt-hh_m40_1v62
+* short: tt_27_1v80 ss_m40_1v62 tt-hh_m40_1v62 ss-hh_85_1v62
 * dut: blocks/iref/iref.spice
 * dut_pex: build/iref/iref_rcx_tran.spice
 {{MODELS}}

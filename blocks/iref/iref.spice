@@ -13,7 +13,9 @@
 * ---- PTAT core (beta multiplier, K = 8): I_P = U_T ln K / R1 --------------------------------
 * nfet core mirror, unit 4/8 drawn as 2 fingers 2/8: N1 diode (x1), N2 (x8); extra copies NB (vcp bias),
 * NT (CTAT-loop tail) share gate a and source VSS; N2's source is s (on R1), so N2 is its own group.
-* NS (start-up sense, gate a, 32/8 as 4 fingers 8/8: not a precision copy) pulls st down once the core runs.
+* NS (start-up sense, gate a, W/L 8 as 4 fingers 2/1: not a precision copy) pulls st down once the core runs;
+* small fingers keep its drain junction on st small: with 4 x 8/8 the junction leakage held st low at ss 85 C
+* and the 10 ms ramp stayed at zero current (full-set start-up run, 2026-12-16).
 XN1  a    a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
 XN1_2  a    a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
 XN2  x2   a    s    VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
@@ -36,10 +38,10 @@ XNB  vcp  a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
 XNB_2  vcp  a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
 XNT  pg   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
 XNT_2  pg   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
-XNS  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
-XNS_2  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
-XNS_3  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
-XNS_4  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
+XNS  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XNS_2  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XNS_3  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+XNS_4  st   a    VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 * R1: res_xhigh_po w=0.35, 14 units of l=100 in series (r1chain, ~8 Mohm)
 XR1  s    VSS  VSS r1chain
 * nfet cascode on N2 (gate vcn), unit 4/4 x2 (4 fingers 2/4)

@@ -12,8 +12,8 @@ namespace eval iref {
     variable cells {
         {inst XnA cell iref_nA gen mirror params {dev nfet w 2 l 8 nf 2 mult 1,1,1 diode 1}
          map {G a D1 vcp D2 pg S VSS B VSS} note "N1 (diode a), NB, NT: 2 x 2/8 gate a source VSS"}
-        {inst Xns cell iref_ns gen pair params {dev nfet w 8 l 8 nf 2 pattern inter}
-         map {DA st DB st GA a GB a S VSS B VSS} note "NS 4 x 8/8 start-up sense (both sides on st)"}
+        {inst Xns cell iref_ns gen pair params {dev nfet w 2 l 1 nf 2 pattern inter}
+         map {DA st DB st GA a GB a S VSS B VSS} note "NS 4 x 2/1 start-up sense (both sides on st; small drain junction, see README start-up)"}
         {inst XnB cell iref_nB gen mirror params {dev nfet w 2 l 8 nf 2 mult 2,2 diode 0}
          map {D0 x2 D1 x2 G a S s B VSS} note "N2 first half: 8 x 2/8, source s"}
         {inst XnB2 cell iref_nB2 gen mirror params {dev nfet w 2 l 8 nf 2 mult 2,2 diode 0}

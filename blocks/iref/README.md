@@ -34,9 +34,20 @@ CI suites `tests/suites/iref_sch.tcl`, `iref_layout.tcl`, `iref_pex.tcl`.
 4. **Start-up**: node `st` is held high while the core is off by a leakage pull-up PU (pfet 0.42/0.15, gate
    at VDD) plus a MIM kick CK (8 x 8 um, VDD to st) for fast ramps; st drives three injectors: NI1 pulls `b`
    (the pfet gates) and NI3 pulls `vcp` to VSS, NI2 lifts `vcn` from VDD (nfets 0.42/1). Once the core runs,
-   the sense NS (4 fingers 8/8, gate a; same W/L total as 8 N1 units) pulls st to VSS (measured 11 mV at
+   the sense NS (4 fingers 2/1, gate a, W/L 8 in all; 4 x 8/8 before 2026-12-16, see below) pulls st to VSS (measured 11 mV at
    fs 85 C 1.98 V, where PU leaks most; with 2 units st sat at 0.38 V there and I_REF was +40 %). Static cost: the PU leakage (pA cold,
    a few nA at fs/ff 85 C).
+
+**Start-up at ss 85 C (found 2026-12-16 by the full-set run).** Over all 135 corners, the 4 x 8/8 sense NS
+left the reference at zero current after the 10 ms ramp at all nine ss corners at 85 C (ss, ss-ll, ss-hh x
+1.62/1.80/1.98 V: I_REF 0.02-0.04 nA at the end, startup = 1e6 ms); the 1 us ramp started (the MIM kick).
+Cause: st is held high only by PU's off-current, and the n+ drain junction of NS on st (32 um of width)
+leaks more than PU supplies when the pfet is slow and the junction hot. Measured variants (schematic,
+bench_startup, 10 ms ramp final I_REF at ss_85_1v80 / fs_85_1v98, the corner where PU leaks most and NS
+must still pull st down): 4 x 8/8 0.028 / 12.27 nA (stuck); 4 x 4/2 0.040 / 12.27 (stuck); 4 x 1/1 12.33 /
+13.92 (+13 %: NS too weak, st not low); 4 x 1/0.5 12.32 / 14.54 (too weak); **4 x 2/1 12.33 / 12.27 nA**
+(kept: starts, and the running value equals the old design's), 4 x 2/0.5 the same. The CI short set of
+bench_startup now includes ss-hh_85_1v62, and `make iref` runs start-up over the full set.
 
 ## Devices, as drawn (schematic lines = layout fingers; kit cells of blocks/iref/layout_plan.tcl)
 Every parallel finger is its own schematic instance (XN2, XN2_2 .. XN2_16): ngspice draws one mismatch sample
@@ -49,7 +60,7 @@ bin) had moved I_REF by +4 % and iref_drift by +0.2 % between the views.
 |---|---|---|
 | nfet core copies, gate a, source VSS | N1 (diode), NB, NT: 2/8 x 2 each | bk::mirror nfet w 2 l 8 nf 2 mult 1,1,1 diode 1 (XnA) |
 | N2, source s | 2/8 x 16 | two bk::mirror nfet w 2 l 8 nf 2 mult 2,2 (XnB, XnB2) |
-| start-up sense NS | 8/8 x 4 | bk::pair nfet w 8 l 8 nf 2, both sides on st (Xns) |
+| start-up sense NS | 2/1 x 4 | bk::pair nfet w 2 l 1 nf 2, both sides on st (Xns) |
 | pfet mirror, gate b, source VDD | P1 P2 / PN P4 / P3 P7: 2/16 x 2 each | three bk::mirror pfet w 2 l 16 nf 2 mult 1,1 (XpD1..3) |
 | pfet cascodes, gate vcp | P1C P2C PNC P3C P6C P7C: 2/4 x 4 each | one bk::mirror pfet w 2 l 4 nf 2 mult 1,1 each (Xc1..6) |
 | nfet cascode | N2C 2/4 x 4 | bk::mirror (XnC) |
