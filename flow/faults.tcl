@@ -83,18 +83,10 @@ proc read_block {name} {
 }
 
 # ---------------- tools ----------------
-proc sh {args} {
-    set rc [catch {exec -ignorestderr sh -c "[join $args { }] 2>&1"} o opts]
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        regsub {\n?child process exited abnormally$} $o "" o
-        return [list $code $o]
-    }
-    return [list 0 $o]
-}
-proc q {s} {return "'[string map {' '\\''} $s]'"}
 source [file join $root flow buildcache.tcl]
+# shell and quoting helpers are the build cache's (one copy)
+proc sh {args} {::bc::sh [join $args { }]}
+interp alias {} q {} ::bc::q
 
 # Results shared by the faults of one run (a block's layout base, a check's result on the unfaulted
 # copy) are computed once, by whichever task needs them first, and kept in OUT/_base/memo/<key>.tcl
