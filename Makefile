@@ -20,11 +20,11 @@ PROC27   = tt_27_1v80,ss_27_1v80,ff_27_1v80,sf_27_1v80,fs_27_1v80,tt-ll_27_1v80,
 LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
 SIM      = build/sim
 
+# START is read once, when make parses this file: `make` prints its run time at the end.
+START := $(shell date +%s)
+
 all: setup kit demo iref latch ladder top faults spec datasheet
-	@awk -F'\t' 'NR > 1 && $$1 !~ /^#/ {n++; if ($$9 != "PASS") {bad[$$1 "/" $$8] = 1; nf++}} \
-	  END {s = ""; for (k in bad) s = s " " k; \
-	       printf "make: build/spec/report.tsv: %d conditions, %d not PASS%s\n", n, nf, (nf ? ": rows" s : ""); \
-	       print "make: rows not measured: see docs/datasheet.md (Summary line)"}' build/spec/report.tsv
+	@tclsh flow/summary.tcl -report build/spec/report.tsv -start $(START)
 
 help:
 	@sed -n '2,4p' Makefile
