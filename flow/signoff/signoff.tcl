@@ -6,6 +6,7 @@
 #   pex  : C-only and R+C extracted netlists (CELL_pex.spice, CELL_rcx.spice)
 # Prints one line per step "STEP PASS|FAIL details", logs in CELLDIR, exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow signoff sdfix.tcl]
 if {[catch {set PDK_ROOT $env(PDK_ROOT)}]} {set PDK_ROOT /opt/pdk}
 set pdk [file join $PDK_ROOT sky130A]
 proc usage {} {puts stderr "usage: tclsh flow/signoff/signoff.tcl CELLDIR CELL ?-steps drc,kdrc,lvs,pex?"; exit 2}
@@ -200,10 +201,15 @@ ext2spice extresist on
 ext2spice -o @S@
 }]
     foreach f [list $c $rc] {if {![file exists $f]} {error "PEX wrote no [file tail $f]"}}
+    # drain = source devices: the flat extraction keeps one of their two islands (flow/signoff/sdfix.tcl)
+    if {[catch {::sdfix::apply $rc [file join $celldir rcx ${cell}_rcflat.ext] [file join $celldir pex]} sd]} {
+        file delete -force $rc
+        error $sd
+    }
     set nc [regexp -all -line {^C} [readf $c]]
     set nrc [regexp -all -line {^C} [readf $rc]]
     set nr [regexp -all -line {^R} [readf $rc]]
-    return [list 1 "C-only $nc caps; R+C $nr resistors $nrc caps"]
+    return [list 1 "C-only $nc caps; R+C $nr resistors $nrc caps; [lindex $sd 0] S = D fets given their second island (as/ps = ad/pd)"]
 }
 
 set fail 0
