@@ -20,6 +20,9 @@
 # 1. flow/signoff/signoff.tcl CELLDIR ladder_n1_core -steps pex (C-only and R+C on a flat copy),
 #    the extracted subckt renamed ladder_n1_core with the pins of CELLDIR/ladder_n1_core.sch.spice
 #    (the core cut out of the schematic); fails when the pin sets differ.
+#    -view rc: every MOSFET with drain = source and as=0 ps=0 (Magic 8.3 gives a flat-extracted S = D
+#    device one of its two islands) gets as/ps = ad/pd after checks against the drawn geometry
+#    (proc sd_fix below; README "S = D junctions in the flat extraction").
 # 2. OUT = build/ladder/ladder_all.spice with, inside .subckt ladder_n1, the core's devices
 #    (ladders, taps, cascodes, masters) replaced by one instance of that extracted subckt.
 #    PARTIAL VIEW: only the core of N=1 is extracted; the trim DAC, decoder and input pfets of
@@ -121,7 +124,7 @@ proc floating_caps {d} {
     return [list [join $out \n] $nd]
 }
 lassign [floating_caps $d] d ndrop
-# Source = drain devices (README "Extracted view", "S = D junctions"): in the FLAT extraction (the R+C
+# Source = drain devices (README "S = D junctions in the flat extraction"): in the FLAT extraction (the R+C
 # view) Magic 8.3.629 gives a MOSFET whose two diffusion islands are one net a single S/D terminal
 # carrying the gate-edge length of both sides (2 w) but the area/perimeter of ONE island; the other
 # terminal is written "0 0" in the .ext and as=0 ps=0 by ext2spice (Magic issue #237, open). No
@@ -260,4 +263,4 @@ append txt "* ---- R+C extraction of $cell (flow/signoff/signoff.tcl -steps pex)
 append txt $d
 writef $out $txt
 set nr [regexp -all -line {^R} $d]; set nc [regexp -all -line {^C} $d]
-puts "layout_pex: $out (ladder_n1 core extracted ($view): $nr R, $nc C, $ndrop C on floating nodes dropped, $nmap res_xhigh_po units on the [expr {$rmodel eq "generic" ? "generic card (mapped)" : "kit _0p35 card (as extracted)"}], [expr {$nodeset ? [llength $nsl] : 0}] nodesets; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
+puts "layout_pex: $out (ladder_n1 core extracted ($view): $nr R, $nc C, $ndrop C on floating nodes dropped, $nmap res_xhigh_po units on the [expr {$rmodel eq "generic" ? "generic card (mapped)" : "kit _0p35 card (as extracted)"}], [expr {$nodeset ? [llength $nsl] : 0}] nodesets; $nsd S = D fets with as/ps restored; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
