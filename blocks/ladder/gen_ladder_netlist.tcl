@@ -20,8 +20,12 @@ namespace eval lad {
     # centred design with the same unit counts (README "One resistor card").
     variable rcard sky130_fd_pr__res_xhigh_po_0p35
     # ladder segment lengths in units, bottom segment (A0-A1) first.  N=1 tapered (see README).
+    # N=1 top segment 122 units (was 121): the top tap's gm/id falls faster at ss -40 C (34.07 -> 30.44 /V
+    # from A0 to A7) than at tt 27 C (26.95 -> 24.58), so the top pair sat 1.2 % under the bottom ones on
+    # the extracted core (ss_m40_1v62, no code inside +-1 %); one more unit lifts only the A6/A7 ratio by
+    # ~0.55 % at every corner (README "ss_m40_1v62 on the extracted core").
     variable seg [dict create \
-        1 {112 113 114 115 117 119 121} \
+        1 {112 113 114 115 117 119 122} \
         2 {57 57 57 57 57 57 57} \
         3 {38 38 38 38 38 38 38}]
     # tap device, cascode, bottom master (nfet_01v8); W L m
