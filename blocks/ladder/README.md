@@ -71,7 +71,7 @@ that was the IREF pin current (bench_iref's iin sensed IREF); iref_n<N> now carr
   L = 0.5 um), recursive compare on the bits MSB first, shared sub-terms.
 - **Ladders A, B**: sky130_fd_pr__res_xhigh_po_0p35, unit length l = 5.0 um (was 4.0 um on the generic card); seven segments between tap gates
   g0..g7, I_L flows from g7 to g0 into the bottom master, a diode nfet W/L 60/3 m=4 carrying I_L.
-  Segment lengths (units, bottom segment first): N=1 tapered 112 113 114 115 117 119 121; N=2 uniform
+  Segment lengths (units, bottom segment first): N=1 tapered 112 113 114 115 117 119 122 (top segment 121 -> 122 on branch pexfix, see "ss_m40_1v62 on the extracted core"); N=2 uniform
   57; N=3 uniform 38. NOTE: `bk::ladder` takes a per-segment `units` list of 1..128 units now.
 - **Taps**: nfet_01v8 W/L 90/17.5 (1575 um2; was 60/15, 900 um2, see "Tap resize" below; since issue 5 / h5 every core device
   carries the drain/source junctions the layout draws, ad/as/pd/ps, see "Junction leakage") at gate g_k, cascode nfet_01v8_lvt W/L 60/1 with its gate on
@@ -436,6 +436,71 @@ the mirror; the schematic replica (one device) 1.2 pA. Default gmin, pex: tt -0.
 Commands: `tclsh blocks/ladder/gen_ladder_netlist.tcl [-lcomp 0]`, the two corners.tcl lines above (add
 `-dut build/ladder_chk/ladder_all.spice` after `gen_ladder_netlist.tcl -out build/ladder_chk` for a variant),
 `tclsh blocks/ladder/layout_ladder.tcl -N 1 -part core|full`, `tclsh tests/run.tcl ladder_layout|ladder_sch|ladder_pex|top`.
+
+### S = D junctions in the flat extraction (branch pexfix): the ff_85_1v98 failure, fixed
+**Measured attribution** (`tclsh tests/run.tcl ladder_pex`, its core in build/test/ladder_pex/core): every MOSFET
+whose drain and source are one net comes out of the R+C (flat) extraction with one island: in
+`rcx/ladder_n1_core_rcflat.ext` its device line has one S/D terminal `"net" 0 0` and the other with the gate-edge
+length of both sides (2 w, e.g. 6000 = 2 x 3000 for w = 15 um) but the area/perimeter of one island (174000,6116 =
+4.35 um2 / 30.58 um), so ext2spice writes `ad=4.35 pd=30.58 as=0 ps=0`. The drawn finger (its own nf=1 gencell)
+has two islands of w x 0.29 um2 / 2 w + 0.58 um each: the hierarchical extraction of the same layout
+(`pex/sky130_fd_pr__*.ext`, the C-only view) gives both terminals 174000,6116 (lvt 15/1, nfet 15/3), 87000,3116
+(nfet 7.5/17.5 = 2.175 um2) and 23200,916 (pfet 2/4 = 0.58 um2). Affected, all and only the 89 devices with
+D = S: the replica XLR 15 fingers + 2 dummies on lkr (74 of 148 um2 drawn), the two cascode dummies on each d_k
+(16 x 2), 34 nfet dummies and 6 pfet dummies on the rails (no bias, no effect). Fingers with S != D keep both.
+This is Magic's extractor (8.3.629), not an ext2spice option: the area is already lost in the .ext (per-terminal
+area tracking fails for tied S/D: magic issue #237, open), so no `ext2spice` setting (a) restores it.
+**Fix (c), `layout_pex.tcl` proc `sd_fix`, view rc:** for every fet with D = S (R-network suffixes stripped)
+and as=0 ps=0, as/ps := ad/pd, after three checks on each run (else the script fails): each such .ext device has
+one terminal `0 0` and the other 2 w long; every fet gencell of that model/w/l has two equal islands in the
+hierarchical .ext, equal to the one extracted; the two counts agree (89 = 89). The schematic (`lad::junc`)
+already carries both sides. A layout change (b) was not needed.
+**Result, `NPROC=2 tclsh tests/run.tcl ladder_pex`** (layout as before, 6 passed, 0 failed, 1 known open, 342 s):
+ratio_sys n1 tt_27_1v80 **+0.28 % (code 16)** (sch -0.51 %, 17), ff_85_1v98 **-0.38 % (code 14) PASS** (was +1.57 % at 16;
+per code 16 +1.74, 15 +0.77, 14 -0.38, 13 -1.31), ss_m40_1v62 **+1.09 % (code 20) FAIL** (19: -1.20 %; -40 C: no leakage).
+Per pair A0/A1 .. A6/A7, one op each (build/pexfix/op, extracted with the fix): ff_85_1v98 code 14 -0.30 -0.22 -0.22
+-0.38 -0.14 -0.12 -0.26 %; tt_27_1v80 code 16 +0.08 +0.25 +0.27 +0.09 +0.28 +0.21 -0.05 %.
+
+### ss_m40_1v62 on the extracted core (branch pexfix): cause, measured, and the taper fix
+One op per point, extracted core with the S = D fix, ss_m40_1v62 code 19 (bench_taps_pex circuit, gmin 1e-15),
+per tap A0..A7 (nfet 7.5/17.5 finger of each tap, ngspice @m[gm], [id], [gds]):
+| tap | I (nA) | Vgs (V) | Vds (V) | gm/id (1/V) | gds/id (1/V) |
+|---|---|---|---|---|---|
+| A0 | 0.572 | 0.3549 | 0.1021 | 34.07 | 0.450 |
+| A3 | 4.59 | 0.4167 | 0.1085 | 33.18 | 0.394 |
+| A6 | 36.3 | 0.4806 | 0.1163 | 31.29 | 0.343 |
+| A7 | 71.8 | 0.5026 | 0.1194 | 30.44 | 0.327 |
+The pair ratio is exp(dVg x mean gm/id): with the measured dVg (20.40 .. 22.04 mV, the taper) this product gives
+-0.04 +0.07 -0.02 -0.35 -0.35 -0.69 -1.29 % against the simulated +0.06 +0.17 +0.09 -0.23 -0.24 -0.57 -1.19 % (the
+~+0.1 % rest is the tap Vds term: Vds rises 102 -> 119 mV up the ladder, 5.1 -> 5.9 U_T). So the shape is the gm/id
+fall of the upper taps (moderate inversion): A7/A0 gm/id = 0.894 at ss -40 C, 0.912 at tt 27 C (26.95 -> 24.58, code 16)
+and 0.918 at ff 85 C (22.97 -> 21.07, code 14); the taper (112 .. 121 units, +8 %) fits 27 C, -40 C needs ~1.2 % more
+on the top pair. Not the headroom: tap Vds >= 5 U_T (gds/id 0.33-0.45 /V helps the top pair), cascode Vds 0.78 V,
+DAC cascode |Vds| 0.22 V (vdsat 0.036), DAC base 0.90 V (schematic DAC, op of the schematic at code 19; the DAC is not
+extracted); node pc 0.089 V at 1.62 V (the input copy XNO/XNOC) changes
+I_L, i.e. the code, not the shape. The schematic at the same code has the same fall (-1.28 -1.14 -1.16 -1.41 -1.33
+-1.56 -2.07 %, spread 0.94 % vs 1.36 % extracted: the extracted master W=15 fingers need 4.0 mV more Vgs than the
+schematic's W=60 units for the same 5.62 nA, model bin, and the drawn units' heads make dVg 2.1 % larger, so the
+extracted top tap runs at 72 vs 60 nA).
+**Fix: N=1 top segment 121 -> 122 units** (`gen_ladder_netlist.tcl`; the layout reads the counts from the netlist):
+it raises only dVg of A6/A7, by 0.83 %, i.e. that ratio by ~0.55 % at every corner. What-if first, one unit added in
+series at the top of each extracted ladder (build/pexfix/ladder_all_pex_w122.spice), `flow/corners.tcl -bench
+blocks/ladder/bench_taps_pex.spice -set tt_27_1v80,ss_m40_1v62,ff_85_1v98 -view pex -jobs 2`: tt +0.51 % (16),
+**ss_m40 -0.65 % (19)**, ff_85 -0.38 % (14); schematic (-view sch, same descent): tt -0.51 % (17), ss_m40 +0.65 % (21),
+ff_85 +0.56 % (16) (was -0.51 / +0.65 / +0.15 %).
+**Suites on the 122-unit design (NPROC=2, alone on the worktree, machine shared):** `tclsh tests/run.tcl ladder_sch`
+12 passed, 0 failed, 346 s: ratio_sys n1 tt +0.35, **ss_m40_1v62 -0.43 %** (was -0.99), ff_85 +0.74 % (was +0.43; bench_taps
+32 codes, default gmin); n2/n3 unchanged (+0.61/-0.67/-0.60, -0.22/+0.20/+0.32 %); ratio_drift n1 tt/ss/ff -0.96/-0.92/-1.03 %
+(was -0.95/-0.91/-1.02); ratio_line n1 0.390/0.454/0.355 %/V and tap_compliance -0.486 % identical to 1e-5 to the 121-unit
+netlist (same benches on it, build/pexfix/var); MC short trimmed 3 sigma n1 2.62 (was 2.45), n2 3.00 (2.996, N=2 unchanged),
+n3 2.76 %; bench_iref tt n1 -0.27 % (16). `tclsh tests/run.tcl ladder_layout` 11 passed, 0 failed, 424 s: DRC 0, KLayout 0,
+LVS unique match, lvs-fault caught, 55 rings / 140 dummies, ring fault caught, 0.327895 mm2 (570.45 x 574.80 um, unchanged).
+`tclsh tests/run.tcl ladder_pex` 6 passed + ratio_ss_m40_1v62 FAIL only as "listed but passes" (238.7 s): ratio_sys n1 pex
+**tt_27_1v80 +0.51 % (16), ss_m40_1v62 -0.65 % (19; 20: +1.09), ff_85_1v98 -0.38 % (14)**, sch tt -0.51 % (17); the
+ss_m40 known-open line is removed (rerun: 7 passed, 0 failed, 237.3 s, same figures). Margins are thin: ss 0.35 %, tt 0.49 %. `top` was not rerun.
+Per pair A0/A1 .. A6/A7 on that extracted netlist (one op each, build/pexfix/op; B equal to 0.01 %): ff_85_1v98 code 14
+-0.30 -0.22 -0.22 -0.38 -0.14 -0.12 +0.31 %; ss_m40_1v62 code 19 +0.06 +0.17 +0.09 -0.23 -0.24 -0.57 -0.64 %; tt_27_1v80
+code 16 +0.08 +0.25 +0.27 +0.09 +0.28 +0.21 +0.51 % (only A6/A7 moved, +0.55..+0.57 % against the 121-unit figures above).
 
 **Fault (issue 7 item 2):** `tests/faults/ladder_segment_short_pex.fault` (metal4 short across segment
 A_g3-A_g4, extracted, bench_taps_pex at tt). Magic 8.3's extresist segfaults on two shorted port labels;
