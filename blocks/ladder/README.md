@@ -480,7 +480,7 @@ DAC cascode |Vds| 0.22 V (vdsat 0.036), DAC base 0.90 V (schematic DAC, op of th
 extracted); node pc 0.089 V at 1.62 V (the input copy XNO/XNOC) changes
 I_L, i.e. the code, not the shape. The schematic at the same code has the same fall (-1.28 -1.14 -1.16 -1.41 -1.33
 -1.56 -2.07 %, spread 0.94 % vs 1.36 % extracted: the extracted master W=15 fingers need 4.0 mV more Vgs than the
-schematic's W=60 units for the same 5.62 nA, model bin, and the drawn units' heads make dVg 2.1 % larger, so the
+schematic's W=60 units for the same 5.62 nA (a model-bin difference is the likely cause, not checked), and the drawn units' heads make dVg 2.1 % larger, so the
 extracted top tap runs at 72 vs 60 nA).
 **Fix: N=1 top segment 121 -> 122 units** (`gen_ladder_netlist.tcl`; the layout reads the counts from the netlist):
 it raises only dVg of A6/A7, by 0.83 %, i.e. that ratio by ~0.55 % at every corner. What-if first, one unit added in
@@ -494,7 +494,7 @@ ff_85 +0.56 % (16) (was -0.51 / +0.65 / +0.15 %).
 (was -0.95/-0.91/-1.02); ratio_line n1 0.390/0.454/0.355 %/V and tap_compliance -0.486 % identical to 1e-5 to the 121-unit
 netlist (same benches on it, build/pexfix/var); MC short trimmed 3 sigma n1 2.62 (was 2.45), n2 3.00 (2.996, N=2 unchanged),
 n3 2.76 %; bench_iref tt n1 -0.27 % (16). `tclsh tests/run.tcl ladder_layout` 11 passed, 0 failed, 424 s: DRC 0, KLayout 0,
-LVS unique match, lvs-fault caught, 55 rings / 140 dummies, ring fault caught, 0.327895 mm2 (570.45 x 574.80 um, unchanged).
+LVS unique match, lvs-fault caught, 55 rings / 140 dummies (142 in the hleak figure above; not re-counted on the 121-unit layout here), ring fault caught, 0.327895 mm2 (570.45 x 574.80 um, unchanged).
 `tclsh tests/run.tcl ladder_pex` 6 passed + ratio_ss_m40_1v62 FAIL only as "listed but passes" (238.7 s): ratio_sys n1 pex
 **tt_27_1v80 +0.51 % (16), ss_m40_1v62 -0.65 % (19; 20: +1.09), ff_85_1v98 -0.38 % (14)**, sch tt -0.51 % (17); the
 ss_m40 known-open line is removed (rerun: 7 passed, 0 failed, 237.3 s, same figures). Margins are thin: ss 0.35 %, tt 0.49 %. `top` was not rerun.
