@@ -501,6 +501,9 @@ ss_m40 known-open line is removed (rerun: 7 passed, 0 failed, 237.3 s, same figu
 Per pair A0/A1 .. A6/A7 on that extracted netlist (one op each, build/pexfix/op; B equal to 0.01 %): ff_85_1v98 code 14
 -0.30 -0.22 -0.22 -0.38 -0.14 -0.12 +0.31 %; ss_m40_1v62 code 19 +0.06 +0.17 +0.09 -0.23 -0.24 -0.57 -0.64 %; tt_27_1v80
 code 16 +0.08 +0.25 +0.27 +0.09 +0.28 +0.21 +0.51 % (only A6/A7 moved, +0.55..+0.57 % against the 121-unit figures above).
+Fault `ladder_segment_short_pex` on this design (`tclsh flow/faults.tcl -out build/pexfix/faults -jobs 2
+tests/faults/ladder_segment_short_pex.fault`, 579 s): CAUGHT (ratio_sys n1 tt -50 % pex FAIL; the shorted-port re-extraction
+path also gets the S = D correction: 0 devices left at as=0), unfaulted row +0.51 % PASS.
 
 **Fault (issue 7 item 2):** `tests/faults/ladder_segment_short_pex.fault` (metal4 short across segment
 A_g3-A_g4, extracted, bench_taps_pex at tt). Magic 8.3's extresist segfaults on two shorted port labels;
