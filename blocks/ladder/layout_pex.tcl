@@ -20,9 +20,8 @@
 # 1. flow/signoff/signoff.tcl CELLDIR ladder_n1_core -steps pex (C-only and R+C on a flat copy),
 #    the extracted subckt renamed ladder_n1_core with the pins of CELLDIR/ladder_n1_core.sch.spice
 #    (the core cut out of the schematic); fails when the pin sets differ.
-#    -view rc: every MOSFET with drain = source and as=0 ps=0 (Magic 8.3 gives a flat-extracted S = D
-#    device one of its two islands) gets as/ps = ad/pd after checks against the drawn geometry
-#    (proc sd_fix below; README "S = D junctions in the flat extraction").
+#    The R+C view's drain = source MOSFETs get their second island there (flow/signoff/sdfix.tcl;
+#    README "S = D junctions in the flat extraction"), and here after a repeated extraction.
 # 2. OUT = build/ladder/ladder_all.spice with, inside .subckt ladder_n1, the core's devices
 #    (ladders, taps, cascodes, masters) replaced by one instance of that extracted subckt.
 #    PARTIAL VIEW: only the core of N=1 is extracted; the trim DAC, decoder and input pfets of
@@ -32,6 +31,7 @@
 #    replaced by the self-contained hybrid netlist.
 # Writes to temporary files, renamed on success.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow signoff sdfix.tcl]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; file rename -force $f.tmp $f}
 proc die {m} {puts stderr "layout_pex: $m"; exit 1}
@@ -90,6 +90,8 @@ if {$view eq "rc" && ![file exists $rc]} {
     catch {exec magic -dnull -noconsole -rcfile [file join $root kit magicrc] $scr < /dev/null > [file join $celldir $cell.rcx2.log] 2>@1}
     file delete $scr
     if {![file exists $rc]} {die "PEX failed (also with the shorted port labels erased; see $celldir/$cell.rcx2.log)"}
+    if {[catch {::sdfix::apply $rc [file join $sd ${cell}_rcflat.ext] [file join $celldir pex]} r]} {die $r}
+    puts "layout_pex: S = D devices of the repeated extraction, as/ps set to the drawn second island: [lindex $r 0]"
 } elseif {![regexp {pex\s+PASS} $so] || ![file exists $rc]} {die "PEX failed"}
 set d [string map {"\n+" " "} [readf $rc]]
 if {![regexp -line "^\\.subckt\\s+(${cell}_rcflat|$cell)\\s+(.*)\$" $d line name lpins]} {die "no .subckt $cell in $rc"}
@@ -124,66 +126,6 @@ proc floating_caps {d} {
     return [list [join $out \n] $nd]
 }
 lassign [floating_caps $d] d ndrop
-# Source = drain devices (README "S = D junctions in the flat extraction"): in the FLAT extraction (the R+C
-# view) Magic 8.3.629 gives a MOSFET whose two diffusion islands are one net a single S/D terminal
-# carrying the gate-edge length of both sides (2 w) but the area/perimeter of ONE island; the other
-# terminal is written "0 0" in the .ext and as=0 ps=0 by ext2spice (Magic issue #237, open). No
-# extract/ext2spice option changes it (the loss is in the .ext). The hierarchical extraction of the
-# same layout (pex/, the C-only view) extracts each nf=1 gencell on its own, where the two islands are
-# separate nodes: both keep their area. Correction, for every fet of the flat view with D == S and
-# as=0 ps=0: as/ps := ad/pd, applied only after checking against the drawn geometry that (1) each
-# such device's .ext line has one terminal "0 0" and the other 2 w long (both islands merged in one
-# terminal), (2) the gencell of that model/w/l has two equal islands in the hierarchical .ext, equal
-# to the one extracted area, and (3) the counts of (1) and of the corrected spice lines agree.
-proc sd_fix {d celldir cell} {
-    set flat [file join $celldir rcx ${cell}_rcflat.ext]
-    if {![file exists $flat]} {return [list $d 0 "no $flat: S = D correction not checked, not applied"]}
-    # (2) islands of every fet gencell in the hierarchical extraction: "model w l" -> {a,p a,p}
-    set isl {}
-    foreach f [glob -nocomplain -directory [file join $celldir pex] sky130_fd_pr__*fet*.ext] {
-        foreach l [split [readf $f] \n] {
-            if {![regexp {^device msubckt (\S+) \S+ \S+ \S+ \S+ l=(\d+) w=(\d+) (.*)$} $l - m ll ww t]} continue
-            lassign $t - - - - - - a1 - - a2
-            if {$a1 ne $a2} {die "S = D check: gencell $f has unequal islands ($a1 / $a2): not the symmetric nf=1 finger"}
-            dict set isl "$m $ww $ll" $a1
-        }
-    }
-    # (1) merged S = D terminals in the flat .ext
-    set next 0
-    foreach l [split [readf $flat] \n] {
-        if {![regexp {^device msubckt (\S*fet\S*) \S+ \S+ \S+ \S+ l=(\d+) w=(\d+) (.*)$} $l - m ll ww t]} continue
-        lassign $t - - - - n1 len1 a1 n2 len2 a2
-        if {$n1 ne $n2} continue
-        if {!($len1 == 0 && $a1 eq "0" && $len2 == 2 * $ww) && !($len2 == 0 && $a2 eq "0" && $len1 == 2 * $ww)} {
-            die "S = D check: $m ($n1) has terminals $len1 $a1 / $len2 $a2, not one island of a 2 w terminal: $l"
-        }
-        set a [expr {$a1 eq "0" ? $a2 : $a1}]
-        if {![dict exists $isl "$m $ww $ll"] || [dict get $isl "$m $ww $ll"] ne $a} {
-            die "S = D check: $m w=$ww l=$ll extracted island $a is not a drawn gencell island ([expr {[dict exists $isl "$m $ww $ll"] ? [dict get $isl "$m $ww $ll"] : "none"}])"
-        }
-        incr next
-    }
-    # (3) the spice lines
-    set o {}; set nsp 0; set byn {}
-    foreach l [split $d \n] {
-        if {[regexp {^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S*fet\S*) (.*)$} $l - x dn gn sn bn m p]} {
-            regsub {\.t\d+$} $dn {} dd; regsub {\.t\d+$} $sn {} ss
-            if {$dd eq $ss && [regexp {(^| )as=0 ps=0( |$)} $p] && [regexp {ad=(\S+) pd=(\S+)} $p - ad pd]} {
-                regsub {(^| )as=0 ps=0( |$)} $p "\\1as=$ad ps=$pd\\2" p
-                set l "$x $dn $gn $sn $bn $m $p"
-                incr nsp; dict incr byn "$dd $m"
-            }
-        }
-        lappend o $l
-    }
-    if {$nsp != $next} {die "S = D check: $next merged terminals in $flat, $nsp spice lines with D = S and as=0"}
-    return [list [join $o \n] $nsp [join [lsort -dictionary [lmap {k v} $byn {string cat "$k: $v"}]] {, }]]
-}
-set nsd 0
-if {$view eq "rc"} {
-    lassign [sd_fix $d $celldir $cell] d nsd sdmsg
-    puts "layout_pex: S = D devices, as/ps set to the drawn second island (= ad/pd): $nsd ($sdmsg)"
-}
 set nmap [regexp -all -line {^X\S+ .* sky130_fd_pr__res_xhigh_po_0p35 } $d]
 if {$rmodel eq "generic"} {
     set nmap [regsub -all -line {^(X\S+ .*) sky130_fd_pr__res_xhigh_po_0p35 } $d {\1 sky130_fd_pr__res_xhigh_po w=0.35 } d]
@@ -263,4 +205,4 @@ append txt "* ---- R+C extraction of $cell (flow/signoff/signoff.tcl -steps pex)
 append txt $d
 writef $out $txt
 set nr [regexp -all -line {^R} $d]; set nc [regexp -all -line {^C} $d]
-puts "layout_pex: $out (ladder_n1 core extracted ($view): $nr R, $nc C, $ndrop C on floating nodes dropped, $nmap res_xhigh_po units on the [expr {$rmodel eq "generic" ? "generic card (mapped)" : "kit _0p35 card (as extracted)"}], [expr {$nodeset ? [llength $nsl] : 0}] nodesets; $nsd S = D fets with as/ps restored; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"
+puts "layout_pex: $out (ladder_n1 core extracted ($view): $nr R, $nc C, $ndrop C on floating nodes dropped, $nmap res_xhigh_po units on the [expr {$rmodel eq "generic" ? "generic card (mapped)" : "kit _0p35 card (as extracted)"}], [expr {$nodeset ? [llength $nsl] : 0}] nodesets; [llength $cdevs] schematic devices replaced) ([expr {([clock milliseconds]-$t0)/1000.0}] s)"

@@ -450,7 +450,8 @@ D = S: the replica XLR 15 fingers + 2 dummies on lkr (74 of 148 um2 drawn), the 
 (16 x 2), 34 nfet dummies and 6 pfet dummies on the rails (no bias, no effect). Fingers with S != D keep both.
 This is Magic's extractor (8.3.629), not an ext2spice option: the area is already lost in the .ext (per-terminal
 area tracking fails for tied S/D: magic issue #237, open), so no `ext2spice` setting (a) restores it.
-**Fix (c), `layout_pex.tcl` proc `sd_fix`, view rc:** for every fet with D = S (R-network suffixes stripped)
+**Fix (c), now `flow/signoff/sdfix.tcl` (`::sdfix::apply`, called by `signoff.tcl` step pex for every block's R+C view,
+and by `layout_pex.tcl` after its repeated extraction on shorted ports; first written here as `sd_fix`):** for every fet with D = S (R-network suffixes stripped)
 and as=0 ps=0, as/ps := ad/pd, after three checks on each run (else the script fails): each such .ext device has
 one terminal `0 0` and the other 2 w long; every fet gencell of that model/w/l has two equal islands in the
 hierarchical .ext, equal to the one extracted; the two counts agree (89 = 89). The schematic (`lad::junc`)
