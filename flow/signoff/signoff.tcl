@@ -3,7 +3,8 @@
 #   drc  : Magic drc(full) on a flattened copy (count from `drc list count total`)
 #   kdrc : GDS write (magic) + KLayout sky130A_mr.drc feol beol offgrid (count <item>s)
 #   lvs  : extraction + netgen against CELL.ref.spice, strict pass rule (see notes)
-#   pex  : C-only and R+C extracted netlists (CELL_pex.spice, CELL_rcx.spice)
+#   pex  : C-only and R+C extracted netlists (CELL_pex.spice, CELL_rcx.spice); in the R+C one, drain = source
+#          fets get their second junction island back (flow/signoff/sdfix.tcl)
 # Prints one line per step "STEP PASS|FAIL details", logs in CELLDIR, exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root flow signoff sdfix.tcl]
