@@ -17,7 +17,9 @@ FIGS_NEED ?= all
 PROC27   = tt_27_1v80,ss_27_1v80,ff_27_1v80,sf_27_1v80,fs_27_1v80,tt-ll_27_1v80,tt-hh_27_1v80
 # start-up runs over the full set (135 corners; the 10 ms ramp starts from the 0.2 V DC state:
 # blocks/iref/bench_startup.spice): the 18-corner subset used before missed ss 85 C, where it stuck.
-LATCHSET = tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
+# The latch set: every process corner at -40 and 85 C, 1.62 V (the latch_pattern row), plus tt_27_1v80: the
+# checker holds a corner row only with the typical corner beside the extremes (without it: coverage FAIL).
+LATCHSET = tt_27_1v80,tt_m40_1v62,ss_m40_1v62,ff_m40_1v62,sf_m40_1v62,fs_m40_1v62,tt_85_1v62,ss_85_1v62,ff_85_1v62,sf_85_1v62,fs_85_1v62
 SIM      = build/sim
 
 # START is read once, when make parses this file: `make` prints its run time at the end.
@@ -100,6 +102,8 @@ ladder: check-tools
 # corners at 27 C 1.80 V, and the extracted view on the short sets.
 top: check-tools
 	-tclsh tests/run.tcl top
+	# the area row (bounding box of the top suite's layout) for the checker and the datasheet
+	mkdir -p $(SIM)/top && cp build/bias_top/layout/bias_top_area.data $(SIM)/top/bias_top_area.meas
 	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_idd.spice -set full -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_ratio.spice -set full -out $(SIM)
 	tclsh flow/corners.tcl -bench blocks/bias_top/bench_top_ratio_all.spice -set $(PROC27) -out $(SIM)

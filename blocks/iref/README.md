@@ -133,26 +133,27 @@ bench_temp and bench_line sweep temperature / supply themselves, so over the ful
 sweep per temperature/supply name; run them on the 7 process corners at _27_1v80.
 
 ## Measured (ngspice 45, libs.tech/ngspice; schematic and extracted view side by side)
-Netlist: blocks/iref/iref.spice as of the commit that adds this table (R2 54 units, P5 x8, devices as
-drawn); extracted view = build/iref/iref_rcx.spice of the layout above (R+C; start-up: iref_rcx_tran.spice).
-All runs of the full sets of `make iref` (op: 135 corners; temp, line: the 7 process corners at 27 C 1.80 V;
-start-up: STARTSET = the 7 process corners at 27 C 1.80 V + the same 7 at -40 C 1.62 V).
+Netlist: blocks/iref/iref.spice with the start-up sense NS 4 x 2/1 (the ss 85 C fix above); extracted view =
+build/iref/iref_rcx.spice of the layout above (R+C, drain = source devices with both islands: flow/signoff/sdfix.tcl;
+start-up: iref_rcx_tran.spice). Every figure is from `make iref` of 2026-12-16 (fifth session; full sets: op and
+start-up 135 corners, temp and line the 7 process corners at 27 C 1.80 V, 200-die MC seed 1) on both views.
 
 | figure (limit) | sch | pex |
 |---|---|---|
 | iref_typ, tt 27 C 1.80 V (9..11 nA) | 10.328 nA | 10.329 nA |
 | I_PTAT, supply current, tt 27 C 1.80 V | 7.958 nA, 85.7 nA | 7.958 nA, 85.7 nA |
 | iref_process, 15 corners at 27 C 1.80 V (+-20 %) | -9.26 (fs-hh) .. +10.94 (sf-ll) %; FET alone -1.48 (fs) .. +1.46 (sf) % | -9.26 .. +10.93 % |
-| I_REF over all 135 corners | 7.38 (fs-hh -40 C 1.62 V) .. 13.84 (sf-ll 85 C 1.98 V) nA | 7.38 .. 13.90 nA |
-| supply current, worst of 135 | 144.8 nA (fs-ll 85 C 1.98 V) | 145.3 nA |
-| iref_drift, 7 process corners (+-2 %) | +1.12 (sf) .. **+1.53 (fs, at -40 C)**, margin 0.47 % | +1.31 (tt-ll) .. **+1.62 (sf, at 85 C)**, margin 0.38 % |
-| iref_line, end-point 1.62..1.98 V, 7 corners (+-1 %/V) | 0.63 .. 0.73 (fs) %/V | 0.63 .. 0.73 (fs) %/V |
-| iref_mc, tt_mm 27 C 1.80 V, seed 1 (4 %) | 2.32 % (200 dies) | 2.72 % (200 dies; 2.43 % on the first 40 by hand earlier) |
-| startup, 1 us and 10 ms ramps, 27 C + -40 C 1.62 V corners of STARTSET (1 ms) | 0.039 (tt-ll 27 C) .. 0.050 ms (tt-hh -40 C 1.62 V); 10 ms ramp: 0 (already settled at ramp end) | 0.042 (tt-ll 27 C) .. 0.056 ms (fs -40 C 1.62 V); 10 ms ramp: 0 |
-| startup, hot corners ff/fs/sf/tt-ll 85 C 1.98 V (now in STARTSET) | 0.035 (tt-ll) .. 0.040 ms (fs) (1 us ramp); 10 ms ramp: 0 | 0.024 (tt-ll) .. 0.026 ms (ff); 10 ms ramp: 0 |
+| I_REF over all 135 corners | 7.38 (fs-hh -40 C 1.62 V) .. 13.84 (sf-ll 85 C 1.98 V) nA | 7.38 .. 13.91 nA |
+| supply current, worst of 135 | 144.4 nA (fs-ll 85 C 1.98 V) | 145.0 nA |
+| iref_drift, 7 process corners (+-2 %) | +1.12 (sf) .. **+1.53 (fs)**, margin 0.47 % | +1.34 (ss) .. **+1.68 (sf)**, margin 0.32 % |
+| iref_line, end-point 1.62..1.98 V, 7 corners (+-1 %/V) | 0.63 .. **0.73 (fs)** %/V | 0.63 .. **0.73 (fs)** %/V |
+| iref_mc, tt_mm 27 C 1.80 V, seed 1, 200 dies (4 %) | **2.32 %** (mean 10.31 nA, sigma 0.240 nA) | **2.52 %** (mean 10.33 nA, sigma 0.261 nA) |
+| startup, 1 us and 10 ms ramps, all 135 corners (1 ms) | all start; worst **0.043 ms** (fs-hh -40 C 1.62 V) | all start; worst **0.047 ms** (fs-hh -40 C 1.62 V) |
 
 Drift on both views, per corner (worst end, %): sch tt 1.26, ss 1.34, ff 1.13, sf 1.12, fs 1.53, tt-ll 1.27,
-tt-hh 1.26; pex tt 1.34, ss 1.34, ff 1.49, sf 1.62, fs 1.52, tt-ll 1.31, tt-hh 1.37. The schematic curve ends
+tt-hh 1.26; pex tt 1.40, ss 1.34, ff 1.57, sf 1.68, fs 1.52, tt-ll 1.36, tt-hh 1.44 (before the S = D correction of the
+extraction: tt 1.34, ss 1.34, ff 1.49, sf 1.62, fs 1.52, tt-ll 1.31, tt-hh 1.37; the 48 dummies with drain = source, e.g. on
+nodes s, nb, e, x2, vcn, had one of their two junction islands in the extracted view). The schematic curve ends
 high at -40 C, the extracted one at 85 C: the layout's drain/source junction leakage (ad/as/pd/ps, absent from
 the hand netlist) adds ~+0.5 % at 85 C (measured by stripping them from the extracted netlist: pex drift
 fell back to the schematic's). The old 2.01 % at sf on pex was +0.2 % from the N1/N2 finger-width mismatch
@@ -172,15 +173,17 @@ ramp from 0 V the 14 cold / 27 C corners had given the same values.
 `make iref` also runs the 200-die fixed-seed Monte Carlo on the extracted view (2.72 %, margin 1.28 % to the 4 % limit).
 
 ## Full run and datasheet (issue 4)
-`NPROC=2 make iref` on this machine (2 parallel ngspice jobs): 2927 s for layout sign-off plus every set above on
-both views; the 200-die pex Monte Carlo, added to the target afterwards, ran separately with the same command
-in 1170 s (about 68 min together). The figures of the table above are from that run (all 12 row/view PASS,
-nothing changed in the design). `make datasheet FIGS_NEED=iref` then writes the reference's section of
-docs/datasheet.md: its rows on both views with worst condition and margin, the bench_op summary (I_REF
-range, the reference's own supply current), area (0.0329 mm2 from build/iref/iref_area.data), layout picture
-(copied from build/iref/iref_layout.png to docs/iref_layout.png), the temperature / drift and start-up plots
-(docs/plots/iref_temp.png, iref_drift.png, startup.png; schematic view, flow/figs/) and the commands for each.
-Margins, worst first (ordered by margin as a fraction of the limit): iref_drift 0.38 % of 2 (pex sf, 19 %) /
-0.47 % (sch fs, 24 %), iref_line 0.27 %/V of 1 (fs, both views, 27 %), iref_mc 1.28 % of 4 (pex, 32 %) / 1.68 %
-(sch, 42 %), iref_process 9.06 % of 20 (sf-ll, 45 %), iref_typ 0.67 nA to 11 nA (67 % of the 1 nA half-band),
-startup 0.94 ms of 1 ms (94 %).
+`make iref` (2026-12-16, fifth session, on the NS 4 x 2/1 design): layout sign-off (iref_layout 10/10), then every
+set above on both views. It was run as `NPROC=3 make iref` up to the extracted op/temp/line; the last two steps were run
+by hand with the Makefile's own commands to use more cores on the shared machine: the 200-die extracted MC
+(`tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -view pex -out build/sim`, 3 jobs) and the
+extracted start-up over the full set, split in three interleaved 45-corner lists (`flow/corners.tcl -bench
+blocks/iref/bench_startup.spice -set <45 corners> -view pex -out build/sim/startup_pex<i> -jobs 3`; the checker reads
+build/sim recursively). Wall time on the shared machine (load 10-19): schematic start-up 135 corners ~54 min at 3
+jobs, the rest of the schematic ~10 min, extracted op 15 min, extracted MC 16 min, extracted start-up 25 min (3 x 3 jobs).
+Then `make datasheet` writes the reference's section of docs/datasheet.md (rows on both views with worst condition
+and margin, bench_op summary, area 0.0329 mm2, layout picture, temperature / drift and start-up plots).
+Margins, worst first (as a fraction of the limit): iref_drift 0.32 % of 2 (pex sf, 16 %) / 0.47 % (sch fs, 24 %),
+iref_line 0.27 %/V of 1 (fs, both views, 27 %), iref_mc 1.48 % of 4 (pex, 37 %) / 1.68 % (sch, 42 %), iref_process
+9.06 % of 20 (sf-ll, 45 %), iref_typ 0.67 nA to 11 nA (67 % of the 1 nA half-band), startup 0.957 ms of 1 ms (sch;
+pex 0.953 ms).
