@@ -94,6 +94,13 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
 # Magic .ext / spice of tests/cases/sdfix: restored where the geometry checks hold, refused (file untouched)
 # where the gencell's islands differ or the spice does not match the .ext.
 source flow/signoff/sdfix.tcl
+# the fixtures are stored as *.ext.in (no .ext file is committed); copied here under their Magic names
+set sdin $out/sdfix/in
+foreach f [glob -directory tests/cases/sdfix *.ext.in */*.ext.in] {
+    set to [file join $sdin [string map {tests/cases/sdfix/ ""} [file rootname $f]]]
+    file mkdir [file dirname $to]
+    file copy -force $f $to
+}
 proc sdcase {dir {spice {}}} {
     file mkdir $dir
     file copy -force tests/cases/sdfix/rc.spice $dir/rc.spice
@@ -103,7 +110,7 @@ proc sdcase {dir {spice {}}} {
 proc slurp {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 ::t::case sdfix_restores_second_island {
     set f [sdcase $out/sdfix/ok]
-    if {[catch {::sdfix::apply $f tests/cases/sdfix/flat.ext tests/cases/sdfix/hier} sr]} {return [list 0 "error: $sr"]}
+    if {[catch {::sdfix::apply $f $sdin/flat.ext $sdin/hier} sr]} {return [list 0 "error: $sr"]}
     set d [slurp $f]
     set x2 [regexp -line {^X2 .* ad=1.16 pd=9.16 as=1.16 ps=9.16 } $d]
     set x0 [regexp -line {^X0 x2.t1 a.t2 s.t3 VSS.t1 .* as=1.16 ps=9.16 } $d]
@@ -112,20 +119,20 @@ proc slurp {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 ::t::case sdfix_refuses_unequal_gencell_islands {
     set f [sdcase $out/sdfix/uneq]
     set before [slurp $f]
-    set rc [catch {::sdfix::apply $f tests/cases/sdfix/flat.ext tests/cases/sdfix/hier_unequal} sr]
+    set rc [catch {::sdfix::apply $f $sdin/flat.ext $sdin/hier_unequal} sr]
     list [expr {$rc == 1 && [string match "*unequal islands*" $sr] && [slurp $f] eq $before}] "error: $sr; file untouched: [expr {[slurp $f] eq $before}]"
 }
 ::t::case sdfix_refuses_count_mismatch {
     # the spice already has both islands: the .ext's one merged terminal has no as=0 line to correct
     set f [sdcase $out/sdfix/count [string map {"as=0 ps=0" "as=1.16 ps=9.16"} [slurp tests/cases/sdfix/rc.spice]]]
     set before [slurp $f]
-    set rc [catch {::sdfix::apply $f tests/cases/sdfix/flat.ext tests/cases/sdfix/hier} sr]
+    set rc [catch {::sdfix::apply $f $sdin/flat.ext $sdin/hier} sr]
     list [expr {$rc == 1 && [string match "*1 merged terminals*0 spice lines*" $sr] && [slurp $f] eq $before}] "error: $sr"
 }
 ::t::case sdfix_refuses_undrawn_island {
     # no gencell of that model/w/l in the hierarchical extraction: nothing to check the island against
     set f [sdcase $out/sdfix/nohier]
     file mkdir $out/sdfix/emptyhier
-    set rc [catch {::sdfix::apply $f tests/cases/sdfix/flat.ext $out/sdfix/emptyhier} sr]
+    set rc [catch {::sdfix::apply $f $sdin/flat.ext $out/sdfix/emptyhier} sr]
     list [expr {$rc == 1 && [string match "*not a drawn gencell island (none)*" $sr]}] "error: $sr"
 }
