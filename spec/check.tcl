@@ -1,11 +1,14 @@
 # Spec checker: holds every measured figure against the project's limit and prints the brief's
 # figure beside it.
 #   tclsh spec/check.tcl ?-spec spec/spec.tsv? ?-brief ../shared/spec/brief.tsv? ?-doc docs/hand-analysis.md?
-#                        ?-meas FILE|DIR ...? ?-out build/spec? ?-require all|measured|ID,ID..?
+#                        ?-meas FILE|DIR ...? ?-out build/spec? ?-require all|measured|ID,ID..? ?-coverage 1|0?
 # Measurement files (*.meas, searched recursively under a DIR): id<TAB>condition<TAB>value<TAB>view.
 # -require all       every spec row must be measured (the default; what sign-off uses)
 # -require measured  rows without any measurement are listed as "not measured yet", not failed
 # -require a,b       only those rows must be measured
+# -coverage 0       the corner-coverage rule (typical + two extreme corners per corner row and view) is
+#                    not judged, and the report says so on every row it would apply to: only for a run that
+#                    names its corners on purpose (a planted fault checked at one corner); sign-off uses 1.
 # Exit status: 0 all good; 1 a figure out of limit or a required row unmeasured or a corner row
 # without typical + two extreme corners; 2 a malformed or inconsistent input (the message names the
 # file, the line and what was expected).
@@ -20,16 +23,17 @@ proc bad {msg} {
 }
 proc num_or_dash {s} {expr {$s eq "-" || [string is double -strict $s]}}
 
-set usage "tclsh spec/check.tcl ?-spec FILE? ?-brief FILE? ?-doc FILE? ?-meas FILE|DIR ...? ?-out DIR? ?-require all|measured|ID,..?"
+set usage "tclsh spec/check.tcl ?-spec FILE? ?-brief FILE? ?-doc FILE? ?-meas FILE|DIR ...? ?-out DIR? ?-require all|measured|ID,..? ?-coverage 1|0?"
 set opt [dict create spec [file join $root spec spec.tsv] \
     brief [file normalize [file join $root .. shared spec brief.tsv]] \
-    doc [file join $root docs hand-analysis.md] meas {} out [file join $root build spec] require all]
+    doc [file join $root docs hand-analysis.md] meas {} out [file join $root build spec] require all coverage 1]
 if {[llength $argv] % 2} {bad "usage: $usage"}
 foreach {k v} $argv {
     set k [string trimleft $k -]
     if {![dict exists $opt $k]} {bad "unknown option -$k; usage: $usage"}
     if {$k eq "meas"} {dict lappend opt meas $v} else {dict set opt $k $v}
 }
+if {[dict get $opt coverage] ni {0 1}} {bad "parameter -coverage=[dict get $opt coverage] out of range: legal 1 (judge corner coverage) or 0 (a run at named corners only)"}
 
 # ---- read a tab-separated table: skip '#' lines, first other line is the header
 proc read_table {file want} {
@@ -177,6 +181,7 @@ proc limit_text {min max} {
 set out {}
 set fails {}
 set unmeasured {}
+set notjudged {}
 set req [dict get $opt require]
 set required [switch -- $req {all {set order} measured {list} default {split $req ,}}]
 foreach id $required {
@@ -228,7 +233,9 @@ foreach id $order {
         lappend out [list $id $cond $btext $ltext [fmt $val] [fmt $margin] $unit $view [expr {$ok ? "PASS" : "FAIL"}] ""]
     }
     # corner coverage per view: typical plus at least two other corners
-    if {[dict get $r cover] eq "corners"} {
+    if {[dict get $r cover] eq "corners" && ![dict get $opt coverage]} {
+        lappend notjudged $id
+    } elseif {[dict get $r cover] eq "corners"} {
         foreach view {sch pex} {
             set conds [lsort -unique [lmap k [dict keys $worst] {if {[lindex $k 1] ne $view} continue; lindex $k 0}]]
             if {![llength $conds]} continue
@@ -261,6 +268,7 @@ puts $fh "|---|---|---|---|---|---|---|---|---|"
 foreach l $out {puts $fh "| [join [lrange $l 0 8] { | }] |"}
 if {[llength $unmeasured]} {puts $fh "\nNot measured yet: [join $unmeasured {, }]"}
 close $fh
+if {[llength $notjudged]} {puts "corner coverage not judged (-coverage 0, corners named by the run): [join $notjudged {, }]"}
 if {[llength $unmeasured]} {puts "not measured yet ([llength $unmeasured] rows): [join $unmeasured {, }]"}
 if {[llength $fails]} {
     foreach f $fails {puts "FAIL $f"}
