@@ -91,5 +91,6 @@ foreach s $stats {
     if {[llength $vals($name)] != $n} {::sim::die "mc.tcl: DATA '$name' has [llength $vals($name)] values for $n dies"}
     lappend meas [list $id mc [stat $what $vals($name)] $view]
 }
-::sim::write_meas [file join $out $bname.$view.mc.meas] $meas
+# the first line names the dies and seed (flow/unmet.tcl: a Monte Carlo row counts as measured over >= 200 dies)
+::sim::write_meas [file join $out $bname.$view.mc.meas] [linsert $meas 0 [list "# mc dies=$n seed=$seed corner=$corner"]]
 foreach l $meas {puts "mc.tcl: [lindex $l 0] = [format %.4g [lindex $l 2]] ([llength $vals([lindex [lsearch -inline -index 0 $stats [lindex $l 0]] 2])] dies, seed $seed)"}

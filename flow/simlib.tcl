@@ -133,6 +133,8 @@ proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0} {params {}}} {
     file mkdir $rundir
     write_models [file join $rundir models.spice] [dict get $c fet] [dict get $c res] $mm [dict get $bench lib]
     file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $rundir .spiceinit]
+    # one thread per ngspice run (house rule; ngspice 45 starts two OpenMP threads otherwise)
+    set fh [open [file join $rundir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
     set dutinc ""
     if {$dut ne ""} {
         set dutp [file normalize [file join $root $dut]]

@@ -93,5 +93,5 @@ proc wr {f lines} {
 }
 wr [file join ${-out} ladder_mc_summary.tsv] $summ
 wr [file join ${-out} ladder_mc_dies.tsv] $dies
-wr [file join ${-out} ladder_mc.sch.mc.meas] $meas
+wr [file join ${-out} ladder_mc.sch.mc.meas] [linsert $meas 0 [list "# mc dies=${-n} seed=${-seed} corner=tt_27_1v80"]]
 puts "mc_trim: wrote [file join ${-out} ladder_mc.sch.mc.meas] (${-n} dies, seed ${-seed})"

@@ -40,7 +40,10 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
 }
 ::t::case mc_spread_is_mismatch {
     # the dies must actually differ (mismatch is on): sigma/mean of the demo current above 0.5 %
-    set fh [open $out/ok/bench_nsub.sch.mc.meas]; set v [lindex [split [string trim [read $fh]] \t] 2]; close $fh
+    # (the file's first line is "# mc dies=N seed=S ...": flow/unmet.tcl counts the dies)
+    set fh [open $out/ok/bench_nsub.sch.mc.meas]; set ls [split [string trim [read $fh]] \n]; close $fh
+    set v [lindex [split [lindex [lsearch -all -inline -not -glob $ls #*] 0] \t] 2]
+    if {![regexp {^# mc dies=8 seed=\d+} [lindex $ls 0]]} {return [list 0 "first line '[lindex $ls 0]' does not name the dies and seed"]}
     list [expr {$v > 0.5}] "sigma/mean = $v %"
 }
 ::t::case unknown_corner_refused {
