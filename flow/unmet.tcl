@@ -6,8 +6,9 @@
 #                                            exit 1 when a rule is broken
 #   tclsh flow/unmet.tcl release ?OPTIONS?   print it; exit 1 while it holds a line (make release)
 #   tclsh flow/unmet.tcl set NAME            the corner set NAME of spec/coverage.tsv, comma-separated
-#   tclsh flow/unmet.tcl record -from DIR -targets "T .." ?-clean 0|1? ?-record FILE?
-#                                            fold the main job's measurements under DIR into the record
+#   tclsh flow/unmet.tcl record -from DIR -targets "T .." ?-since FILE? ?-clean 0|1? ?-record FILE?
+#                                            fold the main job's measurements under DIR (only files newer
+#                                            than FILE, the target's start stamp, when given) into the record
 #                                            spec/measured.tsv (committed; see README "The unmet list")
 # OPTIONS: -list FILE (spec/unmet.tsv) -spec FILE (spec/spec.tsv) -brief FILE (../shared/spec/brief.tsv)
 #   -next FILE (../shared/spec/brief-next.tsv) -cover FILE (spec/coverage.tsv) -doc FILE (docs/hand-analysis.md)
@@ -36,13 +37,13 @@ proc die {msg} {puts stderr "unmet.tcl: $msg"; exit 2}
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {file mkdir [file dirname $f]; set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; file rename -force $f.tmp $f}
 
-set usage "tclsh flow/unmet.tcl print|judge|release ?-list F? ?-spec F? ?-brief F? ?-next F? ?-cover F? ?-doc F? ?-record F? ?-meas D ..? ?-results F? ?-cells D ..? ?-work D? ?-out F? | set NAME | record -from DIR -targets LIST ?-clean 0|1? ?-record F?"
+set usage "tclsh flow/unmet.tcl print|judge|release ?-list F? ?-spec F? ?-brief F? ?-next F? ?-cover F? ?-doc F? ?-record F? ?-meas D ..? ?-results F? ?-cells D ..? ?-work D? ?-out F? | set NAME | record -from DIR -targets LIST ?-since FILE? ?-clean 0|1? ?-record F?"
 if {![llength $argv]} {die "usage: $usage"}
 set mode [lindex $argv 0]
 set opt [dict create list $root/spec/unmet.tsv spec $root/spec/spec.tsv \
     brief [file normalize $root/../shared/spec/brief.tsv] next [file normalize $root/../shared/spec/brief-next.tsv] \
     cover $root/spec/coverage.tsv doc $root/docs/hand-analysis.md record $root/spec/measured.tsv \
-    meas {} results "" cells {} work $root/build/unmet out "" from "" targets "" clean 0]
+    meas {} results "" cells {} work $root/build/unmet out "" from "" targets "" clean 0 since ""]
 
 # ---- tab-separated table: '#' lines skipped, the first other line is the header (or, with lead, lines
 # whose first field is LEAD are returned apart: {lead-rows rows})
@@ -117,7 +118,8 @@ proc meas_files {paths} {
     }
     return [lsearch -all -inline -not -exact $files ""]
 }
-proc read_meas {f} {
+proc read_meas {f {src ""}} {
+    if {$src eq ""} {set src [file tail $f]}
     set out {}; set dies 0; set seed -; set n 0
     foreach line [split [readf $f] \n] {
         incr n
@@ -127,7 +129,7 @@ proc read_meas {f} {
         if {[llength $fl] != 4} {die "$f:$n: expected 4 tab-separated fields (id condition value view), got [llength $fl]"}
         lassign $fl id cond val view
         set mc [string match *.mc.meas $f]
-        lappend out [list $id $cond $val $view [file tail $f] [expr {$mc ? $dies : "-"}] [expr {$mc ? $seed : "-"}]]
+        lappend out [list $id $cond $val $view $src [expr {$mc ? $dies : "-"}] [expr {$mc ? $seed : "-"}]]
     }
     return $out
 }
@@ -155,14 +157,19 @@ if {$mode eq "record"} {
     }
     set new {}; set srcs {}
     set commit [git_commit]
+    set since [dict get $opt since]
+    if {$since ne "" && ![file exists $since]} {die "parameter -since=$since: no such stamp file (the target's start)"}
     foreach f [meas_files [list $from]] {
-        foreach m [read_meas $f] {
+        if {$since ne "" && [file mtime $f] < [file mtime $since]} continue
+        # the source: the file's path under DIR (build/sim/ladder/bench_line.sch.meas is not the reference's)
+        set rel [string range [file normalize $f] [string length [file normalize $from]/] end]
+        foreach m [read_meas $f $rel] {
             lassign $m id cond val view src dies seed
             lappend new [list $id $cond $val $view $src $dies $seed $commit]
             dict set srcs $src 1
         }
     }
-    if {![llength $new]} {die "no measurement under $from: nothing to record"}
+    if {![llength $new]} {die "no measurement under $from[expr {$since ne "" ? " newer than $since" : ""}]: nothing to record"}
     # a bench file measured now replaces every line it gave before
     set keep {}
     foreach r $old {
@@ -174,7 +181,8 @@ if {$mode eq "record"} {
     if {"all" in $targets} {set tg all}
     set txt "# The main job's measurements (make), folded in by `tclsh flow/unmet.tcl record` (Makefile target record).\n"
     append txt "# flow/unmet.tcl reads it beside a test run's own figures to derive the unmet list. Do not edit by hand.\n"
-    append txt "# targets: $tg\n# clean: [dict get $opt clean]\n# last: [clock format [clock seconds] -format %Y-%m-%d -gmt 1] commit $commit, [llength $new] figures from $from\n"
+    set fromtxt [expr {[string first $root/ [file normalize $from]] == 0 ? [string range [file normalize $from] [string length $root/] end] : [file tail $from]}]
+    append txt "# targets: $tg\n# clean: [dict get $opt clean]\n# last: [clock format [clock seconds] -format %Y-%m-%d -gmt 1] commit $commit, [llength $new] figures from $fromtxt\n"
     append txt "id\tcondition\tvalue\tview\tsource\tdies\tseed\tcommit\n"
     foreach r $all {append txt [join $r \t] \n}
     writef $rf $txt

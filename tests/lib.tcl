@@ -7,35 +7,23 @@ namespace eval ::t {
     file mkdir [file dirname $results]
 }
 
-# Known open cases: tests/cases/known_open.tsv lists suite/case names whose failure is a measured,
-# documented design gap of an open issue (columns: suite/case, issue, reason). Such a case that fails
-# is recorded OPEN (reported, not counted as failed); one that passes is recorded FAIL, so the list
-# cannot go stale. Everything else is unchanged.
-proc ::t::known_open {} {
-    variable root; variable suite; variable known
-    if {[info exists known]} {return $known}
-    set known {}
-    set f [file join $root tests cases known_open.tsv]
-    if {![file exists $f]} {return $known}
-    set fh [open $f]
-    foreach l [split [read $fh] \n] {
-        if {$l eq "" || [string match #* $l]} continue
-        lassign [split $l \t] sc issue reason
-        if {[string match $suite/* $sc]} {dict set known [string range $sc [string length $suite/] end] "issue $issue: $reason"}
+# A figure out of limit is not a test verdict here: a suite records the design's measurement files with
+# ::t::measured, and the unmet suite (tests/suites/unmet.tcl, flow/unmet.tcl) holds them against the spec and
+# the unmet list (spec/unmet.tsv). There is no other way for a failing case to pass.
+proc ::t::measured {args} {
+    variable root; variable suite
+    set dir [file join $root build test design $suite]
+    file mkdir $dir
+    foreach f $args {
+        if {![file isfile $f]} {error "::t::measured: no measurement file $f"}
+        set base [file tail $f]
+        # two files of one name (e.g. the sch and pex runs of a bench in two folders) keep both
+        set n [file join $dir [string map {/ _} [file tail [file dirname $f]]]__$base]
+        file copy -force $f $n
     }
-    close $fh
-    return $known
 }
 proc ::t::record {name status msg} {
     variable results; variable suite
-    set ko [::t::known_open]
-    if {[dict exists $ko $name]} {
-        if {$status eq "FAIL"} {
-            set status OPEN; set msg "KNOWN OPEN ([dict get $ko $name]): $msg"
-        } else {
-            set status FAIL; set msg "listed in tests/cases/known_open.tsv but passes now: remove the line. $msg"
-        }
-    }
     set msg [string map {"\n" " | " "\t" " "} $msg]
     if {[string length $msg] > 400} {set msg "[string range $msg 0 396]..."}
     set fh [open $results a]

@@ -5,6 +5,8 @@ cd $root
 set results [file join build test results.tsv]
 file mkdir [file dirname $results]
 file delete -force $results
+# the design figures the suites record (tests/lib.tcl ::t::measured) are this run's only
+file delete -force [file join build test design]
 # the layout build cache (flow/buildcache.tcl) lives for one run
 file delete -force [file join build cache]
 set ctimes [file join build test times.tsv]

@@ -340,7 +340,8 @@ set _rc [catch {
     lassign [bk::cell_bbox] x1 y1 x2 y2
     set area [expr {($x2-$x1)*($y2-$y1)}]
     set fh [open [file join $_out bias_top_area.data] w]
-    puts $fh [format "area\tlayout\t%.6f\tsch" [expr {$area*1e-6}]]
+    # view pex: the area is a figure of the layout, which is what the extracted (pex) view stands for
+    puts $fh [format "area\tlayout\t%.6f\tpex" [expr {$area*1e-6}]]
     puts $fh [format "# bbox %.3f x %.3f um = %.1f um2 (guard ring and pins included)" [expr {$x2-$x1}] [expr {$y2-$y1}] $area]
     close $fh
 } _err]

@@ -10,18 +10,24 @@ set out build/test/iref_pex
 file delete -force $out
 file mkdir $out
 set rcx build/iref/iref_rcx.spice
+proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 set srcs [list blocks/iref/iref.spice blocks/iref/layout_iref.tcl blocks/iref/layout_plan.tcl \
     blocks/iref/layout_pex.tcl kit/place.tcl {*}[glob kit/*.tcl]]
 set ok [::t::case netlist {
-    if {[::t::stale $rcx $srcs]} {
+    # the iref_layout suite's extraction only when it is up to date and that suite's LVS passed in this run
+    set lvsok [expr {[file exists build/test/results.tsv] ? [regexp -line {^iref_layout\tlvs\tPASS\t} [readf build/test/results.tsv]] : 0}]
+    if {[::t::stale $rcx $srcs] || !$lvsok} {
         set d $out/layout
         lassign [::t::run tclsh blocks/iref/layout_iref.tcl $d] rc text
         if {$rc} {return [list 0 "layout: $text"]}
         lassign [::t::run tclsh blocks/iref/layout_pex.tcl $d blocks/iref/iref.spice] rc text
         if {$rc} {return [list 0 "pex: $text"]}
         set rcx $d/iref_rcx.spice
-        set how "extracted here"
-    } else {set how "from the iref_layout suite"}
+        # the extracted view stands for the block only when its layout is the schematic
+        lassign [::t::run tclsh flow/signoff/signoff.tcl $d iref -steps lvs] rc text
+        if {$rc} {return [list 0 "LVS fails, the extraction is not the block: [lindex [split [string trim $text] \n] end]"]}
+        set how "extracted here, LVS clean"
+    } else {set how "from the iref_layout suite, its LVS PASS in this run"}
     set fh [open $rcx]; set d [read $fh]; close $fh
     list [expr {[regexp -line {^\.subckt iref VDD VSS IREF IPTAT\s*$} $d] && [regexp -all -line {^R} $d] > 0}] "$rcx ($how)"
 }]
@@ -45,9 +51,11 @@ foreach b {op temp line startup} {
     }
 }
 ::t::case check [format {
-    lassign [::t::run tclsh spec/check.tcl -meas %1$s -out %1$s/spec -require iref_typ,iref_process,iref_drift,iref_line,startup] rc text
+    lassign [::t::run tclsh spec/check.tcl -meas %1$s -out %1$s/spec -require iref_typ,iref_process,iref_drift,iref_line,startup -unmet spec/unmet.tsv] rc text
     set fails [lsearch -all -inline [split $text \n] *FAIL*]
     set rows [lsearch -all -inline [split $text \n] *pex*]
     foreach r $rows {puts "  [string trim $r]"}
     list [expr {$rc == 0 && [llength $rows] > 0}] "exit $rc; [llength $rows] pex rows; [llength $fails] FAIL lines: [join [lrange $fails 0 3] { | }]"
 } $out]
+# the design's figures of this run, for the unmet list (tests/suites/unmet.tcl)
+::t::measured {*}[glob -nocomplain $out/*.meas]

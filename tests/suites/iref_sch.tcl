@@ -24,7 +24,9 @@ foreach b {op temp line startup} {
     list [expr {$rc == 0 && [file exists %1$s/bench_mc.sch.mc.meas]}] [lindex [split [string trim $text] \n] end]
 } $out]
 ::t::case check [format {
-    lassign [::t::run tclsh spec/check.tcl -meas %1$s -out %1$s/spec -require iref_typ,iref_process,iref_mc,iref_drift,iref_line,startup] rc text
+    lassign [::t::run tclsh spec/check.tcl -meas %1$s -out %1$s/spec -require iref_typ,iref_process,iref_mc,iref_drift,iref_line,startup -unmet spec/unmet.tsv] rc text
     set fails [lsearch -all -inline [split $text \n] *FAIL*]
     list [expr {$rc == 0}] "exit $rc; [llength $fails] FAIL lines: [join [lrange $fails 0 3] { | }]"
 } $out]
+# the design's figures of this run, for the unmet list (tests/suites/unmet.tcl)
+::t::measured {*}[glob -nocomplain $out/*.meas]

@@ -34,6 +34,9 @@ set ok [::t::case netlist {
     set d $out/core
     file mkdir $d
     foreach f [glob -directory $lay *.mag *.rec.tcl *.ref.spice *.sch.spice] {file copy -force $f $d}
+    # the extracted view stands for the core only when its layout is the schematic (strict LVS on the copy)
+    lassign [::t::run tclsh flow/signoff/signoff.tcl $d $cell -steps lvs] rc text
+    if {$rc} {return [list 0 "LVS fails, the extraction is not the core: [lindex [split [string trim $text] \n] end]"]}
     lassign [::t::run tclsh blocks/ladder/layout_pex.tcl $d $hyb] rc text
     if {$rc} {return [list 0 "pex: [lindex [split [string trim $text] \n] end]"]}
     set h [readf $hyb]
@@ -59,7 +62,7 @@ set t0 [clock seconds]
     list [expr {$rc == 0 && [file exists %1$s/sim/bench_taps_pex.sch.meas]}] [lindex [split [string trim $text] \n] end]
 } $out]
 # the checker on the pex rows: one case per corner, and the row's corner coverage (typical + 2 extremes)
-lassign [::t::run tclsh spec/check.tcl -meas $out/sim -out $out/spec -require ratio_sys] crc ctext
+lassign [::t::run tclsh spec/check.tcl -meas $out/sim -out $out/spec -require ratio_sys -unmet spec/unmet.tsv] crc ctext
 set clines [split $ctext \n]
 proc code_of {v c} {
     global out
@@ -75,7 +78,8 @@ foreach c $corners {
             set srow [lsearch -inline -regexp $clines {^ratio_sys\s+n1:tt_27_1v80\s.*\ssch\s+(PASS|FAIL)}]
             append msg " | sch: [regsub -all {\s+} $srow { }] ([code_of sch tt_27_1v80])"
         }
-        list [expr {[string match *PASS $row]}] $msg
+        # out of limit passes only as an item of the unmet list (the checker prints it 'FAIL unmet ITEM')
+        list [expr {[regexp {\s(PASS|FAIL unmet \S+)$} $row]}] $msg
     } $c]
 }
 ::t::case coverage {
@@ -83,3 +87,5 @@ foreach c $corners {
     set n [llength [lsearch -all -regexp $clines {^ratio_sys\s+n1:\S+\s.*\spex\s+(PASS|FAIL)}]]
     list [expr {$bad eq "" && $n == 3}] "pex ratio_sys rows: $n (tt + 2 extremes)[expr {$bad ne "" ? " | $bad" : ""}]"
 }
+# the design's figures of this run, for the unmet list (tests/suites/unmet.tcl)
+::t::measured {*}[glob -nocomplain $out/sim/*.meas]

@@ -159,26 +159,12 @@ foreach b {taps trim drift line compliance} {
 }
 ::t::case checker_ladder_rows {
     set ids trim_range,trim_step,trim_dnl,ratio_sys,ratio_mc_untrimmed,ratio_mc_trimmed,ratio_drift,ratio_line,tap_compliance
-    lassign [::t::run tclsh spec/check.tcl -meas $out -require $ids -out $out/spec] rc text
-    # A FAIL is accepted only on a row listed in tests/cases/ladder/known_open.tsv (known design gap,
-    # issue 5 open): an entry "id" covers every condition of the row, "id@GLOB" only the conditions
-    # matching GLOB (e.g. ratio_sys@*:ff_85_1v98); any other FAIL line, or a non-zero exit without a
-    # FAIL line, fails the case.
-    set known {}
-    foreach l [split [rd tests/cases/ladder/known_open.tsv] \n] {
-        if {$l ne "" && ![string match #* $l]} {lappend known [lindex [split $l \t] 0]}
-    }
+    # a figure out of limit passes this case only as an item of the unmet list (spec/unmet.tsv), whose own
+    # rules (tests/suites/unmet.tcl) hold that the item is real and still failing
+    lassign [::t::run tclsh spec/check.tcl -meas $out -require $ids -unmet spec/unmet.tsv -out $out/spec] rc text
     set fails [lsearch -all -inline -regexp [split $text \n] {^FAIL }]
-    set other {}; set open {}
-    foreach f $fails {
-        set hit 0
-        if {[regexp {^FAIL (\S+) at (\S+) } $f -> id cond]} {
-            foreach k $known {
-                if {$k eq $id || ([regexp {^([^@]+)@(.+)$} $k -> kid kglob] && $kid eq $id && [string match $kglob $cond])} {set hit 1}
-            }
-        }
-        if {$hit} {lappend open $f} else {lappend other $f}
-    }
-    set ok [expr {$rc == 0 || ([llength $fails] && ![llength $other])}]
-    list $ok "exit $rc; unexpected: [join $other { | }]; KNOWN OPEN (still FAIL in the report): [join $open { | }]"
+    set listed [lsearch -all -inline -regexp [split $text \n] {^UNMET }]
+    list [expr {$rc == 0}] "exit $rc; [llength $fails] FAIL: [join $fails { | }]; on the unmet list: [join $listed { | }]"
 }
+# the design's figures of this run, for the unmet list (tests/suites/unmet.tcl)
+::t::measured {*}[glob -nocomplain $out/*.meas]

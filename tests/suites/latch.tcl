@@ -103,3 +103,5 @@ proc bench_dv {} {
     set d [meas_of $out/pupex/bench_powerup.pex.data.tsv powerup_errors]
     list [expr {[dict size $d] == 8 && [all_zero $d]}] "extracted layout, outputs not at 0 after the VDD ramp, per corner: $d"
 }
+# the design's figures of this run (not the planted broken latch's), for the unmet list (tests/suites/unmet.tcl)
+::t::measured {*}[glob -nocomplain $out/sch/*.meas $out/pex/*.meas $out/idd/*.meas]

@@ -74,7 +74,7 @@ proc check_ratio {f ncorners {only *}} {
     if {![dict size $j]} {set ok 0}
     list $ok "ratio_sys (|e| <= 1 %) $j"
 }
-# the schematic tap ratio: ff_85_1v98 is its own case (known open, issue 5: tap junction leakage)
+# the schematic tap ratio: ff_85_1v98 is its own case (the corner of the tap junction leakage, issue 5)
 proc ratio_sch_cases {} {
     if {[catch {bench bench_top_ratio short sch} f]} {
         foreach c {ratio-sch ratio-sch-ff_85} {::t::record $c FAIL "error: $f"}
@@ -153,13 +153,16 @@ foreach s {drc kdrc lvs} {
     list [expr {$rc == 0 && [llength [dict get $r rings]] > 1}] [lindex [split [string trim $o] \n] end]
 }
 ::t::case area {
+    # the bounding box measured as the spec row area (condition layout, the layout's view pex); the unmet
+    # list judges it against the limit (tests/suites/unmet.tcl): out of limit it must be an item there
     set d [readf $lay/bias_top_area.data]
     set f [split [lindex [split $d \n] 0] \t]
     set a [lindex $f 2]
-    # the spec row (mm2, condition layout) for the checker
-    file mkdir build/sim
-    set fh [open build/sim/bias_top_area.pex.meas w]; puts $fh [join [list area layout $a pex] \t]; close $fh
-    list [expr {[lindex $f 0] eq "area" && $a > 0 && $a <= 0.04}] "$a mm2 (limit 0.04); [string trim [lindex [split $d \n] 1]]"
+    file mkdir $out/layout
+    set fh [open $out/layout/bias_top_area.pex.meas w]; puts $fh [join [list area layout $a pex] \t]; close $fh
+    ::t::measured $out/layout/bias_top_area.pex.meas
+    lassign [::t::run tclsh spec/check.tcl -meas $out/layout -require area -unmet spec/unmet.tsv -out $out/layout/spec] crc ctext
+    list [expr {[lindex $f 0] eq "area" && $a > 0 && $crc == 0}] "$a mm2: [lindex [regexp -all -inline -line {^(?:UNMET|FAIL|check.tcl).*$} $ctext] 0]; [string trim [lindex [split $d \n] 1]]"
 }
 set pex [::t::case pex {
     # the extracted view stands for the block only when the layout is the schematic (LVS)
@@ -180,3 +183,5 @@ if {$pex} {
 } else {
     foreach c {idd-pex ratio-pex} {::t::record $c FAIL "no valid extracted view (see the pex case)"}
 }
+# the design's figures of this run, for the unmet list (tests/suites/unmet.tcl)
+::t::measured {*}[glob -nocomplain $out/sch/*.meas $out/pex/*.meas]

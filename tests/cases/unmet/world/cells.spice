@@ -1,0 +1,3 @@
+* a cell the list may name
+.subckt cellx a b
+.ends

@@ -1,0 +1,2 @@
+# Hand analysis (fixture)
+## Nothing
