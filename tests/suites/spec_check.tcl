@@ -26,8 +26,8 @@ foreach dir [lsort [glob -type d tests/cases/spec/*]] {
     list [expr {[regexp {r_a\ttt_27_1v80\t9..11\t9..11\t10.1\t} $t] && [file exists build/test/spec/good/report.md]}] $f
 }
 # The project's own table: every brief row present, every changed limit with a reason that points
-# into the hand analysis (rows not measured yet are listed, not failed, until their blocks exist).
+# into the hand analysis and within a factor of 2 of the brief (a lint of the tables: -require none).
 ::t::case project_spec_table {
-    lassign [::t::run tclsh spec/check.tcl -meas tests/cases/none -require measured -out build/test/spec/project] rc text
+    lassign [::t::run tclsh spec/check.tcl -require none -out build/test/spec/project] rc text
     list [expr {$rc == 0}] [lindex [split [string trim $text] \n] end]
 }
