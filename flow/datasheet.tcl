@@ -1,19 +1,25 @@
 # Datasheet generator: docs/datasheet.md from the spec checker's report, the measurement/DATA files,
 # the figure benches (flow/figs/) and the xschem symbols.
 #   tclsh flow/datasheet.tcl ?-report build/spec/report.tsv? ?-spec spec/spec.tsv? ?-brief ../shared/spec/brief.tsv?
-#                            ?-sim build/sim? ?-figs build/figs?
-#                            ?-out docs/datasheet.md? ?-plots docs/plots? ?-plot 1|0? ?-need all|iref|ladder|none?
+#                            ?-sim build/sim? ?-figs build/figs? ?-iref build/iref?
+#                            ?-out docs/datasheet.md? ?-plots DIR? ?-pictures DIR? ?-plot 1|0? ?-need all|iref|ladder|none?
 # Every spec row is printed for the sch and the pex view: worst condition (least margin), value, margin,
 # PASS/FAIL, number of conditions; a row/view without a measurement says "not measured".
 # The reference (iref) has its own section: its rows for both views, temperature and start-up plots,
-# layout picture (copied from build/iref/iref_layout.png) and area (build/iref/iref_area.data).
+# layout picture (copied from <-iref>/iref_layout.png into -pictures) and area (<-iref>/iref_area.data).
+# Everything is written beside the markdown unless told otherwise: -plots defaults to <folder of -out>/plots,
+# -pictures (where the layout picture is copied, and where the Layout section looks for *_layout.png) to the
+# folder of -out. `make datasheet` (-out docs/datasheet.md) so writes docs/; a run with -out under build/
+# writes nothing outside build/ (the datasheet suite: no test may change a tracked file).
 # A figure whose input is missing is never drawn from nothing: the text names the missing file.
 # -need names the figure groups that must be drawn (default all = iref and ladder): a needed figure
 # that is skipped (missing input) or whose plot fails makes the exit status 1 (the file is still written,
 # so the gap can be read). A plot that fails (gnuplot missing or erroring) is an error in any group.
-# -plot 0 writes the text without running gnuplot (figures then say "not drawn (-plot 0)"; exit 0).
+# -plot 1 (default) needs gnuplot on PATH (`make setup` installs Debian's gnuplot-nox): without it the run
+# stops before writing anything, naming gnuplot. -plot 0 writes the text without running gnuplot (figures
+# then say "not drawn (-plot 0)"; exit 0).
 # Exit status: 0 written with every needed figure; 1 written, but a needed figure is missing or a plot
-# failed; 2 bad option or unreadable spec/report (nothing written).
+# failed; 2 bad option, unreadable spec/report or gnuplot missing with -plot 1 (nothing written).
 set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval ::mksym {variable library 1}
 source [file join $root flow mksym.tcl]
@@ -22,10 +28,11 @@ proc die {msg} {
     if {[info exists ::tmpdir]} {file delete -force $::tmpdir}
     puts stderr "datasheet.tcl: $msg"; exit 2
 }
-set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-out F.md? ?-plots DIR? ?-plot 1|0?"
+set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-iref DIR? ?-out F.md? ?-plots DIR? ?-pictures DIR? ?-plot 1|0? ?-need all|iref|ladder|none?"
+# plots and pictures: "" = beside -out (see the header)
 set o [dict create report build/spec/report.tsv spec spec/spec.tsv \
-    brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs \
-    out docs/datasheet.md plots docs/plots plot 1 need all]
+    brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs iref build/iref \
+    out docs/datasheet.md plots "" pictures "" plot 1 need all]
 if {[llength $argv] % 2} {die "usage: $usage"}
 foreach {k v} $argv {
     set k [string trimleft $k -]
@@ -37,6 +44,12 @@ foreach g [dict get $o need] {
     if {$g ni {all iref ladder none}} {die "parameter -need='[dict get $o need]' out of range: legal all, iref, ladder, none (a list)"}
 }
 if {"all" in [dict get $o need]} {dict set o need {iref ladder}}
+if {[dict get $o plots] eq ""} {dict set o plots [file join [file dirname [dict get $o out]] plots]}
+if {[dict get $o pictures] eq ""} {dict set o pictures [file dirname [dict get $o out]]}
+# a missing tool is a failure, never a quieter datasheet
+if {[dict get $o plot] && [auto_execok gnuplot] eq ""} {
+    die "gnuplot not on PATH: the plots need it (`make setup` installs Debian's gnuplot-nox; -plot 0 writes the text without plots)"
+}
 cd $root
 dict with o {}
 set plotdir $plots
@@ -412,7 +425,7 @@ cmd "NPROC=2 make iref && make spec   # every row above: layout sign-off, full c
 # area and layout picture
 p "### Layout and area"
 p ""
-set af build/iref/iref_area.data
+set af [file join $iref iref_area.data]
 if {[file readable $af]} {
     set fh [open $af]; set al [split [string trim [read $fh]] \n]; close $fh
     set a [lindex [split [lindex $al 0] \t] 2]
@@ -425,9 +438,10 @@ if {[file readable $af]} {
     figerror iref "iref area: missing $af"
 }
 p ""
-set lsrc build/iref/iref_layout.png
-set ldst docs/iref_layout.png
+set lsrc [file join $iref iref_layout.png]
+set ldst [file join $pictures iref_layout.png]
 if {[file readable $lsrc] && [file size $lsrc] > 1000} {
+    file mkdir $pictures
     file copy -force $lsrc $ldst
     lappend figlog "copied $lsrc to $ldst"
     p "!\[iref layout\]([relpath $ldst])"
@@ -683,9 +697,9 @@ cmd "tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs 3 -out build/sim && ma
 # ---- layout pictures
 p "## Layout"
 p ""
-set lp [lsort [glob -nocomplain -directory docs *_layout.png]]
+set lp [lsort [glob -nocomplain -directory $pictures *_layout.png]]
 if {![llength $lp]} {
-    p "No layout picture (`docs/*_layout.png`) yet."
+    p "No layout picture (`$pictures/*_layout.png`) yet."
 } else {
     foreach f $lp {
         if {[file tail $f] eq "iref_layout.png"} {p "### iref"; p ""; p "In the reference's section above."; p ""; continue}
