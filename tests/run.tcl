@@ -19,6 +19,46 @@ if {[llength $argv]} {
 } else {
     set suites [lsort [glob -nocomplain tests/suites/*.tcl]]
 }
+# No test may change a tracked file. The state of the tracked files (git status --porcelain of tracked files,
+# with the content hash of each file it lists, so a file already edited before the run is caught changing
+# again) is taken before the first suite and after each one; every change is named with the suite that made
+# it, in the case run/tracked_files_unchanged (recorded after the last suite, in ::t::record's format).
+# Outside a git checkout (or without git) the case fails: CI always runs in a clone.
+proc tracked_state {} {
+    global root
+    if {[catch {exec git -C $root rev-parse --show-toplevel} top]} {error "not a git checkout: git -C $root rev-parse failed: [lindex [split $top \n] 0]"}
+    if {[file normalize $top] ne $root} {error "not the top of a git checkout: git says $top, the tests run from $root"}
+    set st [exec -ignorestderr git -C $root status --porcelain -z --untracked-files=no]
+    set paths {}; set codes {}
+    set items [split [string trimright $st \0] \0]
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        set it [lindex $items $i]
+        if {$it eq ""} continue
+        set code [string range $it 0 1]; set path [string range $it 3 end]
+        # a rename or copy is followed by its original path
+        if {[string match {*[RC]*} $code]} {incr i}
+        lappend paths $path; lappend codes $code
+    }
+    set state {}
+    foreach path $paths code $codes {
+        set h deleted
+        if {[file isfile [file join $root $path]]} {set h [exec -ignorestderr git -C $root hash-object -- $path]}
+        dict set state $path [list $code $h]
+    }
+    return $state
+}
+proc tracked_diff {a b} {
+    set ch {}
+    foreach p [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        set x [expr {[dict exists $a $p] ? [dict get $a $p] : "unchanged"}]
+        set y [expr {[dict exists $b $p] ? [dict get $b $p] : "unchanged"}]
+        if {$x ne $y} {lappend ch $p}
+    }
+    return $ch
+}
+set tracked_err ""
+if {[catch {tracked_state} tracked_prev]} {set tracked_err $tracked_prev}
+set tracked_changed {}
 set times {}
 foreach s $suites {
     set name [file rootname [file tail $s]]
@@ -35,7 +75,28 @@ foreach s $suites {
         puts $fh [join [list $name suite FAIL [string map {\n " | " \t " "} "suite exited abnormally or recorded nothing: [string range $err 0 300]"]] \t]
         close $fh
     }
+    if {$tracked_err eq ""} {
+        if {[catch {tracked_state} now]} {
+            set tracked_err "after suite $name: $now"
+        } else {
+            foreach p [tracked_diff $tracked_prev $now] {lappend tracked_changed "$p (suite $name)"}
+            set tracked_prev $now
+        }
+    }
 }
+if {$tracked_err ne ""} {
+    set tracked [list FAIL "tracked files not checked: $tracked_err (CI runs in a clone)"]
+} elseif {[llength $tracked_changed]} {
+    set tracked [list FAIL "tracked file(s) changed by the suites (no test may change a tracked file): [join $tracked_changed {, }]"]
+} else {
+    set tracked [list PASS "git status of tracked files the same before and after [llength $suites] suite(s)"]
+}
+set msg [string map {\n " | " \t " "} [lindex $tracked 1]]
+if {[string length $msg] > 400} {set msg "[string range $msg 0 396]..."}
+set fh [open $results a]
+puts $fh [join [list run tracked_files_unchanged [lindex $tracked 0] $msg] \t]
+close $fh
+puts [format "%-4s %s/%s  %s" [lindex $tracked 0] run tracked_files_unchanged $msg]
 puts "=== suite times (s)"
 foreach t [lsort -real -decreasing -index 1 $times] {puts [format "  %-28s %8.1f" {*}$t]}
 # the slowest cases (wall time of each ::t::case body, tests/lib.tcl ::t::timed)
