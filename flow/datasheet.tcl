@@ -14,7 +14,7 @@
 # A figure whose input is missing is never drawn from nothing: the text names the missing file.
 # -need names the figure groups that must be drawn (default all = iref and ladder): a needed figure
 # that is skipped (missing input) or whose plot fails makes the exit status 1 (the file is still written,
-# so the gap can be read). A plot that fails (gnuplot missing or erroring) is an error in any group.
+# so the gap can be read). A plot that fails (gnuplot erroring) is an error in any group; gnuplot missing stops the run (below).
 # -plot 1 (default) needs gnuplot on PATH (`make setup` installs Debian's gnuplot-nox): without it the run
 # stops before writing anything, naming gnuplot. -plot 0 writes the text without running gnuplot (figures
 # then say "not drawn (-plot 0)"; exit 0).

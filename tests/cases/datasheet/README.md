@@ -6,3 +6,5 @@ Hand-written inputs for tests/suites/datasheet.tcl (flow/datasheet.tcl):
   blocks/ladder/mc_trim.tcl (ladder_mc_dies.tsv: three dies; ladder_mc_summary.tsv). The start-up waveform
   files are deliberately missing (the generator must name them).
 - bad_pins.sym: an iref symbol with IREF and IPTAT swapped (the pin check must catch it).
+- xschemrc: the rc file of the suite's xschem runs (--rcfile): xschem's own devices library only (iopin.sym
+  for the test schematics), so a user's ~/.xschem/xschemrc cannot change the run.
