@@ -265,13 +265,14 @@ foreach {name spicef symf} $::mksym::table {
 # ---- flow/setup.sh (make setup) installs the two tools when missing, with stand-ins on PATH: `id` says the
 # user id, `apt-get` and `sudo` log their arguments (apt-get install can "install" a stand-in command),
 # `env` is the real one. Nothing is installed on this machine.
+# an executable shell script F with BODY
+proc wexe {f body} {set fh [open $f w]; puts $fh "#!/bin/sh\n$body"; close $fh; file attributes $f -permissions 0755}
 proc setup_run {tag uid have install} {
     global W
     set d [file normalize $W/setup/$tag]
     file delete -force $d
     file mkdir $d/bin
     set log $d/calls.log
-    proc ::wexe {f body} {set fh [open $f w]; puts $fh "#!/bin/sh\n$body"; close $fh; file attributes $f -permissions 0755}
     wexe $d/bin/id "echo $uid"
     wexe $d/bin/sudo "echo \"sudo \$*\" >> $log\nexec \"\$@\""
     set mk ""
