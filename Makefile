@@ -46,7 +46,8 @@ help:
 check-tools:
 	@./flow/check_tools.sh
 
-# Everything make needs beyond this machine kind's EDA tools (gnuplot for the datasheet plots).
+# Everything make needs beyond this machine kind's EDA tools: xschem (the datasheet suite netlists the symbols) and
+# gnuplot (the datasheet plots), from Debian's packages after apt-get update when missing.
 setup: check-tools
 	@./flow/setup.sh
 

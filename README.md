@@ -9,18 +9,21 @@ Carlo harness, and a Tcl spec checker that holds every measured figure against t
 
     make          # the main job: generate every layout, simulate every bench over the full corner
                   # set and Monte Carlo, sign off, write the datasheet
-    make test     # the short form CI runs (.ci/run); last line "N passed, M failed"
+    make test     # the short form CI runs (.ci/run); last line "N passed, M failed", the unmet
+                  # list (every figure not met, every part of the brief not built) just above it
 
 Both first check that magic, netgen, ngspice, klayout and tclsh are on PATH and that
 `$PDK_ROOT/sky130A` exists (default `PDK_ROOT=/opt/pdk`), and stop with one line naming what is
 missing. The brief must sit beside the checkout at `../shared/spec/brief.tsv`. Everything generated
 goes to `build/` (never committed).
 
-Other targets: `make kit` (primitive sweep sign-off), `make iref`, `make latch` (each block's layout
+Other targets: `make release` (refuses while the unmet list holds a line), `make unmet` (the list judged
+against build/sim), `make record RECORD_TARGETS=...` (fold build/sim into spec/measured.tsv), `make kit` (primitive sweep sign-off), `make iref`, `make latch` (each block's layout
 sign-off and its benches over the full corner set / Monte Carlo), `make faults` (planted faults),
 `make demo` (the one-transistor demo bench over the full corner set and a 200-die Monte Carlo),
 `make top` (the whole block: layout, sign-off, idd and tap ratio over the full set), `make spec` (the checker over everything measured under build/sim), `make datasheet` (docs/datasheet.md and
-docs/plots/ from what is under build/), `make setup`, `make clean`.
+docs/plots/ and the layout picture from what is under build/), `make setup` (installs Debian's xschem and
+gnuplot-nox when missing, after `apt-get update`; `make test` and `make datasheet` run it first), `make clean`.
 `make test SUITES="spec_check flow_harness"` runs selected test suites (tests/suites/NAME.tcl).
 `make test` uses `NPROC` parallel jobs (default `nproc`, so `taskset` limits it too): corner and
 Monte Carlo simulations, the planted faults (`flow/faults.tcl -jobs`), and the ladder_sch benches, which
@@ -37,18 +40,33 @@ printed before the closing line.
 | current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; CI: iref_sch, iref_layout, iref_pex); `make iref` runs every row over the full set and 200-die MC on both views, start-up over all 135 corners (the full run found and fixed a stuck start at ss 85 C; rerun on the fixed design, every row within limits on both views, margins in its README) |
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
 | planted faults | `flow/faults.tcl`, `tests/faults/` | 21 faults run in parallel (`-jobs`): iref, ladder (schematic taps, layout short/open/mis-size/ring, segment short on the extracted core: ladder_segment_short_pex), latch, top |
-| ladder distributor | `blocks/ladder/` | schematic generator (one resistor card, `res_xhigh_po_0p35`, as extracted), benches, `make ladder`; taps nfet 90/17.5 with the drawn junctions and a junction-leakage compensation (replica -> pfet copies into every tap); every schematic row within limits on the CI sets (suite ladder_sch); whole layout N=1/2/3 DRC/KLayout/strict LVS/structure clean (suite ladder_layout); R+C extracted core of N=1 (suite ladder_pex): tt +0.51 %, ss_m40_1v62 -0.65 %, ff_85_1v98 -0.38 % pass (drain = source junction islands restored by flow/signoff/sdfix.tcl; N=1 top segment 122 units); 200-die MC seed 1 trimmed 3 sigma 2.50 / 2.59 / 2.40 %; not yet: MC and trim/drift/line benches on the extracted view, extraction of the DAC/decoder and of N=2/3 |
+| ladder distributor | `blocks/ladder/` | schematic generator (one resistor card, `res_xhigh_po_0p35`, as extracted), benches, `make ladder`; taps nfet 90/17.5 with the drawn junctions and a junction-leakage compensation (replica -> pfet copies into every tap); every schematic row within limits on the CI sets (suite ladder_sch); whole layout of N=1 DRC/KLayout/strict LVS/structure clean (suite ladder_layout; N=2/3 are drawn by the same generator but not signed off in CI: unmet list); R+C extracted core of N=1 (suite ladder_pex): tt +0.51 %, ss_m40_1v62 -0.65 %, ff_85_1v98 -0.38 % pass (drain = source junction islands restored by flow/signoff/sdfix.tcl; N=1 top segment 122 units); 200-die MC seed 1 trimmed 3 sigma 2.50 / 2.59 / 2.40 %; not yet: MC and trim/drift/line benches on the extracted view, extraction of the DAC/decoder and of N=2/3 |
 | top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean, strict LVS unique match; ~0.456 mm2 against 0.04, see docs/hand-analysis.md "Area after layout"); R+C view (drain = source islands restored) at tt: idd 103.5 nA and ratio_sys -0.51 % pass; `make top`, see its README |
 | datasheet, symbols | `flow/datasheet.tcl`, `flow/mksym.tcl`, `flow/figs/`, `blocks/*/*.sym`, `docs/datasheet.md` | `make datasheet`: spec table per view (worst condition, margin), pins, plots; rows not measured say so |
 
 `make` says which of these it could not run.
 
-**Known open cases.** A CI case whose failure is a measured design gap of an open issue is listed in
-`tests/cases/known_open.tsv` (suite/case, issue, the measured gap): it is printed `OPEN` with that gap,
-counted as neither passed nor failed, and turns `FAIL` as soon as it passes (remove the line then).
-Listed today: the top block's area (issue 6). The ladder's checker case
-accepts a FAIL only on rows listed in tests/cases/ladder/known_open.tsv (none today; an `id@GLOB` entry excuses matching conditions only). The spec
-report and the datasheet show these rows as FAIL.
+## The unmet list
+
+`spec/unmet.tsv` is the one list of what is not met: every figure out of its limit, every row and view the
+brief asks for that no bench measures over its set yet, every cell or view not built or not signed off in
+CI, the full `make` run, and every row of the next phase's brief (`../shared/spec/brief-next.tsv`). Each
+line: an id, the open issue that will close it, the proof (for a cell: the CI case whose PASS shows it done)
+and the gap. `make test` prints it just before its closing line (`unmet: K` on its own line), `make` prints
+it at its end, `make release` refuses while it holds a line.
+
+The list is derived, not trusted: `flow/unmet.tcl` recomputes its items from the measurements, namely the
+design figures of the test run (each suite hands its measurement files to `::t::measured`, which copies
+them to build/test/design/) and the record of the main job, `spec/measured.tsv` (every block target of `make`
+folds the .meas files it wrote into it, with source file, Monte Carlo dies and seed, and commit; it is
+committed like the datasheet). A fresh figure replaces a recorded one of the same row, condition and view
+(a Monte Carlo one only with at least as many dies). What each row must be measured over (views, spacing tags,
+corner set) is `spec/coverage.tsv`, whose `set` lines are also the Makefile's corner sets. The suite
+`unmet` (last, `tests/suites/unmet.tcl`) fails CI when a derived item is not on the list, when a listed item
+is met (remove the line), or when an id names no spec row, view, tag, cell or brief row; its first cases
+show each rule failing on the hand-written world of `tests/cases/unmet/`. There is no other way to excuse a
+failure: a suite's case that judges a figure through `spec/check.tcl -unmet spec/unmet.tsv` passes a FAIL
+only when its item is on the list.
 
 ## The harness in one page
 - **Corners** are named `<fet>[-<res>]_<temp>_<vdd>`: FET corner tt ss ff sf fs, resistor corner
@@ -68,7 +86,10 @@ report and the datasheet show these rows as FAIL.
 - **The checker**: `tclsh spec/check.tcl -meas build/sim` prints id / condition / brief / limit /
   measured / margin / view / PASS-FAIL per figure, writes `build/spec/report.tsv` and `report.md`, and
   exits non-zero on a figure out of limit, a missing brief row, a corner row without typical plus two
-  extreme corners, a limit changed without a reason pointing into the hand analysis, or a malformed
-  file (named with its line).
+  extreme corners, a limit changed without a reason pointing into the hand analysis or by more than a
+  factor of 2, or a malformed file (named with its line). `-require measured -unmet spec/unmet.tsv` (what
+  `make spec` runs) fails every row/view the brief asks for that is unmeasured and every figure out of
+  limit unless it is an item of the unmet list; `-require none` lints the tables alone; `-coverage 0` is
+  for a planted fault checked at named corners only; `-verdict 0` only writes the report (the datasheet).
 
 See `docs/conventions.md` for the repository layout and the kit generator contract.
