@@ -178,7 +178,8 @@ datasheet: check-tools setup
 	tclsh flow/corners.tcl -bench flow/figs/fig_iref_startup.spice -set short -out build/figs
 	@mkdir -p $(SIM) && rm -f build/spec/report.tsv
 	tclsh spec/check.tcl -meas $(SIM) -require measured -unmet spec/unmet.tsv -verdict 0 -out build/spec
-	tclsh flow/datasheet.tcl -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots -need "$(FIGS_NEED)"
+	tclsh flow/unmet.tcl print -meas $(SIM) -out build/spec/unmet.txt
+	tclsh flow/datasheet.tcl -unmet build/spec/unmet.txt -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots -need "$(FIGS_NEED)"
 
 clean:
 	rm -rf build

@@ -28,17 +28,18 @@ proc die {msg} {
     if {[info exists ::tmpdir]} {file delete -force $::tmpdir}
     puts stderr "datasheet.tcl: $msg"; exit 2
 }
-set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-iref DIR? ?-out F.md? ?-plots DIR? ?-pictures DIR? ?-plot 1|0? ?-need all|iref|ladder|none?"
+set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-iref DIR? ?-out F.md? ?-plots DIR? ?-pictures DIR? ?-plot 1|0? ?-need all|iref|ladder|none? ?-unmet FILE?"
 # plots and pictures: "" = beside -out (see the header)
 set o [dict create report build/spec/report.tsv spec spec/spec.tsv \
     brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs iref build/iref \
-    out docs/datasheet.md plots "" pictures "" plot 1 need all]
+    out docs/datasheet.md plots "" pictures "" plot 1 need all unmet ""]
 if {[llength $argv] % 2} {die "usage: $usage"}
 foreach {k v} $argv {
     set k [string trimleft $k -]
     if {![dict exists $o $k]} {die "unknown option -$k; usage: $usage"}
     dict set o $k $v
 }
+if {[dict get $o unmet] ne "" && ![file readable [dict get $o unmet]]} {die "parameter -unmet=[dict get $o unmet]: cannot read the file (tclsh flow/unmet.tcl print -out FILE writes it)"}
 if {[dict get $o plot] ni {0 1}} {die "parameter -plot=[dict get $o plot] out of range: legal 0 or 1"}
 foreach g [dict get $o need] {
     if {$g ni {all iref ladder none}} {die "parameter -need='[dict get $o need]' out of range: legal all, iref, ladder, none (a list)"}
@@ -240,8 +241,12 @@ foreach view {sch pex} {
         set bl [expr {[dict exists $blim $id] ? [limit_text {*}[dict get $blim $id]] : "-"}]
         set rows [lsearch -all -inline -index 0 -exact $reprows $id]
         set rows [lsearch -all -inline -index 7 -exact $rows $view]
+        # the checker's "not measured" row (condition -, -require measured) carries the unmet item, if any
+        set nm [lsearch -inline -index 1 -exact $rows -]
+        set rows [lsearch -all -inline -not -index 1 -exact $rows -]
         if {![llength $rows]} {
-            p "| $id | $par | $bl | $lim | [dict get $s unit] | - | not measured | - | 0 | not measured |"
+            set why [expr {$nm ne "" && [regexp {unmet (\S+)} [lindex $nm 9] -> it] ? "not measured (unmet list: $it)" : "not measured"}]
+            p "| $id | $par | $bl | $lim | [dict get $s unit] | - | not measured | - | 0 | $why |"
             incr nnm
             continue
         }
@@ -267,9 +272,20 @@ foreach view {sch pex} {
 }
 p "Summary: $npass row/view PASS, $nfail FAIL, $nnm not measured (of [expr {2 * [llength $specrows]}] rows x views)."
 p ""
+# the unmet list (flow/unmet.tcl print), as the run that wrote this datasheet printed it
+if {[dict get $o unmet] ne ""} {
+    p "### The unmet list"
+    p ""
+    p "What is not met yet (spec/unmet.tsv; README \"The unmet list\"); no release while it holds a line:"
+    p ""
+    p "```"
+    set fh [open [dict get $o unmet]]; p [string trimright [read $fh]]; close $fh
+    p "```"
+    p ""
+}
 
 # per-condition detail of the failing rows
-set failrows [lsearch -all -inline -index 8 -exact $reprows FAIL]
+set failrows [lsearch -all -inline -not -index 1 -exact [lsearch -all -inline -index 8 -exact $reprows FAIL] -]
 if {[llength $failrows]} {
     p "Failing conditions:"
     p ""

@@ -307,3 +307,14 @@ proc setup_run {tag uid have install} {
     set last [lindex [split [string trim $out] \n] end]
     list [expr {$rc == 1 && [string match "*apt-get install -y -qq gnuplot-nox" $calls] && $last eq "setup: still missing after apt-get install: gnuplot (Debian package gnuplot-nox)"}] "exit $rc, calls {$calls}: $out"
 }
+# the unmet list printed into the datasheet (make datasheet passes flow/unmet.tcl's printed list)
+::t::case unmet_list_in_datasheet {
+    set u $W/unmet.txt
+    set fh [open $u w]; puts $fh "unmet list (fixture):\nUNMET area/pex issue 19 0.456 mm2\nunmet: 1"; close $fh
+    lassign [gen -out $W/ds_unmet.md -plots $W/plots_unmet -plot 0 -unmet $u] rcu logu
+    set m [expr {[file exists $W/ds_unmet.md] ? [slurp $W/ds_unmet.md] : ""}]
+    file delete -force $W/ds_unmet2.md
+    lassign [gen -out $W/ds_unmet2.md -plot 0 -unmet $W/no_such_unmet.txt] rc2 log2
+    list [expr {$rcu == 0 && [string match "*### The unmet list*UNMET area/pex issue 19 0.456 mm2*unmet: 1*" $m]
+                && $rc2 == 2 && [string match "*parameter -unmet=*cannot read*" $log2] && ![file exists $W/ds_unmet2.md]}] "exit $rcu / $rc2: $log2"
+}
