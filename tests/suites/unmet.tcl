@@ -116,6 +116,25 @@ set fh [open $m/a.sch.meas w]; puts $fh "r_a\ttt_27_1v80\t12\tsch"; close $fh
     list [expr {$rc == 0 && [string match "*tables consistent*" $text] && $rc2 == 2 && [string match "*takes no -meas*" $text2]}] "$text | $text2"
 }
 
+# ---- no other way for a check to quietly not happen: no Makefile recipe line whose error is ignored ('-'
+# prefix, '|| true'), no checker run that lists unmeasured rows without the unmet list
+::t::case no_ignored_errors {
+    set bad {}
+    set n 0
+    foreach l [split [slurp Makefile] \n] {
+        incr n
+        if {[regexp {^\t[@+]*-} $l] || [regexp {\|\|\s*(true|:)\s*$} $l]} {lappend bad "Makefile:$n: $l"}
+    }
+    foreach f [concat Makefile [glob tests/suites/*.tcl flow/*.tcl blocks/*/*.tcl]] {
+        set ln 0
+        foreach l [split [slurp $f] \n] {
+            incr ln
+            if {[string match "*-require measured*" $l] && ![string match "*-unmet*" $l] && ![regexp {^\s*#} $l] && ![string match "*needs -unmet*" $l] && $f ne "tests/suites/unmet.tcl"} {lappend bad "$f:$ln: -require measured without -unmet"}
+        }
+    }
+    list [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad { | }] : "no ignored recipe error, every -require measured with -unmet"}]
+}
+
 # ---- the live list
 set others [lsort [lmap f [glob tests/suites/*.tcl] {set n [file rootname [file tail $f]]; if {$n eq "unmet"} continue; set n}]]
 set ran {}
