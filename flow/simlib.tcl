@@ -106,6 +106,26 @@ proc ::sim::write_models {file fet res {mm 0} {lib ngspice}} {
     close $fh
 }
 
+# Write DIR/.spiceinit for an ngspice run in DIR: the kit's spinit (ngbehavior=hsa, without which `nf` is
+# read differently) plus `set num_threads=1`. ngspice 45 as installed links OpenMP and otherwise runs two
+# threads per simulation (cktsetup.c: num_threads unset -> 2), so NPROC runs side by side would load 2 x NPROC
+# cores; the house rule is one thread per ngspice run. Every place that starts ngspice writes its .spiceinit
+# through this proc (flow/corners.tcl, flow/mc.tcl via ::sim::prepare; blocks/ladder/layout_pex.tcl).
+# ngspice prints no thread count; `shell 'grep ^Threads /proc/$$/status 1>&2'` in a .control block ($$ is
+# ngspice's own pid there) puts the process's "Threads:" line into the log (flow/demo/bench_nsub.spice does).
+proc ::sim::spiceinit {dir} {
+    set src [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit]
+    set fh [open $src]; set kit [read $fh]; close $fh
+    set f [file join $dir .spiceinit]
+    set fh [open $f.tmp w]
+    puts -nonewline $fh $kit
+    if {![string match *\n $kit]} {puts $fh ""}
+    puts $fh "* one thread per ngspice run (flow/simlib.tcl ::sim::spiceinit)"
+    puts $fh "set num_threads=1"
+    close $fh
+    file rename -force $f.tmp $f
+}
+
 # Read a bench deck and its header directives ("* key: value" lines before the first
 # non-comment line).  Returns dict {text ... short {...} mcstat {...} dut ...}.
 proc ::sim::read_bench {file} {
@@ -132,7 +152,7 @@ proc ::sim::prepare {bench rundir corner view dut {mm 0} {seed 0} {params {}}} {
     set c [parse_corner $corner]
     file mkdir $rundir
     write_models [file join $rundir models.spice] [dict get $c fet] [dict get $c res] $mm [dict get $bench lib]
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $rundir .spiceinit]
+    spiceinit $rundir
     set dutinc ""
     if {$dut ne ""} {
         set dutp [file normalize [file join $root $dut]]

@@ -156,7 +156,7 @@ if {$nodeset} {
     set nd [file join [file dirname $out] [file rootname [file tail $out]]_nodeset]
     file delete -force $nd; file mkdir $nd
     ::sim::write_models [file join $nd models.spice] tt tt
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $nd .spiceinit]
+    ::sim::spiceinit $nd
     set b [readf [file join $root blocks ladder bench_taps_pex.spice]]
     set b [string range $b 0 [string first .control $b]-1]
     set b [string map [list {{{MODELS}}} ".include models.spice" {{{DUT}}} ".include $all" {{{TEMP}}} 27 {{{VDD}}} 1.8 {{{COND}}} tt_27_1v80 "V14 c14 0 0" "V14 c14 0 1.8"] $b]

@@ -12,6 +12,9 @@ Vg g 0 0.30
 X1 d g 0 demo_nsub
 .control
 op
+* thread count of this ngspice process after the analysis, read from /proc ($$ is ngspice's pid here; ngspice
+* itself prints none): "Threads: 1" in the log with the project's .spiceinit (flow/simlib.tcl ::sim::spiceinit)
+shell 'grep ^Threads /proc/$$/status 1>&2'
 let isub = -i(Vd)
 let isub_na = isub*1e9
 echo MEAS demo_isub $&isub_na

@@ -90,6 +90,39 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
     list [expr {$rc == 1 && [regexp {no MEAS or DATA line} $text]}] [lindex [split $text \n] end]
 }
 
+# House rules (issue 14): one thread per ngspice run.
+proc readall {f} {set fh [open $f rb]; set d [read $fh]; close $fh; return $d}
+# (the names below are built from pieces so that this file does not match its own searches)
+set spin [join {spi nit} ""]; set ngb [join {ngspice { -b}} ""]
+::t::case ngspice_one_thread {
+    # a real bench through the corner runner: the run folder's .spiceinit is the kit's ngspice init file plus
+    # `set num_threads=1` (flow/simlib.tcl ::sim::spiceinit), and the demo bench's .control prints the
+    # ngspice process's own "Threads:" line (from /proc, after the op): it must say 1. ngspice 45 runs two
+    # threads without the line (checked: "Threads: 2" from the same deck with the kit's init file alone).
+    set d $out/threads
+    lassign [::t::run tclsh flow/corners.tcl -bench $demo -set tt_27_1v80 -out $d] rc text
+    if {$rc} {error "corners.tcl exit $rc: [lindex [split $text \n] end]"}
+    set rd $d/bench_nsub/sch/tt_27_1v80
+    set init [readall $rd/.spiceinit]
+    set kit [readall [file join $::env(PDK_ROOT) sky130A libs.tech ngspice $spin]]
+    set line [regexp -line {^set num_threads=1\s*$} $init]
+    set thr [lmap {- n} [regexp -all -inline {Threads:\s+(\d+)} [readall $rd/ngspice.log]] {set n}]
+    list [expr {[string first $kit $init] == 0 && $line && $thr eq "1"}] \
+        ".spiceinit = kit init file + num_threads line: [expr {[string first $kit $init] == 0}] / $line; Threads in the log: [expr {[llength $thr] ? $thr : {none}}]"
+}
+::t::case ngspice_started_through_simlib {
+    # every place that starts ngspice writes its .spiceinit with ::sim::spiceinit: no tracked script names
+    # the kit's init file itself, and a script that starts ngspice in batch mode calls ::sim::spiceinit (or is simlib)
+    set bad {}
+    foreach f [split [string trim [exec git ls-files]] \n] {
+        if {![regexp {\.(tcl|sh)$|^Makefile$} $f] || ![file exists $f] || $f eq "flow/simlib.tcl"} continue
+        set t [readall $f]
+        if {[string first $spin $t] >= 0} {lappend bad "$f names the kit's $spin"}
+        if {[string first $ngb $t] >= 0 && [string first ::sim::spiceinit $t] < 0} {lappend bad "$f runs $ngb without ::sim::spiceinit"}
+    }
+    list [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad {; }] : "none outside flow/simlib.tcl"}]
+}
+
 # Drain = source junction islands of the flat R+C extraction (flow/signoff/sdfix.tcl), on the hand-written
 # Magic .ext / spice of tests/cases/sdfix: restored where the geometry checks hold, refused (file untouched)
 # where the gencell's islands differ or the spice does not match the .ext.

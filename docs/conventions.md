@@ -17,8 +17,9 @@
 ## Running tools
 - Magic: `magic -dnull -noconsole -rcfile kit/magicrc SCRIPT.tcl` (batch). Output under build/.
 - ngspice: `ngspice -b DECK`, run by flow/corners.tcl or flow/mc.tcl, which write the corner's model
-  include (FET and resistor corner crossed) and `.spiceinit` (copy of the kit's spinit) into each run
-  directory. Model library: `libs.tech/ngspice` by default, because `libs.tech/combined` loads faster
+  include (FET and resistor corner crossed) and `.spiceinit` (the kit's spinit plus `set num_threads=1`:
+  one thread per ngspice run, written by `::sim::spiceinit` in flow/simlib.tcl, which every place that starts
+  ngspice uses) into each run directory. Model library: `libs.tech/ngspice` by default, because `libs.tech/combined` loads faster
   but drops res_xhigh_po's temperature coefficient in ngspice 45 (docs/hand-analysis.md, "Model
   library pitfalls"); a bench may say `* lib: combined` where no resistor temperature law matters.
 - Every script that writes a cell writes to a temporary name first and renames on success, so
