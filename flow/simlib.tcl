@@ -8,6 +8,7 @@
 #   vdd  : 1v62 1v80 1v98 (any <V>v<mV/10>)
 # Examples: tt_27_1v80  ss-hh_m40_1v62  ff-ll_85_1v98
 
+source [file join [file dirname [info script]] pdk.tcl]
 namespace eval ::sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable fets {tt ss ff sf fs}

@@ -4,6 +4,7 @@
 # and moves it to OUTDIR only on success. On failure it deletes the temporary directory,
 # prints the generator's error message and exits 1 (OUTDIR, if it existed, is left untouched).
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root flow pdk.tcl]
 proc die {msg} {puts stderr "generate: $msg"; exit 1}
 if {[llength $argv] < 3 || [llength $argv] % 2 == 0} {
     die "usage: tclsh kit/generate.tcl GEN CELL OUTDIR ?key value ...?"

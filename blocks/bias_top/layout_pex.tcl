@@ -6,6 +6,7 @@
 # the schematic's order; fails when the pin sets differ. Writes to a temporary file, renamed on
 # success.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow pdk.tcl]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc die {m} {puts stderr "layout_pex: $m"; exit 1}
 lassign $argv celldir sch

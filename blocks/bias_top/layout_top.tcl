@@ -22,6 +22,7 @@
 #   built without the ladder and the script says so (LVS then fails, as it must).
 set _here [file normalize [file dirname [info script]]]
 set _root [file normalize [file join $_here .. ..]]
+source [file join $_root flow pdk.tcl]
 
 if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     # ---------------- tclsh wrapper ----------------

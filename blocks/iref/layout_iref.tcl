@@ -16,6 +16,7 @@
 #   iref_area.data   `area<TAB>layout<TAB>mm2<TAB>pex` (informative, reference alone)
 set _here [file normalize [file dirname [info script]]]
 set _root [file normalize [file join $_here .. ..]]
+source [file join $_root flow pdk.tcl]
 
 if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     # ---------------- tclsh wrapper ----------------

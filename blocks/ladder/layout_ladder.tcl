@@ -20,6 +20,7 @@
 #   CELL_area.data   `area<TAB>layout<TAB>mm2<TAB>pex` and the bounding box
 set _here [file normalize [file dirname [info script]]]
 set _root [file normalize [file join $_here .. ..]]
+source [file join $_root flow pdk.tcl]
 
 if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
     # ---------------- tclsh wrapper ----------------

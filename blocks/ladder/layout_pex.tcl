@@ -31,6 +31,7 @@
 #    replaced by the self-contained hybrid netlist.
 # Writes to temporary files, renamed on success.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow pdk.tcl]
 source [file join $root flow signoff sdfix.tcl]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; file rename -force $f.tmp $f}

@@ -3,6 +3,7 @@
 # Writes CELLDIR/CELL.gds with magic if missing (or older than CELL.mag), then renders it with
 # KLayout (-zz, pya LayoutView) using the kit's sky130A.lyp layer properties when present.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow pdk.tcl]
 if {[catch {set PDK_ROOT $env(PDK_ROOT)}]} {set PDK_ROOT /opt/pdk}
 if {[llength $argv] < 3 || [llength $argv] > 4} {puts stderr "usage: tclsh flow/signoff/picture.tcl CELLDIR CELL OUT.png ?WIDTHpx?"; exit 2}
 lassign $argv celldir cell png width

@@ -7,6 +7,7 @@
 #          fets get their second junction island back (flow/signoff/sdfix.tcl)
 # Prints one line per step "STEP PASS|FAIL details", logs in CELLDIR, exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow pdk.tcl]
 source [file join $root flow signoff sdfix.tcl]
 if {[catch {set PDK_ROOT $env(PDK_ROOT)}]} {set PDK_ROOT /opt/pdk}
 set pdk [file join $PDK_ROOT sky130A]

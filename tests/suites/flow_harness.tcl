@@ -90,7 +90,7 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
     list [expr {$rc == 1 && [regexp {no MEAS or DATA line} $text]}] [lindex [split $text \n] end]
 }
 
-# House rules (issue 14): one thread per ngspice run.
+# House rules (issue 14): one thread per ngspice run, the PDK variable.
 proc readall {f} {set fh [open $f rb]; set d [read $fh]; close $fh; return $d}
 # (the names below are built from pieces so that this file does not match its own searches)
 set spin [join {spi nit} ""]; set ngb [join {ngspice { -b}} ""]
@@ -121,6 +121,26 @@ set spin [join {spi nit} ""]; set ngb [join {ngspice { -b}} ""]
         if {[string first $ngb $t] >= 0 && [string first ::sim::spiceinit $t] < 0} {lappend bad "$f runs $ngb without ::sim::spiceinit"}
     }
     list [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad {; }] : "none outside flow/simlib.tcl"}]
+}
+::t::case pdk_other_than_sky130A_refused {
+    # PDK (exported by the Makefile) other than sky130A: one line naming PDK, the value and the legal value,
+    # non-zero exit, nothing written (flow/pdk.tcl for the Tcl entry points, flow/check_tools.sh for make)
+    set d $out/nokit
+    file delete -force $d
+    set msg {^PDK=nokit out of range: legal PDK=sky130A}
+    set res {}; set ok 1
+    foreach cmd [list "tclsh flow/corners.tcl -bench $demo -set tt_27_1v80 -out $d" \
+                      "tclsh flow/mc.tcl -bench $demo -n 2 -out $d" \
+                      "tclsh kit/generate.tcl mirror nokit_cell $d/nokit_cell" \
+                      "sh flow/check_tools.sh"] {
+        lassign [::t::run env PDK=nokit $cmd] rc text
+        set lines [split [string trim $text] \n]
+        set one [expr {$rc != 0 && [llength $lines] == 1 && [regexp "$msg|^check-tools: [string range $msg 1 end]" [lindex $lines 0]]}]
+        if {!$one} {set ok 0}
+        lappend res "[lindex $cmd 1]: exit $rc [expr {$one ? {ok} : "'[string range $text 0 150]'"}]"
+    }
+    if {[file exists $d]} {set ok 0; lappend res "$d written"}
+    list $ok [join $res {; }]
 }
 
 # Drain = source junction islands of the flat R+C extraction (flow/signoff/sdfix.tcl), on the hand-written

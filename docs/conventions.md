@@ -24,6 +24,8 @@
   library pitfalls"); a bench may say `* lib: combined` where no resistor temperature law matters.
 - Every script that writes a cell writes to a temporary name first and renames on success, so
   a failure leaves no half-written output.
+- The process kit: `PDK` (exported by the Makefile) must be unset or `sky130A`; flow/check_tools.sh and
+  flow/pdk.tcl (sourced first by every Tcl entry point that reads the kit) stop any other value with one line.
 
 ## Tests
 A suite is a Tcl script run with `tclsh`; it sources `tests/lib.tcl` and calls
