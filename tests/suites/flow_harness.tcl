@@ -90,7 +90,7 @@ set chk [list tclsh spec/check.tcl -spec flow/demo/spec.tsv -brief flow/demo/bri
     list [expr {$rc == 1 && [regexp {no MEAS or DATA line} $text]}] [lindex [split $text \n] end]
 }
 
-# House rules (issue 14): one thread per ngspice run, the PDK variable.
+# House rules (issue 14): one thread per ngspice run, the PDK variable, no machine paths in tracked files.
 proc readall {f} {set fh [open $f rb]; set d [read $fh]; close $fh; return $d}
 # (the names below are built from pieces so that this file does not match its own searches)
 set spin [join {spi nit} ""]; set ngb [join {ngspice { -b}} ""]
@@ -141,6 +141,23 @@ set spin [join {spi nit} ""]; set ngb [join {ngspice { -b}} ""]
     }
     if {[file exists $d]} {set ok 0; lappend res "$d written"}
     list $ok [join $res {; }]
+}
+::t::case no_machine_paths_in_tracked_files {
+    # no tracked file names a path of this machine: the brief is ../shared/spec/brief.tsv, the rest repository-relative
+    set pats [list [join {"" work ""} /] [join {"" root ""} /]]
+    set bad {}
+    set files [split [string trim [exec git ls-files]] \n]
+    foreach f $files {
+        if {![file isfile $f]} continue
+        set t [readall $f]
+        foreach p $pats {
+            if {[set i [string first $p $t]] >= 0} {
+                set ln [expr {[regexp -all \n [string range $t 0 $i]] + 1}]
+                lappend bad "$f:$ln ($p)"
+            }
+        }
+    }
+    list [expr {[llength $files] > 100 && ![llength $bad]}] "[llength $files] tracked files; machine paths: [expr {[llength $bad] ? [join $bad {, }] : {none}}]"
 }
 
 # Drain = source junction islands of the flat R+C extraction (flow/signoff/sdfix.tcl), on the hand-written

@@ -1,11 +1,11 @@
 # Milestone-1 hand analysis
 
-Scope: every row of `/work/shared/spec/brief.tsv`, checked by hand with sky130A numbers, and the
+Scope: every row of `../shared/spec/brief.tsv`, checked by hand with sky130A numbers, and the
 project limits that `spec/spec.tsv` carries. Each limit is either kept (`brief`), tightened or
 revised; the rows that change cite a heading of this file. The per-row table is at the end
 ([Per-row summary](#per-row-summary)).
 
-Anchor paper: `/work/shared/reference/000_f055eaad0be71ad6.txt` §3.4.2 (two resistive lines bias
+Anchor paper: `../shared/reference/000_f055eaad0be71ad6.txt` §3.4.2 (two resistive lines bias
 subthreshold devices; linear tap voltages give exponentially spaced currents; 1/N-octave spacing
 with N = 1, 2, 3; the end voltages are set digitally) and §3.4.5 (the total of a geometric tap
 series is set by its largest term, `P_tot = P_high / (1 - 2^(-1/N))`).
@@ -17,7 +17,7 @@ Numbers come from three places, always said which:
 - the model files: `$PDK_ROOT/sky130A/libs.tech/combined/continuous/*.spice` (what
   `flow/simlib.tcl` loads), `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` and the
   `libs.ref/sky130_fd_pr/spice/*.model.spice` files it includes;
-- `/work/shared/notes/signoff-recipes.md` (device facts measured earlier on this machine);
+- `../shared/notes/signoff-recipes.md` (device facts measured earlier on this machine);
 - my own ngspice 45 runs, decks under `build/h5/` (not committed). Each result below names its
   deck. All runs are schematic level (no layout parasitics), nominal die unless said otherwise.
 
