@@ -78,13 +78,27 @@ proc bench_dv {} {
     list $ok "bench dv $dv V; static latch holds up to (must be > dv): $okv; dynamic latch fails from (must be <= dv): $failn"
 }
 
+# The max column of a spec/spec.tsv row (the project limit, not a copy of it here).
+proc spec_max {id} {
+    set fh [open spec/spec.tsv]; set t [read $fh]; close $fh
+    foreach line [split $t \n] {
+        set f [split $line \t]
+        if {[lindex $f 0] eq $id} {
+            set m [lindex $f 2]
+            if {![string is double -strict $m]} {error "spec/spec.tsv row $id: max '$m' is not a number"}
+            return $m
+        }
+    }
+    error "spec/spec.tsv has no row $id"
+}
 ::t::case idd {
+    set lim [spec_max latch_idd]
     lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set short -jobs $J -out $out/idd] rc o
     if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
     set d [meas_of $out/idd/bench_idd.sch.meas latch_idd]
     set held [meas_of $out/idd/bench_idd.sch.data.tsv idd_code_held]
     set v [dict get $d tt_27_1v80]
-    list [expr {$v > 0 && $v <= 0.25 && [dict get $held tt_27_1v80] == 1}] "latch_idd $v nA at tt_27_1v80 (limit 0.25), code held [dict get $held tt_27_1v80]"
+    list [expr {$v > 0 && $v <= $lim && [dict get $held tt_27_1v80] == 1}] "latch_idd $v nA at tt_27_1v80 (limit $lim, spec/spec.tsv), code held [dict get $held tt_27_1v80]"
 }
 
 ::t::case powerup-zero {

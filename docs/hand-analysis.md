@@ -420,10 +420,16 @@ Five static latches (two cross-coupled inverters each) and their write gating: a
 devices per latch, 20 in all; with the 5-to-31 decoder of the DAC (if it is counted with the
 bank) about 60 more. At tt 27 C, L >= 0.5 um: 2.2 pA (pfet), 1.9 pA (nfet) each: 20 x 2.2 pA =
 0.044 nA, 80 devices 0.18 nA. Minimum-length pfets would be 16 pA each (tt 27 C): 0.3-1.3 nA, at
-the brief's limit. **latch_idd tightened to 0.25 nA**, which also makes the L >= 0.5 um rule
-testable at the row's condition. latch_pattern (0 errors) **kept**; worst corners for it: ss
--40 C 1.62 V (weakest write) and ff/fs 85 C (leakage against a held node; with L >= 0.5 um
-devices, leakage of 2-3 pA against a latch holding current of > 1 nA is no threat).
+the brief's limit. **latch_idd tightened to 0.5 nA**: half the brief's 1 nA (a limit moves once,
+by 2 x at most; it was 0.25 nA, 4 x, until issue 14), 2.8 x the 80-device estimate. At 0.5 nA the
+row still tells minimum-length devices from the L >= 0.5 um rule when the decoder is counted (80
+devices, 1.3 nA), no longer for the bank alone (20 devices, 0.32 nA); 0.25 nA told both.
+Measured on the schematic (`blocks/latch/bench_idd.spice`, three banks holding 00000 / 11111 /
+10101, `.option gmin=1e-15`): 0.0112 nA at tt 27 C 1.80 V (the 00000 bank; 0.0057 / 0.0079 nA for
+the others): a quarter of the 20-device estimate (0.044 nA), 45 x under the limit.
+latch_pattern (0 errors) **kept**; worst corners for it: ss -40 C 1.62 V (weakest write) and ff/fs
+85 C (leakage against a held node; with L >= 0.5 um devices, leakage of 2-3 pA against a latch
+holding current of > 1 nA is no threat).
 
 ## Area budget
 
@@ -519,5 +525,5 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2; measured 0.450 mm2, and the taps + reference alone need 0.086 ([after layout](#area-after-layout-issue-6-measured-2026-12-16-the-limit-stays-004-mm2)) |
 | startup | <= 1 ms | <= 1 ms | kept | 0.09-0.22 ms measured where it starts; no cold (-40 C) start yet |
 | latch_pattern | 0 errors | 0 errors | kept | functional |
-| latch_idd | <= 1 nA | <= 0.25 nA | tightened | L >= 0.5 um: ~0.05-0.18 nA |
+| latch_idd | <= 1 nA | <= 0.5 nA | tightened | L >= 0.5 um: ~0.05-0.18 nA; measured 0.0112 nA |
 | tap_compliance | +-2 % | +-1 % | tightened | cascoded tap: 0.14-0.52 % measured |
