@@ -31,6 +31,7 @@
 #    replaced by the self-contained hybrid netlist.
 # Writes to temporary files, renamed on success.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root flow pdk.tcl]
 source [file join $root flow signoff sdfix.tcl]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {set fh [open $f.tmp w]; puts -nonewline $fh $d; close $fh; file rename -force $f.tmp $f}
@@ -156,7 +157,7 @@ if {$nodeset} {
     set nd [file join [file dirname $out] [file rootname [file tail $out]]_nodeset]
     file delete -force $nd; file mkdir $nd
     ::sim::write_models [file join $nd models.spice] tt tt
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $nd .spiceinit]
+    ::sim::spiceinit $nd
     set b [readf [file join $root blocks ladder bench_taps_pex.spice]]
     set b [string range $b 0 [string first .control $b]-1]
     set b [string map [list {{{MODELS}}} ".include models.spice" {{{DUT}}} ".include $all" {{{TEMP}}} 27 {{{VDD}}} 1.8 {{{COND}}} tt_27_1v80 "V14 c14 0 0" "V14 c14 0 1.8"] $b]
