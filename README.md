@@ -14,7 +14,7 @@ Carlo harness, and a Tcl spec checker that holds every measured figure against t
 
 Both first check that magic, netgen, ngspice, klayout and tclsh are on PATH and that
 `$PDK_ROOT/sky130A` exists (default `PDK_ROOT=/opt/pdk`), and stop with one line naming what is
-missing. The brief must sit beside the checkout at `../shared/spec/brief.tsv`. Everything generated
+missing; `PDK` must be unset or `sky130A` (any other value stops every script with one line naming `PDK`). The brief must sit beside the checkout at `../shared/spec/brief.tsv`. Everything generated
 goes to `build/` (never committed).
 
 Other targets: `make release` (refuses while the unmet list holds a line), `make unmet` (the list judged
@@ -82,6 +82,8 @@ only when its item is on the list.
   `.option seed=1+i` under the mismatch models (the kit's `tt_mm` switch), crossed with the chosen
   resistor corner; `* mcstat: <spec-id> <stat> <data-name>` lines in the bench turn the per-die values
   into spec figures. Same seed, same dies.
+- **One thread per run**: each run folder's `.spiceinit` is the kit's spinit plus `set num_threads=1`
+  (flow/simlib.tcl `::sim::spiceinit`); runners never start more simulations than `NPROC`.
 - **Measurement files**: `id<TAB>condition<TAB>value<TAB>view` (view `sch` or `pex`).
 - **The checker**: `tclsh spec/check.tcl -meas build/sim` prints id / condition / brief / limit /
   measured / margin / view / PASS-FAIL per figure, writes `build/spec/report.tsv` and `report.md`, and
