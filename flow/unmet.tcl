@@ -133,10 +133,11 @@ proc read_meas {f {src ""}} {
     }
     return $out
 }
-proc git_commit {} {
-    global root
-    if {[catch {exec git -C $root rev-parse --short HEAD} c]} {return unknown}
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no} s] && [string trim $s] ne ""} {append c +changes}
+# the commit of the checkout that holds DIR (the one whose make wrote the figures), +changes when it has
+# uncommitted changes to tracked files
+proc git_commit {dir} {
+    if {[catch {exec git -C $dir rev-parse --short HEAD} c]} {return unknown}
+    if {![catch {exec git -C $dir status --porcelain --untracked-files=no} s] && [string trim $s] ne ""} {append c +changes}
     return $c
 }
 
@@ -156,7 +157,7 @@ if {$mode eq "record"} {
         regexp -line {^# targets: (.*)$} [readf $rf] -> oldt
     }
     set new {}; set srcs {}
-    set commit [git_commit]
+    set commit [git_commit $from]
     set since [dict get $opt since]
     if {$since ne "" && ![file exists $since]} {die "parameter -since=$since: no such stamp file (the target's start)"}
     foreach f [meas_files [list $from]] {
