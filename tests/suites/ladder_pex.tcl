@@ -3,7 +3,7 @@
 # masters) is the R+C extraction of the layout and whose trim DAC, decoder and input stage stay
 # schematic (not drawn yet); the same bench on the schematic at tt for the side-by-side figure. The
 # checker judges the pex ratio_sys row per corner (one case each) and its corner coverage (typical +
-# two extremes). No case is known open since branch pexfix (S = D junctions restored by flow/signoff/sdfix.tcl,
+# two extremes). Every case passes since branch pexfix (S = D junctions restored by flow/signoff/sdfix.tcl,
 # N=1 top segment 122 units): blocks/ladder/README.md "S = D junctions in the flat extraction" and
 # "ss_m40_1v62 on the extracted core".
 # Netlist: the core layout of the ladder_layout suite (build/ladder_lay/ladder_n1_core) when it is

@@ -86,7 +86,7 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | idd_max | full set: 72.2 nA (fs-hh_m40_1v62) .. **170.1 nA (fs-ll_85_1v98)**, limit 300. 134 corners from the 06:00-06:10 full run; ss-ll_m40_1v62 had no physical .op there at codes 16/31 and gives 87.6 nA with the fourth (continuation) attempt added after it (re-checked: tt_27_1v80 103.1, tt_m40_1v80 79.6, ratio short set unchanged); the full set was not re-run with that last bench change | sch |
 | ratio_sys (top, N=1, through the real reference) | one-card design (2026-12-16, top suite): -0.42 % (code 16) tt_27_1v80, **-0.95 % (code 20) ss_m40_1v62**, +0.31 % (code 14) ff_85_1v98 (passes, ss_m40_1v62 by 0.05 %: N=1 quantization, one code ~1 % per ratio). Before it: -0.21 % (code 14) tt_27_1v80, -0.63 % (code 18) ss_m40_1v62, +0.52 % (code 12) ff_85_1v98; the descent's code 14 at tt is the exhaustive minimum (0.211 %, next 1.13 % / 1.20 % at 15 / 13) | sch |
 | ratio_sys, exhaustive, three spacings (earlier ladder netlist, before its input-mirror change) | n1 -0.56 %, n2 -0.38 %, n3 +0.25 % (all code 17) | sch, tt_27_1v80 |
-| area | one-card design: 0.4553 mm2 (616.9 x 738.0 um; ladder_n1 570.45 x 573.2 um, its ladder units 1 um longer), known open. Earlier: **0.3290 mm2** (451.9 x 728.0 um, ring and pins included) against 0.04 mm2: FAILS; the whole ladder_n1 is 0.228 mm2 (405.5 x 563.2 um: core 0.113, trim DAC 243 pfet units of W/L 1/20), iref 0.037, latch 0.0014 | layout (08:30 UTC, whole ladder) |
+| area | one-card design: 0.4553 mm2 (616.9 x 738.0 um; ladder_n1 570.45 x 573.2 um, its ladder units 1 um longer), on the unmet list (area/pex, issue 19). Earlier: **0.3290 mm2** (451.9 x 728.0 um, ring and pins included) against 0.04 mm2: FAILS; the whole ladder_n1 is 0.228 mm2 (405.5 x 563.2 um: core 0.113, trim DAC 243 pfet units of W/L 1/20), iref 0.037, latch 0.0014 | layout (08:30 UTC, whole ladder) |
 | Magic drc(full) / KLayout sky130A_mr | 0 / 0 | layout with the whole ladder_n1 |
 | structure | 79 rings, 196 dummies PASS | layout |
 | LVS | strict PASS: unique match, no property errors, pins equal, against the top schematic with the blocks' references (ladder_n1: its schematic subckt + kit dummies) | layout |
@@ -94,7 +94,7 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | idd on the R+C view | idd_typ 103.1 nA (tt_27_1v80; schematic 103.1) | pex |
 | suite top | 30 min on a loaded machine (load 10-13 on 8 cores, NPROC=2): layout 138 s, sign-off ~1.5 min, structure 52 s, pex 63 s, idd-pex ~3 min, ratio-pex ~11-13 min (it now runs: LVS passes) | CI |
 | ratio_sys on the R+C view | **+0.435 % at code 15** (tt_27_1v80, one resistor card, `NPROC=2 tclsh tests/run.tcl top` 2026-12-16 ~12:05 UTC, branch hcard: 12 passed, 0 failed, area known open, 862 s; descent, 4 ops): trim head-room 15 codes down, 16 up. Before (ladder schematic and benches on the generic res_xhigh_po w=0.35, extracted units on _0p35, ~20 % lower): -0.998 % at code 31, no head-room. Fix: ladder segments, bench R1 and the reference's R1 all on sky130_fd_pr__res_xhigh_po_0p35, ladder unit l 4 -> 5 um with the same unit counts (blocks/ladder/README.md "One resistor card"). The R+C best code is one below the schematic's (16): the schematic's one-device segments carry one 588 ohm head, the drawn units one each (~2 % more R) | pex |
-| **this netlist (2026-12-16, fifth session): top suite in the clean-clone `make test`** | layout 0.456 mm2 (616.87 x 739.63 um, known open); Magic 0 / KLayout 0 / LVS unique; structure 83 rings, 202 dummies; R+C 3120 devices, 17121 R, 17633 C, **197 drain = source fets given their second junction island** (flow/signoff/sdfix.tcl, the extraction had kept one); idd-sch typ 103.16 nA, max 155.0 nA (ff-ll_85_1v98, short set); **ratio-sch tt -0.27 %, ss_m40_1v62 -0.39 % (was -0.94 %), ff_85_1v98 +0.77 % (was +0.45 %)** with the ladder's 122-unit top segment; idd-pex 103.52 nA; **ratio-pex tt -0.51 %** (was -0.70 % before the S = D correction and the segment change). Suite 553 s (NPROC=8, machine load 10-19) | sch / pex |
+| **this netlist (2026-12-16, fifth session): top suite in the clean-clone `make test`** | layout 0.456 mm2 (616.87 x 739.63 um, unmet list area/pex); Magic 0 / KLayout 0 / LVS unique; structure 83 rings, 202 dummies; R+C 3120 devices, 17121 R, 17633 C, **197 drain = source fets given their second junction island** (flow/signoff/sdfix.tcl, the extraction had kept one); idd-sch typ 103.16 nA, max 155.0 nA (ff-ll_85_1v98, short set); **ratio-sch tt -0.27 %, ss_m40_1v62 -0.39 % (was -0.94 %), ff_85_1v98 +0.77 % (was +0.45 %)** with the ladder's 122-unit top segment; idd-pex 103.52 nA; **ratio-pex tt -0.51 %** (was -0.70 % before the S = D correction and the segment change). Suite 553 s (NPROC=8, machine load 10-19) | sch / pex |
 | planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
 
 Operating-point pitfall: ngspice 45 returns non-physical states it reports as converged (iref
