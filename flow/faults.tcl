@@ -57,7 +57,7 @@ proc read_kv {file legal required} {
 set checks_legal {drc kdrc lvs structure spec}
 proc read_fault {file} {
     global checks_legal
-    set f [read_kv $file {block view edit check expect note benches corners require partial params} {block view edit check expect}]
+    set f [read_kv $file {block view edit check expect note benches corners require params} {block view edit check expect}]
     dict set f name [file rootname [file tail $file]]
     if {[dict get $f view] ni {layout schematic}} {error "$file: parameter view=[dict get $f view] out of range: legal layout|schematic"}
     foreach c [dict get $f check] {
@@ -123,6 +123,17 @@ proc layout_base {bname} {
     }
 }
 
+# A working copy of a layout base in DIR (one folder per task: checks of one base never share a folder):
+# the base's derived views (GDS, extraction, reports, netlists) are dropped, so every check makes its own.
+proc layout_copy {bdir dir} {
+    file delete -force $dir
+    file mkdir [file dirname $dir]
+    file copy $bdir $dir
+    foreach g [glob -nocomplain -directory $dir *.gds *.ext *.txt *.lyrdb *.log *_pex.spice *_rcx.spice *.lvs.spice] {file delete $g}
+    foreach g {ext pex rcx struct} {file delete -force [file join $dir $g]}
+    return $dir
+}
+
 # Run one check on a layout copy: {red? message}. red = the check reports a failure.
 proc run_check {check dir cell} {
     global root
@@ -163,7 +174,9 @@ proc run_spec {f netlist dir {view sch} {faulted 0}} {
         lassign [sh tclsh [q $root/flow/corners.tcl] -bench [q $root/$b] -set $corners -view $view -dut [q $netlist] -out [q $dir/sim] {*}$par] rc o
         if {$rc} {return [list 1 "bench [file tail $b] failed on the netlist: [oneline [lindex [split [string trim $o] \n] end]]"]}
     }
-    lassign [sh tclsh [q $root/spec/check.tcl] -meas [q $dir/sim] -require [join [dict get $f require] ,] -out [q $dir/spec]] rc o
+    # -coverage 0: the run is at the fault's named corners only, so the corner-coverage rule (typical + two
+    # extremes, a rule of the main job) is not judged; every figure measured is, on both runs alike
+    lassign [sh tclsh [q $root/spec/check.tcl] -meas [q $dir/sim] -require [join [dict get $f require] ,] -coverage 0 -out [q $dir/spec]] rc o
     if {$rc == 2} {error "spec checker input error: [oneline $o]"}
     set rows [regexp -all -inline -line {^\S+[ \t]+\S+[ \t].*[ \t](?:PASS|FAIL)(?:[ \t].*)?$} $o]
     set bad [regexp -all -inline -line {^FAIL .*$} $o]
@@ -194,11 +207,9 @@ proc run_pex {b dir} {
     if {$rc || ![file exists $n]} {error "extraction failed: [oneline [lindex [split [string trim $o] \n] end]]"}
     return $n
 }
-# The unfaulted spec run {red msg} must be green, or (partial 1) must not match the expected line.
+# The unfaulted spec run {red msg} must be green: a fault counts only against a passing baseline.
 proc spec_baseline_ok {f bred bmsg} {
-    if {[dict exists $f partial] && [dict get $f partial]} {
-        if {[line_match [dict get $f expect spec] $bmsg]} {error "the unfaulted run already matches the expected message: $bmsg"}
-    } elseif {$bred} {error "spec check already fails on the unfaulted copy: $bmsg"}
+    if {$bred} {error "spec check already fails on the unfaulted copy: $bmsg"}
 }
 # A spec message is the checker's lines joined by " / ": the regexp must match within one line.
 proc line_match {re msg} {
@@ -563,8 +574,8 @@ proc baseline {f c} {
             return [memo $key {run_spec $f [file join $::root [dict get $b schematic]] $sdir}]
         }
         set bdir [layout_base [dict get $f block]]
-        if {$c eq "spec"} {return [memo $key {run_spec $f [run_pex $b $bdir] $sdir pex}]}
-        return [memo $key {run_check $c $bdir $cell}]
+        if {$c eq "spec"} {return [memo $key {run_spec $f [run_pex $b [layout_copy $bdir $sdir/layout]] $sdir/spec pex}]}
+        return [memo $key {run_check $c [layout_copy $bdir $sdir] $cell}]
     }
     error "baseline: fault [dict get $f name] has no check $c"
 }
@@ -589,11 +600,7 @@ proc run_fault {file} {
                 if {$c eq "spec"} {spec_baseline_ok $f $bred $bmsg; continue}
                 if {$bred} {error "check $c already fails on the unfaulted layout: $bmsg"}
             }
-            set cdir [file join $fdir layout]
-            file mkdir $fdir
-            file copy $bdir $cdir
-            foreach g [glob -nocomplain -directory $cdir *.gds *.ext *.txt *.lyrdb *.log *_pex.spice *_rcx.spice *.lvs.spice] {file delete $g}
-            foreach g {ext pex rcx struct} {file delete -force [file join $cdir $g]}
+            set cdir [layout_copy $bdir [file join $fdir layout]]
             set fx::dir $cdir
             set what [namespace eval fx [dict get $f edit]]
             if {$fx::mcmds ne ""} {apply_magic $cdir $cell}
@@ -654,6 +661,10 @@ if {$task ne ""} {
 # (default $NPROC, else nproc), each a child process "tclsh flow/faults.tcl -task ...".
 file delete -force $out
 file mkdir $out
+# every simulation of every task takes one of -jobs shared slots (SIM_SLOTS, flow/simlib.tcl): the tasks'
+# corner runs together never run more than -jobs ngspice at once (not -jobs x NPROC); a caller's own
+# SIM_SLOTS (a test suite sharing its slots) is kept
+if {![info exists ::env(SIM_SLOTS)] || $::env(SIM_SLOTS) eq ""} {set ::env(SIM_SLOTS) [file normalize [file join $out _slots]]:$jobs}
 set T0 [clock milliseconds]
 set tasks {}   ;# id -> {cmd deps}
 set order {}

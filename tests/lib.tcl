@@ -84,3 +84,6 @@ proc ::t::stale {f srcs} {
     foreach s $srcs {if {[file mtime $s] > $t} {return 1}}
     return 0
 }
+
+# Whole text of a file.
+proc ::t::readfile {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}

@@ -163,7 +163,8 @@ if {$nodeset} {
     set b [string map [list {{{MODELS}}} ".include models.spice" {{{DUT}}} ".include $all" {{{TEMP}}} 27 {{{VDD}}} 1.8 {{{COND}}} tt_27_1v80 "V14 c14 0 0" "V14 c14 0 1.8"] $b]
     append b ".option noopiter\n.control\nop\nprint all > allv.txt\n.endc\n.end\n"
     set fh [open [file join $nd deck.spice] w]; puts -nonewline $fh $b; close $fh
-    catch {exec sh -c "cd '$nd' && ngspice -b deck.spice > ngspice.log 2>&1"}
+    # through the runners' pool: under SIM_SLOTS (the fault runner, the test suites) this run takes a shared slot too
+    ::sim::run_pool [list [list op $nd]] 1 {apply {{label rundir rc} {}}} nodeset
     if {![file exists [file join $nd allv.txt]]} {die "nodeset op wrote no allv.txt (see $nd/ngspice.log)"}
     array set vs {}
     foreach l [split [readf [file join $nd allv.txt]] \n] {

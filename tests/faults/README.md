@@ -45,7 +45,6 @@ A Tcl key/value list; `#` lines are comments.
 | `corners` | (spec) corner list for those benches |
 | `require` | (spec) rows passed to `spec/check.tcl -require`; the checker must exit 1 |
 | `params` | (spec) bench parameters `{name value ...}` passed as `flow/corners.tcl -param name=value,..` (the bench's `{{P:name=default}}` placeholders, e.g. the trim code window `code_lo`/`code_hi` of `blocks/ladder/bench_taps.spice`); the unfaulted baseline runs with the same values |
-| `partial` | (spec) 1 when `corners` is smaller than the rows' coverage rule (typical + 2 extremes): the coverage failure is then expected on both runs, and the unfaulted run must only not match `expect` |
 | `note` | free text |
 
 The check messages the regexps see (a spec regexp must match within one checker line): for drc/kdrc/lvs the `signoff.tcl` result line (lvs adds
