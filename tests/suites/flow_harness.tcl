@@ -163,6 +163,19 @@ set spin [join {spi nit} ""]; set ngb [join {ngspice { -b}} ""]
     list [expr {[llength $files] > 100 && ![llength $bad]}] "[llength $files] tracked files; machine paths: [expr {[llength $bad] ? [join $bad {, }] : {none}}]"
 }
 
+::t::case extraction_output_ignored {
+    # .gitignore hides parasitics, DEF and logs (git check-ignore on a made-up path of each, at the top and
+    # under build/ and blocks/), and no tracked file has one of those endings
+    set miss {}
+    foreach e {spef def log} {
+        foreach d {"" blocks/ladder/ flow/signoff/} {
+            if {[catch {exec git check-ignore -q --no-index ${d}x.$e}]} {lappend miss ${d}x.$e}
+        }
+    }
+    set tracked [lsearch -all -inline -regexp [split [exec git ls-files] \n] {\.(spef|def|log)$}]
+    list [expr {![llength $miss] && ![llength $tracked]}] "not ignored: [expr {[llength $miss] ? [join $miss {, }] : {none}}]; tracked: [expr {[llength $tracked] ? [join $tracked {, }] : {none}}]"
+}
+
 # Drain = source junction islands of the flat R+C extraction (flow/signoff/sdfix.tcl), on the hand-written
 # Magic .ext / spice of tests/cases/sdfix: restored where the geometry checks hold, refused (file untouched)
 # where the gencell's islands differ or the spice does not match the .ext.
