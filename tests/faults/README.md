@@ -13,7 +13,11 @@ The runner schedules three kinds of task, each a child process, up to `-jobs` at
 base of every block a layout fault uses, the check on the unfaulted copy (one per block and check,
 or per block/benches/corners/rows for `spec`; after its base), and every fault (after the
 baselines it needs). Shared results are kept in `build/faults/_base/memo/` for the run (the whole
-`-out` directory is cleared at the start of a run).
+`-out` directory is cleared at the start of a run). Each layout check of an unfaulted base runs in a copy
+of its own (`_base/<block>_<check>/`), as each fault does in `<fault>/layout/`; every simulation of every
+task takes one of `-jobs` shared slots (`SIM_SLOTS`, flow/simlib.tcl), so a run never has more than
+`-jobs` ngspice processes at once. Spec checks run the checker with `-coverage 0` (the fault's named
+corners only); the unfaulted run must be green.
 
 Output: one line per fault, `CAUGHT|MISSED|ERROR name check (what was planted) check: message`,
 then `faults: N planted, C caught, M missed, E error(s) (T s)`; `build/faults/results.tsv`; the
