@@ -207,10 +207,6 @@ proc run_pex {b dir} {
     if {$rc || ![file exists $n]} {error "extraction failed: [oneline [lindex [split [string trim $o] \n] end]]"}
     return $n
 }
-# The unfaulted spec run {red msg} must be green: a fault counts only against a passing baseline.
-proc spec_baseline_ok {f bred bmsg} {
-    if {$bred} {error "spec check already fails on the unfaulted copy: $bmsg"}
-}
 # A spec message is the checker's lines joined by " / ": the regexp must match within one line.
 proc line_match {re msg} {
     foreach l [split [string map [list " / " \x01] $msg] \x01] {if {[regexp -- $re $l]} {return 1}}
@@ -594,11 +590,10 @@ proc run_fault {file} {
         set chk [join [dict get $f check] ,]
         if {[dict get $f view] eq "layout"} {
             set bdir [layout_base [dict get $f block]]
-            # unfaulted copy must pass every check this fault uses
+            # unfaulted copy must pass every check this fault uses: a fault counts only against a green baseline
             foreach c [dict get $f check] {
                 lassign [baseline $f $c] bred bmsg
-                if {$c eq "spec"} {spec_baseline_ok $f $bred $bmsg; continue}
-                if {$bred} {error "check $c already fails on the unfaulted layout: $bmsg"}
+                if {$bred} {error "check $c already fails on the unfaulted copy: $bmsg"}
             }
             set cdir [layout_copy $bdir [file join $fdir layout]]
             set fx::dir $cdir
@@ -618,7 +613,8 @@ proc run_fault {file} {
             }
         } else {
             set sch [file join $root [dict get $b schematic]]
-            spec_baseline_ok $f {*}[baseline $f spec]
+            lassign [baseline $f spec] bred bmsg
+            if {$bred} {error "check spec already fails on the unfaulted copy: $bmsg"}
             file mkdir $fdir
             set fx::netlist [file join $fdir [file tail $sch]]
             file copy $sch $fx::netlist
