@@ -133,7 +133,7 @@ therefore stops with "code c was not simulated".
 | ratio_mc_untrimmed (100 dies, seed 1) | 3 sigma n1 **5.13 %** (mean -0.96 %), n2 3.34 %, n3 2.98 % (limit 10 %) | `tclsh blocks/ladder/mc_trim.tcl -n 100 -seed 1 -jobs 2 -out build/sim`, 1885 s |
 | ratio_mc_trimmed (same dies) | 3 sigma n1 **2.51 %**, n2 2.54 %, n3 2.41 % (limit 3 %); sigma 0.84 / 0.85 / 0.80 %; worst -2.31 / -2.39 / +2.55 %; trimmed codes 13..22 (n1), 13..21 (n2), 11..23 (n3) | tt_mm 27 C 1.80 V |
 | **ratio_mc, 200 dies, seed 1, with the leakage compensation** (2026-12-16, N=1 top segment 121 units) | untrimmed 3 sigma n1 **5.34 %** (mean -0.91 %, worst -6.62 %), n2 3.51 %, n3 2.74 % (limit 10 %); trimmed 3 sigma n1 **2.50 %**, n2 **2.59 %**, n3 2.40 % (limit 3 %; sigma 0.83 / 0.86 / 0.80 %, worst -2.64 / +2.76 / -2.43 %); trimmed codes 12..22 (n1), 11..22 (n2), 12..21 (n3). `nice tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs 3 -out build/sim`, 3341 s on the shared machine (load ~12). The 5-die CI sample's n2 3.00 % is a small-sample figure: on 200 dies n2 has 0.41 % of margin | tt_mm 27 C 1.80 V |
-| same, top segment 122 units (this netlist) | the 200-die rerun was stopped at 67 dies for machine time; on those 67 dies, paired with the 121-unit run: n1 trimmed 3 sigma 2.539 % (121 units: 2.545 %), untrimmed 5.414 % (5.389 %); n2 and n3 identical to the last digit (their netlists did not change). So the 200-die figures above stand for this netlist to ~0.01 % | same |
+| same, top segment 122 units (this netlist; `make` on a clean clone of 30fc0f1, record spec/measured.tsv) | 200 dies, seed 1: untrimmed 3 sigma n1 **5.37 %**, n2 3.51 %, n3 2.74 %; trimmed 3 sigma n1 **2.53 %**, n2 **2.59 %**, n3 2.40 % (limit 3 %); n2 and n3 as above (their netlists did not change) | same |
 
 Before the one-card change (generic card, bench R1 generic l=1100):
 Rows ratio_sys (CI set), ratio_mc_* are for taps 90/17.5 and XNI/XNO 8/16; rows marked "60/15" were run
