@@ -30,7 +30,7 @@ proc need_tool {tool pkg} {
     if {$p eq ""} {error "$tool not on PATH: `make setup` installs it (Debian package $pkg)"}
     return $p
 }
-proc slurp {f} {set fh [open $f]; set t [read $fh]; close $fh; return $t}
+interp alias {} slurp {} ::t::readfile
 # the markdown table row of ID in the section of VIEW
 proc row {md view id} {
     set sec [lindex [regexp -inline "### View `$view`\[^\n\]*\n(.*?)\n\n" $md] 1]

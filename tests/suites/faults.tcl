@@ -19,7 +19,8 @@ set t0 [clock milliseconds]
 # ngspice concurrency of the run: a wrapper first on PATH counts the ngspice processes alive at once (under
 # flock) around the real one; the runner must never have more than its -jobs (NPROC) running, whatever
 # each task's corner runner would start on its own
-set jobs [expr {[info exists ::env(NPROC)] && [string is integer -strict $::env(NPROC)] && $::env(NPROC) > 0 ? $::env(NPROC) : [exec nproc]}]
+source flow/simlib.tcl
+set jobs [::sim::njobs]
 set wrap [file normalize build/test/faults_ngspice]
 file delete -force $wrap
 file mkdir $wrap/bin
@@ -92,7 +93,7 @@ foreach f $self {
     # base itself, which every task copies, holds no check's output
     set bad {}; set seen 0
     foreach blk [glob -nocomplain -types d -tails -directory $out/_base *] {
-        if {$blk eq "memo" || ![file exists $out/_base/$blk/.]} continue
+        if {$blk eq "memo"} continue
         foreach g {*.lvs.txt *.ext *_rcx.spice *.lyrdb} {
             foreach x [glob -nocomplain -directory $out/_base/$blk $g] {
                 if {[regexp {^[a-z]+$} $blk]} {lappend bad "base $blk holds [file tail $x]"}

@@ -193,7 +193,7 @@ proc sdcase {dir {spice {}}} {
     if {$spice ne ""} {set fh [open $dir/rc.spice w]; puts -nonewline $fh $spice; close $fh}
     return $dir/rc.spice
 }
-proc slurp {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
+interp alias {} slurp {} ::t::readfile
 ::t::case sdfix_restores_second_island {
     set f [sdcase $out/sdfix/ok]
     if {[catch {::sdfix::apply $f $sdin/flat.ext $sdin/hier} sr]} {return [list 0 "error: $sr"]}

@@ -12,7 +12,7 @@ set W $C/world
 set out build/test/unmet
 file delete -force $out
 file mkdir $out
-proc slurp {f} {set fh [open $f]; set t [read $fh]; close $fh; return $t}
+interp alias {} slurp {} ::t::readfile
 proc world_args {dir} {
     global W
     set a [list -spec $W/spec.tsv -brief $W/brief.tsv -next $W/next.tsv -cover $W/coverage.tsv -doc $W/doc.md \
