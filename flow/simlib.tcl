@@ -70,13 +70,36 @@ proc ::sim::full_set {} {
     return $out
 }
 
+# The sign-off model library: one line "signoff <lib>" of spec/modellib.tsv (docs/hand-analysis.md, "Model
+# library"). Every bench, row and view is simulated with it; a bench may not name another ('* lib:' below).
+#   ngspice  = libs.tech/ngspice, SkyWater's original (micro-binned) models: its res_xhigh_po applies its
+#              temperature coefficient (tc1 -1.47e-3/C) in ngspice 45, its tt_mm mismatch carries the nfet voff
+#              term (about 2 x the combined library's subthreshold pair A_VT, measured by flow/modellib.tcl);
+#   combined = libs.tech/combined, the recharacterised continuous models: 13 x faster to load, but its
+#              behavioural res_xhigh_po body drops the tc in ngspice 45 and its FET mismatch is threshold only.
+# The other library is used only by flow/modellib.tcl and by the informative Monte Carlo runs of `make altlib`
+# (flow/mc.tcl -lib, blocks/ladder/mc_trim.tcl -lib), which write no .meas file.
+proc ::sim::libs {} {return {ngspice combined}}
+proc ::sim::signoff_lib {} {
+    variable signoff
+    if {[info exists signoff]} {return $signoff}
+    variable root
+    set f [file join $root spec modellib.tsv]
+    if {[catch {open $f} fh]} {error "sign-off model library: cannot read $f"}
+    set lib ""
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^signoff\t(\S+)\s*$} $line -> lib]} break
+    }
+    close $fh
+    if {$lib ni [libs]} {error "sign-off model library '$lib' in $f (line 'signoff<TAB>LIB') not one of: [libs]"}
+    return [set signoff $lib]
+}
+
 # Write the model include for a corner (FET and resistor corners crossed, as the kit's own .lib
 # sections do for one axis at a time).  mm=1 switches mismatch on (the tt_mm style).
-# lib: "ngspice" (default) = libs.tech/ngspice, whose res_xhigh_po applies its temperature
-#      coefficient (tc1 -1.47e-3/C); "combined" = libs.tech/combined, several times faster to load
-#      but its behavioural res_xhigh_po body drops the tc in ngspice 45 (docs/hand-analysis.md,
-#      "Model library pitfalls"): use it only where no resistor temperature law matters.
-proc ::sim::write_models {file fet res {mm 0} {lib ngspice}} {
+# lib: "" = the sign-off library (::sim::signoff_lib), else ngspice or combined (see above).
+proc ::sim::write_models {file fet res {mm 0} {lib ""}} {
+    if {$lib eq ""} {set lib [signoff_lib]}
     set rc [dict get {tt res_typical__cap_typical ll res_low__cap_low hh res_high__cap_high} $res]
     switch -- $lib {
         ngspice {
@@ -95,7 +118,7 @@ proc ::sim::write_models {file fet res {mm 0} {lib ngspice}} {
                    corners/$fet.spice corners/$fet/specialized_cells.spice \
                    rescap/$rc.spice rescap/${rc}__lin.spice]
         }
-        default {error "unknown model library '$lib': legal ngspice, combined"}
+        default {error "parameter lib='$lib' out of range: legal [join [libs] {, }]"}
     }
     set fh [open $file w]
     puts $fh "* models: FET $fet, resistor/capacitor $res, mismatch $mm, library $lib (flow/simlib.tcl)"
@@ -128,18 +151,22 @@ proc ::sim::spiceinit {dir} {
 }
 
 # Read a bench deck and its header directives ("* key: value" lines before the first
-# non-comment line).  Returns dict {text ... short {...} mcstat {...} dut ...}.
+# non-comment line).  Returns dict {text ... short {...} mcstat {...} dut ... lib ...}.
+# '* lib: LIB' may only name the sign-off library (spec/modellib.tsv): a bench that names another is refused,
+# so that no row is measured with a library that flatters it; lib is always the sign-off library here
+# (flow/mc.tcl -lib sets another one afterwards for an informative run).
 proc ::sim::read_bench {file} {
     if {![file readable $file]} {error "bench not found: $file"}
     set fh [open $file]; set text [read $fh]; close $fh
-    set d [dict create text $text short {} mcstat {} dut {} dut_pex {} lib ngspice file [file normalize $file]]
+    set so [signoff_lib]
+    set d [dict create text $text short {} mcstat {} dut {} dut_pex {} lib $so file [file normalize $file]]
     foreach line [split $text \n] {
         if {[regexp {^\*\s*(short|mcstat|dut|dut_pex|lib):\s*(.*)$} $line -> k v]} {
             if {$k eq "mcstat"} {dict lappend d mcstat [string trim $v]} else {dict set d $k [string trim $v]}
         }
     }
-    if {[dict get $d lib] ni {ngspice combined}} {
-        error "bench $file: '* lib: [dict get $d lib]' not one of: ngspice combined"
+    if {[dict get $d lib] ne $so} {
+        error "bench $file: '* lib: [dict get $d lib]' is not the sign-off model library '$so' (spec/modellib.tsv; docs/hand-analysis.md \"Model library\"): every bench uses it"
     }
     return $d
 }

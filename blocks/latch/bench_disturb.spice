@@ -7,7 +7,6 @@
 * at the end of the hold (every dv up to it passing), DATA disturb_fail_v = the first failing dv
 * (0 when none fails). bench_pattern uses dv = 0.45 V.
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v62 fs_85_1v62 sf_85_1v62
-* lib: combined
 * dut: blocks/latch/latch.spice
 * dut_pex: build/latch/latch_bank_pex.spice
 {{MODELS}}

@@ -4,7 +4,6 @@
 * 100 us of a 1 ms hold. latch_idd = the largest of the three (nA). MEAS only at tt_27_1v80,
 * DATA at every corner (tclsh flow/corners.tcl -bench blocks/latch/bench_idd.spice -set CORNERS).
 * short: tt_27_1v80
-* lib: combined
 * dut: blocks/latch/latch.spice
 * dut_pex: build/latch/latch_bank_pex.spice
 {{MODELS}}

@@ -3,7 +3,6 @@
 * (ramping) supply or to ground. No spec figure: DATA powerup_errors (the test requires 0).
 *   tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set short   (DATA-only corners are collected)
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v62 fs_85_1v62 sf_m40_1v62 fs_m40_1v62 sf_85_1v62
-* lib: combined
 * dut: blocks/latch/latch.spice
 * dut_pex: build/latch/latch_bank_pex.spice
 {{MODELS}}

@@ -54,7 +54,6 @@ lappend o "* Disturb (blocks/latch/README.md): during the hold D sits $dv V beyo
 lappend o "* bit (VSS-$dv for a 1, VDD+$dv for a 0): the off write gate leaks ~1e3x more toward the wrong value;"
 lappend o "* the static feedback inverter out-drives it, a dynamic (broken-feedback) latch loses the bit."
 lappend o "* short: tt_27_1v80 ss_m40_1v62 ff_85_1v62 fs_85_1v62 sf_m40_1v62"
-lappend o "* lib: combined"
 lappend o "* dut: blocks/latch/latch.spice"
 lappend o "* dut_pex: build/latch/latch_bank_pex.spice"
 lappend o "{{MODELS}}"

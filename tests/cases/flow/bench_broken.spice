@@ -1,6 +1,5 @@
 * A bench whose device model does not exist: the corner runner must report the failed corner.
 * short: tt_27_1v80 ss_m40_1v62 ff_85_1v98
-* lib: combined
 {{MODELS}}
 .temp {{TEMP}}
 Vd d 0 1
