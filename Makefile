@@ -11,7 +11,7 @@ export NPROC
 SUITES   ?=
 FIGS_NEED ?= all
 
-.PHONY: all test check-tools setup spec demo kit iref latch ladder top faults datasheet record release unmet start-all clean help
+.PHONY: all test check-tools setup spec demo kit iref latch ladder altlib top faults datasheet record release unmet start-all clean help
 
 # Corner sets, from spec/coverage.tsv (what the brief asks each row to be measured over; the unmet list
 # derives its "not measured" items from the same table): PROC27 for rows defined over the process corners at
@@ -32,7 +32,7 @@ record_of = tclsh flow/unmet.tcl record -from $(SIM) -since $(SIM)/.start-$(1) -
 # START is read once, when make parses this file: `make` prints its run time at the end.
 START := $(shell date +%s)
 
-all: setup start-all kit demo iref latch ladder top faults spec datasheet
+all: setup start-all kit demo iref latch ladder altlib top faults spec datasheet
 	$(call record_of,all)
 	@tclsh flow/summary.tcl -report build/spec/report.tsv -start $(START)
 	@tclsh flow/unmet.tcl judge -meas $(SIM)
@@ -114,6 +114,23 @@ ladder: check-tools
 	tclsh flow/corners.tcl -bench blocks/ladder/bench_taps_pex.spice -set short -view pex -out $(SIM)
 	$(call record_of,ladder)
 
+# The kit's other model library (issue 15): the sign-off library is spec/modellib.tsv's `signoff` line
+# (flow/simlib.tcl ::sim::signoff_lib, libs.tech/ngspice); ALTLIB names the other one (::sim::libs).
+ALTLIB   := combined
+ALTDIR   := build/altlib
+# The other library beside the sign-off one, informative only (never signed off, never a .meas file, so neither
+# the checker nor the unmet list sees it): flow/modellib.tcl measures both libraries (FET pair mismatch, resistor
+# R(T) and matching, load times) into $(ALTDIR)/modellib, then the iref 200-die Monte Carlo on both views (the pex
+# view needs the extraction of `make iref`, which runs before this in `all`) and the ladder's 200-die Monte Carlo
+# with trim search, with -lib $(ALTLIB): same benches, corner tt_27_1v80, seed and dies as the sign-off runs of
+# `make iref` / `make ladder`, written as *.mc.$(ALTLIB).tsv under $(ALTDIR) (the datasheet's "Model library").
+altlib: check-tools
+	tclsh flow/modellib.tcl -out $(ALTDIR)/modellib
+	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -lib $(ALTLIB) -out $(ALTDIR)
+	tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -lib $(ALTLIB) -view pex -out $(ALTDIR)
+	tclsh blocks/ladder/gen_ladder_netlist.tcl
+	nice tclsh blocks/ladder/mc_trim.tcl -n 200 -seed 1 -jobs $(NPROC) -lib $(ALTLIB) -out $(ALTDIR)
+
 # The whole bias block (issue 6, blocks/bias_top): the top suite (schematic generator, CI idd / ratio
 # sets, layout assembled from the blocks' own generators, sign-off, area row, extraction, pex benches;
 # a failing case stops the target: the area, out of limit, is an item of the unmet list, not a failing case),
@@ -167,7 +184,8 @@ record: check-tools
 
 # The datasheet (docs/datasheet.md, docs/plots/): symbols from the subckt lines, the figure benches
 # (flow/figs/), the checker report over build/sim (-verdict 0: a failing row is printed as FAIL in the
-# datasheet; the gate is `make spec`, and a malformed input still stops it), then the generator. The ladder plots read the tables of `make ladder`.
+# datasheet; the gate is `make spec`, and a malformed input still stops it), then the generator. The ladder plots read the tables of `make ladder`; its "Model library" section sets
+# the other library's Monte Carlo figures of `make altlib` ($(ALTDIR)) beside the signed-off ones ("not measured" without them).
 # A figure of a group in FIGS_NEED (all = iref and ladder) that cannot be drawn fails the target (the file
 # is still written); a gnuplot failure always does. `make datasheet FIGS_NEED=iref` after `make iref` alone.
 datasheet: check-tools setup
@@ -179,7 +197,7 @@ datasheet: check-tools setup
 	@mkdir -p $(SIM) && rm -f build/spec/report.tsv
 	tclsh spec/check.tcl -meas $(SIM) -require measured -unmet spec/unmet.tsv -verdict 0 -out build/spec
 	tclsh flow/unmet.tcl print -meas $(SIM) -out build/spec/unmet.txt
-	tclsh flow/datasheet.tcl -unmet build/spec/unmet.txt -report build/spec/report.tsv -sim $(SIM) -figs build/figs -out docs/datasheet.md -plots docs/plots -need "$(FIGS_NEED)"
+	tclsh flow/datasheet.tcl -unmet build/spec/unmet.txt -report build/spec/report.tsv -sim $(SIM) -altlib $(ALTDIR) -figs build/figs -out docs/datasheet.md -plots docs/plots -need "$(FIGS_NEED)"
 
 clean:
 	rm -rf build

@@ -3,10 +3,17 @@
 #   tclsh flow/datasheet.tcl ?-report build/spec/report.tsv? ?-spec spec/spec.tsv? ?-brief ../shared/spec/brief.tsv?
 #                            ?-sim build/sim? ?-figs build/figs? ?-iref build/iref?
 #                            ?-out docs/datasheet.md? ?-plots DIR? ?-pictures DIR? ?-plot 1|0? ?-need all|iref|ladder|none?
+#                            ?-unmet FILE? ?-altlib build/altlib?
 # Every spec row is printed for the sch and the pex view: worst condition (least margin), value, margin,
 # PASS/FAIL, number of conditions; a row/view without a measurement says "not measured".
 # The reference (iref) has its own section: its rows for both views, temperature and start-up plots,
 # layout picture (copied from <-iref>/iref_layout.png into -pictures) and area (<-iref>/iref_area.data).
+# The section "Model library" (after the spec tables) names the sign-off library (spec/modellib.tsv, read by
+# flow/simlib.tcl ::sim::signoff_lib) and sets, for iref_mc (sch, pex) and ratio_mc_untrimmed / ratio_mc_trimmed
+# n1..n3 (sch), the signed-off figure (the *.mc.meas files under -sim, with their dies and seed) beside the other
+# library's informative one (the *.mc.<lib>.tsv files under -altlib, written by `make altlib`: flow/mc.tcl -lib,
+# blocks/ladder/mc_trim.tcl -lib) and their ratio; then -altlib's modellib/modellib.tsv (flow/modellib.tcl: lib
+# quantity point value unit) with one column per library. A missing file says "not measured (make altlib)".
 # Everything is written beside the markdown unless told otherwise: -plots defaults to <folder of -out>/plots,
 # -pictures (where the layout picture is copied, and where the Layout section looks for *_layout.png) to the
 # folder of -out. `make datasheet` (-out docs/datasheet.md) so writes docs/; a run with -out under build/
@@ -19,7 +26,7 @@
 # stops before writing anything, naming gnuplot. -plot 0 writes the text without running gnuplot (figures
 # then say "not drawn (-plot 0)"; exit 0).
 # Exit status: 0 written with every needed figure; 1 written, but a needed figure is missing or a plot
-# failed; 2 bad option, unreadable spec/report or gnuplot missing with -plot 1 (nothing written).
+# failed; 2 bad option, unreadable spec, report or spec/modellib.tsv, or gnuplot missing with -plot 1 (nothing written).
 set root [file normalize [file join [file dirname [info script]] ..]]
 namespace eval ::mksym {variable library 1}
 source [file join $root flow mksym.tcl]
@@ -28,11 +35,11 @@ proc die {msg} {
     if {[info exists ::tmpdir]} {file delete -force $::tmpdir}
     puts stderr "datasheet.tcl: $msg"; exit 2
 }
-set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-iref DIR? ?-out F.md? ?-plots DIR? ?-pictures DIR? ?-plot 1|0? ?-need all|iref|ladder|none? ?-unmet FILE?"
+set usage "tclsh flow/datasheet.tcl ?-report F? ?-spec F? ?-brief F? ?-sim DIR? ?-figs DIR? ?-iref DIR? ?-out F.md? ?-plots DIR? ?-pictures DIR? ?-plot 1|0? ?-need all|iref|ladder|none? ?-unmet FILE? ?-altlib DIR?"
 # plots and pictures: "" = beside -out (see the header)
 set o [dict create report build/spec/report.tsv spec spec/spec.tsv \
     brief [file join .. shared spec brief.tsv] sim build/sim figs build/figs iref build/iref \
-    out docs/datasheet.md plots "" pictures "" plot 1 need all unmet ""]
+    out docs/datasheet.md plots "" pictures "" plot 1 need all unmet "" altlib build/altlib]
 if {[llength $argv] % 2} {die "usage: $usage"}
 foreach {k v} $argv {
     set k [string trimleft $k -]
@@ -53,6 +60,10 @@ if {[dict get $o plot] && [auto_execok gnuplot] eq ""} {
 }
 cd $root
 dict with o {}
+# the sign-off model library and the kit's others (flow/simlib.tcl; spec/modellib.tsv)
+source [file join $root flow simlib.tcl]
+if {[catch {::sim::signoff_lib} signoff]} {die $signoff}
+set otherlibs [lsearch -all -inline -not -exact [::sim::libs] $signoff]
 set plotdir $plots
 set doplot $plot
 # figure errors that decide the exit status (needed group skipped, or any plot failed)
@@ -297,6 +308,155 @@ if {[llength $failrows]} {
     }
     p ""
 }
+
+# ---- model library (issue 15): the sign-off library, and the other library's Monte Carlo figures beside the
+# signed-off ones (informative: `make altlib` writes them as <bench>.<view>.mc.<lib>.tsv under -altlib, never as
+# .meas, so the checker and the unmet list never see them)
+proc meas_files {dir {pat *.meas}} {
+    set out [glob -nocomplain -types f -directory $dir $pat]
+    foreach d [glob -nocomplain -types d -directory $dir *] {lappend out {*}[meas_files $d $pat]}
+    return $out
+}
+# figure lines of a Monte Carlo file (.mc.meas or an informative .mc.<lib>.tsv): dict {id cond view} ->
+# {value dies seed corner lib file}; the first line "# mc dies=N seed=S corner=C ?lib=L ...?" is required
+proc mc_figures {f} {
+    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
+    set h [lindex $lines 0]
+    if {![regexp {^#\s*mc\s+dies=(\d+)\s+seed=(\d+)\s+corner=(\S+)(?:\s+lib=(\S+))?} $h -> dies seed corner lib]} {
+        error "first line '$h' is not '# mc dies=N seed=S corner=C'"
+    }
+    set out {}
+    foreach l [lrange $lines 1 end] {
+        if {[string trim $l] eq "" || [string match #* $l]} continue
+        set c [split $l \t]
+        if {[llength $c] != 4 || ![string is double -strict [lindex $c 2]]} {error "line '$l' is not id<TAB>condition<TAB>value<TAB>view"}
+        lassign $c id cond val view
+        dict set out [list $id $cond $view] [dict create value $val dies $dies seed $seed corner $corner lib $lib file $f]
+    }
+    return $out
+}
+# the figure of key {id cond view} over FILES: the run with the most dies (then the newest file);
+# returns {} (none), or the figure dict; unreadable files go to the list named by badvar
+proc mc_pick {files key badvar} {
+    upvar $badvar bad
+    set best {}
+    foreach f $files {
+        if {[catch {mc_figures $f} figs]} {
+            if {[lsearch -exact -index 0 $bad $f] < 0} {lappend bad [list $f $figs]}
+            continue
+        }
+        if {![dict exists $figs $key]} continue
+        set c [dict get $figs $key]
+        dict set c mtime [file mtime $f]
+        if {![llength $best] || [dict get $c dies] > [dict get $best dies]
+            || ([dict get $c dies] == [dict get $best dies] && [dict get $c mtime] > [dict get $best mtime])} {set best $c}
+    }
+    return $best
+}
+p "## Model library"
+p ""
+p "Every row above is simulated with one sign-off model library: **`$signoff`** (`libs.tech/$signoff`; the line"
+p "`signoff<TAB>$signoff` of `spec/modellib.tsv`; docs/hand-analysis.md \"Model library\"). The kit's other"
+p "library[expr {[llength $otherlibs] > 1 ? "s" : ""}]: [join [lmap l $otherlibs {string cat "`" $l "` (`libs.tech/" $l "`)"}] {, }]."
+p ""
+p "The other library's Monte Carlo figures below are **informative, not signed off** (they never reach the spec check"
+p "or the unmet list); a figure differs from its signed-off one only by the library (same bench, corner tt_27_1v80, seed, dies)."
+p ""
+set unitof {}
+foreach s $specrows {dict set unitof [dict get $s id] [dict get $s unit]}
+set so_files [lsort [meas_files $sim *.mc.meas]]
+set alt_files {}
+foreach l $otherlibs {dict set alt_files $l [lsort [meas_files $altlib *.mc.$l.tsv]]}
+set bad {}
+# {id condition view the target that measures the signed-off figure}
+set mlrows {
+    {iref_mc mc sch iref} {iref_mc mc pex iref}
+    {ratio_mc_untrimmed n1:mc sch ladder} {ratio_mc_untrimmed n2:mc sch ladder} {ratio_mc_untrimmed n3:mc sch ladder}
+    {ratio_mc_trimmed n1:mc sch ladder} {ratio_mc_trimmed n2:mc sch ladder} {ratio_mc_trimmed n3:mc sch ladder}
+}
+set hd "| figure | condition | view | unit | signed off ($signoff) | dies | seed |"
+set sep "|---|---|---|---|---|---|---|"
+foreach l $otherlibs {append hd " $l (informative) | dies | seed | $l / $signoff |"; append sep "---|---|---|---|"}
+p $hd
+p $sep
+set alt_nm 0
+foreach r $mlrows {
+    lassign $r id cond view target
+    set key [list $id $cond $view]
+    set so [mc_pick $so_files $key bad]
+    set cells [list $id $cond $view [expr {[dict exists $unitof $id] ? [dict get $unitof $id] : "-"}]]
+    if {[llength $so]} {
+        lappend cells "**[fmt [dict get $so value]]**" [dict get $so dies] [dict get $so seed]
+    } else {
+        lappend cells "not measured (make $target)" - -
+    }
+    foreach l $otherlibs {
+        set a [mc_pick [dict get $alt_files $l] $key bad]
+        if {![llength $a]} {
+            lappend cells "not measured (make altlib)" - - -
+            incr alt_nm
+            continue
+        }
+        lappend cells [fmt [dict get $a value]] [dict get $a dies] [dict get $a seed]
+        if {![llength $so]} {lappend cells -; continue}
+        set diff {}
+        foreach k {dies seed corner} {
+            if {[dict get $a $k] ne [dict get $so $k]} {lappend diff "$k [dict get $a $k] vs [dict get $so $k]"}
+        }
+        if {[dict get $a lib] ne $l} {lappend diff "file names lib=[dict get $a lib]"}
+        set ratio -
+        if {[dict get $so value] != 0} {set ratio [format %.3f [expr {double([dict get $a value]) / [dict get $so value]}]]}
+        if {[llength $diff]} {append ratio " (not comparable: [join $diff {, }])"}
+        lappend cells $ratio
+    }
+    p "| [join $cells { | }] |"
+}
+p ""
+if {[llength $bad]} {
+    p "Unreadable Monte Carlo file(s), not used: [join [lmap b $bad {string cat "`" [lindex $b 0] "` (" [lindex $b 1] ")"}] {; }]."
+    p ""
+}
+p "Signed-off figures from the `*.mc.meas` files under `$sim`; the other library's from `*.mc.<lib>.tsv` under `$altlib`"
+p "(`make altlib`); a figure measured more than once: the run with the most dies."
+p ""
+set mlf [file join $altlib modellib modellib.tsv]
+p "### The two libraries measured side by side (flow/modellib.tcl)"
+p ""
+if {![file readable $mlf]} {
+    p "not measured (make altlib): `$mlf` missing."
+} else {
+    # lib quantity point value unit -> one row per quantity and point, one column per library
+    set mv {}; set mkeys {}; set mlibs {}; set mbad 0
+    foreach r [read_tsv $mlf] {
+        if {[lindex $r 0] eq "lib"} continue
+        if {[llength $r] < 5} {incr mbad; continue}
+        lassign $r lib q pt v u
+        set k [list $q $pt $u]
+        if {$k ni $mkeys} {lappend mkeys $k}
+        if {$lib ni $mlibs} {lappend mlibs $lib}
+        dict set mv $k $lib $v
+    }
+    # the sign-off library first, then the kit's order, then anything else the file names
+    set cols [lsearch -all -inline -exact $mlibs $signoff]
+    foreach l [concat $otherlibs $mlibs] {if {$l in $mlibs && $l ni $cols} {lappend cols $l}}
+    if {![llength $mkeys]} {
+        p "not measured (make altlib): `$mlf` holds no line `lib quantity point value unit`."
+    } else {
+        p "From `$mlf` ([clock format [file mtime $mlf] -format {%Y-%m-%d %H:%M} -gmt 1] UTC)[expr {$mbad ? "; $mbad malformed line(s) left out" : ""}]:"
+        p ""
+        p "| quantity | point | unit | [join [lmap l $cols {expr {$l eq $signoff ? "$l (sign-off)" : $l}}] { | }] |"
+        p "|---|---|---|[string repeat ---| [llength $cols]]"
+        foreach k $mkeys {
+            lassign $k q pt u
+            p "| $q | $pt | $u | [join [lmap l $cols {expr {[dict exists $mv $k $l] ? [dict get $mv $k $l] : "-"}}] { | }] |"
+        }
+    }
+}
+p ""
+p "Reproduce:"
+p ""
+p "    make iref ladder altlib && make datasheet   # the signed-off and the informative Monte Carlo runs, the library comparison"
+p ""
 
 set figgroup iref
 set figlog {}
@@ -549,11 +709,6 @@ foreach view {sch pex} {
     p "- `$view`: [expr {[llength $cs] ? "[llength $cs] conditions: [join $cs {, }]" : "none"}]"
 }
 p ""
-proc meas_files {dir} {
-    set out [glob -nocomplain -types f -directory $dir *.meas]
-    foreach d [glob -nocomplain -types d -directory $dir *] {lappend out {*}[meas_files $d]}
-    return $out
-}
 set mf [lsort [meas_files $sim]]
 if {[llength $mf]} {
     p "Measurement files under `$sim` (written):"

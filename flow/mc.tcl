@@ -3,16 +3,23 @@
 # with the corner's FET and resistor corners (so tt_mm plus ll/hh is -corner tt-ll_27_1v80 etc.).
 # The kit's process section 'mc' is not used: it draws res_xhigh_po with ~125 % sigma.
 #   tclsh flow/mc.tcl -bench DECK ?-n N? ?-seed S? ?-corner tt_27_1v80? ?-view sch|pex? ?-dut NETLIST?
-#                     ?-out DIR? ?-jobs N?
+#                     ?-out DIR? ?-jobs N? ?-lib LIB?
 # The bench prints "DATA <name> <value>" per die; its header lines
 #   "* mcstat: <spec-id> <stat> <data-name>"      stat: mean sigma sigma_over_mean_pct three_sigma
 #                                                  three_sigma_pct_of_mean worst_abs min max
 # turn the distribution into spec figures, written to DIR/<bench>.<view>.mc.meas with condition "mc".
 # Per-die values go to DIR/<bench>.<view>.mc.tsv, statistics to DIR/<bench>.<view>.mc.summary.tsv.
+# -lib LIB: the model library, one of ::sim::libs (flow/simlib.tcl; default the sign-off library of
+# spec/modellib.tsv). With another library than the sign-off one the run is informative (`make altlib`): no
+# .meas file is written (spec/check.tcl and flow/unmet.tcl read every *.meas under a folder, and such a figure
+# must never reach them); the same figure lines go to DIR/<bench>.<view>.mc.<LIB>.tsv instead, whose first line
+# is "# mc dies=N seed=S corner=C lib=LIB (informative: not the sign-off library)" (flow/datasheet.tcl, section
+# "Model library", prints them beside the signed-off ones). The .mc.tsv and .mc.summary.tsv keep their names.
 source [file join [file dirname [info script]] simlib.tcl]
-set usage "tclsh flow/mc.tcl -bench DECK ?-n N? ?-seed S? ?-corner C? ?-view sch|pex? ?-dut NETLIST? ?-out DIR? ?-jobs N?"
+set usage "tclsh flow/mc.tcl -bench DECK ?-n N? ?-seed S? ?-corner C? ?-view sch|pex? ?-dut NETLIST? ?-out DIR? ?-jobs N? ?-lib LIB?"
+if {[catch {::sim::signoff_lib} signoff]} {::sim::die "mc.tcl: $signoff"}
 set o [::sim::options $argv [dict create bench "" n 20 seed 1 corner tt_27_1v80 view sch dut "" \
-    out build/sim jobs [::sim::njobs]] $usage]
+    out build/sim jobs [::sim::njobs] lib $signoff] $usage]
 dict with o {}
 set jobs_n $jobs
 if {$bench eq ""} {::sim::die "mc.tcl: -bench is required; usage: $usage"}
@@ -20,7 +27,11 @@ if {![string is integer -strict $n] || $n < 2 || $n > 10000} {::sim::die "mc.tcl
 if {![string is integer -strict $seed] || $seed < 1 || $seed > 1000000} {::sim::die "mc.tcl: -seed '$seed' out of range: legal 1..1000000"}
 if {$view ni {sch pex}} {::sim::die "mc.tcl: -view '$view' not one of: sch pex"}
 if {[catch {::sim::parse_corner $corner} err]} {::sim::die "mc.tcl: $err"}
+if {$lib ni [::sim::libs]} {::sim::die "mc.tcl: -lib '$lib' out of range: legal [join [::sim::libs] {, }] (sign-off library: $signoff)"}
 if {[catch {::sim::read_bench $bench} b]} {::sim::die "mc.tcl: $b"}
+dict set b lib $lib
+# informative: another library than the sign-off one writes <bench>.<view>.mc.<LIB>.tsv, never a .meas file
+set informative [expr {$lib ne $signoff}]
 set stats [dict get $b mcstat]
 if {![llength $stats]} {::sim::die "mc.tcl: bench $bench has no '* mcstat:' line"}
 set legal {mean sigma sigma_over_mean_pct three_sigma three_sigma_pct_of_mean worst_abs min max}
@@ -30,6 +41,7 @@ foreach s $stats {
 }
 if {$dut eq ""} {set dut [dict get $b [expr {$view eq "sch" ? "dut" : "dut_pex"}]]}
 set bname [file rootname [file tail $bench]]
+set figfile [file join $out [expr {$informative ? "$bname.$view.mc.$lib.tsv" : "$bname.$view.mc.meas"}]]
 set base [file join $out $bname $view mc]
 file delete -force $base
 set jobs {}
@@ -41,7 +53,7 @@ for {set i 0} {$i < $n} {incr i} {
     lappend jobs [list $label $rd]
     set dieseed($label) $s
 }
-puts "mc.tcl: $bname ($view) $n dies at $corner, seed $seed..[expr {$seed + $n - 1}], $jobs_n parallel jobs"
+puts "mc.tcl: $bname ($view) $n dies at $corner, seed $seed..[expr {$seed + $n - 1}], library $lib[expr {$informative ? " (informative: not the sign-off library $signoff)" : ""}], $jobs_n parallel jobs"
 set failures {}
 set rows {}
 proc done {label rundir rc} {
@@ -54,9 +66,9 @@ proc done {label rundir rc} {
 ::sim::run_pool $jobs $jobs_n done "$bname mc"
 ::sim::write_meas [file join $out $bname.$view.mc.tsv] [lsort -index 0 $rows]
 if {[llength $failures]} {
-    file delete -force [file join $out $bname.$view.mc.meas]
+    file delete -force $figfile
     foreach f [lrange $failures 0 9] {puts stderr "mc.tcl: FAILED $f"}
-    puts stderr "mc.tcl: [llength $failures] of $n dies failed; no measurement file written"
+    puts stderr "mc.tcl: [llength $failures] of $n dies failed; no [expr {$informative ? "figure" : "measurement"}] file written"
     exit 1
 }
 proc stat {what xs} {
@@ -91,6 +103,10 @@ foreach s $stats {
     if {[llength $vals($name)] != $n} {::sim::die "mc.tcl: DATA '$name' has [llength $vals($name)] values for $n dies"}
     lappend meas [list $id mc [stat $what $vals($name)] $view]
 }
-# the first line names the dies and seed (flow/unmet.tcl: a Monte Carlo row counts as measured over >= 200 dies)
-::sim::write_meas [file join $out $bname.$view.mc.meas] [linsert $meas 0 [list "# mc dies=$n seed=$seed corner=$corner"]]
-foreach l $meas {puts "mc.tcl: [lindex $l 0] = [format %.4g [lindex $l 2]] ([llength $vals([lindex [lsearch -inline -index 0 $stats [lindex $l 0]] 2])] dies, seed $seed)"}
+# the first line names the dies and seed (flow/unmet.tcl: a Monte Carlo row counts as measured over >= 200 dies);
+# an informative run's file also names the library
+set head "# mc dies=$n seed=$seed corner=$corner"
+if {$informative} {append head " lib=$lib (informative: not the sign-off library)"}
+::sim::write_meas $figfile [linsert $meas 0 [list $head]]
+foreach l $meas {puts "mc.tcl: [lindex $l 0] = [format %.4g [lindex $l 2]] ([llength $vals([lindex [lsearch -inline -index 0 $stats [lindex $l 0]] 2])] dies, seed $seed, library $lib[expr {$informative ? ", informative" : ""}])"}
+puts "mc.tcl: wrote $figfile"

@@ -1,5 +1,5 @@
 # Monte Carlo of the ladder tap ratios before and after a per-die trim search.
-#   tclsh blocks/ladder/mc_trim.tcl ?-n 10? ?-seed 1? ?-jobs 3? ?-out build/sim? ?-exhaustive 0|1?
+#   tclsh blocks/ladder/mc_trim.tcl ?-n 10? ?-seed 1? ?-jobs 3? ?-out build/sim? ?-exhaustive 0|1? ?-lib LIB?
 # Runs blocks/ladder/bench_mc.spice through flow/mc.tcl (die i: .option seed = seed+i, tt_mm,
 # tt_27_1v80; the deck simulates the codes a descent from 16 needs), then per die and spacing N: untrimmed = the ratios at mid-code 16;
 # trimmed = ::ladtrim::search (blocks/ladder/trim_search.tcl) fed by the simulated ratios at the
@@ -8,20 +8,33 @@
 # ratio_mc_trimmed = 3 sigma, condition n<N>:mc), OUT/ladder_mc_summary.tsv (per spacing and state) and
 # OUT/ladder_mc_dies.tsv (die seed spacing ladder k code_trimmed err_untrimmed_pct err_trimmed_pct:
 # every adjacent-ratio error of every die before (code 16) and after the trim search).
+# -lib LIB (default the sign-off library, spec/modellib.tsv) is passed to flow/mc.tcl -lib. Another library than
+# the sign-off one makes the run informative (`make altlib`): no .meas file; the figure lines go to
+# OUT/ladder_mc.sch.mc.<LIB>.tsv (first line "# mc dies=N seed=S corner=tt_27_1v80 lib=LIB (informative: not the
+# sign-off library)"), the tables to OUT/ladder_mc_summary.<LIB>.tsv and OUT/ladder_mc_dies.<LIB>.tsv, and
+# flow/mc.tcl's own output to build/ladder/mc/lib_<LIB>/<OUT> (the sign-off run: build/ladder/mc/<OUT>), so the
+# two libraries' runs never mix.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here trim_search.tcl]
-set o [dict create -n 10 -seed 1 -jobs 3 -out build/sim -exhaustive 0]
+# ::sim::libs and ::sim::signoff_lib (spec/modellib.tsv)
+source [file join $root flow simlib.tcl]
+if {[catch {::sim::signoff_lib} signoff]} {puts stderr "mc_trim: $signoff"; exit 2}
+set o [dict create -n 10 -seed 1 -jobs 3 -out build/sim -exhaustive 0 -lib $signoff]
 foreach {k v} $argv {
     if {![dict exists $o $k]} {puts stderr "mc_trim: unknown option $k: legal [dict keys $o]"; exit 2}
     dict set o $k $v
 }
 dict with o {}
 if {![string is integer -strict ${-n}] || ${-n} < 2 || ${-n} > 1000} {puts stderr "mc_trim: parameter -n=${-n} out of range: legal 2..1000"; exit 2}
+if {${-lib} ni [::sim::libs]} {puts stderr "mc_trim: parameter -lib=${-lib} out of range: legal [join [::sim::libs] {, }] (sign-off library: $signoff)"; exit 2}
+set informative [expr {${-lib} ne $signoff}]
+# file name tag of an informative run's tables: ".<LIB>"
+set tag [expr {$informative ? ".${-lib}" : ""}]
 cd $root
-set mcout build/ladder/mc/[string map {/ _} ${-out}]
+set mcout build/ladder/mc/[expr {$informative ? "lib_${-lib}/" : ""}][string map {/ _} ${-out}]
 if {[catch {exec tclsh flow/mc.tcl -bench blocks/ladder/bench_mc.spice -n ${-n} -seed ${-seed} \
-        -corner tt_27_1v80 -out $mcout -jobs ${-jobs} >@ stdout 2>@ stderr} err]} {
+        -corner tt_27_1v80 -out $mcout -jobs ${-jobs} -lib ${-lib} >@ stdout 2>@ stderr} err]} {
     puts stderr "mc_trim: flow/mc.tcl failed: $err"; exit 1
 }
 set fh [open [file join $mcout bench_mc.sch.mc.tsv]]
@@ -91,7 +104,13 @@ proc wr {f lines} {
     set fh [open $f.tmp w]; foreach l $lines {puts $fh [join $l \t]}; close $fh
     file rename -force $f.tmp $f
 }
-wr [file join ${-out} ladder_mc_summary.tsv] $summ
-wr [file join ${-out} ladder_mc_dies.tsv] $dies
-wr [file join ${-out} ladder_mc.sch.mc.meas] [linsert $meas 0 [list "# mc dies=${-n} seed=${-seed} corner=tt_27_1v80"]]
-puts "mc_trim: wrote [file join ${-out} ladder_mc.sch.mc.meas] (${-n} dies, seed ${-seed})"
+wr [file join ${-out} ladder_mc_summary$tag.tsv] $summ
+wr [file join ${-out} ladder_mc_dies$tag.tsv] $dies
+if {$informative} {
+    set ff [file join ${-out} ladder_mc.sch.mc.${-lib}.tsv]
+    wr $ff [linsert $meas 0 [list "# mc dies=${-n} seed=${-seed} corner=tt_27_1v80 lib=${-lib} (informative: not the sign-off library)"]]
+} else {
+    set ff [file join ${-out} ladder_mc.sch.mc.meas]
+    wr $ff [linsert $meas 0 [list "# mc dies=${-n} seed=${-seed} corner=tt_27_1v80"]]
+}
+puts "mc_trim: wrote $ff (${-n} dies, seed ${-seed}, library ${-lib}[expr {$informative ? ", informative" : ""}])"

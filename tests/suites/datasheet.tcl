@@ -14,12 +14,12 @@ set W build/test/datasheet
 file delete -force $W
 file mkdir $W
 
-# the generator on the suite's inputs; -iref points at a folder that does not exist (the reference's area
-# and layout picture are "missing" whatever build/iref holds), plots and pictures stay under $W
+# the generator on the suite's inputs; -iref and -altlib point at folders that do not exist (the reference's area
+# and layout picture, the other library's figures are "missing" whatever build/ holds), plots and pictures stay under $W
 proc gen {args} {
     global D W
     ::t::run tclsh flow/datasheet.tcl -report $D/report.tsv -spec $D/spec.tsv -brief $D/brief.tsv \
-        -sim $D/figs -figs $D/figs -iref $W/no_iref -plots $W/plots_default -pictures $W/pictures \
+        -sim $D/figs -figs $D/figs -iref $W/no_iref -altlib $W/no_altlib -plots $W/plots_default -pictures $W/pictures \
         -need none {*}$args
 }
 # a tool the suite needs: its path, or an error naming it and the package `make setup` installs
@@ -317,4 +317,88 @@ proc setup_run {tag uid have install} {
     lassign [gen -out $W/ds_unmet2.md -plot 0 -unmet $W/no_such_unmet.txt] rc2 log2
     list [expr {$rcu == 0 && [string match "*### The unmet list*UNMET area/pex issue 19 0.456 mm2*unmet: 1*" $m]
                 && $rc2 == 2 && [string match "*parameter -unmet=*cannot read*" $log2] && ![file exists $W/ds_unmet2.md]}] "exit $rcu / $rc2: $log2"
+}
+
+# ---- the model library (issue 15): the other library's Monte Carlo figures beside the signed-off ones, informative.
+# tests/cases/altlib/: sim/ holds signed-off *.mc.meas files, altlib/ the other library's *.mc.combined.tsv (iref_mc
+# pex deliberately missing) and altlib/modellib/modellib.tsv (see its README).
+set A tests/cases/altlib
+source flow/simlib.tcl
+# the section of the markdown M from "## Model library" to the next "## " heading
+proc mlsec {m} {lindex [regexp -inline {\n## Model library\n(.*?)\n## } $m] 1}
+# the table row of figure ID, condition C, view V in the section
+proc mlrow {sec id c v} {
+    foreach l [split $sec \n] {if {[string match "| $id | $c | $v |*" $l]} {return $l}}
+    return ""
+}
+::t::case altlib_figures_beside_signed_off {
+    set so [::sim::signoff_lib]
+    if {$so eq "combined"} {return [list 0 "the fixture's other library is combined, but combined is the sign-off library now (spec/modellib.tsv)"]}
+    file delete -force $W/ds_altlib.md
+    lassign [gen -sim $A/sim -altlib $A/altlib -out $W/ds_altlib.md -plots $W/plots_altlib -plot 0] rca loga
+    set m [expr {[file exists $W/ds_altlib.md] ? [slurp $W/ds_altlib.md] : ""}]
+    set sec [mlsec $m]
+    # unit "-": the suite's spec table ($D/spec.tsv) has no iref_mc / ratio_mc_* row
+    set ri [mlrow $sec iref_mc mc sch]; set rp [mlrow $sec iref_mc mc pex]; set rt [mlrow $sec ratio_mc_trimmed n3:mc sch]
+    set ok [expr {$rca == 0
+        && [string first "sign-off model library: **`$so`**" $sec] >= 0
+        && [regexp {figures below are \*\*informative, not signed off\*\*[^\n]*\n[^\n]*differs from its signed-off one only by the library \(same bench, corner tt_27_1v80, seed, dies\)} $sec]
+        && [regexp {^\| iref_mc \| mc \| sch \| - \| \*\*2\.32\*\* \| 200 \| 1 \| 2 \| 200 \| 1 \| 0\.862 \|$} $ri]
+        && [regexp {^\| iref_mc \| mc \| pex \| - \| \*\*2\.52\*\* \| 200 \| 1 \| not measured \(make altlib\) \| - \| - \| - \|$} $rp]
+        && [regexp {^\| ratio_mc_trimmed \| n3:mc \| sch \| - \| \*\*2\.4\*\* \| 200 \| 1 \| 1\.2 \| 200 \| 1 \| 0\.500 \|$} $rt]
+        && [regexp {\| avt_pair_nfet \| 7\.4n \| mV\*um \| 10\.58 \| 5\.21 \|} $sec]
+        && [string first "| quantity | point | unit | $so (sign-off) | combined |" $sec] >= 0}]
+    list $ok "exit $rca; rows {$ri} {$rp} {$rt}; [string range $loga end-200 end]"
+}
+::t::case altlib_missing_not_measured {
+    # no informative folder: every other-library cell and the library table say "not measured (make altlib)",
+    # no number is printed in their place; the signed-off figures are still there
+    file delete -force $W/ds_noalt.md
+    lassign [gen -sim $A/sim -altlib $W/no_altlib -out $W/ds_noalt.md -plots $W/plots_noalt -plot 0] rcn logn
+    set m [expr {[file exists $W/ds_noalt.md] ? [slurp $W/ds_noalt.md] : ""}]
+    set sec [mlsec $m]
+    set rows [lsearch -all -inline -regexp [split $sec \n] {^\| (iref_mc|ratio_mc_untrimmed|ratio_mc_trimmed) \|}]
+    set ok [expr {$rcn == 0 && [llength $rows] == 8 && [string first "informative, not signed off" $sec] >= 0
+        && [regexp {### The two libraries[^\n]*\n\nnot measured \(make altlib\)} $sec]}]
+    foreach r $rows {
+        set ok [expr {$ok && [regexp {\| \*\*[0-9.]+\*\* \| 200 \| 1 \| not measured \(make altlib\) \| - \| - \| - \|$} $r]}]
+    }
+    list $ok "exit $rcn; [llength $rows] rows; [lindex $rows 0]"
+}
+# flow/mc.tcl -lib: another library than the sign-off one writes no .mc.meas (the checker and the unmet list read
+# every *.meas under a folder) but <bench>.<view>.mc.<lib>.tsv, whose first line names the library
+proc files_under {dir pat} {
+    set out [glob -nocomplain -types f -directory $dir $pat]
+    foreach d [glob -nocomplain -types d -directory $dir *] {lappend out {*}[files_under $d $pat]}
+    return $out
+}
+::t::case mc_other_lib_informative {
+    set so [::sim::signoff_lib]
+    set alt [lindex [lsearch -all -inline -not -exact [::sim::libs] $so] 0]
+    if {$alt ne "combined"} {return [list 0 "this case runs -lib combined, which is the sign-off library now ($so)"]}
+    set o build/test/altlib_mc
+    file delete -force $o
+    lassign [::t::run tclsh flow/mc.tcl -bench flow/demo/bench_nsub.spice -n 3 -seed 1 -lib combined -out $o] rcm logm
+    set meas [files_under $o *.meas]
+    set f $o/bench_nsub.sch.mc.combined.tsv
+    set first [expr {[file exists $f] ? [lindex [split [slurp $f] \n] 0] : ""}]
+    set fig [expr {[file exists $f] ? [lindex [split [slurp $f] \n] 1] : ""}]
+    set models [expr {[file exists $o/bench_nsub/sch/mc/die0000/models.spice] ? [slurp $o/bench_nsub/sch/mc/die0000/models.spice] : ""}]
+    set ok [expr {$rcm == 0 && ![llength $meas]
+        && $first eq "# mc dies=3 seed=1 corner=tt_27_1v80 lib=combined (informative: not the sign-off library)"
+        && [regexp {^demo_isub_mc\tmc\t[-0-9.eE+]+\tsch$} $fig]
+        && [string match "*library combined*" $models] && [string match "*libs.tech/combined/*" $models]
+        && [string match "*library combined*informative*" $logm]}]
+    list $ok "exit $rcm; .meas files: {$meas}; first line {$first}; [string range $logm end-200 end]"
+}
+::t::case mc_bad_lib_refused {
+    set o build/test/altlib_mc_bad
+    file delete -force $o
+    lassign [::t::run tclsh flow/mc.tcl -bench flow/demo/bench_nsub.spice -n 3 -seed 1 -lib nokit -out $o] rcb logb
+    set legal [join [::sim::libs] {, }]
+    set ok [expr {$rcb == 2 && [llength [split [string trim $logb] \n]] == 1
+        && [string match "*-lib 'nokit' out of range: legal $legal*" $logb] && ![file exists $o]}]
+    lassign [::t::run tclsh blocks/ladder/mc_trim.tcl -n 3 -lib nokit -out $o] rct logt
+    set ok [expr {$ok && $rct == 2 && [string match "*-lib=nokit out of range: legal $legal*" $logt] && ![file exists $o]}]
+    list $ok "mc.tcl exit $rcb: $logb; mc_trim.tcl exit $rct: $logt"
 }
