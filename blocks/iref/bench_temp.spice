@@ -4,7 +4,7 @@
 * solution with a node below VSS and uA currents at fs/sf).
 * MEAS iref_drift = the deviation of I_REF/T from its 27 C value with the largest magnitude (%, signed).
 * The corner's own temperature is not used (the sweep covers the range); corners are named _27_.
-* Needs the ngspice library (applies the res_xhigh_po tc): docs/hand-analysis.md#model-library-pitfalls.
+* Needs the ngspice library (applies the res_xhigh_po tc): docs/hand-analysis.md#model-library.
 * short: tt_27_1v80 fs_27_1v80 sf_27_1v80
 * dut: blocks/iref/iref.spice
 * dut_pex: build/iref/iref_rcx.spice

@@ -21,7 +21,8 @@ Other targets: `make release` (refuses while the unmet list holds a line), `make
 against build/sim), `make record RECORD_TARGETS=...` (fold build/sim into spec/measured.tsv), `make kit` (primitive sweep sign-off), `make iref`, `make latch` (each block's layout
 sign-off and its benches over the full corner set / Monte Carlo), `make faults` (planted faults),
 `make demo` (the one-transistor demo bench over the full corner set and a 200-die Monte Carlo),
-`make top` (the whole block: layout, sign-off, idd and tap ratio over the full set), `make spec` (the checker over everything measured under build/sim), `make datasheet` (docs/datasheet.md and
+`make altlib` (the kit's other model library, for information only: `flow/modellib.tcl` and the Monte Carlo rows
+with `libs.tech/combined`, into build/altlib; the datasheet prints them beside the signed-off ones), `make top` (the whole block: layout, sign-off, idd and tap ratio over the full set), `make spec` (the checker over everything measured under build/sim), `make datasheet` (docs/datasheet.md and
 docs/plots/ and the layout picture from what is under build/), `make setup` (installs Debian's xschem and
 gnuplot-nox when missing, after `apt-get update`; `make test` and `make datasheet` run it first), `make clean`.
 `make test SUITES="spec_check flow_harness"` runs selected test suites (tests/suites/NAME.tcl).
@@ -35,6 +36,7 @@ printed before the closing line.
 | part | where | state |
 |---|---|---|
 | spec table, checker, hand analysis | `spec/spec.tsv`, `spec/check.tcl`, `docs/hand-analysis.md` | milestone 1 |
+| sign-off model library | `spec/modellib.tsv`, `flow/modellib.tcl` | `libs.tech/ngspice` for every bench (issue 15; reason and measured constants in docs/hand-analysis.md "Model library"): nfet pair A_VT at the tap 11.3 mV um (combined 4.9), res_xhigh_po R(-40)/R(27) 1.110 (combined 1.000); suite modellib holds them and refuses any other library |
 | corner and Monte Carlo runners, demo bench | `flow/corners.tcl`, `flow/mc.tcl`, `flow/demo/` | milestone 1 |
 | kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv` |
 | current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; CI: iref_sch, iref_layout, iref_pex); `make iref` runs every row over the full set and 200-die MC on both views, start-up over all 135 corners (the full run found and fixed a stuck start at ss 85 C; rerun on the fixed design, every row within limits on both views, margins in its README) |
@@ -75,8 +77,9 @@ only when its item is on the list.
   `* short: ...` (typical plus the extremes the hand analysis found worst).
 - **A bench** is an ngspice deck with placeholders `{{MODELS}} {{DUT}} {{TEMP}} {{VDD}} {{COND}}`
   and a `.control` block that prints `MEAS <spec-id> <value>` per spec figure and `DATA <name> <value>`
-  for anything else; `* lib: ngspice` (default, applies the res_xhigh_po temperature coefficient)
-  or `* lib: combined` (faster to load, drops that tc). `tclsh flow/corners.tcl -bench B -set short|full|c1,c2 -view sch|pex` runs it
+  for anything else. Its models are the sign-off library's (`spec/modellib.tsv`: `libs.tech/ngspice`,
+  whose res_xhigh_po applies its temperature coefficient and whose mismatch is the larger; docs/hand-analysis.md
+  "Model library"); a bench that names another library (`* lib:`) is refused. `tclsh flow/corners.tcl -bench B -set short|full|c1,c2 -view sch|pex` runs it
   in parallel over `nproc` and writes `build/sim/<bench>.<view>.meas`.
 - **Monte Carlo**: `tclsh flow/mc.tcl -bench B -n 200 -seed 1 -corner tt_27_1v80` runs die i with
   `.option seed=1+i` under the mismatch models (the kit's `tt_mm` switch), crossed with the chosen

@@ -19,9 +19,10 @@
 - ngspice: `ngspice -b DECK`, run by flow/corners.tcl or flow/mc.tcl, which write the corner's model
   include (FET and resistor corner crossed) and `.spiceinit` (the kit's spinit plus `set num_threads=1`:
   one thread per ngspice run, written by `::sim::spiceinit` in flow/simlib.tcl, which every place that starts
-  ngspice uses) into each run directory. Model library: `libs.tech/ngspice` by default, because `libs.tech/combined` loads faster
-  but drops res_xhigh_po's temperature coefficient in ngspice 45 (docs/hand-analysis.md, "Model
-  library pitfalls"); a bench may say `* lib: combined` where no resistor temperature law matters.
+  ngspice uses) into each run directory. Model library: one, the sign-off library of `spec/modellib.tsv`
+  (`libs.tech/ngspice`, for every bench, row and view: docs/hand-analysis.md, "Model library"). A bench
+  that names another (`* lib:`) is refused; the other library runs only in `flow/modellib.tcl` and in the
+  informative Monte Carlo of `make altlib` (`flow/mc.tcl -lib`), which writes no .meas file.
 - Every script that writes a cell writes to a temporary name first and renames on success, so
   a failure leaves no half-written output.
 - The process kit: `PDK` (exported by the Makefile) must be unset or `sky130A`; flow/check_tools.sh and

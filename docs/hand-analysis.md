@@ -14,16 +14,16 @@ series is set by its largest term, `P_tot = P_high / (1 - 2^(-1/N))`).
 
 Numbers come from three places, always said which:
 
-- the model files: `$PDK_ROOT/sky130A/libs.tech/combined/continuous/*.spice` (what
-  `flow/simlib.tcl` loads), `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` and the
-  `libs.ref/sky130_fd_pr/spice/*.model.spice` files it includes;
+- the model files: `$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice` and the
+  `libs.ref/sky130_fd_pr/spice/*.model.spice` files it includes (the sign-off library, what `flow/simlib.tcl`
+  loads: [Model library](#model-library)), and `$PDK_ROOT/sky130A/libs.tech/combined/continuous/*.spice`;
 - `../shared/notes/signoff-recipes.md` (device facts measured earlier on this machine);
 - my own ngspice 45 runs, decks under `build/h5/` (not committed). Each result below names its
   deck. All runs are schematic level (no layout parasitics), nominal die unless said otherwise.
 
 | deck (build/h5/) | what | result |
 |---|---|---|
-| `res2.sp`, `res3.sp` | res_xhigh_po w=0.35 l=35 and w=0.69 l=69, 0.1 V, -40/27/85 C, tt/ll/hh | see [Model library pitfalls](#model-library-pitfalls) |
+| `res2.sp`, `res3.sp` | res_xhigh_po w=0.35 l=35 and w=0.69 l=69, 0.1 V, -40/27/85 C, tt/ll/hh | see [Model library](#model-library) |
 | `fet.sp` | nfet_01v8 W/L 2/4, Vds 0.9 V, Vgs at 1/10/100 nA, tt/ss/ff, -40/27/85 C | slope n(1-10 nA) 1.583/1.554/1.546 at -40/27/85 C (tt); ss/ff within 0.003; Vgs(10 nA) 0.445 V tt 27 C, 0.462 ss, 0.427 ff; dVgs/dT(1 nA) = -1.3 mV/C |
 | `nloc.sp` | local slope n of nfet W=L=8 (one square) vs drain current, Vds 0.9 V | n = 1.562, 1.444, 1.464, 1.545, 1.603, 1.682 at 0.01, 0.1, 1, 10, 30, 100 nA/square (tt 27 C); identical at ss and ff; at -40 C 1.448/1.476/1.582 at 0.1/1/10 nA |
 | `mm.sp`, `mm3.sp`, `mm2.sp` | 40 independent diode-connected devices at 10 nA, tt_mm, one op | sigma Vgs: nfet 2/4 1.18 and 1.58 mV (combined, seeds 7 and 11), 3.29 mV (ngspice lib); pfet 2/8 1.84 and 1.58 mV (combined), 1.48 mV (ngspice lib) |
@@ -37,10 +37,86 @@ Numbers come from three places, always said which:
 | `ref3.sp`, `ref3b.sp`, `mcrun.sh`, `drift3.sh` | cascoded prototype (ref3b adds a separate I_P output): supply current, line and drift over corners; 24-die tt_mm MC (seed 1..24) in both libraries | see [Supply sensitivity](#supply-sensitivity), [IREF process and mismatch](#iref-process-and-mismatch) |
 | `g.tcl` (Magic) | bounding box of `sky130::sky130_fd_pr__res_xhigh_po_0p35` w 0.35 l 100, nx 1 and 10 | 2.01 um wide for one leg, 9.48 um for ten: leg pitch 0.83 um; length overhead 5.8 um |
 
-## Model library pitfalls
+## Model library
 
-Two findings change how the rows must be measured. Both are for the owner of `flow/simlib.tcl`
-(see the report).
+**Decision (issue 15): every bench, row and view is simulated with `libs.tech/ngspice`, SkyWater's original
+models.** `spec/modellib.tsv` holds the choice (`signoff ngspice`); `flow/simlib.tcl` refuses a bench that names
+another library (`* lib:`), the suite `modellib` scans every bench and script for one, and it holds the constants
+below against a fresh run (a drift of a resistor temperature ratio by more than 0.2 %, or of a pair A_VT by more
+than 0.5 %, fails CI). The other library, `libs.tech/combined`, is used only for information: `make altlib` runs
+the Monte Carlo rows with it, and the datasheet prints them beside the signed-off ones ("Model library").
+
+### Evidence (measured 2026-12-17, `flow/modellib.tcl`, seed 1, tt, 27 C, ngspice 45)
+FET pairs: 200 pairs of diode-connected devices at the tap geometry W/L 90/17.5 (1,575 um2), each forced to the
+same current, mismatch on (tt_mm style, one draw, four dc points): the bottom, middle and top tap currents of
+the N = 1 ladder and one strong-inversion point. `avt_pair` = sigma(delta V_GS of a pair) x sqrt(W L); per device
+divide by sqrt 2. Resistor: `res_xhigh_po_0p35` (the card Magic extracts) l = 100, 100 nA, no mismatch; matching:
+100 pairs of ladder segments of 57 units (w 0.35, l 5, the N = 2 segment), 1 nA each. Sampling: 200 pairs give
++-5 % (1 sigma) on a pair sigma, 100 pairs +-7 %.
+
+| quantity | libs.tech/ngspice (sign-off) | libs.tech/combined |
+|---|---|---|
+| nfet pair A_VT at 0.65 / 7.4 / 85 nA (gm/I_D 27.1 / 26.3 / 24.8 /V) | **11.37 / 11.31 / 11.03 mV um** | 4.89 / 4.89 / 4.89 mV um |
+| the same per device | 8.04 / 8.00 / 7.80 mV um | 3.46 mV um |
+| nfet pair A_VT at 100 uA (gm/I_D 4.7 /V) | 5.93 mV um | 5.11 mV um |
+| pfet pair A_VT at 0.65 / 7.4 / 85 nA (gm/I_D 25.5 / 19.5 / 17.3 /V) | **9.63 / 9.81 / 9.64 mV um** | 9.01 / 9.02 / 9.03 mV um |
+| pfet pair A_VT at 20 uA (gm/I_D 5.7 /V) | 9.87 mV um | 9.34 mV um |
+| V_GS of the nominal tap device (both types, every point) | identical to 0.1 mV | |
+| res_xhigh_po_0p35 l = 100 at 27 C | 571.98 kohm (2,000 ohm/sq) | 737.38 kohm (+28.9 %) |
+| R(-40 C)/R(27 C), R(85 C)/R(27 C) | **1.11049, 0.92391** (the tc law 1.11021, 0.92423) | 0.99999, 0.99998 |
+| sigma dR/R of a 57-unit segment pair | 0.464 % | 0.694 % |
+| load time of a deck that only loads the library (one nfet, one op; project .spiceinit; median of 3, one core) | 1.95 s | 0.15 s |
+
+What the kit's files say. `libs.tech/combined/README`: the original models "were characterized at specific device
+width and length, and are considered 'micro-binned'; that is, device models are accurate for devices with width
+and length equal to the devices that were characterized, and can diverge considerably for other device sizes. The
+'continuous' models have been recharacterized to ensure that parameters are continuous across device width and
+length", and they "replace the models from the original skywater-pdk". Their FET mismatch is a threshold term
+only (`sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03`, `..._pfet_01v8 = 5.856e-03` V um per device,
+`continuous/models_global.spice`; the oxide-thickness lines commented out); the original `tt_mm` adds to the same
+threshold term `voff_slope = 0.007` in every nfet_01v8 bin and `toxe_slope = 3.443e-03`: sqrt(3.356^2 + 7^2) =
+7.76 mV um per device, 10.98 per pair, which is what the weak-inversion nfet rows above measure (11.0-11.4);
+in strong inversion the voff term fades (5.93 against 5.11). The pfet has no voff term: the two agree within
+the sampling error. The continuous res_xhigh_po body is a behavioural resistor (`rbody ... r = {expression of
+v(t1,t2)}`) with its tc on a `.model resbody r tc1 = ...`, which ngspice 45 ignores on an expression-valued
+resistor; the original's `res_xhigh_po__base` puts tc1 -1.47e-3 / tc2 2.7e-6 on the instance, which it applies.
+The combined `_0p35` card is a wrapper of the scalable model at w = 0.35 (effective width 0.27 um after its
+narrow-width terms); the original `_0p35` is the fixed-width card of the drawn device.
+
+Why `libs.tech/ngspice`:
+1. **Resistor temperature behaviour.** The reference's PTAT current (iref_drift) and the ladders' tap step
+   (I_L x R_seg, ratio_drift) rest on res_xhigh_po(T). Under the combined library the resistor is flat from -40 to
+   85 C, so no temperature row could be believed; the original library follows the kit's tc law to 0.03 %.
+   (Before the choice: a reference designed for the real resistor showed +12.2 % / -7.2 % I_REF/T error under the
+   combined library, prototype `ref2c.sp`, against +1.07 % under the original one.)
+2. **The nominal transistors nearly agree.** At the tap geometry both libraries give the same V_GS to 0.1 mV at
+   every current, nfet and pfet. A spot check of 14 other geometries (diode-connected, 10 nA and 1 uA, tt 27 C):
+   the latch's and the DAC's small devices within 1.6 mV (pfet 2/4 5.5 mV, 0.84/0.5 3.7 / 2.6 mV), but wide nfets
+   differ by 7-14 mV (the master's 60/3 7.0 mV, 15/1 8.8 mV, 60/1 13.7 mV): there the micro-binned and the
+   continuous fits part, so the library also moves some nominal figures, and the one that applies the resistor tc
+   is the one to sign them off with. The choice is mostly one of mismatch.
+3. **Mismatch: the larger one is signed off.** In weak inversion, where every tap and every mirror of the
+   reference run, the original nfet pair A_VT is 2.3 x the continuous one (the voff term). The continuous models
+   dropped that term rather than measured it away, and nothing in the kit says the original mismatch data were
+   wrong; signing off on the smaller would size the taps 5.3 x smaller in area on a term the kit's own original
+   characterisation carries. The smaller is reported beside every Monte Carlo row as the optimistic bound.
+4. **One library, no assembly.** A mix (continuous FETs, original resistors) can be included from the kit's files
+   without copying them, but both define `sky130_fd_pr__res_xhigh_po_0p35`, so one library's resistor file must be
+   left out by name, and the result would be the original library with the smaller nfet mismatch: point 3 decides
+   against it. The original library alone needs no such assembly.
+
+What it costs. Load time: 1.95 s against 0.15 s per ngspice run (+1.8 s; only the latch's benches and the flow
+harness's test benches moved, see the note of issue 15 for the CI time). Area: the taps are sized for 11.4 mV um
+(pair) instead of 4.9: 1,575 um2 each (16 taps, 25,200 um2) where the continuous models would ask for ~250 um2
+(below). Micro-binned models are accurate only near the characterised W/L: a device far from a bin point may
+be off in its nominal current (the master's 7 mV above), which the corner rows carry, not the mismatch rows.
+What it saves: no row is measured with a library that flatters it; the record of the main job stays valid
+(every reference, distributor and top figure was already measured with `libs.tech/ngspice`; only the latch
+benches changed library).
+
+### Pitfalls found before the choice (kept: they are why the choice matters)
+
+Two findings of milestone 1, measured with the `build/h5/` decks (40 devices, so +-11 % on each sigma).
 
 1. **The combined library drops the temperature coefficient of res_xhigh_po.**
    In `libs.tech/combined/continuous/models_resistors.spice` the body is a behavioural resistor
@@ -342,37 +418,50 @@ resistor-degenerated copies (factor ~6 better). The series string is assumed bel
 
 ## Tap-ratio mismatch budget
 
-Per adjacent ratio (ln units, sigma), after the reference and ladder above:
+Redone for issue 15 with the constants measured in the sign-off library ([Model library](#model-library),
+`spec/modellib.tsv`). An adjacent ratio I(k+1)/I(k) compares two independent tap devices, so the constant that
+enters is the **pair** constant, A_VT,pair = sigma(delta V_GS) x sqrt(W L), measured directly on 200 pairs of
+the tap device (90/17.5) at the tap currents: 11.37 mV um at the bottom tap (0.65 nA, the worst of the three;
+8.04 mV um per device). A current ratio moves by delta V_GS x gm/I_D, with the measured gm/I_D of the tap device:
+27.1 /V at the bottom tap (26.3 and 24.8 /V at 7.4 and 85 nA; the bottom is the worst case). Per adjacent ratio
+(ln units, sigma):
 
 | source | sigma in ln r | can the span trim correct it? |
 |---|---|---|
-| tap output devices, each `A_VT / sqrt(WL) / (n U_T)`, two per ratio | sqrt(2) x 7.6 / sqrt(WL) / 38.8 mV | no (per tap, random) |
-| ladder segment resistance (N = 1: 2540/7 = 363 um of w 0.35) | 3.47 % / sqrt(0.35 x 363) x ln 2 = 0.21 % | no |
+| tap output devices | A_VT,pair x gm/I_D / sqrt(WL) = 11.37 mV um x 27.1 /V / sqrt(WL) = 0.308 um / sqrt(WL): **0.776 %** at 1,575 um2 | no (per tap, random) |
+| ladder segment resistance: sigma dR/R of one segment x ln 2 / N | 57-unit pair 0.464 % (measured) -> one segment 0.328 % x sqrt(57/units): N = 1 (115 units) 0.231 % x ln 2 = **0.160 %**; N = 2 (57) 0.328 % x ln 2 / 2 = 0.114 %; N = 3 (38) 0.402 % x ln 2 / 3 = 0.093 % | no |
 | span (I_L): core 2.8 %, DAC master copy 3.6 %, R_L/R1 0.2 % = 4.6 % | 4.6 % x ln 2 / N = 3.2 % (N=1), 1.6 %, 1.1 % | yes (common to all taps) |
-| trim quantization (uniform +-0.70 % span) | 0.40 % / sqrt 3 x ln 2 / N = 0.28 % (N=1) | (residual of the trim) |
+| trim quantization (uniform +-0.70 % of span: sigma 0.70 %/sqrt 3 = 0.40 %) | 0.40 % x ln 2 / N = **0.28 %** (N=1), 0.14 %, 0.09 % | (residual of the trim) |
 
-**ratio_mc_trimmed** (3 sigma <= 3 %): sigma <= 1.0 %, leaving sqrt(1.0^2 - 0.21^2 - 0.28^2) =
-0.93 % for the output devices: sqrt(WL) >= sqrt(2) x 7.6 / (0.0093 x 38.8) = 29.8, **WL >= 890 um2
-per tap device** (e.g. nfet W/L 60/15, which also puts a 0.5 nA bottom tap at 0.125 nA/square).
-Sixteen such devices (two ladders x 8) cost 14,200 um2 = 0.014 mm2, a third of the area limit;
-at 3 sigma = 5 % it would be 0.005 mm2. A span trim corrects only the errors common to all taps
-of a ladder (reference current and its copies, R_L/R1, n's process spread, any mismatch of the
-DAC base); it cannot correct the per-tap device and segment errors, which therefore size the
-devices. Check (`tapmm_*.sp`, 40 devices W/L 60/15 at 0.54 nA): sigma of ln I = 0.59 % (ngspice
-library) / 0.33 % (combined), i.e. 0.84 % / 0.46 % per adjacent ratio against the 0.93 % budgeted;
-trimmed 3 sigma = 3 x sqrt(0.84^2 + 0.21^2 + 0.28^2) = 2.7 % with the ngspice library.
-**Kept at 3 %** (brief). Issue 5 (measured, full circuit): the tap part was 1.08 % per ratio at
-900 um2 and 3 sigma trimmed 3.2-3.4 %; taps resized to 90/17.5 (1575 um2) and the input copy
-XNI/XNO to 8/16: 2.64 / 2.49 / 2.51 % trimmed, 5.17 / 3.46 / 2.95 % untrimmed (100 dies, seed 1;
-blocks/ladder/README.md, "Tap resize").
+**ratio_mc_trimmed** (3 sigma <= 3 %, kept: brief). Predicted at the drawn 90/17.5 (1,575 um2):
+N = 1 sqrt(0.776^2 + 0.160^2 + 0.28^2) = 0.840 %, 3 sigma **2.52 %**; N = 2 0.797 % (2.39 %); N = 3 0.787 % (2.36 %).
+Measured on the whole distributor (200 dies, seed 1, tt_27_1v80, the per-die trim search, sign-off library;
+spec/measured.tsv): **2.53 / 2.59 / 2.40 %** (N = 1 / 2 / 3). N = 1 and 3 within 1 % of the hand figure; N = 2
+8 % above it (about two standard errors of a 200-die sigma).
+
+**The tap size the budget asks, with a 10 % margin** (3 sigma <= 2.70 %, sigma <= 0.900 %):
+- hand, N = 1 (the binding spacing by hand): tap part <= sqrt(0.900^2 - 0.160^2 - 0.28^2) = 0.840 %, so
+  sqrt(WL) >= 0.308 um / 0.00840 = 36.7 um, **WL >= 1,345 um2**;
+- from the measured N = 2 figure (the largest): at 1,575 um2 its tap part is sqrt(0.863^2 - 0.114^2 - 0.14^2) =
+  0.844 %, and <= sqrt(0.900^2 - 0.114^2 - 0.14^2) = 0.882 % is needed: WL >= 1,575 x (0.844/0.882)^2 =
+  **1,442 um2**.
+
+So each tap device needs **W x L >= 1,450 um2** (for example 87/17, 1,479 um2, W/L 5.12 against the drawn
+5.14, so the tap currents stay); the drawn 90/17.5 (1,575 um2) meets the limit with a 13.7 % margin at the worst spacing (2.59 %
+against 3 %). Sixteen taps at 1,450 um2 are 23,200 um2 (the drawn ones 25,200 um2). Not redrawn here (the compact
+distributor issue does). Under the combined library (A_VT,pair 4.89 mV um) the same budget would ask WL >=
+(4.89 x 27.1 / 8.40)^2 = 249 um2, 5.4 x less: its Monte Carlo figures (datasheet, "Model library") are the
+optimistic bound. A span trim corrects only the errors common to all taps of a ladder (reference current and its
+copies, R_L/R1, n's process spread, any mismatch of the DAC base); it cannot correct the per-tap device and segment
+errors, which therefore size the devices. (Milestone 1 budgeted 7.6 mV um per device from the notes and asked
+890 um2; the 900 um2 taps measured 3.2-3.4 % trimmed on the full circuit, which is why issue 5 drew 90/17.5.)
 
 **ratio_mc_untrimmed** (3 sigma <= 10 %, mid-code): sqrt(0.93^2 + 0.21^2 + 3.16^2) = 3.30 % at
 N = 1: 3 sigma = 9.9 %, at the limit; N = 2: 1.85 % (5.6 %); N = 3: 1.42 % (4.3 %). N = 1
 is met only with the core and the DAC master as sized above (or larger). With the measured
 figures instead (I_P copy 3.42 % from the 24-die MC, one more pfet copy 2.3 %, tap pair 0.84 %):
 span 4.1 %, N = 1 ratio sigma sqrt(0.84^2 + 0.21^2 + 2.85^2) = 2.98 %, 3 sigma 8.9 %. **Kept at 10 %**
-(brief). With A_VT = 9.3 mV um (ngspice library, measured) the devices would need 1,330 um2; with
-the combined library (~4 mV um) 250 um2.
+(brief). Measured (200 dies, seed 1, sign-off library): 5.37 / 3.51 / 2.74 % (N = 1 / 2 / 3).
 
 ## Tap compliance
 
@@ -461,7 +550,8 @@ row stays FAIL, and this section gives the measured reason.
 
 - **Tap device area is set by ratio_mc_trimmed.** In the full circuit, 100 dies (seed 1), the tap
   part of one adjacent ratio was 1.08 % sigma at WL = 900 um2, i.e. sigma x sqrt(WL) = 32.4 % um
-  with the ngspice library's mismatch (A_VT ~9.3 mV um, not the ~7.6 assumed). The 3 % / 3 sigma
+  with the sign-off library's mismatch (measured since: pair A_VT 11.4 mV um, 8.0 per device, not the 7.6
+  assumed; [Tap-ratio mismatch budget](#tap-ratio-mismatch-budget) now asks 1,450 um2 with a 10 % margin). The 3 % / 3 sigma
   budget, less the segment (0.21 %) and trim-quantisation (0.28 %) terms, leaves 0.937 %:
   WL >= (32.4 / 0.937)^2 = **1,196 um2 per tap**, 16 taps = **19,100 um2 of gate** (48 % of the
   limit). Built: 90/17.5 = 1,575 um2 (trimmed 3 sigma 2.49-2.64 %).
@@ -477,8 +567,8 @@ row stays FAIL, and this section gives the measured reason.
   could remove most of the white space (an estimate, not drawn: ~0.2 mm2), still 5 x the limit.
 
 The two rows cannot both pass with this process's mismatch model: meeting area would need
-WL <= ~250 um2 per tap (the "combined library" A_VT of ~4 mV um), which the project's simulation
-library does not give. The product teams' choice is between the brief's matching and its area;
+WL <= ~250 um2 per tap (the combined library's pair A_VT of 4.9 mV um), which the sign-off library
+([Model library](#model-library)) does not give. The product teams' choice is between the brief's matching and its area;
 this kit keeps the matching.
 
 ## Corner set
@@ -486,7 +576,7 @@ this kit keeps the matching.
 The set (brief): FET tt ss ff sf fs with typical R, resistor ll hh with tt FETs; -40, 27, 85 C;
 1.62, 1.80, 1.98 V. MC: tt_mm, fixed seed, not the `mc` section (notes: its res_xhigh_po sigma is
 ~125 %). Temperature rows of I_REF need a library that applies the res_xhigh_po tc
-([pitfalls](#model-library-pitfalls)).
+([Model library](#model-library)).
 
 Expected worst corners (for the CI short set: typical plus the two named):
 
@@ -517,7 +607,7 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | trim_dnl | +-0.5 LSB | +-0.25 LSB | tightened | range + step leave +0.07..0.16 LSB; unary DAC 3 sigma 0.07 LSB |
 | ratio_sys | +-1 % | +-1 % | kept | needs a tapered N = 1 ladder; 0.87 % worst measured on ideal sources |
 | ratio_mc_untrimmed | <= 10 % | <= 10 % | kept | 9.9 % at N = 1 with the sizes above |
-| ratio_mc_trimmed | <= 3 % | <= 3 % | kept | sets tap device area 890 um2 (0.014 mm2) |
+| ratio_mc_trimmed | <= 3 % | <= 3 % | kept | sets tap device area: 1,450 um2 with a 10 % margin at the measured pair A_VT 11.4 mV um (issue 15; milestone 1 said 890 um2) |
 | ratio_drift | +-1.5 % | +-1.5 % | kept | 0.69 % ideal at N = 1, -40 C |
 | ratio_line | +-0.5 %/V | +-0.5 %/V | kept | (ln 2 / N) x line of I_P (0.20-0.47 %/V measured): 0.14-0.33 %/V at N = 1 |
 | idd_typ | <= 200 nA | <= 150 nA | tightened | estimate 87-104 nA (reference with cascodes measured 58 nA) |
@@ -525,5 +615,5 @@ Expected worst corners (for the CI short set: typical plus the two named):
 | area | <= 0.04 mm2 | <= 0.04 mm2 | kept | estimate ~0.04 mm2; measured 0.450 mm2, and the taps + reference alone need 0.086 ([after layout](#area-after-layout-issue-6-measured-2026-12-16-the-limit-stays-004-mm2)) |
 | startup | <= 1 ms | <= 1 ms | kept | 0.09-0.22 ms measured where it starts; no cold (-40 C) start yet |
 | latch_pattern | 0 errors | 0 errors | kept | functional |
-| latch_idd | <= 1 nA | <= 0.5 nA | tightened | L >= 0.5 um: ~0.05-0.18 nA; measured 0.0112 nA |
+| latch_idd | <= 1 nA | <= 0.5 nA | tightened | L >= 0.5 um: ~0.05-0.18 nA; measured 0.0111 nA (sign-off library; 0.0112 with the combined one) |
 | tap_compliance | +-2 % | +-1 % | tightened | cascoded tap: 0.14-0.52 % measured |
