@@ -56,6 +56,61 @@ set others [lsearch -all -inline -not -exact [::sim::libs] $so]
         [format "%s: R(-40)/R(27) %.5f (tc law %.5f), R(85)/R(27) %.5f (tc law %.5f)" $so $lo $elo $hi $ehi]
 }
 
+::t::case constants_match_model_files {
+    # an independent figure for each measured constant, from the parameters of the kit's model files read now:
+    # pair A_VT = sqrt 2 x the per-device threshold terms (the continuous library: sw_mm_vth0 alone; the original
+    # nfet in weak inversion: sqrt(vth0_slope^2 + voff_slope^2)); segment pair matching = sqrt 2 x Pelgrom /
+    # sqrt(w l units); R = the sheet resistance over the effective squares. Tolerance 20 % on the Monte Carlo
+    # figures (three standard errors of a 200-pair sigma is 15 %; a per-device figure reported for a pair,
+    # sqrt 2, or a factor 2 fails), 0.5 % on R. Not checked: the original pfet (its bins add an nfactor term) and
+    # the original nfet in strong inversion (toxe term).
+    set f $out/run/modellib.tsv
+    if {![file exists $f]} {error "no $f (case measure_and_hold_constants makes it)"}
+    set v {}
+    foreach l [split [::t::readfile $f] \n] {lassign [split $l \t] lib q pt val; dict set v $lib|$q|$pt $val}
+    set P $::env(PDK_ROOT)/sky130A
+    proc param {file re what} {
+        set t [::t::readfile $file]
+        if {![regexp $re $t -> x]} {error "$what not found in $file (pattern $re)"}
+        return $x
+    }
+    set glob $P/libs.tech/combined/continuous/models_global.spice
+    set cn [param $glob {sw_mm_vth0_sky130_fd_pr__nfet_01v8\s*=\s*([0-9.eE+-]+)} "nfet vth0 mismatch"]
+    set cp [param $glob {sw_mm_vth0_sky130_fd_pr__pfet_01v8\s*=\s*([0-9.eE+-]+)} "pfet vth0 mismatch"]
+    set cr [param $glob {sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*([0-9.eE+-]+)} "res_xhigh_po mismatch"]
+    set mm $P/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__mismatch.corner.spice
+    set ov [param $mm {nfet_01v8__vth0_slope=([0-9.eE+-]+)} "vth0_slope"]
+    set oo [param $mm {nfet_01v8__voff_slope=([0-9.eE+-]+)} "voff_slope"]
+    set base $P/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice
+    set rsh [param $base {rsheet\s*=\s*([0-9.eE+-]+)} "rsheet"]
+    set bp [param $base {body_pelgrom\s*=\s*([0-9.eE+-]+)} "body_pelgrom"]
+    set res $P/libs.tech/combined/continuous/models_resistors.spice
+    set crs [param $P/libs.tech/combined/continuous/parameters_res_nom.spice {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{([0-9.]+)} "res_xhigh_po rs"]
+    set dl [param $res {leff = \{l-([0-9.]+)\}\s*\n\+ weff = \{w-[0-9.]+\+2\*sw_polycd\}\s*\n\* Resistor voltco} "xhigh_po leff"]
+    set dw [param $res {leff = \{l-[0-9.]+\}\s*\n\+ weff = \{w-([0-9.]+)\+2\*sw_polycd\}\s*\n\* Resistor voltco} "xhigh_po weff"]
+    set cc [param $res {rbody0 = \{sw_sky130_fd_pr__res_xhigh_po_rs\*leff/\(weff-([0-9.]+)\*max\(0.69-w,0\)\)\}} "xhigh_po crowding"]
+    set units 57; set ul 5.0; set w 0.35
+    set exp {}
+    foreach pt {0.65n 7.4n 85n 100u} {dict set exp combined|avt_pair_nfet|$pt [list [expr {1e3 * sqrt(2) * $cn}] 20]}
+    foreach pt {0.65n 7.4n 85n 20u} {dict set exp combined|avt_pair_pfet|$pt [list [expr {1e3 * sqrt(2) * $cp}] 20]}
+    foreach pt {0.65n 7.4n 85n} {dict set exp ngspice|avt_pair_nfet|$pt [list [expr {1e3 * sqrt(2) * hypot($ov, $oo)}] 20]}
+    dict set exp ngspice|rmatch_pair|57x5um [list [expr {100 * sqrt(2) * $bp / sqrt($w * $ul * $units)}] 20]
+    dict set exp combined|rmatch_pair|57x5um [list [expr {100 * sqrt(2) * $cr / sqrt($w * $ul * $units)}] 20]
+    dict set exp ngspice|r_0p35_l100|27 [list [expr {$rsh * 100 / $w / 1e3}] 0.5]
+    dict set exp combined|r_0p35_l100|27 [list [expr {$crs * (100 - $dl) / ($w - $dw - $cc * (0.69 - $w)) / 1e3}] 0.5]
+    set bad {}; set msg {}
+    dict for {k e} $exp {
+        lassign $e x tol
+        if {![dict exists $v $k]} {lappend bad "$k not measured"; continue}
+        set m [dict get $v $k]
+        set d [expr {100.0 * ($m / $x - 1)}]
+        lappend msg [format "%s %s/%.4g (%+.1f %%)" $k $m $x $d]
+        if {abs($d) > $tol} {lappend bad [format "%s: %s vs %.4g from the model files, %+.1f %% (tolerance %s %%)" $k $m $x $d $tol]}
+    }
+    puts [join $msg "\n"]
+    list [expr {![llength $bad] && [dict size $exp] == 15}] [expr {[llength $bad] ? [join $bad {; }] : [join $msg {; }]}]
+}
+
 # ---- -check: each side of the tolerance, on a hand-written measured table ---------------------------------------
 set meas tests/cases/modellib/measured
 proc constfile {name rows} {

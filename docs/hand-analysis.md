@@ -52,7 +52,11 @@ same current, mismatch on (tt_mm style, one draw, four dc points): the bottom, m
 the N = 1 ladder and one strong-inversion point. `avt_pair` = sigma(delta V_GS of a pair) x sqrt(W L); per device
 divide by sqrt 2. Resistor: `res_xhigh_po_0p35` (the card Magic extracts) l = 100, 100 nA, no mismatch; matching:
 100 pairs of ladder segments of 57 units (w 0.35, l 5, the N = 2 segment), 1 nA each. Sampling: 200 pairs give
-+-5 % (1 sigma) on a pair sigma, 100 pairs +-7 %.
++-5 % (1 sigma) on a pair sigma, 100 pairs +-7 %. Independent check (suite `modellib`, case
+`constants_match_model_files`, from the model files' parameters read at test time): the Monte Carlo pair figures
+are within -5.5..+12.8 % of sqrt 2 x the per-device terms (continuous: sw_mm_vth0; original nfet in weak
+inversion: sqrt(vth0_slope^2 + voff_slope^2) = 7.76 mV um per device, 10.98 per pair), the resistances within 0.1 %
+of the sheet resistance over the (effective) squares.
 
 | quantity | libs.tech/ngspice (sign-off) | libs.tech/combined |
 |---|---|---|
