@@ -14,7 +14,9 @@
 # .meas file is written (spec/check.tcl and flow/unmet.tcl read every *.meas under a folder, and such a figure
 # must never reach them); the same figure lines go to DIR/<bench>.<view>.mc.<LIB>.tsv instead, whose first line
 # is "# mc dies=N seed=S corner=C lib=LIB (informative: not the sign-off library)" (flow/datasheet.tcl, section
-# "Model library", prints them beside the signed-off ones). The .mc.tsv and .mc.summary.tsv keep their names.
+# "Model library", prints them beside the signed-off ones). Its per-die values and statistics go to
+# DIR/<bench>.<view>.mc.<LIB>.dies.tsv and .mc.<LIB>.summary.tsv and its run folders to DIR/<bench>/<view>/mc-<LIB>,
+# so an informative run never overwrites or deletes a signed-off one, even in the same DIR.
 source [file join [file dirname [info script]] simlib.tcl]
 set usage "tclsh flow/mc.tcl -bench DECK ?-n N? ?-seed S? ?-corner C? ?-view sch|pex? ?-dut NETLIST? ?-out DIR? ?-jobs N? ?-lib LIB?"
 if {[catch {::sim::signoff_lib} signoff]} {::sim::die "mc.tcl: $signoff"}
@@ -42,7 +44,9 @@ foreach s $stats {
 if {$dut eq ""} {set dut [dict get $b [expr {$view eq "sch" ? "dut" : "dut_pex"}]]}
 set bname [file rootname [file tail $bench]]
 set figfile [file join $out [expr {$informative ? "$bname.$view.mc.$lib.tsv" : "$bname.$view.mc.meas"}]]
-set base [file join $out $bname $view mc]
+set sfx [expr {$informative ? ".$lib" : ""}]
+set dietsv [file join $out [expr {$informative ? "$bname.$view.mc.$lib.dies.tsv" : "$bname.$view.mc.tsv"}]]
+set base [file join $out $bname $view [expr {$informative ? "mc-$lib" : "mc"}]]
 file delete -force $base
 set jobs {}
 for {set i 0} {$i < $n} {incr i} {
@@ -64,7 +68,7 @@ proc done {label rundir rc} {
     foreach {k v} $m {lappend rows [list $label $dieseed($label) $k $v]; lappend vals($k) $v}
 }
 ::sim::run_pool $jobs $jobs_n done "$bname mc"
-::sim::write_meas [file join $out $bname.$view.mc.tsv] [lsort -index 0 $rows]
+::sim::write_meas $dietsv [lsort -index 0 $rows]
 if {[llength $failures]} {
     file delete -force $figfile
     foreach f [lrange $failures 0 9] {puts stderr "mc.tcl: FAILED $f"}
@@ -96,7 +100,7 @@ foreach k [lsort [array names vals]] {
     set xs $vals($k)
     lappend summary [list $k [llength $xs] [stat mean $xs] [stat sigma $xs] [stat min $xs] [stat max $xs] $seed $corner]
 }
-::sim::write_meas [file join $out $bname.$view.mc.summary.tsv] [linsert $summary 0 {name n mean sigma min max seed corner}]
+::sim::write_meas [file join $out $bname.$view.mc$sfx.summary.tsv] [linsert $summary 0 {name n mean sigma min max seed corner}]
 foreach s $stats {
     lassign $s id what name
     if {![info exists vals($name)]} {::sim::die "mc.tcl: mcstat '$s' names DATA '$name', which the bench did not print"}

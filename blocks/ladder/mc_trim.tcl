@@ -37,7 +37,7 @@ if {[catch {exec tclsh flow/mc.tcl -bench blocks/ladder/bench_mc.spice -n ${-n} 
         -corner tt_27_1v80 -out $mcout -jobs ${-jobs} -lib ${-lib} >@ stdout 2>@ stderr} err]} {
     puts stderr "mc_trim: flow/mc.tcl failed: $err"; exit 1
 }
-set fh [open [file join $mcout bench_mc.sch.mc.tsv]]
+set fh [open [file join $mcout [expr {$informative ? "bench_mc.sch.mc.${-lib}.dies.tsv" : "bench_mc.sch.mc.tsv"}]]]
 foreach line [split [read $fh] \n] {
     if {$line eq ""} continue
     lassign [split $line \t] die seed name val
@@ -47,7 +47,7 @@ foreach line [split [read $fh] \n] {
 close $fh
 # the ratios at the codes each die simulated: "TRIM r<N><l><k>_<code> value" lines of the die logs
 foreach die [dict keys $D] {
-    set log [file join $mcout bench_mc sch mc $die ngspice.log]
+    set log [file join $mcout bench_mc sch [expr {$informative ? "mc-${-lib}" : "mc"}] $die ngspice.log]
     set fh [open $log]; set txt [read $fh]; close $fh
     set nr 0
     foreach {- name val} [regexp -all -inline -line {^TRIM\s+(\S+)\s+(\S+)\s*$} $txt] {

@@ -383,13 +383,29 @@ proc files_under {dir pat} {
     set f $o/bench_nsub.sch.mc.combined.tsv
     set first [expr {[file exists $f] ? [lindex [split [slurp $f] \n] 0] : ""}]
     set fig [expr {[file exists $f] ? [lindex [split [slurp $f] \n] 1] : ""}]
-    set models [expr {[file exists $o/bench_nsub/sch/mc/die0000/models.spice] ? [slurp $o/bench_nsub/sch/mc/die0000/models.spice] : ""}]
+    set models [expr {[file exists $o/bench_nsub/sch/mc-combined/die0000/models.spice] ? [slurp $o/bench_nsub/sch/mc-combined/die0000/models.spice] : ""}]
     set ok [expr {$rcm == 0 && ![llength $meas]
         && $first eq "# mc dies=3 seed=1 corner=tt_27_1v80 lib=combined (informative: not the sign-off library)"
         && [regexp {^demo_isub_mc\tmc\t[-0-9.eE+]+\tsch$} $fig]
         && [string match "*library combined*" $models] && [string match "*libs.tech/combined/*" $models]
         && [string match "*library combined*informative*" $logm]}]
     list $ok "exit $rcm; .meas files: {$meas}; first line {$first}; [string range $logm end-200 end]"
+}
+::t::case mc_other_lib_beside_signoff_run {
+    # a signed-off run and an informative one in the same folder: the informative run leaves every file and run
+    # folder of the signed-off one as it was (its own: .mc.<lib>.tsv / .dies.tsv / .summary.tsv, <bench>/<view>/mc-<lib>)
+    set o build/test/altlib_mc_both
+    file delete -force $o
+    lassign [::t::run tclsh flow/mc.tcl -bench flow/demo/bench_nsub.spice -n 3 -seed 1 -out $o] rc1 log1
+    set before {}
+    foreach f [lsort [files_under $o *]] {dict set before $f [slurp $f]}
+    lassign [::t::run tclsh flow/mc.tcl -bench flow/demo/bench_nsub.spice -n 3 -seed 1 -lib combined -out $o] rc2 log2
+    set changed {}
+    dict for {f t} $before {if {![file exists $f] || [slurp $f] ne $t} {lappend changed $f}}
+    set new [lsort [lmap f [files_under $o *.tsv] {expr {[dict exists $before $f] ? [continue] : [file tail $f]}}]]
+    list [expr {$rc1 == 0 && $rc2 == 0 && [dict size $before] > 5 && ![llength $changed]
+                && $new eq {bench_nsub.sch.mc.combined.dies.tsv bench_nsub.sch.mc.combined.summary.tsv bench_nsub.sch.mc.combined.tsv}}] \
+        "signed-off files [dict size $before], changed by the informative run: [expr {[llength $changed] ? $changed : "none"}]; its tables: $new"
 }
 ::t::case mc_bad_lib_refused {
     set o build/test/altlib_mc_bad
