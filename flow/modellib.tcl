@@ -72,14 +72,18 @@ proc num {s} {
 }
 
 # ---- decks -----------------------------------------------------------------------------------------------
+# a run folder DIR with the library's models (mismatch mm) and the project's .spiceinit; returns the open deck
+proc rundir {dir lib mm} {
+    file mkdir $dir
+    ::sim::write_models [file join $dir models.spice] tt tt $mm $lib
+    ::sim::spiceinit $dir
+    return [open [file join $dir deck.spice] w]
+}
 proc deck_fet {dir lib} {
     global pairs seed tapW tapL points
-    file mkdir $dir
-    ::sim::write_models [file join $dir models.spice] tt tt 1 $lib
+    set fh [rundir $dir $lib 1]
     ::sim::write_models [file join $dir models_nom.spice] tt tt 0 $lib
-    ::sim::spiceinit $dir
     set n [expr {2 * $pairs}]
-    set fh [open [file join $dir deck.spice] w]
     puts $fh "* modellib fet: $pairs pairs of diode-connected nfet_01v8 / pfet_01v8 W/L $tapW/$tapL, mismatch on, library $lib"
     puts $fh ".include models.spice\n.option seed=$seed\n.temp 27\nVDD vdd 0 1.8\nVC ctl 0 1n"
     for {set i 0} {$i < $n} {incr i} {
@@ -120,10 +124,7 @@ proc deck_fet {dir lib} {
     close $fh
 }
 proc deck_rt {dir lib} {
-    file mkdir $dir
-    ::sim::write_models [file join $dir models.spice] tt tt 0 $lib
-    ::sim::spiceinit $dir
-    set fh [open [file join $dir deck.spice] w]
+    set fh [rundir $dir $lib 0]
     puts $fh "* modellib rt: res_xhigh_po_0p35 w 0.35 l 100, 100 nA, no mismatch, library $lib\n.include models.spice\n.temp 27"
     puts $fh "I1 0 a 100n\nXR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=100\n.control"
     foreach {t tag} {-40 m40 27 27 85 85} {
@@ -134,10 +135,7 @@ proc deck_rt {dir lib} {
 }
 proc deck_rmatch {dir lib} {
     global segpairs seed segunits unitl
-    file mkdir $dir
-    ::sim::write_models [file join $dir models.spice] tt tt 1 $lib
-    ::sim::spiceinit $dir
-    set fh [open [file join $dir deck.spice] w]
+    set fh [rundir $dir $lib 1]
     puts $fh "* modellib rmatch: $segpairs pairs of segments of $segunits units res_xhigh_po_0p35 l=$unitl, mismatch on, library $lib"
     puts $fh ".include models.spice\n.option seed=$seed\n.temp 27"
     for {set s 0} {$s < 2 * $segpairs} {incr s} {
@@ -153,20 +151,12 @@ proc deck_rmatch {dir lib} {
     close $fh
 }
 proc deck_load {dir lib} {
-    file mkdir $dir
-    ::sim::write_models [file join $dir models.spice] tt tt 0 $lib
-    ::sim::spiceinit $dir
-    set fh [open [file join $dir deck.spice] w]
+    set fh [rundir $dir $lib 0]
     puts $fh "* modellib load: the library alone, library $lib\n.include models.spice\nV1 a 0 1\nXM1 a a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4\n.control\nop\nquit\n.endc\n.end"
     close $fh
 }
 
 # ---- statistics ------------------------------------------------------------------------------------------
-proc rms {xs} {
-    set ss 0.0
-    foreach x $xs {set ss [expr {$ss + $x * $x}]}
-    return [expr {sqrt($ss / [llength $xs])}]
-}
 proc sd {xs} {
     set n [llength $xs]
     set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
