@@ -19,10 +19,10 @@ XMN2 NM WEB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.6
 * write transmission gate D -> X, on while WE high
 XMN4 X WEI D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.6
 XMP4 X WEB D VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6
-* power-up skew capacitors (MOS caps): X to VSS, QBI to VDD (4/2: with 2/2 the extracted layout
-* came up at 1 on a 1 us ramp at 27 C, 1.8 V, blocks/latch/README.md)
-XMC1 VSS X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2
-XMC2 VDD QBI VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
+* power-up skew capacitors (MOS caps): X to VSS, QBI to VDD. 4/6: with 4/2 the extracted layout came
+* up at 1 on a 10 ms ramp (sf 85 C 1.98 V, D high); blocks/latch/README.md "Power-up"
+XMC1 VSS X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6
+XMC2 VDD QBI VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=6
 * output buffers: Q = not QBI, QB = not X
 XMP5 Q QBI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6
 XMN5 Q QBI VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.6

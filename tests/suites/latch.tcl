@@ -117,5 +117,53 @@ proc spec_max {id} {
     set d [meas_of $out/pupex/bench_powerup.pex.data.tsv powerup_errors]
     list [expr {[dict size $d] == 8 && [all_zero $d]}] "extracted layout, outputs not at 0 after the VDD ramp, per corner: $d"
 }
+# The power-up bench must be able to fail: the same bank with its skew capacitors swapped (X to VDD, QBI
+# to VSS; tests/cases/latch/latch_skew_reversed.spice) must come up wrong in every bank (each ramp, D high
+# and low), at the typical corner and at the slow cold one.
+::t::case powerup-catches-reversed-skew {
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set tt_27_1v80,ss_m40_1v62 -dut tests/cases/latch/latch_skew_reversed.spice -jobs $J -out $out/purev] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+    set fh [open $out/purev/bench_powerup.sch.data.tsv]; set t [read $fh]; close $fh
+    set banks {}; set ok 1
+    foreach line [split [string trim $t] \n] {
+        lassign [split $line \t] k c v
+        if {[regexp {^powerup_err_(\w+)$} $k -> b]} {
+            dict set banks $c $b $v
+            if {$v <= 0} {set ok 0}
+        }
+    }
+    if {[dict size $banks] != 2} {set ok 0}
+    dict for {c d} $banks {if {[dict size $d] < 6} {set ok 0}}
+    list $ok "reversed skew, wrong outputs per bank (each must be > 0, 6 banks, 2 corners): $banks"
+}
+
+# Every ramp of the power-up bench is resolved (>= 100 PWL segments, so ngspice never steps across the
+# supply at which the latch decides) and the slowest ramp is at least 10 ms (the supply ramp of the
+# start-up row, spec/spec.tsv startup).
+::t::case powerup-bench-ramps {
+    set fh [open blocks/latch/bench_powerup.spice]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t " " t
+    set ramps {}; set ok 1; set slow 0
+    foreach line [split $t \n] {
+        if {![regexp -nocase {^(V\S+)\s+\S+\s+0\s+PWL\((.*)\)\s*$} $line -> name pts]} continue
+        set pts [regsub -all {\{[^\}]*\}} $pts V]
+        set n [expr {[llength $pts] / 2 - 1}]
+        set tend [lindex $pts end-1]
+        lappend ramps "$name: $n segments to $tend s"
+        if {$n < 100} {set ok 0}
+        if {$tend > $slow} {set slow $tend}
+    }
+    if {[llength $ramps] < 3 || $slow < 0.01} {set ok 0}
+    list $ok "ramps: [join $ramps {; }] (each >= 100 segments, at least 3 ramps, slowest >= 10 ms)"
+}
+
+# Power-up on the extracted layout at the corners where a slow ramp came closest to a wrong start (with the
+# 4/2 skew capacitors the 10 ms ramp came up at 1 at sf_85_1v98, D high; blocks/latch/README.md).
+::t::case powerup-zero-pex-slow {
+    lassign [::t::run tclsh flow/corners.tcl -bench blocks/latch/bench_powerup.spice -set sf_85_1v98,ff_85_1v98,sf_27_1v80 -view pex -jobs $J -out $out/pupexslow] rc o
+    if {$rc} {error "corners.tcl exit $rc: [string range $o end-300 end]"}
+    set d [meas_of $out/pupexslow/bench_powerup.pex.data.tsv powerup_errors]
+    list [expr {[dict size $d] == 3 && [all_zero $d]}] "extracted layout, outputs not at 0 after the VDD ramps, per corner: $d"
+}
 # the design's figures of this run (not the planted broken latch's), for the unmet list (tests/suites/unmet.tcl)
 ::t::measured {*}[glob -nocomplain $out/sch/*.meas $out/pex/*.meas $out/idd/*.meas]

@@ -18,8 +18,8 @@ XMN2 NM WEB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.6
 XMN4 X WEI D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.6
 XMP4 X WEB D VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6
 * power-up skew capacitors (MOS caps): X to VSS, QBI to VDD
-XMC1 VSS X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2
-XMC2 VDD QBI VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
+XMC1 VSS X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6
+XMC2 VDD QBI VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=6
 * output buffers: Q = not QBI, QB = not X
 XMP5 Q QBI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6
 XMN5 Q QBI VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.6
