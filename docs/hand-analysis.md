@@ -567,7 +567,7 @@ row stays FAIL, and this section gives the measured reason.
 - Taps + reference = 86,000 um2 = 0.086 mm2, **2.15 x the limit before the ladder resistors, the
   trim DAC (363 x 138 um), the decoder (269 x 47 um), cascodes, latch bank and routing**.
 - The whole block as drawn: 616.9 x 730.0 um = 0.450 mm2 (ladder_n1 570.5 x 565.2 um including
-  ~40 % channel and white space; iref; latch 101 x 18 um; decap 27.5 x 22.6 um). A denser floorplan
+  ~40 % channel and white space; iref; latch 121 x 18 um since issue 15; decap 27.5 x 22.6 um). A denser floorplan
   could remove most of the white space (an estimate, not drawn: ~0.2 mm2), still 5 x the limit.
 
 The two rows cannot both pass with this process's mismatch model: meeting area would need
