@@ -110,7 +110,9 @@ Why `libs.tech/ngspice`:
    against it. The original library alone needs no such assembly.
 
 What it costs. Load time: 1.95 s against 0.15 s per ngspice run (+1.8 s; only the latch's benches and the flow
-harness's test benches moved, see the note of issue 15 for the CI time). Area: the taps are sized for 11.4 mV um
+harness's test benches moved: those two suites, 80 ngspice runs, took 141 s with the combined library and 223 s
+with the sign-off one on one core, measured on the commits before and after the switch; the suite `modellib`
+adds 27 s on 4 cores). Area: the taps are sized for 11.4 mV um
 (pair) instead of 4.9: 1,575 um2 each (16 taps, 25,200 um2) where the continuous models would ask for ~250 um2
 (below). Micro-binned models are accurate only near the characterised W/L: a device far from a bin point may
 be off in its nominal current (the master's 7 mV above), which the corner rows carry, not the mismatch rows.
