@@ -71,6 +71,19 @@ of the sheet resistance over the (effective) squares.
 | sigma dR/R of a 57-unit segment pair | 0.464 % | 0.694 % |
 | load time of a deck that only loads the library (one nfet, one op; project .spiceinit; median of 3, one core) | 1.95 s | 0.15 s |
 
+The Monte Carlo rows with each library (200 dies, seed 1, tt_27_1v80; sign-off figures from the record
+`spec/measured.tsv`, the reference's rerun on a clean clone of 98ff225 with identical results; the other library's
+from `make altlib`, 1,322 s on 8 cores; the datasheet's section "Model library" prints the same table):
+
+| row | view | libs.tech/ngspice (signed off) | libs.tech/combined (informative) | ratio |
+|---|---|---|---|---|
+| iref_mc (limit 4 %) | sch / pex | 2.32 / 2.52 % | 2.01 / 2.07 % | 0.87 / 0.82 |
+| ratio_mc_untrimmed n1 / n2 / n3 (limit 10 %) | sch | 5.37 / 3.51 / 2.74 % | 2.43 / 1.69 / 1.30 % | 0.45 / 0.48 / 0.47 |
+| ratio_mc_trimmed n1 / n2 / n3 (limit 3 %) | sch | 2.53 / 2.59 / 2.40 % | 1.58 / 1.45 / 1.14 % | 0.63 / 0.56 / 0.48 |
+
+The distributor's rows halve with the smaller nfet mismatch (the taps dominate them); the reference's move by
+13-18 % (its mismatch is shared with the pfet mirrors and the resistors, which differ less).
+
 What the kit's files say. `libs.tech/combined/README`: the original models "were characterized at specific device
 width and length, and are considered 'micro-binned'; that is, device models are accurate for devices with width
 and length equal to the devices that were characterized, and can diverge considerably for other device sizes. The
