@@ -318,8 +318,11 @@ proc meas_files {dir {pat *.meas}} {
     return $out
 }
 # figure lines of a Monte Carlo file (.mc.meas or an informative .mc.<lib>.tsv): dict {id cond view} ->
-# {value dies seed corner lib file}; the first line "# mc dies=N seed=S corner=C ?lib=L ...?" is required
+# {value dies seed corner lib file}; the first line "# mc dies=N seed=S corner=C ?lib=L ...?" is required.
+# Each file is read once (the table asks every file for each of its rows).
 proc mc_figures {f} {
+    global mc_read
+    if {[info exists mc_read($f)]} {return $mc_read($f)}
     set fh [open $f]; set lines [split [read $fh] \n]; close $fh
     set h [lindex $lines 0]
     if {![regexp {^#\s*mc\s+dies=(\d+)\s+seed=(\d+)\s+corner=(\S+)(?:\s+lib=(\S+))?} $h -> dies seed corner lib]} {
@@ -333,7 +336,7 @@ proc mc_figures {f} {
         lassign $c id cond val view
         dict set out [list $id $cond $view] [dict create value $val dies $dies seed $seed corner $corner lib $lib file $f]
     }
-    return $out
+    return [set mc_read($f) $out]
 }
 # the figure of key {id cond view} over FILES: the run with the most dies (then the newest file);
 # returns {} (none), or the figure dict; unreadable files go to the list named by badvar

@@ -14,9 +14,8 @@
 # .meas file is written (spec/check.tcl and flow/unmet.tcl read every *.meas under a folder, and such a figure
 # must never reach them); the same figure lines go to DIR/<bench>.<view>.mc.<LIB>.tsv instead, whose first line
 # is "# mc dies=N seed=S corner=C lib=LIB (informative: not the sign-off library)" (flow/datasheet.tcl, section
-# "Model library", prints them beside the signed-off ones). Its per-die values and statistics go to
-# DIR/<bench>.<view>.mc.<LIB>.dies.tsv and .mc.<LIB>.summary.tsv and its run folders to DIR/<bench>/<view>/mc-<LIB>,
-# so an informative run never overwrites or deletes a signed-off one, even in the same DIR.
+# "Model library", prints them beside the signed-off ones). Its per-die values, statistics and run folders have
+# their own names too (::sim::mc_paths), so it never overwrites or deletes a signed-off run in the same DIR.
 source [file join [file dirname [info script]] simlib.tcl]
 set usage "tclsh flow/mc.tcl -bench DECK ?-n N? ?-seed S? ?-corner C? ?-view sch|pex? ?-dut NETLIST? ?-out DIR? ?-jobs N? ?-lib LIB?"
 if {[catch {::sim::signoff_lib} signoff]} {::sim::die "mc.tcl: $signoff"}
@@ -32,8 +31,6 @@ if {[catch {::sim::parse_corner $corner} err]} {::sim::die "mc.tcl: $err"}
 if {$lib ni [::sim::libs]} {::sim::die "mc.tcl: -lib '$lib' out of range: legal [join [::sim::libs] {, }] (sign-off library: $signoff)"}
 if {[catch {::sim::read_bench $bench} b]} {::sim::die "mc.tcl: $b"}
 dict set b lib $lib
-# informative: another library than the sign-off one writes <bench>.<view>.mc.<LIB>.tsv, never a .meas file
-set informative [expr {$lib ne $signoff}]
 set stats [dict get $b mcstat]
 if {![llength $stats]} {::sim::die "mc.tcl: bench $bench has no '* mcstat:' line"}
 set legal {mean sigma sigma_over_mean_pct three_sigma three_sigma_pct_of_mean worst_abs min max}
@@ -43,10 +40,11 @@ foreach s $stats {
 }
 if {$dut eq ""} {set dut [dict get $b [expr {$view eq "sch" ? "dut" : "dut_pex"}]]}
 set bname [file rootname [file tail $bench]]
-set figfile [file join $out [expr {$informative ? "$bname.$view.mc.$lib.tsv" : "$bname.$view.mc.meas"}]]
-set sfx [expr {$informative ? ".$lib" : ""}]
-set dietsv [file join $out [expr {$informative ? "$bname.$view.mc.$lib.dies.tsv" : "$bname.$view.mc.tsv"}]]
-set base [file join $out $bname $view [expr {$informative ? "mc-$lib" : "mc"}]]
+# informative: another library than the sign-off one writes <bench>.<view>.mc.<LIB>.tsv, never a .meas file
+set paths [::sim::mc_paths $out $bname $view $lib]
+set informative [dict get $paths informative]
+set figfile [dict get $paths fig]
+set base [dict get $paths runs]
 file delete -force $base
 set jobs {}
 for {set i 0} {$i < $n} {incr i} {
@@ -68,7 +66,7 @@ proc done {label rundir rc} {
     foreach {k v} $m {lappend rows [list $label $dieseed($label) $k $v]; lappend vals($k) $v}
 }
 ::sim::run_pool $jobs $jobs_n done "$bname mc"
-::sim::write_meas $dietsv [lsort -index 0 $rows]
+::sim::write_meas [dict get $paths dies] [lsort -index 0 $rows]
 if {[llength $failures]} {
     file delete -force $figfile
     foreach f [lrange $failures 0 9] {puts stderr "mc.tcl: FAILED $f"}
@@ -100,17 +98,13 @@ foreach k [lsort [array names vals]] {
     set xs $vals($k)
     lappend summary [list $k [llength $xs] [stat mean $xs] [stat sigma $xs] [stat min $xs] [stat max $xs] $seed $corner]
 }
-::sim::write_meas [file join $out $bname.$view.mc$sfx.summary.tsv] [linsert $summary 0 {name n mean sigma min max seed corner}]
+::sim::write_meas [dict get $paths summary] [linsert $summary 0 {name n mean sigma min max seed corner}]
 foreach s $stats {
     lassign $s id what name
     if {![info exists vals($name)]} {::sim::die "mc.tcl: mcstat '$s' names DATA '$name', which the bench did not print"}
     if {[llength $vals($name)] != $n} {::sim::die "mc.tcl: DATA '$name' has [llength $vals($name)] values for $n dies"}
     lappend meas [list $id mc [stat $what $vals($name)] $view]
 }
-# the first line names the dies and seed (flow/unmet.tcl: a Monte Carlo row counts as measured over >= 200 dies);
-# an informative run's file also names the library
-set head "# mc dies=$n seed=$seed corner=$corner"
-if {$informative} {append head " lib=$lib (informative: not the sign-off library)"}
-::sim::write_meas $figfile [linsert $meas 0 [list $head]]
+::sim::write_meas $figfile [linsert $meas 0 [list [::sim::mc_header $n $seed $corner $lib]]]
 foreach l $meas {puts "mc.tcl: [lindex $l 0] = [format %.4g [lindex $l 2]] ([llength $vals([lindex [lsearch -inline -index 0 $stats [lindex $l 0]] 2])] dies, seed $seed, library $lib[expr {$informative ? ", informative" : ""}])"}
 puts "mc.tcl: wrote $figfile"

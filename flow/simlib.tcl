@@ -95,6 +95,29 @@ proc ::sim::signoff_lib {} {
     return [set signoff $lib]
 }
 
+# The files of a Monte Carlo run of bench BNAME, view VIEW, library LIB under OUT (flow/mc.tcl writes them,
+# blocks/ladder/mc_trim.tcl reads them): dict informative fig dies summary runs. A sign-off run: fig
+# <b>.<v>.mc.meas, dies <b>.<v>.mc.tsv, summary <b>.<v>.mc.summary.tsv, runs <b>/<v>/mc. Another library
+# (informative, never a .meas file): fig <b>.<v>.mc.<LIB>.tsv, dies .mc.<LIB>.dies.tsv, summary .mc.<LIB>.summary.tsv,
+# runs <b>/<v>/mc-<LIB>, so it never overwrites or deletes a sign-off run in the same OUT.
+proc ::sim::mc_paths {out bname view lib} {
+    set inf [expr {$lib ne [signoff_lib]}]
+    set b [file join $out $bname.$view.mc]
+    if {$inf} {
+        return [dict create informative 1 fig $b.$lib.tsv dies $b.$lib.dies.tsv summary $b.$lib.summary.tsv \
+            runs [file join $out $bname $view mc-$lib]]
+    }
+    return [dict create informative 0 fig $b.meas dies $b.tsv summary $b.summary.tsv runs [file join $out $bname $view mc]]
+}
+
+# The first line of a Monte Carlo figure file: dies and seed (flow/unmet.tcl: a Monte Carlo row counts as measured
+# over >= 200 dies), corner, and for another library than the sign-off one its name (flow/datasheet.tcl)
+proc ::sim::mc_header {n seed corner lib} {
+    set h "# mc dies=$n seed=$seed corner=$corner"
+    if {$lib ne [signoff_lib]} {append h " lib=$lib (informative: not the sign-off library)"}
+    return $h
+}
+
 # Write the model include for a corner (FET and resistor corners crossed, as the kit's own .lib
 # sections do for one axis at a time).  mm=1 switches mismatch on (the tt_mm style).
 # lib: "" = the sign-off library (::sim::signoff_lib), else ngspice or combined (see above).

@@ -11,9 +11,8 @@
 # -lib LIB (default the sign-off library, spec/modellib.tsv) is passed to flow/mc.tcl -lib. Another library than
 # the sign-off one makes the run informative (`make altlib`): no .meas file; the figure lines go to
 # OUT/ladder_mc.sch.mc.<LIB>.tsv (first line "# mc dies=N seed=S corner=tt_27_1v80 lib=LIB (informative: not the
-# sign-off library)"), the tables to OUT/ladder_mc_summary.<LIB>.tsv and OUT/ladder_mc_dies.<LIB>.tsv, and
-# flow/mc.tcl's own output to build/ladder/mc/lib_<LIB>/<OUT> (the sign-off run: build/ladder/mc/<OUT>), so the
-# two libraries' runs never mix.
+# sign-off library)"), the tables to OUT/ladder_mc_summary.<LIB>.tsv and OUT/ladder_mc_dies.<LIB>.tsv;
+# flow/mc.tcl keeps its own files of the two libraries apart (::sim::mc_paths), so their runs never mix.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here trim_search.tcl]
@@ -32,12 +31,13 @@ set informative [expr {${-lib} ne $signoff}]
 # file name tag of an informative run's tables: ".<LIB>"
 set tag [expr {$informative ? ".${-lib}" : ""}]
 cd $root
-set mcout build/ladder/mc/[expr {$informative ? "lib_${-lib}/" : ""}][string map {/ _} ${-out}]
+set mcout build/ladder/mc/[string map {/ _} ${-out}]
+set mcp [::sim::mc_paths $mcout bench_mc sch ${-lib}]
 if {[catch {exec tclsh flow/mc.tcl -bench blocks/ladder/bench_mc.spice -n ${-n} -seed ${-seed} \
         -corner tt_27_1v80 -out $mcout -jobs ${-jobs} -lib ${-lib} >@ stdout 2>@ stderr} err]} {
     puts stderr "mc_trim: flow/mc.tcl failed: $err"; exit 1
 }
-set fh [open [file join $mcout [expr {$informative ? "bench_mc.sch.mc.${-lib}.dies.tsv" : "bench_mc.sch.mc.tsv"}]]]
+set fh [open [dict get $mcp dies]]
 foreach line [split [read $fh] \n] {
     if {$line eq ""} continue
     lassign [split $line \t] die seed name val
@@ -47,7 +47,7 @@ foreach line [split [read $fh] \n] {
 close $fh
 # the ratios at the codes each die simulated: "TRIM r<N><l><k>_<code> value" lines of the die logs
 foreach die [dict keys $D] {
-    set log [file join $mcout bench_mc sch [expr {$informative ? "mc-${-lib}" : "mc"}] $die ngspice.log]
+    set log [file join [dict get $mcp runs] $die ngspice.log]
     set fh [open $log]; set txt [read $fh]; close $fh
     set nr 0
     foreach {- name val} [regexp -all -inline -line {^TRIM\s+(\S+)\s+(\S+)\s*$} $txt] {
@@ -99,18 +99,9 @@ foreach N {1 2 3} {
     lappend meas [list ratio_mc_trimmed n$N:mc $t sch]
     puts [format "mc_trim: N=%d trimmed:   mean %+.3f %% sigma %.3f %% 3sigma %.3f %% worst %+.3f %% codes %s" $N $m $s $t $w [join $codes ,]]
 }
-proc wr {f lines} {
-    file mkdir [file dirname $f]
-    set fh [open $f.tmp w]; foreach l $lines {puts $fh [join $l \t]}; close $fh
-    file rename -force $f.tmp $f
-}
-wr [file join ${-out} ladder_mc_summary$tag.tsv] $summ
-wr [file join ${-out} ladder_mc_dies$tag.tsv] $dies
-if {$informative} {
-    set ff [file join ${-out} ladder_mc.sch.mc.${-lib}.tsv]
-    wr $ff [linsert $meas 0 [list "# mc dies=${-n} seed=${-seed} corner=tt_27_1v80 lib=${-lib} (informative: not the sign-off library)"]]
-} else {
-    set ff [file join ${-out} ladder_mc.sch.mc.meas]
-    wr $ff [linsert $meas 0 [list "# mc dies=${-n} seed=${-seed} corner=tt_27_1v80"]]
-}
+::sim::write_meas [file join ${-out} ladder_mc_summary$tag.tsv] $summ
+::sim::write_meas [file join ${-out} ladder_mc_dies$tag.tsv] $dies
+# the figure file named as flow/mc.tcl names its own (ladder_mc.sch.mc.meas, or .mc.<LIB>.tsv when informative)
+set ff [dict get [::sim::mc_paths ${-out} ladder_mc sch ${-lib}] fig]
+::sim::write_meas $ff [linsert $meas 0 [list [::sim::mc_header ${-n} ${-seed} tt_27_1v80 ${-lib}]]]
 puts "mc_trim: wrote $ff (${-n} dies, seed ${-seed}, library ${-lib}[expr {$informative ? ", informative" : ""}])"
