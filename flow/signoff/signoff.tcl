@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Sign-off driver:  tclsh flow/signoff/signoff.tcl CELLDIR CELL ?-steps drc,kdrc,lvs,pex?
-#   drc  : Magic drc(full) on a flattened copy (count from `drc list count total`)
-#   kdrc : GDS write (magic) + KLayout sky130A_mr.drc feol beol offgrid (count <item>s)
+#   drc  : Magic drc(full) on a flattened copy (error boxes of `drc listall why`, per rule)
+#   kdrc : GDS write (magic) + KLayout sky130A_mr.drc feol beol offgrid (count <item>s; exit 0 required)
 #   lvs  : extraction + netgen against CELL.ref.spice, strict pass rule (see notes)
 #   pex  : C-only and R+C extracted netlists (CELL_pex.spice, CELL_rcx.spice); in the R+C one, drain = source
 #          fets get their second junction island back (flow/signoff/sdfix.tcl)
@@ -45,6 +45,12 @@ proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc writef {f d} {set fh [open $f w]; puts -nonewline $fh $d; close $fh}
 proc first {lst n} {return [join [lrange $lst 0 [expr {$n-1}]] "; "]}
 
+# Magic drc(full) on a flattened copy. The result file holds Magic's own count (`count N`, from
+# `drc list count total`), one line per rule of `drc listall why` ({why} boxes firstbox) and `end`.
+# The verdict counts error boxes: the sum of the per-rule box counts, the one number printed (Magic's
+# `count total` merges the error tiles of overlapping rules, e.g. 1 for a met1.2 pair (2 boxes) inside an
+# nwell.4 well (1 box), so it is only held against the boxes for zero / non-zero).
+# A result without its count line, truncated, with an unparsed line, or of an empty layout is an error.
 proc step_drc {} {
     global celldir cell
     set res [file join $celldir $cell.drc.txt]
@@ -54,47 +60,103 @@ load @C@ -silent
 select top cell
 flatten @C@_drcflat
 load @C@_drcflat -silent
+select top cell
+select area
+set paint [lindex [what -list] 0]
+select clear
+if {![llength $paint]} {error "layout @C@ has no shapes (empty, unreadable or missing @C@.mag)"}
 drc style drc(full)
+if {[drc list style] ne "drc(full)"} {error "drc style drc(full) not set (style is [drc list style])"}
 select top cell
 drc check
 drc catchup
 set n [drc list count total]
-if {$n eq ""} {set n 0}
 set f [open @R@ w]
 puts $f "count $n"
-if {$n > 0} {
-    foreach {why boxes} [drc listall why] {puts $f [list $why [llength $boxes] [lindex $boxes 0]]}
-}
+foreach {why boxes} [drc listall why] {puts $f [list $why [llength $boxes] [lindex $boxes 0]]}
+puts $f "end"
 close $f
 }]
     if {![file exists $res]} {error "magic DRC wrote no result"}
     set lines [split [string trim [readf $res]] \n]
-    set n [lindex [lindex $lines 0] 1]
-    if {$n == 0} {return [list 1 "magic drc(full) 0 errors"]}
-    set rules [lmap l [lrange $lines 1 end] {format "%s (%d)" [lindex $l 0] [lindex $l 1]}]
-    return [list 0 "magic drc(full) $n errors: [first $rules 5]"]
+    if {![regexp {^count (\d+)$} [lindex $lines 0] - n]} {
+        error "magic DRC result [file tail $res] has no count line (first line: '[lindex $lines 0]')"
+    }
+    if {[lindex $lines end] ne "end" || [llength $lines] < 2} {error "magic DRC result [file tail $res] is truncated (no end line)"}
+    set boxes 0; set rules {}
+    foreach l [lrange $lines 1 end-1] {
+        if {[catch {llength $l} k] || $k != 3 || ![string is integer -strict [lindex $l 1]] || [lindex $l 1] < 1} {
+            error "magic DRC result [file tail $res]: unparsed line '$l'"
+        }
+        lassign $l why k
+        # the rule name ends Magic's text, e.g. "Metal1 spacing < 0.14um (met1.2)"
+        set id [expr {[regexp {\(([^()]+)\)\s*$} $why - r] ? $r : $why}]
+        dict incr rules $id $k
+        incr boxes $k
+    }
+    if {($n == 0) != ($boxes == 0)} {
+        error "magic DRC result [file tail $res] inconsistent: drc list count total $n, drc listall why $boxes error boxes"
+    }
+    if {$boxes == 0} {return [list 1 "magic drc(full) 0 error boxes"]}
+    set l {}; dict for {id k} $rules {lappend l "$id ($k)"}
+    set more [expr {[llength $l] > 8 ? "; [expr {[llength $l] - 8}] more rules" : ""}]
+    set nr [dict size $rules]
+    set what "$boxes error box[expr {$boxes > 1 ? "es" : ""}] in $nr rule[expr {$nr > 1 ? "s" : ""}]"
+    return [list 0 "magic drc(full) $what: [first $l 8]$more"]
 }
 
+# GDS of the cell (written by magic, refused when the layout has no shapes) through KLayout's sky130A_mr
+# deck. KLayout must exit 0 and its report must be a whole report database of this top cell: XML header,
+# <report-database> ... </report-database>, <top-cell>CELL</top-cell>, an <items> section whose every
+# <item> has a category; anything else is an error, never a count of 0.
 proc step_kdrc {} {
     global celldir cell pdk
     set gds [file join $celldir $cell.gds]
     file delete -force $gds
-    magic_run gds "load $cell -silent\ngds write [list $gds]"
-    if {![file exists $gds]} {error "GDS write failed"}
+    magic_run gds [string map [list @C@ $cell @G@ [list $gds]] {
+load @C@ -silent
+select top cell
+select area
+lassign [what -list] paint - uses
+select clear
+if {![llength $paint] && ![llength $uses]} {error "layout @C@ has no shapes (empty, unreadable or missing @C@.mag)"}
+gds write @G@
+}]
+    if {![file exists $gds] || [file size $gds] == 0} {error "GDS write failed"}
     set rep [file join $celldir $cell.kdrc.lyrdb]
     file delete -force $rep
     set log [file join $celldir $cell.kdrc.log]
-    catch {exec klayout -b -r [file join $pdk libs.tech klayout drc sky130A_mr.drc] -rd input=$gds \
-        -rd top_cell=$cell -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > $log 2>@1}
+    set rc [catch {exec klayout -b -r [file join $pdk libs.tech klayout drc sky130A_mr.drc] -rd input=$gds \
+        -rd top_cell=$cell -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > $log 2>@1} msg opts]
+    # a tool that exits non-zero is never read as a result, whatever report it left
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set how [expr {[lindex $ec 0] eq "CHILDSTATUS" ? "exit [lindex $ec 2]" : [string trim [lindex [split $msg \n] 0]]}]
+        error "klayout exited abnormally ($how; see [file tail $log]): report not read"
+    }
     if {![file exists $rep]} {error "klayout wrote no report (see $log)"}
     set d [readf $rep]
-    set n [regexp -all {<item>} $d]
+    set r [file tail $rep]
+    if {![regexp {^\s*<\?xml[^>]*\?>\s*<report-database>} $d]} {
+        error "klayout report $r is not a report database (XML): starts '[string range [string trim $d] 0 40]'"
+    }
+    if {![regexp {</report-database>\s*$} $d]} {error "klayout report $r is truncated (no closing </report-database>)"}
+    if {![regexp {<top-cell>([^<]*)</top-cell>} $d - top]} {error "klayout report $r names no top cell"}
+    if {$top ne $cell} {error "klayout report $r is of top cell '$top', not $cell"}
+    if {[regexp {<items\s*/>} $d]} {
+        set items ""
+    } elseif {![regexp {<items>(.*)</items>} $d - items]} {error "klayout report $r has no <items> section"}
+    set n [regexp -all {<item>} $items]
+    # Categories of the items: one per item, or the report is not understood.
+    set cats {}; set nc 0
+    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags/>\s*|<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $items] {
+        dict incr cats [string trim $c "'"]; incr nc
+    }
+    if {$nc != $n} {error "klayout report $r: $n items but $nc with a category read"}
     if {$n == 0} {return [list 1 "klayout sky130A_mr feol/beol/offgrid 0 items"]}
-    # Categories of the items.
-    set cats {}
-    foreach {- c} [regexp -all -inline {<item>\s*(?:<tags/>\s*|<tags>[^<]*</tags>\s*)?<category>([^<]*)</category>} $d] {dict incr cats [string trim $c "'"]}
     set l {}; dict for {k v} $cats {lappend l "$k ($v)"}
-    return [list 0 "klayout $n items: [first $l 5]"]
+    set more [expr {[llength $l] > 8 ? "; [expr {[llength $l] - 8}] more rules" : ""}]
+    return [list 0 "klayout $n items: [first $l 8]$more"]
 }
 
 proc extract_lvs {} {
