@@ -151,6 +151,9 @@ proc bk::finish {cell refspice} {
     file mkdir $dir
     load $cell -silent
     select top cell
+    # Port numbers in the order of the reference's .subckt line: the extracted subcircuit lists its pins
+    # by Magic's port index, and every parent netlist, symbol and extracted-view bench connects by position.
+    bk::port_order $cell [bk::subckt_ports $refspice $cell]
     # Every file goes to a temporary name first, renamed on success.
     set fh [open [file join $dir $cell.ref.spice.tmp] w]
     puts $fh "* reference netlist of $cell written by bk::[dict get $rec generator]"
@@ -171,6 +174,45 @@ proc bk::finish {cell refspice} {
     file rename -force [file join $dir $cell.ref.spice.tmp] [file join $dir $cell.ref.spice]
     file rename -force [file join $dir $cell.rec.tcl.tmp] [file join $dir $cell.rec.tcl]
     return $dir
+}
+# Pins of `.subckt CELL` in a netlist text ('+' continuation lines joined, parameters dropped).
+proc bk::subckt_ports {text cell} {
+    set lines {}
+    foreach l [split $text \n] {
+        if {[string match +* $l] && [llength $lines]} {lset lines end "[lindex $lines end] [string range $l 1 end]"} else {lappend lines $l}
+    }
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
+            set pins {}
+            foreach p [lrange $w 2 end] {
+                if {[string match *=* $p] || [string tolower $p] eq "params:"} break
+                lappend pins $p
+            }
+            return $pins
+        }
+    }
+    error "bk::finish: the reference netlist has no .subckt $cell"
+}
+# bk::port_order CELL NAMES: number the ports of the edit cell CELL 1..n in the order NAMES (every label of
+# a name gets that name's number). Every port the generator made (record key ports) must be in NAMES and every
+# name of NAMES must be a port: an error names the difference.
+proc bk::port_order {cell names} {
+    variable rec
+    set made [lsort -unique [lmap p [dict get $rec ports] {dict get $p name}]]
+    set want [lsort -unique $names]
+    if {[llength $want] != [llength $names]} {error "bk::finish: $cell: the reference's .subckt line repeats a pin: $names"}
+    set extra [lmap p $made {if {$p in $want} continue; set p}]
+    set miss [lmap p $want {if {$p in $made} continue; set p}]
+    if {[llength $extra] || [llength $miss]} {
+        error "bk::finish: $cell: ports drawn {$made} differ from the reference's .subckt pins {$names} (not in the reference: {$extra}; not drawn: {$miss})"
+    }
+    set i 0
+    foreach p $names {port $p index [incr i]}
+    foreach p $names {
+        set got [port $p index]
+        if {$got != [lsearch -exact $names $p] + 1} {error "bk::finish: $cell: port $p got index $got, expected [expr {[lsearch -exact $names $p] + 1}]"}
+    }
 }
 # Read a record file into a dict.
 proc bk::read_rec {file} {

@@ -165,11 +165,14 @@ proc bk::pnparray {cell args} {
     bk::pin $en m2 {*}[dict get $busbox $en]
     bk::pin $base m1 $bx1 $by1 $bx2 $by2
     bk::pin $coll m1 0.4 0.2 1.6 0.57
-    set ports [list $coll $base $eu $en]
+    set ports [list $base $eu $en]
     if {$dsep} {
         bk::pin $dtie m2 {*}[dict get $busbox $dtie]
         lappend ports $dtie
     }
+    # the collector last: it is the substrate, and Magic's ext2spice writes a port on the substrate after the
+    # others whatever its index (the reference follows the extracted order, which the LVS step compares)
+    lappend ports $coll
     bk::rec_set devices [list unit 1 group $N dummy $nd device $dev grid [list $nr $nc]]
     # the fixed cell extracts as a subcircuit (pins Base Collector Emitter) around the
     # primitive sky130_fd_pr__pnp_05v5_*; the reference uses the same wrapper.

@@ -9,16 +9,30 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root flow pdk.tcl]
 source [file join $root flow signoff sdfix.tcl]
+source [file join $root flow signoff fingers.tcl]
 if {[catch {set PDK_ROOT $env(PDK_ROOT)}]} {set PDK_ROOT /opt/pdk}
 set pdk [file join $PDK_ROOT sky130A]
-proc usage {} {puts stderr "usage: tclsh flow/signoff/signoff.tcl CELLDIR CELL ?-steps drc,kdrc,lvs,pex?"; exit 2}
-if {[llength $argv] != 2 && [llength $argv] != 4} usage
-lassign $argv celldir cell opt steps
-if {[llength $argv] == 2} {set steps drc,kdrc,lvs}
-if {[llength $argv] == 4 && $opt ne "-steps"} usage
-set steps [split $steps ,]
+proc usage {} {puts stderr "usage: tclsh flow/signoff/signoff.tcl CELLDIR CELL ?-steps drc,kdrc,lvs,pex? ?-netlist FILE?"; exit 2}
+if {[llength $argv] < 2 || [llength $argv] % 2} usage
+set opts [dict create steps drc,kdrc,lvs netlist ""]
+foreach {k v} [lrange $argv 2 end] {
+    set k [string trimleft $k -]
+    if {![dict exists $opts $k]} {puts stderr "signoff: unknown option -$k: legal -steps, -netlist"; exit 2}
+    dict set opts $k $v
+}
+lassign $argv celldir cell
+set steps [split [dict get $opts steps] ,]
 foreach s $steps {
     if {$s ni {drc kdrc lvs pex}} {puts stderr "signoff: parameter -steps=$s out of range: legal drc,kdrc,lvs,pex"; exit 2}
+}
+# -netlist FILE: the LVS step compares FILE, an extraction of this same layout made before (CELL.lvs.spice of
+# an earlier lvs step), instead of extracting again: for damaged copies of the reference netlist, whose
+# layout is unchanged. Only with -steps lvs.
+set lvsnet [dict get $opts netlist]
+if {$lvsnet ne ""} {
+    if {$steps ne "lvs"} {puts stderr "signoff: parameter -netlist needs -steps lvs alone (got -steps [join $steps ,])"; exit 2}
+    set lvsnet [file normalize $lvsnet]
+    if {![file isfile $lvsnet]} {puts stderr "signoff: parameter -netlist=$lvsnet out of range: legal an existing extracted netlist"; exit 2}
 }
 set celldir [file normalize $celldir]
 if {![file exists [file join $celldir $cell.mag]]} {puts stderr "signoff: no $cell.mag in $celldir"; exit 2}
@@ -34,14 +48,25 @@ proc magic_run {tag body} {
     close $fh
     set log [file join $celldir $cell.$tag.log]
     file delete -force [file join $celldir $cell.$tag.err]
-    catch {exec magic -dnull -noconsole -rcfile [file join $root kit magicrc] $scr < /dev/null > $log 2>@1}
+    set rc [catch {exec magic -dnull -noconsole -rcfile [file join $root kit magicrc] $scr < /dev/null > $log 2>@1} msg opts]
     file delete $scr
     if {[file exists [file join $celldir $cell.$tag.err]]} {
         error "magic ($tag): [string trim [readf [file join $celldir $cell.$tag.err]]]"
     }
+    # a tool that exits non-zero is never read as a result, whatever files it left
+    if {$rc} {error "magic ($tag) exited abnormally ([exitinfo $opts $msg]; see [file tail $log])"}
     return $log
 }
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
+# Exit status of a failed exec, for a message: "exit N" or the signal or the error text.
+proc exitinfo {opts msg} {
+    set ec [dict get $opts -errorcode]
+    switch -- [lindex $ec 0] {
+        CHILDSTATUS {return "exit [lindex $ec 2]"}
+        CHILDKILLED {return "killed by [lindex $ec 2]"}
+        default {return [string trim [lindex [split $msg \n] 0]]}
+    }
+}
 proc writef {f d} {set fh [open $f w]; puts -nonewline $fh $d; close $fh}
 proc first {lst n} {return [join [lrange $lst 0 [expr {$n-1}]] "; "]}
 
@@ -176,58 +201,128 @@ ext2spice -p @D@ -o @S@
     return $sp
 }
 
-# Strict netgen verdict from an output file: returns {ok message}.
+# Strict netgen verdict from an output file: returns {ok message}. A report that can't be read (no
+# "Final result" line, e.g. truncated or empty) fails; every finding is named in netgen's own words.
 proc lvs_verdict {out} {
     set d [readf $out]
     set finals [regexp -all -inline -line {^Final result:.*$} $d]
     set last [lindex $finals end]
     set bad {}
-    if {![string match "*Circuits match uniquely*" $last]} {lappend bad "final: [string trim [string range $last 13 end]]"}
-    if {[regexp -line {Property errors.*$} $d m]} {lappend bad $m}
+    if {$last eq ""} {
+        lappend bad "netgen report without a Final result line ([string length $d] bytes: truncated or not a netgen report)"
+    } elseif {![string match "*Circuits match uniquely*" $last]} {
+        lappend bad "final: [string trim [string range $last 13 end]]"
+    }
+    # flat runs end with "Property errors were found."; a hierarchical run reports a subcell's as "Netlists match
+    # uniquely with property errors." and its top "Final result" can still read "Circuits match uniquely"
+    if {[regexp -nocase -line {^.*property errors.*$} $d m]} {lappend bad [string trim $m]}
+    set deltas [regexp -all -inline -line {^\s*\S+\s+circuit1:.*\(delta=[^)]*\)\s*$} $d]
+    if {[llength $deltas]} {lappend bad "Property errors: [llength $deltas] value(s) past tolerance, first: [string trim [regsub -all {\s+} [lindex $deltas 0] { }]]"}
     if {[string first "**Mismatch**" $d] >= 0} {lappend bad "**Mismatch** present"}
-    if {[regexp -nocase {failed pin matching} $d]} {lappend bad "failed pin matching"}
-    if {$last eq ""} {lappend bad "no Final result line"}
+    if {[regexp -nocase -line {^.*failed pin matching.*$} $d m]} {lappend bad [string trim $m]}
     if {[llength $bad]} {return [list 0 [join $bad "; "]]}
     return [list 1 "netgen: circuits match uniquely"]
 }
 
-# Ports and element count of subckt CELL in a SPICE file: {ports count}.
+# Ports and element count of subckt CELL in a SPICE file: {ports count}. Errors on a file that is
+# missing or holds no .subckt CELL (an empty extraction).
 proc subckt_info {file cell} {
+    if {![file exists $file]} {error "no netlist $file"}
     set in 0; set ports {}; set n 0; set found 0
     foreach line [split [readf $file] \n] {
         set l [string trim $line]
         if {$l eq "" || [string index $l 0] eq "*"} continue
-        set w [string tolower [lindex $l 0]]
-        if {$w eq ".subckt" && [lindex $l 1] eq $cell} {set in 1; set found 1; set ports [lrange $l 2 end]; continue}
+        set w [string tolower [lindex [split $l] 0]]
+        if {$w eq ".subckt" && [lindex [split $l] 1] eq $cell} {
+            set in 1; set found 1
+            foreach p [lrange [regexp -all -inline {\S+} $l] 2 end] {if {[string match *=* $p]} break; lappend ports $p}
+            continue
+        }
         if {!$in} continue
         if {$w eq ".ends"} {set in 0; continue}
-        if {[string index $l 0] eq "+"} {if {$n == 0} {lappend ports {*}[lrange $l 1 end]}; continue}
+        if {[string index $l 0] eq "+"} {
+            if {$n == 0} {foreach p [lrange [regexp -all -inline {\S+} $l] 1 end] {if {[string match *=* $p]} break; lappend ports $p}}
+            continue
+        }
         incr n
     }
-    if {!$found} {error "no .subckt $cell in $file"}
+    if {!$found} {error "no .subckt $cell in [file tail $file] (empty or broken netlist, [file size $file] bytes)"}
     return [list $ports $n]
 }
 
-proc step_lvs {} {
-    global celldir cell pdk
-    set ref [file join $celldir $cell.ref.spice]
-    if {![file exists $ref]} {error "no reference netlist $ref"}
-    set sp [extract_lvs]
+# The block's xschem symbol, where it has one (flow/mksym.tcl's table; the path under the checkout): "" if none.
+proc symbol_of {cell} {
+    set top $::root
+    if {![info exists ::mksym::table]} {
+        namespace eval ::mksym {variable library 1}
+        # sourced in this proc's scope: the script's own `set root` stays a local variable here
+        source [file join $top flow mksym.tcl]
+    }
+    foreach {name spice sym} $::mksym::table {
+        if {$name eq $cell} {return [file join $top $sym]}
+    }
+    return ""
+}
+
+# The kit's netgen setup file (its device tolerances are read from it by the LVS tests).
+proc netgen_setup {} {
+    global pdk
+    return [file join $pdk libs.tech netgen sky130A_setup.tcl]
+}
+
+# LVS of the extracted netlist SP against the reference REF (both with .subckt CELL): netgen, then the checks
+# netgen does not make. netgen pairs the top cell's pins by name, so the pin ORDER (what every parent netlist,
+# symbol and extracted-view bench connects by) is compared here: layout .subckt line = reference .subckt
+# line = the block's symbol. netgen holds merged devices to its tolerance, so the fingers it merges are held
+# identical here (flow/signoff/fingers.tcl).
+proc lvs_compare {sp ref} {
+    global celldir cell
     set out [file join $celldir $cell.lvs.txt]
     file delete -force $out
-    set log [file join $celldir $cell.netgen.log]
-    catch {exec netgen -batch lvs "$sp $cell" "$ref $cell" [file join $pdk libs.tech netgen sky130A_setup.tcl] $out > $log 2>@1}
-    if {![file exists $out]} {error "netgen wrote no report (see $log)"}
-    # netgen does not compare cells without devices ("Not checked"). For such a cell (a bare
-    # ring) both netlists must be device-free and carry the same port set.
+    # both netlists must hold the cell (an empty extraction is an error, before netgen sees it)
     set a [subckt_info $sp $cell]; set b [subckt_info $ref $cell]
-    if {[lindex $a 1] == 0 && [lindex $b 1] == 0} {
-        if {[lsort [lindex $a 0]] ne [lsort [lindex $b 0]]} {
-            return [list 0 "device-free cell: ports differ: layout {[lindex $a 0]} reference {[lindex $b 0]}"]
-        }
-        return [list 1 "device-free cell: no devices in layout or reference, ports match {[lindex $a 0]}"]
+    set log [file join $celldir $cell.netgen.log]
+    set rc [catch {exec netgen -batch lvs "$sp $cell" "$ref $cell" [netgen_setup] $out > $log 2>@1} msg opts]
+    if {$rc} {error "netgen exited abnormally ([exitinfo $opts $msg]; see [file tail $log])"}
+    if {![file exists $out]} {error "netgen wrote no report (see [file tail $log])"}
+    set bad {}
+    if {[lindex $a 0] ne [lindex $b 0]} {
+        lappend bad "port order differs: layout {[lindex $a 0]} schematic {[lindex $b 0]}"
     }
-    return [lvs_verdict $out]
+    set sym [symbol_of $cell]
+    if {$sym ne ""} {
+        if {[catch {::mksym::sym_pins $sym} sp2]} {error "symbol: $sp2"}
+        if {$sp2 ne [lindex $b 0]} {lappend bad "port order differs: symbol [file tail $sym] {$sp2} schematic {[lindex $b 0]}"}
+    }
+    if {[lindex $a 1] == 0 && [lindex $b 1] == 0} {
+        # netgen does not compare cells without devices ("Not checked"). For such a cell (a bare
+        # ring) both netlists must be device-free and carry the same ports (in order, above).
+        set msg "device-free cell: no devices in layout or reference, ports {[lindex $a 0]}"
+    } else {
+        lassign [lvs_verdict $out] ok msg
+        if {!$ok} {lappend bad $msg}
+        set fok 1
+        foreach {side f} [list layout $sp schematic $ref] {
+            lassign [::fingers::check $f $cell] ndev fp
+            if {[llength $fp]} {set fok 0; lappend bad "$side: merged fingers not identical: [join [lrange $fp 0 2] { | }]"}
+        }
+        if {$fok} {append msg "; merged fingers identical (layout and schematic)"}
+    }
+    if {[llength $bad]} {return [list 0 [join $bad "; "]]}
+    return [list 1 "$msg; port order {[lindex $a 0]}[expr {$sym ne "" ? " = symbol" : ""}]"]
+}
+
+proc step_lvs {} {
+    global celldir cell
+    set ref [file join $celldir $cell.ref.spice]
+    if {![file exists $ref]} {error "no reference netlist $ref"}
+    global lvsnet
+    if {$lvsnet ne ""} {
+        lassign [lvs_compare $lvsnet $ref] ok msg
+        return [list $ok "$msg (extraction reused: [file tail $lvsnet])"]
+    }
+    set sp [extract_lvs]
+    return [lvs_compare $sp $ref]
 }
 
 proc step_pex {} {
@@ -273,7 +368,18 @@ ext2spice -o @S@
     set nc [regexp -all -line {^C} [readf $c]]
     set nrc [regexp -all -line {^C} [readf $rc]]
     set nr [regexp -all -line {^R} [readf $rc]]
-    return [list 1 "C-only $nc caps; R+C $nr resistors $nrc caps; [lindex $sd 0] S = D fets given their second island (as/ps = ad/pd)"]
+    # both extracted views connect by position, like the LVS netlist: their pins in the reference's order
+    set bad {}
+    set ref [file join $celldir $cell.ref.spice]
+    if {[file exists $ref]} {
+        set want [lindex [subckt_info $ref $cell] 0]
+        foreach {f sub} [list $c $cell $rc ${cell}_rcflat] {
+            set got [lindex [subckt_info $f $sub] 0]
+            if {$got ne $want} {lappend bad "[file tail $f]: port order differs: layout {$got} schematic {$want}"}
+        }
+    }
+    if {[llength $bad]} {return [list 0 [join $bad "; "]]}
+    return [list 1 "C-only $nc caps; R+C $nr resistors $nrc caps; [lindex $sd 0] S = D fets given their second island (as/ps = ad/pd)[expr {[file exists $ref] ? "; ports in the reference's order" : ""}]"]
 }
 
 set fail 0

@@ -34,6 +34,10 @@ if {!$gen} {
     }
     step lvs
 }
+# LVS alone on damaged copies of the reference (tests/lvs_damage.tcl: sizes just past / inside netgen's
+# tolerance, merged fingers, ports swapped)
+source tests/lvs_damage.tcl
+::lvsd::cases $dir iref
 ::t::case structure {
     lassign [::t::run tclsh kit/structure.tcl $dir iref] rc out
     set rec [readf $dir/iref.rec.tcl]

@@ -83,3 +83,15 @@ foreach j $jobs {
         }
     }
 }
+# LVS alone on damaged copies of one primitive per generator (tests/lvs_damage.tcl), on the sweep cell signed
+# off above: sizes just past / inside netgen's tolerance, merged fingers, ports swapped. The fixed list of
+# cells; the ring has no device (its LVS compares its one pin): only its pin renamed applies.
+source tests/lvs_damage.tcl
+foreach {gen cell} {mirror mir_1to8 pair pair_cc ladder lad_n8_ab_dum mimarray mim_dummy pnparray pnp_1to8 fetrows fr_nand_inv ring ring_large} {
+    set dir [file join build sweep $cell]
+    if {![file exists [file join $dir $cell.lvs.spice]]} {
+        ::t::record $cell/lvs-damage FAIL "no extraction of $cell from the sweep (its lvs step did not run)"
+        continue
+    }
+    ::lvsd::cases $dir $cell $cell/lvs-damage-
+}

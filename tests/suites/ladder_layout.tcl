@@ -62,6 +62,9 @@ if {!$gen} {
 ::t::case drc  {step drc}
 ::t::case kdrc {step kdrc}
 ::t::case lvs  {step lvs}
+# LVS alone on damaged copies of the reference (tests/lvs_damage.tcl)
+source tests/lvs_damage.tcl
+::lvsd::cases $dir $cell
 # Planted fault: the reference says tap A3's output device is 1 um wider than drawn; LVS must fail.
 ::t::case lvs-fault {
     set fd build/ladder_lay/fault_full

@@ -45,6 +45,11 @@ set ok [::t::case netlist {
     # one card: the extracted units keep the kit's _0p35 name (the schematic's card), none on the generic card
     list [expr {$nr > 1000 && $nk > 1000 && $ng == 0 && $ns > 16 && [regexp -line {^Xcore } $h]}] "$how; [lindex [split [string trim $text] \n] end]"
 }]
+# LVS alone on damaged copies of the core's reference (tests/lvs_damage.tcl), on the copy signed off above
+if {$ok} {
+    source tests/lvs_damage.tcl
+    ::lvsd::cases $out/core $cell
+}
 set corners {tt_27_1v80 ss_m40_1v62 ff_85_1v98}
 if {!$ok} {
     foreach c [list taps_pex taps_sch {*}[lmap c $corners {string cat ratio_ $c}] coverage] {::t::record $c FAIL "no extracted netlist"}

@@ -20,6 +20,9 @@ foreach s {drc kdrc lvs pex} {
         if {$l eq ""} {list 0 "step did not run: [string range $so_out 0 200]"} else {list [string match "* PASS *" $l] $l}
     }
 }
+# LVS alone on damaged copies of the reference (tests/lvs_damage.tcl)
+source tests/lvs_damage.tcl
+::lvsd::cases build/latch latch_bank
 
 # Read a .meas file: dict corner -> value
 proc meas_of {file id} {

@@ -147,6 +147,9 @@ foreach s {drc kdrc lvs} {
     }]
     if {$s eq "lvs"} {set lvs_ok $r}
 }
+# LVS alone on damaged copies of the reference (tests/lvs_damage.tcl)
+source tests/lvs_damage.tcl
+::lvsd::cases $lay bias_top
 ::t::case structure {
     lassign [::t::run tclsh kit/structure.tcl $lay bias_top] rc o
     set r [bk_rec $lay/bias_top.rec.tcl]

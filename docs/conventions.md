@@ -49,7 +49,8 @@ Condition is a corner name such as `tt_27_1v80` (FET corner, resistor corner opt
   `$bk::outdir` (default build/kit/CELL):
   - `CELL.mag` (and the gencell subcells) ,
   - `CELL.ref.spice`: a `.subckt CELL ports...` of what it intended to draw (sky130_fd_pr device
-    names, W/L/nf/mult as the extractor writes them, dummies included) for LVS,
+    names, W/L/nf/mult as the extractor writes them, dummies included) for LVS; `bk::finish` numbers the
+    ports in the order of this `.subckt` line, which is the extracted order the LVS step holds it to,
   - `CELL.rec.tcl`: a Tcl dict of what it was asked to draw, read by the structure check:
     `generator <gen> params {...} rings {{name N net NET kind psub|nwell bbox {x1 y1 x2 y2}} ...}
      dummies {{name N device D bbox {...} tied NET} ...} ports {...}` (bbox in um).

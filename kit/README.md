@@ -6,7 +6,11 @@ draws only Magic's own sky130 device cells (`magic::gencell sky130::...`, and th
 rf_pnp_05v5 cells) plus painted routing, rings and labels. Each writes three files into its output
 directory (default build/kit/CELL): the layout `CELL.mag` (with the gencell subcells), the
 reference subcircuit `CELL.ref.spice` of what it intended to draw (dummies included; used by LVS
-and the structure check) and the record `CELL.rec.tcl` (parameters, rings, dummies, pattern).
+and the structure check) and the record `CELL.rec.tcl` (parameters, rings, dummies, pattern). `bk::finish` numbers the ports
+of CELL in the order of the reference's `.subckt CELL` line (`port NAME index N`) and refuses a port
+drawn but not in that line or the reverse: the extracted subcircuit lists its pins by port number, and
+every parent netlist, symbol and extracted-view bench connects by position, so the LVS step
+(flow/signoff/signoff.tcl) fails a layout whose extracted pin order differs from the reference's.
 
 From the shell (the driver runs Magic in a temporary directory and moves it into place only on
 success; an illegal parameter stops with `bk::GEN: parameter KEY=VALUE out of range: legal ...`
@@ -196,7 +200,9 @@ eu +0.85, dtie -1.70 um from the emitter centre), tracks north to one metal2 bus
 (ports `eu`, `en`, `dtie`).
 Reference netlist: the fixed cell extracts as a subcircuit `sky130_fd_pr__rf_pnp_05v5_*`
 (pins Base Collector Emitter) around `sky130_fd_pr__pnp_05v5_*`; CELL.ref.spice defines the same
-wrapper and instantiates it once per device (no m=), dummies included.
+wrapper and instantiates it once per device (no m=), dummies included. Pins of CELL, in order:
+`base eu en ?dtie? coll`: the collector last, because it is the substrate and Magic's ext2spice writes a pin
+on the substrate after the others whatever its port number (the LVS step compares the order).
 Model range (notes): 3.4x3.4 wants >= ~116 nA, 0.68x0.68 >= ~4.6 nA per device.
 
 Example: `tclsh kit/generate.tcl pnparray q1to8 build/kit/q1to8 size 0.68 N 8 dummy 1`
