@@ -222,3 +222,26 @@ interp alias {} slurp {} ::t::readfile
     set rc [catch {::sdfix::apply $f $sdin/flat.ext $out/sdfix/emptyhier} sr]
     list [expr {$rc == 1 && [string match "*not a drawn gencell island (none)*" $sr]}] "error: $sr"
 }
+# a foreign cell with four-finger gencells (issue 35): only the gencells of an S = D device's model/w/l are held
+# to the two-equal-islands rule; unequal islands of another size, or with no S = D device at all, are no error
+::t::case sdfix_other_size_unequal_gencell_ignored {
+    # X2 (4/16, S = D) against hier_fourfinger: its 4/16 finger is equal, the four-finger 1/0.15 gencell is not
+    set f [sdcase $out/sdfix/ff_other]
+    if {[catch {::sdfix::apply $f $sdin/flat.ext $sdin/hier_fourfinger} sr]} {return [list 0 "error: $sr"]}
+    set x2 [regexp -line {^X2 .* ad=1.16 pd=9.16 as=1.16 ps=9.16 } [slurp $f]]
+    list [expr {[lindex $sr 0] == 1 && $x2}] "restored [lindex $sr 0] ([lindex $sr 1]); X2 as/ps = ad/pd: $x2"
+}
+::t::case sdfix_no_sd_device_applies {
+    # the four-finger device flattened, no drain = source device: applies, 0 fixed, netlist as extracted
+    set f [sdcase $out/sdfix/ff_nosd [slurp tests/cases/sdfix/rc_nosd.spice]]
+    if {[catch {::sdfix::apply $f $sdin/flat_nosd.ext $sdin/hier_fourfinger} sr]} {return [list 0 "error: $sr"]}
+    set same [expr {[string trimright [slurp $f] \n] eq [string trimright [slurp tests/cases/sdfix/rc_nosd.spice] \n]}]
+    list [expr {[lindex $sr 0] == 0 && $same}] "restored [lindex $sr 0] (expected 0); netlist unchanged: $same"
+}
+::t::case sdfix_refuses_unequal_islands_of_sd_size {
+    # drain = source fingers of the four-finger size: its gencell's unequal islands are still refused
+    set f [sdcase $out/sdfix/ff_sd4 [slurp tests/cases/sdfix/rc_nosd.spice]]
+    set before [slurp $f]
+    set rc [catch {::sdfix::apply $f $sdin/flat_sd4.ext $sdin/hier_fourfinger} sr]
+    list [expr {$rc == 1 && [string match "*_F4.ext has unequal islands (1650,133 / 3100,262)*w=100 l=15*" $sr] && [slurp $f] eq $before}] "error: $sr; file untouched: [expr {[slurp $f] eq $before}]"
+}
