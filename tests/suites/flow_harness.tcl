@@ -245,3 +245,53 @@ interp alias {} slurp {} ::t::readfile
     set rc [catch {::sdfix::apply $f $sdin/flat_sd4.ext $sdin/hier_fourfinger} sr]
     list [expr {$rc == 1 && [string match "*_F4.ext has unequal islands (1650,133 / 3100,262)*w=100 l=15*" $sr] && [slurp $f] eq $before}] "error: $sr; file untouched: [expr {[slurp $f] eq $before}]"
 }
+
+# "No test changes a tracked file" (tests/run.tcl, case run/tracked_files_unchanged) seen to fail (issue 35):
+# a scratch git repository under build/ holding a copy of tests/run.tcl, tests/lib.tcl, tests/summary.tcl, one
+# committed data file and one tiny suite. A suite that writes the tracked file (its first line says it is a
+# deliberate test bug) must make the run record run/tracked_files_unchanged FAIL naming the file and the suite;
+# the same repository with a suite that writes only under build/ must record it PASS. Only that result line is
+# judged: the scratch copy has no flow/unmet.tcl, so its closing summary cannot print the unmet list (and says so).
+proc tracked_scratch {dir name suite} {
+    file delete -force $dir
+    file mkdir $dir/tests/suites $dir/tests/cases
+    foreach f {tests/run.tcl tests/lib.tcl tests/summary.tcl .gitignore} {file copy $f $dir/$f}
+    set fh [open $dir/tests/cases/data.txt w]; puts $fh "a tracked data file of the scratch repository"; close $fh
+    set fh [open $dir/tests/suites/$name.tcl w]; puts -nonewline $fh $suite; close $fh
+    set git [list git -C $dir -c user.name=flow_harness -c user.email=flow_harness@localhost -c commit.gpgsign=false]
+    exec -ignorestderr {*}$git init -q
+    exec -ignorestderr {*}$git add -A
+    exec -ignorestderr {*}$git commit -q -m "scratch repository of tests/suites/flow_harness.tcl"
+    lassign [::t::run tclsh $dir/tests/run.tcl] rc text
+    set res [expr {[file exists $dir/build/test/results.tsv] ? [slurp $dir/build/test/results.tsv] : ""}]
+    set line [lsearch -inline -regexp [split $res \n] {^run\ttracked_files_unchanged\t}]
+    return [list $line [exec {*}$git status --porcelain --untracked-files=no] $text]
+}
+::t::case tracked_file_written_fails_run {
+    lassign [tracked_scratch $out/tracked/bad writes_tracked {# DELIBERATE TEST BUG (tests/suites/flow_harness.tcl, case tracked_file_written_fails_run):
+# this suite writes the tracked file tests/cases/data.txt; tests/run.tcl must record run/tracked_files_unchanged FAIL.
+source [file join [file dirname [info script]] .. lib.tcl]
+cd $::t::root
+::t::case data_txt {
+    set fh [open tests/cases/data.txt a]; puts $fh "written by a test"; close $fh
+    list 1 "appended a line to tests/cases/data.txt"
+}
+}] line st text
+    lassign [split $line \t] - - status msg
+    set ok [expr {$status eq "FAIL" && [string match "*tracked file(s) changed by the suites*tests/cases/data.txt (suite writes_tracked)*" $msg] && $st ne ""}]
+    list $ok "scratch run: [expr {$line eq "" ? "no run/tracked_files_unchanged line; [lindex [split [string trim $text] \n] end]" : "$status $msg"}]; git status: $st"
+}
+::t::case tracked_untouched_passes_run {
+    lassign [tracked_scratch $out/tracked/good writes_build {# A suite that writes only under build/ (tests/suites/flow_harness.tcl, case tracked_untouched_passes_run).
+source [file join [file dirname [info script]] .. lib.tcl]
+cd $::t::root
+::t::case out_txt {
+    file mkdir build/one
+    set fh [open build/one/out.txt w]; puts $fh "written by a test"; close $fh
+    list 1 "wrote build/one/out.txt"
+}
+}] line st text
+    lassign [split $line \t] - - status msg
+    set ok [expr {$status eq "PASS" && [string match "*the same before and after 1 suite(s)*" $msg] && $st eq ""}]
+    list $ok "scratch run: [expr {$line eq "" ? "no run/tracked_files_unchanged line; [lindex [split [string trim $text] \n] end]" : "$status $msg"}]; git status: [expr {$st eq "" ? "clean" : $st}]"
+}
