@@ -38,7 +38,7 @@ printed before the closing line.
 | spec table, checker, hand analysis | `spec/spec.tsv`, `spec/check.tcl`, `docs/hand-analysis.md` | milestone 1 |
 | sign-off model library | `spec/modellib.tsv`, `flow/modellib.tcl` | `libs.tech/ngspice` for every bench (issue 15; reason and measured constants in docs/hand-analysis.md "Model library"): nfet pair A_VT at the tap 11.3 mV um (combined 4.9), res_xhigh_po R(-40)/R(27) 1.110 (combined 1.000); suite modellib holds them and refuses any other library |
 | corner and Monte Carlo runners, demo bench | `flow/corners.tcl`, `flow/mc.tcl`, `flow/demo/` | milestone 1 |
-| kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv` |
+| kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv`; pass rules in flow/signoff/README.md. Each gate is shown failing in CI: DRC 0.01 um inside li/met1/met3/poly spacing, across a cell boundary and on a drc(full)-only rule, at the rule passing (suite signoff_drc); LVS on damaged copies of every block's and one primitive per generator's reference (W, L just past / inside the tolerance read from netgen's setup, one finger moving the merged sum, pins swapped: tests/lvs_damage.tcl), the pin order against the schematic and symbol, merged fingers held identical (suite signoff_lvs, faults iref_odd_finger, ladder_tap_odd_finger); structure (ring side short by one contact pitch, floating dummy terminal, ring on the wrong supply: suite kit_structure); garbled or missing reports and tools exiting non-zero fail every gate |
 | current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; CI: iref_sch, iref_layout, iref_pex); `make iref` runs every row over the full set and 200-die MC on both views, start-up over all 135 corners (the full run found and fixed a stuck start at ss 85 C; rerun on the fixed design, every row within limits on both views, margins in its README) |
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
 | planted faults | `flow/faults.tcl`, `tests/faults/` | 21 faults run in parallel (`-jobs`): iref, ladder (schematic taps, layout short/open/mis-size/ring, segment short on the extracted core: ladder_segment_short_pex), latch, top |
