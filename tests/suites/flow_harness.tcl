@@ -295,3 +295,26 @@ cd $::t::root
     set ok [expr {$status eq "PASS" && [string match "*the same before and after 1 suite(s)*" $msg] && $st eq ""}]
     list $ok "scratch run: [expr {$line eq "" ? "no run/tracked_files_unchanged line; [lindex [split [string trim $text] \n] end]" : "$status $msg"}]; git status: [expr {$st eq "" ? "clean" : $st}]"
 }
+
+# The no-ideal-element check (flow/noideal.tcl, used by the top and ladder_sch suites on the block netlists, which
+# also plant an ideal source / resistor in a copy) on the hand-written tests/cases/noideal: each kind of
+# non-device element is named with its line and subckt, across '+' continuations and the hierarchy below the
+# subckt asked for; a subckt without .ends is an error (exit 2), never a pass.
+::t::case noideal_names_each_element {
+    lassign [::t::run tclsh flow/noideal.tcl tests/cases/noideal/mixed.spice blk] rc o
+    set want {{7 blk c1 capacitor} {9 blk E1 voltage-controlled} {10 blk XU1 {instance of nowhere_defined}}
+              {11 blk Dd1 diode} {12 blk .include {.include card}} {16 leaf Mm1 MOSFET}}
+    set miss {}
+    foreach w $want {
+        lassign $w ln s el k
+        if {![regexp -line "^noideal FAIL \\S+:$ln subckt $s: [string map {. \\.} $el] \\($k" $o]} {lappend miss $el}
+    }
+    # the subckt 'unused' (its ideal current source Ix) is not below blk: not judged when blk is named
+    set n [regexp -line {^noideal FAIL \S+: 6 non-device element} $o]
+    list [expr {$rc == 1 && ![llength $miss] && $n && ![string match "*Ix*" $o]}] "exit $rc (1), not named: [expr {[llength $miss] ? $miss : {none}}]; $o"
+}
+::t::case noideal_unparsable_is_error {
+    lassign [::t::run tclsh flow/noideal.tcl tests/cases/noideal/unterminated.spice] rc o
+    lassign [::t::run tclsh flow/noideal.tcl tests/cases/noideal/mixed.spice nosuch] rc2 o2
+    list [expr {$rc == 2 && [string match "*.subckt blk has no .ends*" $o] && $rc2 == 2 && [string match "*no .subckt nosuch*" $o2]}] "exit $rc (2): $o; exit $rc2 (2): $o2"
+}

@@ -28,7 +28,10 @@ proc data {f} {
         set nt [regexp -all -line {^XMT[AB][0-7] } $t]
         set nr [regexp -all -line {^XR[AB][0-6] .*res_xhigh_po} $t]
         set nu [regexp -all -line {^XPU[AB][0-9]+ } $t]
-        set ideal [regexp -all -line {^[RCLVIEFGHB]} $t]
+        # nothing ideal (flow/noideal.tcl): only X instances of sky130_fd_pr devices in ladder_n$N
+        lassign [::t::run tclsh flow/noideal.tcl build/ladder/ladder_n$N.spice ladder_n$N] rc o
+        if {$rc} {return [list 0 "ladder_n$N: flow/noideal.tcl exit $rc: $o"]}
+        set ideal [regexp -all -line {^noideal FAIL} $o]
         set shortl [regexp -all -line {^XM(N|P)\S+ .* L=0\.([0-4])[0-9]* } $t]
         # input: IIN is the gate of nfets only (current sourced into the pin), no pfet touches IIN
         set pin [regexp -all -line {^X\S+ .*\mIIN\M.* sky130_fd_pr__pfet} $t]
@@ -38,6 +41,38 @@ proc data {f} {
         }
     }
     list 1 "3 netlists: 16 taps, 14 segments, 2x31 DAC units, nfet input at IIN, no ideal elements"
+}
+# The no-ideal-element check seen to fail (issue 35): a copy of ladder_n1.spice with one ideal element planted
+# (the copy's first lines say it is a deliberate test bug) must fail naming it; a missing netlist and a file
+# with no subckt are errors (exit 2), never a pass.
+foreach {cname line kind} {
+    netlist_noideal_vsource  {Vplant A3 VSS 0.9} {voltage source}
+    netlist_noideal_resistor {Rplant A3 A4 1meg} resistor
+} {
+    ::t::case $cname {
+        set src build/ladder/ladder_n1.spice
+        set l0 [split [rd $src] \n]
+        set i [lsearch -regexp $l0 {^\.subckt ladder_n1\s}]
+        if {$i < 0} {error "no .subckt ladder_n1 in $src"}
+        set hdr [list "* DELIBERATE TEST BUG (tests/suites/ladder_sch.tcl): a copy of $src with the ideal element" \
+                      "* '$line' inserted in subckt ladder_n1; flow/noideal.tcl must fail on it. Not a design netlist." \
+                      "* The copied file's own header follows:"]
+        set f $out/noideal/$cname.spice
+        file mkdir [file dirname $f]
+        set fh [open $f w]; puts -nonewline $fh [join [concat $hdr [linsert $l0 [expr {$i + 1}] $line]] \n]; close $fh
+        lassign [::t::run tclsh flow/noideal.tcl $f ladder_n1] rc o
+        set el [lindex $line 0]
+        set named [regexp -line "^noideal FAIL \\S+:\\d+ subckt ladder_n1: $el \\($kind\\)" $o]
+        set one [regexp -line {^noideal FAIL \S+: 1 non-device element} $o]
+        list [expr {$rc == 1 && $named && $one}] "exit $rc (1), $el named: $named, the only one: $one; $o"
+    }
+}
+::t::case netlist_noideal_unreadable {
+    lassign [::t::run tclsh flow/noideal.tcl $out/noideal/none.spice ladder_n1] rc o
+    file mkdir $out/noideal
+    set fh [open $out/noideal/nosubckt.spice w]; puts $fh "* no subckt in this file (tests/suites/ladder_sch.tcl)\nXNI ni IIN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1"; close $fh
+    lassign [::t::run tclsh flow/noideal.tcl $out/noideal/nosubckt.spice] rc2 o2
+    list [expr {$rc == 2 && [string match "*no such file*" $o] && $rc2 == 2 && [string match "*no .subckt found*" $o2]}] "missing: exit $rc (2) $o; no subckt: exit $rc2 (2) $o2"
 }
 ::t::case netlist_bad_N {
     lassign [::t::run tclsh blocks/ladder/gen_ladder_netlist.tcl -N 4 -out $out/bad] rc text

@@ -91,18 +91,49 @@ proc ratio_sch_cases {} {
     set d [readf build/bias_top/bias_top.spice]
     set pins {VDD VSS D0 D1 D2 D3 D4 WE A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7}
     if {![regexp -line {^\.subckt bias_top (.*)$} $d - p] || [string trim $p] ne $pins} {return [list 0 "subckt bias_top pins '$p', expected '$pins'"]}
-    # nothing ideal inside the block: only X (subckt / sky130_fd_pr device) lines in any subckt
-    set bad {}
-    foreach l [split $d \n] {
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] in {* + .}} continue
-        if {![string match -nocase x* $l]} {lappend bad $l}
-    }
-    if {[llength $bad]} {return [list 0 "non-subcircuit element(s) in the block: [lrange $bad 0 3]"]}
     foreach s {iref latch_bank ladder_n1 bias_decap} {
         if {![regexp -line "^\\.subckt $s " $d]} {return [list 0 "no subckt $s"]}
     }
-    list 1 "bias_top ([llength $pins] pins), blocks iref latch_bank ladder_n1 bias_decap, only X elements"
+    # nothing ideal inside the block (flow/noideal.tcl): only X instances of sky130_fd_pr devices or of the
+    # file's own subckts, in bias_top and every subckt below it
+    lassign [::t::run tclsh flow/noideal.tcl build/bias_top/bias_top.spice bias_top] rc o
+    if {$rc} {return [list 0 "flow/noideal.tcl exit $rc: $o"]}
+    list 1 "bias_top ([llength $pins] pins), blocks iref latch_bank ladder_n1 bias_decap; $o"
+}
+# The no-ideal-element check seen to fail (issue 35): a copy of the top netlist with one ideal element planted
+# in one subckt (the copy's first lines say it is a deliberate test bug) must fail naming the element and its
+# subckt; a missing netlist is an error (exit 2), never a pass.
+proc plant_ideal {src dst subckt line} {
+    set out {}; set done 0
+    lappend out "* DELIBERATE TEST BUG (tests/suites/top.tcl): a copy of $src with the ideal element" \
+                "* '$line' inserted in subckt $subckt; flow/noideal.tcl must fail on it. Not a design netlist." \
+                "* The copied file's own header follows:"
+    foreach l [split [readf $src] \n] {
+        lappend out $l
+        if {!$done && [regexp "^\\.subckt $subckt\\s" $l]} {lappend out $line; set done 1}
+    }
+    if {!$done} {error "plant_ideal: no .subckt $subckt in $src"}
+    file mkdir [file dirname $dst]
+    set fh [open $dst w]; puts -nonewline $fh [join $out \n]; close $fh
+    return $dst
+}
+foreach {cname subckt line} {
+    netlist-noideal-vsource iref       {Vplant IREF VSS 0.5}
+    netlist-noideal-resistor latch_bit {Rplant Q QB 1meg}
+} {
+    ::t::case $cname {
+        set f [plant_ideal build/bias_top/bias_top.spice $out/noideal/$cname.spice $subckt $line]
+        lassign [::t::run tclsh flow/noideal.tcl $f bias_top] rc o
+        set el [lindex $line 0]
+        # named with its subckt, and the only element found (the copy is otherwise the netlist that passes above)
+        set named [regexp -line "^noideal FAIL \\S+:\\d+ subckt $subckt: $el \\((voltage source|resistor)\\)" $o]
+        set one [regexp -line {^noideal FAIL \S+: 1 non-device element} $o]
+        list [expr {$rc == 1 && $named && $one}] "exit $rc (1), $el in $subckt named: $named, the only one: $one; $o"
+    }
+}
+::t::case netlist-noideal-missing {
+    lassign [::t::run tclsh flow/noideal.tcl $out/noideal/none.spice bias_top] rc o
+    list [expr {$rc == 2 && [string match "*no such file*" $o]}] "exit $rc (2): $o"
 }
 ::t::case netlist-bad-input {
     set f build/bias_top/bias_top.spice
