@@ -6,7 +6,8 @@
 # copy, runs only the named check(s) and records CAUGHT when each check goes red with a message
 # matching the fault's regexp, MISSED when a check stays green or says something else, ERROR when
 # the fault cannot be applied (the net, instance, port, label or device it names does not exist),
-# or when the check already fails on the unfaulted copy (then a red result would prove nothing).
+# when the check already fails on the unfaulted copy (then a red result would prove nothing), or when
+# the check's tool did not run to a verdict on the copy (a crash, no report, "error:": never CAUGHT).
 # Sources are never touched: layouts are generated into OUT/_base/<block>/ by the block's own
 # layout command (tests/faults/<block>.block) and copied from there.
 # Prints one line per fault and a closing count; writes OUT/results.tsv
@@ -134,7 +135,21 @@ proc layout_copy {bdir dir} {
     return $dir
 }
 
-# Run one check on a layout copy: {red? message}. red = the check reports a failure.
+# A check whose tool did not run to a verdict is an error, never a finding: a FAIL that is a crash, a
+# missing report or an unreadable one would otherwise match a loose regexp and count as a catch. The
+# signoff.tcl result line of a step that raised ("STEP FAIL CELL error: ..."; e.g. "netgen wrote no
+# report", "magic (ext) exited abnormally", "no reference netlist") and an LVS report without netgen's
+# "Final result" line (netgen stopped before its verdict) are tool failures. Returns the reason or "".
+proc tool_failure {line} {
+    if {[regexp {^\S+\s+FAIL\s+\S+\s+(error:.*)$} $line - e]} {return $e}
+    foreach re {{no Final result line} {wrote no (report|result|netlist)} {exited abnormally} {killed by}} {
+        if {[regexp -- $re $line]} {return $line}
+    }
+    return ""
+}
+proc did_not_run {check msg} {error "check $check did not run to a verdict (a tool error is never a catch): $msg"}
+# Run one check on a layout copy: {red? message}. red = the check reports a failure. An error when the
+# check's tool did not run (tool_failure; structure.tcl exit 2 or its "structure: " refusal line).
 proc run_check {check dir cell} {
     global root
     switch -- $check {
@@ -142,6 +157,8 @@ proc run_check {check dir cell} {
             lassign [sh tclsh [q $root/flow/signoff/signoff.tcl] [q $dir] $cell -steps $check] rc o
             set line [lindex [regexp -all -inline -line "^$check\\s.*\$" $o] end]
             if {$line eq ""} {error "signoff $check printed no result: [oneline $o]"}
+            if {[tool_failure $line] ne ""} {did_not_run $check [oneline $line]}
+            if {[regexp {^\S+\s+PASS\s} $line] == ($rc != 0)} {did_not_run $check "signoff exit $rc with the result line '[oneline $line]'"}
             if {$check eq "lvs" && [file exists [file join $dir $cell.lvs.txt]]} {
                 # add netgen's own first mismatch lines to the message
                 set rep [readf [file join $dir $cell.lvs.txt]]
@@ -152,6 +169,8 @@ proc run_check {check dir cell} {
         }
         structure {
             lassign [sh tclsh [q $root/kit/structure.tcl] [q $dir] $cell] rc o
+            # its own refusals ("structure: ...", e.g. no record, magic's error) are not findings
+            if {$rc == 2 || [regexp -line {^(?:STRUCTERR|structure: )} $o]} {did_not_run $check "structure.tcl exit $rc: [oneline [lindex [split [string trim $o] \n] end]]"}
             set fails [regexp -all -inline -line {^(?:FAIL.*|structure FAIL.*)$} $o]
             set msg [expr {[llength $fails] ? [join [lrange $fails 0 3] " / "] : [lindex [split [string trim $o] \n] end]}]
             return [list [expr {$rc != 0}] $msg]
@@ -172,7 +191,7 @@ proc run_spec {f netlist dir {view sch} {faulted 0}} {
     }
     foreach b [dict get $f benches] {
         lassign [sh tclsh [q $root/flow/corners.tcl] -bench [q $root/$b] -set $corners -view $view -dut [q $netlist] -out [q $dir/sim] {*}$par] rc o
-        if {$rc} {return [list 1 "bench [file tail $b] failed on the netlist: [oneline [lindex [split [string trim $o] \n] end]]"]}
+        if {$rc} {did_not_run spec "bench [file tail $b] failed on the netlist: [oneline [lindex [split [string trim $o] \n] end]]"}
     }
     # -coverage 0: the run is at the fault's named corners only, so the corner-coverage rule (typical + two
     # extremes, a rule of the main job) is not judged; every figure measured is, on both runs alike
@@ -244,6 +263,16 @@ proc fx::rec {c} {
     return [dict create {*}[regsub -all -line {^#.*$} [readf $f] ""]]
 }
 proc fx::magic {script} {variable mcmds; append mcmds $script \n}
+# Remove file NAME (a plain file name) of the layout copy, e.g. the reference netlist <cell>.ref.spice:
+# a check that then cannot run must come out ERROR (self-test lvs_not_run).
+proc fx::remove {name} {
+    variable dir
+    if {[file tail $name] ne $name || $name in {. ..}} {error "parameter remove=$name out of range: legal a file name of the layout copy"}
+    set f [file join $dir $name]
+    if {![file isfile $f]} {error "no file $name in the layout copy"}
+    file delete $f
+    return "removed $name from the copy"
+}
 proc fx::touch {c} {variable saves; if {$c ni $saves} {lappend saves $c}}
 # instance of the top cell: {name def transform}
 proc fx::inst {name} {

@@ -1,8 +1,10 @@
 # Planted faults (issue 7): flow/faults.tcl runs every tests/faults/*.fault once on a fresh copy
 # (layout generated into build/faults/_base/), one case per fault file: pass = CAUGHT, i.e. the
 # named check(s) went red with the expected message. The self-test faults
-# (tests/faults/selftest/) must not pass: an edit naming a missing net/device, a red unfaulted run and
-# the retired key `partial` are ERRORs, an empty edit is MISSED (table selfwant below).
+# (tests/faults/selftest/) must not pass: an edit naming a missing net/device, a red unfaulted run,
+# the retired key `partial` and a check whose tool cannot run on the copy (lvs_not_run: its `lvs FAIL
+# ... error:` line matches the loose regexp, yet it is no catch) are ERRORs, an empty edit is MISSED
+# (table selfwant below).
 source [file join [file dirname [info script]] .. lib.tcl]
 cd $::t::root
 set out build/faults
@@ -72,6 +74,7 @@ set selfwant {
     no_such_net     {ERROR {NO_SUCH_NET}}
     red_baseline    {ERROR {already fails on the unfaulted copy}}
     partial_key     {ERROR {unknown key 'partial'}}
+    lvs_not_run     {ERROR {did not run to a verdict*no reference netlist}}
 }
 foreach f $self {
     set name [file rootname [file tail $f]]
