@@ -41,7 +41,7 @@ printed before the closing line.
 | kit generators, sign-off drivers, structure check | `kit/`, `flow/signoff/`, `kit/structure.tcl` | signed off over `kit/sweep/*.tsv`; pass rules in flow/signoff/README.md. Each gate is shown failing in CI: DRC 0.01 um inside li/met1/met3/poly spacing, across a cell boundary and on a drc(full)-only rule, at the rule passing (suite signoff_drc); LVS on damaged copies of every block's and one primitive per generator's reference (W, L just past / inside the tolerance read from netgen's setup, one finger moving the merged sum, pins swapped: tests/lvs_damage.tcl), the pin order against the schematic and symbol, merged fingers held identical (suite signoff_lvs, faults iref_odd_finger, ladder_tap_odd_finger); structure (ring side short by one contact pitch, floating dummy terminal, ring on the wrong supply: suite kit_structure); garbled or missing reports and tools exiting non-zero fail every gate |
 | current reference | `blocks/iref/` | schematic, benches, layout 0.033 mm2 (DRC/LVS/structure clean, extracted; CI: iref_sch, iref_layout, iref_pex); `make iref` runs every row over the full set and 200-die MC on both views, start-up over all 135 corners (the full run found and fixed a stuck start at ss 85 C; rerun on the fixed design, every row within limits on both views, margins in its README) |
 | latch bank | `blocks/latch/` | schematic, pattern/idd/power-up benches, layout signed off |
-| planted faults | `flow/faults.tcl`, `tests/faults/` | 21 faults run in parallel (`-jobs`): iref, ladder (schematic taps, layout short/open/mis-size/ring, segment short on the extracted core: ladder_segment_short_pex), latch, top |
+| planted faults | `flow/faults.tcl`, `tests/faults/` | 23 faults run in parallel (`-jobs`): iref, ladder (schematic taps, layout short/open/mis-size/ring, segment short on the extracted core: ladder_segment_short_pex), latch, top, and one finger of a matched group drawn 2 % wide (iref_odd_finger, ladder_tap_odd_finger: netgen passes them, the finger check of the LVS step fails them); a layout fault's LVS regexp names netgen's own finding, and a check that did not reach a verdict (a tool error) is ERROR, never caught |
 | ladder distributor | `blocks/ladder/` | schematic generator (one resistor card, `res_xhigh_po_0p35`, as extracted), benches, `make ladder`; taps nfet 90/17.5 with the drawn junctions and a junction-leakage compensation (replica -> pfet copies into every tap); every schematic row within limits on the CI sets (suite ladder_sch); whole layout of N=1 DRC/KLayout/strict LVS/structure clean (suite ladder_layout; N=2/3 are drawn by the same generator but not signed off in CI: unmet list); R+C extracted core of N=1 (suite ladder_pex): tt +0.51 %, ss_m40_1v62 -0.65 %, ff_85_1v98 -0.38 % pass (drain = source junction islands restored by flow/signoff/sdfix.tcl; N=1 top segment 122 units); 200-die MC seed 1 trimmed 3 sigma 2.53 / 2.59 / 2.40 % (the full `make`, recorded in spec/measured.tsv: every schematic distributor row within limits over its full set); not yet: MC and trim/drift/line benches on the extracted view, extraction of the DAC/decoder and of N=2/3 |
 | top block | `blocks/bias_top/` | schematic generator (iref + ladder + latch + MIM decap), idd / tap-ratio benches (pass on the short sets), layout assembled from the blocks' generators (DRC/KLayout/structure clean, strict LVS unique match; ~0.456 mm2 against 0.04, see docs/hand-analysis.md "Area after layout"); R+C view (drain = source islands restored) at tt: idd 103.5 nA and ratio_sys -0.51 % pass; `make top`, see its README |
 | datasheet, symbols | `flow/datasheet.tcl`, `flow/mksym.tcl`, `flow/figs/`, `blocks/*/*.sym`, `docs/datasheet.md` | `make datasheet`: spec table per view (worst condition, margin), pins, plots; rows not measured say so |
