@@ -96,7 +96,7 @@ if {[info commands ::magic::gencell] eq "" && [info commands gencell] eq ""} {
         die $msg
     }
     file delete [file join $tmp _ok]
-    # bk::finish's `writeall force` re-saved the blocks' cells from this session at magscale 1
+    # bk::finish's `writeall force` re-saved the blocks' cells from this Magic run at magscale 1
     # (rounding half-grid shapes: DRC errors); put the blocks' own files back
     dict for {n d} $seen {file copy -force [file join $d $n] [file join $tmp $n]}
     file delete -force $out

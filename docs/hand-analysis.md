@@ -5,7 +5,7 @@ project limits that `spec/spec.tsv` carries. Each limit is either kept (`brief`)
 revised; the rows that change cite a heading of this file. The per-row table is at the end
 ([Per-row summary](#per-row-summary)).
 
-Anchor paper: `../shared/reference/000_f055eaad0be71ad6.txt` §3.4.2 (two resistive lines bias
+Anchor: "Low-Power and Programmable Analog Circuitry for Wireless Sensors", 3.4.2 Resistive Biasing (two resistive lines bias
 subthreshold devices; linear tap voltages give exponentially spaced currents; 1/N-octave spacing
 with N = 1, 2, 3; the end voltages are set digitally) and §3.4.5 (the total of a geometric tap
 series is set by its largest term, `P_tot = P_high / (1 - 2^(-1/N))`).

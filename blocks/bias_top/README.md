@@ -94,7 +94,7 @@ routed (VDD VSS IIN D0..D4 A0..A7 B0..B7) - not yet exercised.
 | idd on the R+C view | idd_typ 103.1 nA (tt_27_1v80; schematic 103.1) | pex |
 | suite top | 30 min on a loaded machine (load 10-13 on 8 cores, NPROC=2): layout 138 s, sign-off ~1.5 min, structure 52 s, pex 63 s, idd-pex ~3 min, ratio-pex ~11-13 min (it now runs: LVS passes) | CI |
 | ratio_sys on the R+C view | **+0.435 % at code 15** (tt_27_1v80, one resistor card, `NPROC=2 tclsh tests/run.tcl top` 2026-12-16 ~12:05 UTC, branch hcard: 12 passed, 0 failed, area known open, 862 s; descent, 4 ops): trim head-room 15 codes down, 16 up. Before (ladder schematic and benches on the generic res_xhigh_po w=0.35, extracted units on _0p35, ~20 % lower): -0.998 % at code 31, no head-room. Fix: ladder segments, bench R1 and the reference's R1 all on sky130_fd_pr__res_xhigh_po_0p35, ladder unit l 4 -> 5 um with the same unit counts (blocks/ladder/README.md "One resistor card"). The R+C best code is one below the schematic's (16): the schematic's one-device segments carry one 588 ohm head, the drawn units one each (~2 % more R) | pex |
-| **this netlist (2026-12-16, fifth session): top suite in the clean-clone `make test`** | layout 0.456 mm2 (616.87 x 739.63 um, unmet list area/pex); Magic 0 / KLayout 0 / LVS unique; structure 83 rings, 202 dummies; R+C 3120 devices, 17121 R, 17633 C, **197 drain = source fets given their second junction island** (flow/signoff/sdfix.tcl, the extraction had kept one); idd-sch typ 103.16 nA, max 155.0 nA (ff-ll_85_1v98, short set); **ratio-sch tt -0.27 %, ss_m40_1v62 -0.39 % (was -0.94 %), ff_85_1v98 +0.77 % (was +0.45 %)** with the ladder's 122-unit top segment; idd-pex 103.52 nA; **ratio-pex tt -0.51 %** (was -0.70 % before the S = D correction and the segment change). Suite 553 s (NPROC=8, machine load 10-19) | sch / pex |
+| **this netlist (2026-12-16): top suite in the clean-clone `make test`** | layout 0.456 mm2 (616.87 x 739.63 um, unmet list area/pex); Magic 0 / KLayout 0 / LVS unique; structure 83 rings, 202 dummies; R+C 3120 devices, 17121 R, 17633 C, **197 drain = source fets given their second junction island** (flow/signoff/sdfix.tcl, the extraction had kept one); idd-sch typ 103.16 nA, max 155.0 nA (ff-ll_85_1v98, short set); **ratio-sch tt -0.27 %, ss_m40_1v62 -0.39 % (was -0.94 %), ff_85_1v98 +0.77 % (was +0.45 %)** with the ladder's 122-unit top segment; idd-pex 103.52 nA; **ratio-pex tt -0.51 %** (was -0.70 % before the S = D correction and the segment change). Suite 553 s (NPROC=8, machine load 10-19) | sch / pex |
 | planted faults | top_ring_deleted (structure) and top_sch_iptat_x2 (ratio_sys +48.5 %) both CAUGHT | faults |
 
 Operating-point pitfall: ngspice 45 returns non-physical states it reports as converged (iref
@@ -110,7 +110,7 @@ had failed one scheme or the other gave 72.9 .. 158.5 nA, ratio_sys unchanged on
 Also: in the ratio bench the code-bit vectors must not be called b0..b4 (tap nodes of the bench).
 
 CI suite (`make test SUITES=top`): 170 s on one core (`taskset -c 2`, NPROC=1) with LVS failing
-(the pex benches are skipped then); 208-345 s on two cores under load 15-28 from other helpers.
+(the pex benches are skipped then); 208-345 s on two cores under a machine load of 15-28.
 
 ## Commands
     tclsh blocks/bias_top/gen_top.tcl

@@ -135,7 +135,7 @@ sweep per temperature/supply name; run them on the 7 process corners at _27_1v80
 ## Measured (ngspice 45, libs.tech/ngspice; schematic and extracted view side by side)
 Netlist: blocks/iref/iref.spice with the start-up sense NS 4 x 2/1 (the ss 85 C fix above); extracted view =
 build/iref/iref_rcx.spice of the layout above (R+C, drain = source devices with both islands: flow/signoff/sdfix.tcl;
-start-up: iref_rcx_tran.spice). Every figure is from `make iref` of 2026-12-16 (fifth session; full sets: op and
+start-up: iref_rcx_tran.spice). Every figure is from `make iref` of 2026-12-16 (full sets: op and
 start-up 135 corners, temp and line the 7 process corners at 27 C 1.80 V, 200-die MC seed 1) on both views.
 
 | figure (limit) | sch | pex |
@@ -173,7 +173,7 @@ ramp from 0 V the 14 cold / 27 C corners had given the same values.
 `make iref` also runs the 200-die fixed-seed Monte Carlo on the extracted view (2.72 %, margin 1.28 % to the 4 % limit).
 
 ## Full run and datasheet (issue 4)
-`make iref` (2026-12-16, fifth session, on the NS 4 x 2/1 design): layout sign-off (iref_layout 10/10), then every
+`make iref` (2026-12-16, on the NS 4 x 2/1 design): layout sign-off (iref_layout 10/10), then every
 set above on both views. It was run as `NPROC=3 make iref` up to the extracted op/temp/line; the last two steps were run
 by hand with the Makefile's own commands to use more cores on the shared machine: the 200-die extracted MC
 (`tclsh flow/mc.tcl -bench blocks/iref/bench_mc.spice -n 200 -seed 1 -view pex -out build/sim`, 3 jobs) and the

@@ -1,6 +1,6 @@
 # blocks/ladder: eight-tap PTAT ladder distributor with 5-bit trim DAC (issue 5, schematic)
 
-**Netlist changes (2026-12-16, issue 5 helper):** IIN now takes a current sourced INTO the pin (connect
+**Netlist changes (2026-12-16, issue 5):** IIN now takes a current sourced INTO the pin (connect
 iref.IPTAT directly). New devices at the input: XNIC (nfet_01v8_lvt 8/1, diode IIN->ni), XNI (nfet_01v8 8/16 since
 the tap resize below, was 4/8; ni, gate IIN), XNO (nfet_01v8 8/16, gate IIN, drain no), XNOC (nfet_01v8_lvt 8/1, gate IIN, no->pc). The pfet
 cascode diode XPDC is now pc/pc/pg and XPDC, XPCA, XPCB are pfet_01v8_lvt (W/L 10/1); the DAC cascode gate is
