@@ -87,3 +87,46 @@ proc ::t::stale {f srcs} {
 
 # Whole text of a file.
 proc ::t::readfile {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
+
+# Run shell jobs side by side, at most NPROC at once: JOBS a list of {name command} (COMMAND a list, run as
+# `open |COMMAND` with stderr joined to stdout). Returns a dict name -> {exitcode output}. PROGRESS, when
+# given, is called with the name, the count done and the total after each job ends.
+proc ::t::parallel {jobs nproc {progress ""}} {
+    variable pp
+    array unset pp
+    set pp(queue) $jobs; set pp(running) 0; set pp(done) 0; set pp(total) [llength $jobs]
+    set pp(res) [dict create]; set pp(progress) $progress; set pp(nproc) $nproc
+    ::t::pp_launch
+    while {$pp(running) || [llength $pp(queue)]} {vwait ::t::pp(running)}
+    return $pp(res)
+}
+proc ::t::pp_launch {} {
+    variable pp
+    while {$pp(running) < $pp(nproc) && [llength $pp(queue)]} {
+        set pp(queue) [lassign $pp(queue) j]
+        lassign $j name cmd
+        dict set pp(res) $name [list ? ""]
+        set ch [open "|$cmd 2>@1" r]
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list ::t::pp_read $ch $name]
+        incr pp(running)
+    }
+}
+proc ::t::pp_read {ch name} {
+    variable pp
+    set d [read $ch]
+    lassign [dict get $pp(res) $name] - out
+    append out $d
+    if {![eof $ch]} {dict set pp(res) $name [list ? $out]; return}
+    fconfigure $ch -blocking 1
+    set code 0
+    if {[catch {close $ch} e opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    dict set pp(res) $name [list $code $out]
+    incr pp(done)
+    if {$pp(progress) ne ""} {{*}$pp(progress) $name $pp(done) $pp(total)}
+    incr pp(running) -1
+    ::t::pp_launch
+}

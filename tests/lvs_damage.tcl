@@ -26,6 +26,7 @@
 namespace eval ::lvsd {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
+source [file join $::lvsd::root flow signoff fingers.tcl]
 proc ::lvsd::readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc ::lvsd::writef {f d} {set fh [open $f w]; puts -nonewline $fh $d; close $fh}
 
@@ -84,80 +85,35 @@ proc ::lvsd::setparam {text i key value} {
     return [join $lines \n]
 }
 
-proc ::lvsd::kind {model} {
-    if {[regexp {^sky130_fd_pr__[np]fet} $model]} {return fet}
-    if {[regexp {^sky130_fd_pr__res_} $model]} {return res}
-    if {[regexp {^sky130_fd_pr__cap_mim} $model]} {return cap}
-    return other
-}
-
-# Merged devices of the reference (as netgen merges them, the device lines of one subckt):
-#   fet: same model, gate, bulk, {drain source} and L; devices with m= / mult= other than 1 are left out (one
-#        line, many fingers) and so are drain = source ones
+# Merged devices of the reference, grouped as the LVS step's finger check groups them (::fingers::groups of
+# flow/signoff/fingers.tcl, on the device lines of each subckt, its nets and pins named SUBCKT/NET):
+#   fet: same model, gate, bulk, {drain source} and L (drain = source ones left out)
 #   cap: MIM capacitors of one model on the same two nets (both plates on one net, dummies, left out)
-#   res: series chains of units in one subckt (inner node on exactly two unit ends and nothing else, not a pin)
-# Returns a list of {kind param lines}: PARAM the one that adds (w for fets, l for resistors), LINES the line numbers.
+#   res: series chains of units (inner node on exactly two unit ends and nothing else, not a pin)
+# A group holding a line with m= / mult= other than 1 (one line, many fingers) is left out.
+# Returns a list of {kind param lines}: PARAM the one that adds (w for fets and capacitors, l for resistor
+# chains), LINES the line numbers.
 proc ::lvsd::merged {text} {
-    set devs [::lvsd::devices $text]
-    set groups [dict create]
-    set use [dict create]; set pins [dict create]
+    set pins {}
     foreach l [split $text \n] {
         set w [regexp -all -inline {\S+} $l]
-        if {[string tolower [lindex $w 0]] eq ".subckt"} {dict set pins [lindex $w 1] [lrange $w 2 end]}
+        if {[string tolower [lindex $w 0]] eq ".subckt"} {foreach p [lrange $w 2 end] {lappend pins "[lindex $w 1]/$p"}}
     }
-    foreach d $devs {
+    set devs {}; set multi [dict create]
+    foreach d [::lvsd::devices $text] {
         lassign $d i sub name model nets p
-        foreach n $nets {dict incr use "$sub/$n"}
-    }
-    set res {}
-    foreach d $devs {
-        lassign $d i sub name model nets p
-        set mult 1
-        foreach k {m mult} {if {[dict exists $p $k] && [dict get $p $k] != 1} {set mult 0}}
-        if {!$mult} continue
-        switch [::lvsd::kind $model] {
-            fet {
-                if {[llength $nets] != 4 || ![dict exists $p w] || ![dict exists $p l]} continue
-                lassign $nets dn gn sn bn
-                if {$dn eq $sn} continue
-                dict lappend groups [list fet $sub $model $gn $bn [lsort [list $dn $sn]] [dict get $p l]] $i
-            }
-            res {
-                if {![dict exists $p l]} continue
-                lappend res [list $i $sub $model {*}[lrange $nets 0 1]]
-            }
-            cap {
-                if {[llength $nets] < 2 || ![dict exists $p w] || ![dict exists $p l]} continue
-                lassign $nets a b
-                if {$a eq $b} continue
-                dict lappend groups [list cap $sub $model [lsort [list $a $b]]] $i
-            }
-        }
+        foreach k {m mult} {if {[dict exists $p $k] && [dict get $p $k] != 1} {dict set multi $i 1}}
+        lappend devs [list $model [lmap n $nets {string cat $sub/ $n}] $p $i]
     }
     set out {}
-    # (a merged fet's W adds; a MIM's area adds, its W and L are held: the finger cases use fets and resistors)
-    dict for {k lines} $groups {lappend out [list [lindex $k 0] w $lines]}
-    # resistor chains
-    set parent [dict create]
-    foreach r $res {dict set parent [lindex $r 0] [lindex $r 0]}
-    set byend [dict create]
-    foreach r $res {lassign $r i sub model a b; dict lappend byend "$sub/$a" $r; dict lappend byend "$sub/$b" $r}
-    dict for {node rs} $byend {
-        set sub [lindex [split $node /] 0]; set n [join [lrange [split $node /] 1 end] /]
-        if {[llength $rs] != 2 || [dict get $use $node] != 2 || $n in [dict get $pins $sub]} continue
-        if {[lindex $rs 0 2] ne [lindex $rs 1 2]} continue
-        set a [lindex $rs 0 0]; set b [lindex $rs 1 0]
-        while {[dict get $parent $a] ne $a} {set a [dict get $parent $a]}
-        while {[dict get $parent $b] ne $b} {set b [dict get $parent $b]}
-        if {$a ne $b} {dict set parent $a $b}
+    foreach {key mem} [::fingers::groups $devs $pins] {
+        set lines [lmap m $mem {lindex $m 0}]
+        if {[llength [lmap i $lines {if {[dict exists $multi $i]} {set i} else continue}]]} continue
+        switch [lindex $key 0] {
+            fet - cap {lappend out [list [lindex $key 0] w $lines]}
+            res-series {lappend out [list res l [lsort -integer $lines]]}
+        }
     }
-    set chains [dict create]
-    foreach r $res {
-        set a [lindex $r 0]
-        while {[dict get $parent $a] ne $a} {set a [dict get $parent $a]}
-        dict lappend chains $a [lindex $r 0]
-    }
-    dict for {k lines} $chains {lappend out [list res l [lsort -integer $lines]]}
     return $out
 }
 
@@ -296,7 +252,11 @@ proc ::lvsd::cases {celldir cell {prefix lvs-damage-}} {
         lappend jobs [list $name $exp $note $d]
     }
     set nproc [expr {[info exists ::env(NPROC)] && [string is integer -strict $::env(NPROC)] && $::env(NPROC) > 0 ? $::env(NPROC) : [exec nproc]}]
-    set res [::lvsd::parallel $jobs $cell $ext $nproc]
+    set cmds [lmap j $jobs {
+        lassign $j name exp note d
+        list $name [list tclsh [file join $root flow signoff signoff.tcl] $d $cell -steps lvs -netlist $ext]
+    }]
+    set res [::t::parallel $cmds $nproc]
     foreach j $jobs {
         lassign $j name exp note d
         lassign [dict get $res $name] rc out
@@ -314,48 +274,5 @@ proc ::lvsd::cases {celldir cell {prefix lvs-damage-}} {
                 list $ok "$note -> $line"
             }
         }
-    }
-}
-
-# LVS (reusing EXT) in each job folder, NPROC at a time: dict name -> {exit output}
-proc ::lvsd::parallel {jobs cell ext nproc} {
-    variable root
-    set ::lvsd::res [dict create]; set ::lvsd::running 0; set ::lvsd::queue $jobs
-    set ::lvsd::args [list $cell $ext $nproc]
-    ::lvsd::launch
-    if {[llength $jobs]} {vwait ::lvsd::alldone}
-    return $::lvsd::res
-}
-proc ::lvsd::launch {} {
-    variable root
-    lassign $::lvsd::args cell ext nproc
-    while {$::lvsd::running < $nproc && [llength $::lvsd::queue]} {
-        set ::lvsd::queue [lassign $::lvsd::queue j]
-        lassign $j name exp note d
-        set cmd [list tclsh [file join $root flow signoff signoff.tcl] $d $cell -steps lvs -netlist $ext]
-        set ch [open "|$cmd 2>@1" r]
-        fconfigure $ch -blocking 0
-        dict set ::lvsd::res $name [list ? ""]
-        fileevent $ch readable [list ::lvsd::reader $ch $name]
-        incr ::lvsd::running
-    }
-    if {$::lvsd::running == 0 && ![llength $::lvsd::queue]} {set ::lvsd::alldone 1}
-}
-proc ::lvsd::reader {ch name} {
-    set d [read $ch]
-    lassign [dict get $::lvsd::res $name] rc out
-    dict set ::lvsd::res $name [list $rc "$out$d"]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        set rc [catch {close $ch} e opts]
-        set code 0
-        if {$rc} {
-            set ec [dict get $opts -errorcode]
-            set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        }
-        lassign [dict get $::lvsd::res $name] - out
-        dict set ::lvsd::res $name [list $code $out]
-        incr ::lvsd::running -1
-        ::lvsd::launch
     }
 }

@@ -117,9 +117,19 @@ proc ::fingers::kind {model} {
 }
 
 # Problems of the flat device list DEVS (TOPPORTS: the top cell's pins, never inner nodes of a series chain).
-proc ::fingers::problems {devs topports} {
-    set groups [dict create]
-    set resends [dict create]; set nodeuse [dict create]
+# Union-find root of X in the parent dict named PV (of the caller).
+proc ::fingers::find {pv x} {
+    upvar 1 $pv p
+    while {[dict get $p $x] ne $x} {set x [dict get $p $x]}
+    return $x
+}
+
+# The devices of DEVS ({model nets params name}) grouped as netgen merges them, one-member groups included:
+# a list of {key members}, members {name {W L}}; key {fet MODEL GATE BULK {D S} L=..}, {res-parallel MODEL
+# {A B} L=..}, {cap MODEL {A B}} (parallel groups first), then {res-series MODEL} per series chain (TOPPORTS:
+# the top cell's pins, never inner nodes of a chain).
+proc ::fingers::groups {devs topports} {
+    set groups [dict create]; set nodeuse [dict create]; set resdevs {}
     foreach d $devs {
         lassign $d model nets params name
         set k [::fingers::kind $model]
@@ -129,8 +139,7 @@ proc ::fingers::problems {devs topports} {
             if {[llength $nets] < 4 || $wl eq ""} continue
             lassign $nets dn gn sn bn
             if {$dn eq $sn} continue
-            set key [list fet $model $gn $bn [lsort [list $dn $sn]] L=[lindex $wl 1]]
-            dict lappend groups $key [list $name $wl]
+            dict lappend groups [list fet $model $gn $bn [lsort [list $dn $sn]] L=[lindex $wl 1]] [list $name $wl]
         } elseif {$k eq "res"} {
             if {[llength $nets] < 2 || $wl eq ""} continue
             lassign $nets a b
@@ -144,56 +153,48 @@ proc ::fingers::problems {devs topports} {
             dict lappend groups [list cap $model [lsort [list $a $b]]] [list $name $wl]
         }
     }
+    set out $groups
+    # series chains of resistor units: an inner node is exactly two resistor ends of one model, nothing
+    # else on it, not a top pin; the units are joined across inner nodes
+    set byend [dict create]
+    foreach r $resdevs {
+        lassign $r name model a b wl
+        dict lappend byend $a $r; dict lappend byend $b $r
+    }
+    set parent [dict create]
+    foreach r $resdevs {dict set parent [lindex $r 0] [lindex $r 0]}
+    dict for {n rs} $byend {
+        if {[llength $rs] == 2 && [dict get $nodeuse $n] == 2 && $n ni $topports \
+            && [lindex $rs 0 1] eq [lindex $rs 1 1] && [lindex $rs 0 0] ne [lindex $rs 1 0]} {
+            set a [::fingers::find parent [lindex $rs 0 0]]; set b [::fingers::find parent [lindex $rs 1 0]]
+            if {$a ne $b} {dict set parent $a $b}
+        }
+    }
+    set chains [dict create]
+    foreach r $resdevs {dict lappend chains [::fingers::find parent [lindex $r 0]] $r}
+    dict for {root mem} $chains {
+        lappend out [list res-series [lindex $mem 0 1]] [lmap m $mem {list [lindex $m 0] [lindex $m 4]}]
+    }
+    return $out
+}
+
+# Problems of the flat device list DEVS: every group of two or more members whose sizes differ, named with
+# its most common size (the first seen of a tie) and its odd members.
+proc ::fingers::problems {devs topports} {
     set probs {}
-    dict for {key mem} $groups {
+    foreach {key mem} [::fingers::groups $devs $topports] {
         if {[llength $mem] < 2} continue
         set sizes [lsort -unique [lmap m $mem {lindex $m 1}]]
         if {[llength $sizes] < 2} continue
-        set what [expr {[lindex $key 0] eq "cap" ? "W x L" : "W"}]
-        # name the odd ones: members whose size differs from the most common one
         set cnt [dict create]
         foreach m $mem {dict incr cnt [lindex $m 1]}
         set common [lindex [lsort -stride 2 -index 1 -integer -decreasing $cnt] 0]
         set odd [lmap m $mem {if {[lindex $m 1] eq $common} continue; string cat [lindex $m 0] " (W L " [lindex $m 1] ")"}]
-        lappend probs "[lindex $key 0] [lindex $key 1] on {[lrange $key 2 end]}: [llength $mem] merged fingers, [llength $sizes] sizes, most W L $common, odd: [join [lrange $odd 0 3] {; }]"
-    }
-    # series chains of resistor units
-    if {[info exists resdevs]} {
-        set byend [dict create]
-        foreach r $resdevs {
-            lassign $r name model a b wl
-            dict lappend byend $a $r; dict lappend byend $b $r
-        }
-        set inner {}
-        dict for {n rs} $byend {
-            # an inner node: exactly two resistor ends of one model, nothing else on it, not a top pin
-            if {[llength $rs] == 2 && [dict get $nodeuse $n] == 2 && $n ni $topports \
-                && [lindex $rs 0 1] eq [lindex $rs 1 1] && [lindex $rs 0 0] ne [lindex $rs 1 0]} {dict set inner $n 1}
-        }
-        # union the units across inner nodes
-        set parent [dict create]
-        foreach r $resdevs {dict set parent [lindex $r 0] [lindex $r 0]}
-        proc ::fingers::find {pv x} {
-            upvar 1 $pv p
-            while {[dict get $p $x] ne $x} {set x [dict get $p $x]}
-            return $x
-        }
-        dict for {n -} $inner {
-            lassign [dict get $byend $n] r1 r2
-            set a [::fingers::find parent [lindex $r1 0]]; set b [::fingers::find parent [lindex $r2 0]]
-            if {$a ne $b} {dict set parent $a $b}
-        }
-        set chains [dict create]
-        foreach r $resdevs {dict lappend chains [::fingers::find parent [lindex $r 0]] $r}
-        dict for {root mem} $chains {
-            if {[llength $mem] < 2} continue
-            set sizes [lsort -unique [lmap m $mem {lindex $m 4}]]
-            if {[llength $sizes] < 2} continue
-            set cnt [dict create]
-            foreach m $mem {dict incr cnt [lindex $m 4]}
-            set common [lindex [lsort -stride 2 -index 1 -integer -decreasing $cnt] 0]
-            set odd [lmap m $mem {if {[lindex $m 4] eq $common} continue; string cat [lindex $m 0] " (W L " [lindex $m 4] ")"}]
-            lappend probs "res-series [lindex $mem 0 1]: chain of [llength $mem] units, [llength $sizes] sizes, most W L $common, odd: [join [lrange $odd 0 3] {; }]"
+        set tail "[llength $sizes] sizes, most W L $common, odd: [join [lrange $odd 0 3] {; }]"
+        if {[lindex $key 0] eq "res-series"} {
+            lappend probs "res-series [lindex $key 1]: chain of [llength $mem] units, $tail"
+        } else {
+            lappend probs "[lindex $key 0] [lindex $key 1] on {[lrange $key 2 end]}: [llength $mem] merged fingers, $tail"
         }
     }
     return $probs

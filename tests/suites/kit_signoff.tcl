@@ -31,36 +31,18 @@ proc job_cmd {gen cell kv} {
         if test -f $dir/$cell.mag; then tclsh flow/signoff/signoff.tcl $dir $cell -steps drc,kdrc,lvs; \
         echo \"@SO rc=\$?\"; tclsh kit/structure.tcl $dir $cell; echo \"@ST rc=\$?\"; fi"
 }
-set running 0; set done 0; set out [dict create]; set t0 [clock seconds]
-set queue $jobs
-proc reader {chan cell} {
-    global out running done jobs t0
-    if {[gets $chan line] >= 0} {dict append out $cell "$line\n"; return}
-    if {[eof $chan]} {
-        fconfigure $chan -blocking 1
-        catch {close $chan}
-        incr running -1; incr done
-        puts [format "sweep: %d/%d done (%s) %ds" $done [llength $jobs] $cell [expr {[clock seconds]-$t0}]]
-        flush stdout
-        launch
-    }
+set t0 [clock seconds]
+proc progress {cell done total} {
+    puts [format "sweep: %d/%d done (%s) %ds" $done $total $cell [expr {[clock seconds] - $::t0}]]
+    flush stdout
 }
-proc launch {} {
-    global queue running nproc out
-    while {$running < $nproc && [llength $queue]} {
-        set queue [lassign $queue j]
-        lassign $j gen cell kv
-        file delete -force [file join build sweep $cell]
-        dict set out $cell ""
-        set chan [open |[list sh -c "[job_cmd $gen $cell $kv] 2>&1"] r]
-        fconfigure $chan -blocking 0 -buffering line
-        fileevent $chan readable [list reader $chan $cell]
-        incr running
-    }
-    if {$running == 0 && ![llength $queue]} {set ::alldone 1}
+set cmds {}
+foreach j $jobs {
+    lassign $j gen cell kv
+    file delete -force [file join build sweep $cell]
+    lappend cmds [list $cell [list sh -c [job_cmd $gen $cell $kv]]]
 }
-launch
-if {[llength $jobs]} {vwait ::alldone}
+set out [dict map {cell r} [::t::parallel $cmds $nproc progress] {lindex $r 1}]
 puts "sweep: [llength $jobs] cells in [expr {[clock seconds]-$t0}] s over $nproc jobs"
 
 foreach j $jobs {
