@@ -142,7 +142,7 @@ proc layout_copy {bdir dir} {
 # "Final result" line (netgen stopped before its verdict) are tool failures. Returns the reason or "".
 proc tool_failure {line} {
     if {[regexp {^\S+\s+FAIL\s+\S+\s+(error:.*)$} $line - e]} {return $e}
-    foreach re {{no Final result line} {wrote no (report|result|netlist)} {exited abnormally} {killed by}} {
+    foreach re {{(no|without a) Final result line} {wrote no (report|result|netlist)} {exited abnormally} {killed by}} {
         if {[regexp -- $re $line]} {return $line}
     }
     return ""

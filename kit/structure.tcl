@@ -24,6 +24,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 proc readf {f} {set fh [open $f]; set d [read $fh]; close $fh; return $d}
 proc die {msg {code 2}} {puts stderr "structure: $msg"; exit $code}
 proc isnum {v} {string is double -strict $v}
+# a box: four numbers
+proc isbox {b} {
+    if {[catch {llength $b} n] || $n != 4} {return 0}
+    foreach v $b {if {![isnum $v]} {return 0}}
+    return 1
+}
 # The structure record: a Tcl dict (comment lines dropped) with lists `rings` and `dummies`;
 # every ring needs name net kind inner band (+ bbox), every dummy name bbox tied. Dies naming the fault.
 proc read_rec {file} {
@@ -51,7 +57,7 @@ proc read_rec {file} {
         if {[dict get $it kind] ni {psub nwell}} {die "record $f: ring $nm kind=[dict get $it kind]: legal psub|nwell"}
         foreach key {inner bbox} {
             set b [dict get $it $key]
-            if {[llength $b] != 4 || ![isnum [lindex $b 0]] || ![isnum [lindex $b 1]] || ![isnum [lindex $b 2]] || ![isnum [lindex $b 3]]} {die "record $f: ring $nm $key=$b: legal four numbers (um)"}
+            if {![isbox $b]} {die "record $f: ring $nm $key=$b: legal four numbers (um)"}
         }
         if {![isnum [dict get $it band]] || [dict get $it band] <= 0} {die "record $f: ring $nm band=[dict get $it band]: legal a width > 0 (um)"}
         if {[dict exists $it gap] && [dict get $it gap] ni {none left right top bottom}} {die "record $f: ring $nm gap=[dict get $it gap]: legal none|left|right|top|bottom"}
@@ -64,7 +70,7 @@ proc read_rec {file} {
             if {![dict exists $it $key]} {die "record $f: dummy $k ([expr {[dict exists $it name] ? [dict get $it name] : "unnamed"}]) has no '$key'"}
         }
         set b [dict get $it bbox]
-        if {[llength $b] != 4 || ![isnum [lindex $b 0]] || ![isnum [lindex $b 1]] || ![isnum [lindex $b 2]] || ![isnum [lindex $b 3]]} {die "record $f: dummy [dict get $it name] bbox=$b: legal four numbers (um)"}
+        if {![isbox $b]} {die "record $f: dummy [dict get $it name] bbox=$b: legal four numbers (um)"}
         incr k
     }
     return $rec

@@ -154,11 +154,7 @@ gds write @G@
     set rc [catch {exec klayout -b -r [file join $pdk libs.tech klayout drc sky130A_mr.drc] -rd input=$gds \
         -rd top_cell=$cell -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 > $log 2>@1} msg opts]
     # a tool that exits non-zero is never read as a result, whatever report it left
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set how [expr {[lindex $ec 0] eq "CHILDSTATUS" ? "exit [lindex $ec 2]" : [string trim [lindex [split $msg \n] 0]]}]
-        error "klayout exited abnormally ($how; see [file tail $log]): report not read"
-    }
+    if {$rc} {error "klayout exited abnormally ([exitinfo $opts $msg]; see [file tail $log]): report not read"}
     if {![file exists $rep]} {error "klayout wrote no report (see $log)"}
     set d [readf $rep]
     set r [file tail $rep]
@@ -313,10 +309,9 @@ proc lvs_compare {sp ref} {
 }
 
 proc step_lvs {} {
-    global celldir cell
+    global celldir cell lvsnet
     set ref [file join $celldir $cell.ref.spice]
     if {![file exists $ref]} {error "no reference netlist $ref"}
-    global lvsnet
     if {$lvsnet ne ""} {
         lassign [lvs_compare $lvsnet $ref] ok msg
         return [list $ok "$msg (extraction reused: [file tail $lvsnet])"]
